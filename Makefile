@@ -1,0 +1,52 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+BLOCK_DECKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+CORNERS := tt ss ff
+HEADERS := $(CORNERS:%=build/corner/%.spice)
+
+.PHONY: all netlists corners setup test loop blocks signoff clean
+all: netlists corners
+
+setup:
+	bash tools/setup.sh
+
+test: setup
+	$(PYTHON) -m pytest tests
+
+# the closed loop on transistors at the typical corner, outside signoff
+loop: setup all
+	$(PYTHON) benches/loop.py --corner tt
+
+# block testbenches at the typical corner, one run folder each
+blocks: $(BLOCK_DECKS:%=build/blocks/%.log)
+
+build/blocks/%.log: benches/blocks/%.sp all
+	@mkdir -p build/blocks/$*
+	cd build/blocks/$* && ngspice -b $(CURDIR)/$< > ../$*.tmp 2>&1
+	@! grep -iE '^error|fatal|timestep too small' build/blocks/$*.tmp | grep -v 'measure' || (echo "$<: failed, see build/blocks/$*.tmp"; false)
+	@mv build/blocks/$*.tmp $@
+	@grep -E '^\s*[a-z_0-9]+\s*=\s*[-+0-9.eE]+' $@ || true
+
+signoff: all
+	signoff run signoff/iglcgen.toml
+
+netlists: $(NETLISTS)
+corners: $(HEADERS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $< >$(@D)/$*.log 2>&1 || (cat $(@D)/$*.log; rm -f $@; false)
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || (echo "$@: no complete subcircuit"; rm -f $@; false)
+
+build/corner/%.spice: benches/corner.py
+	@mkdir -p $(@D)
+	$(PYTHON) benches/corner.py $* > $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,131 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_rising_edges_of_a_sine_fall_on_its_zero_crossings():
+    frequency = 80e6
+    time = [i * 1e-11 for i in range(5000)]
+    lag = 0.3
+    signal = [math.sin(2 * math.pi * frequency * t - lag) for t in time]
+    edges = measure.rising_edges(time, signal, 0.0)
+    assert len(edges) == 4
+    for number, edge in enumerate(edges):
+        assert edge == pytest.approx((number + lag / (2 * math.pi)) / frequency, abs=1e-14)
+
+
+def test_rising_edges_ignore_falling_crossings():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    signal = [0.0, 1.0, 0.0, 1.0, 0.0]
+    assert measure.rising_edges(time, signal, 0.5) == [0.5, 2.5]
+
+
+def test_rising_edge_is_interpolated_at_the_threshold():
+    assert measure.rising_edges([0.0, 1.0], [0.0, 1.8], 0.45) == [pytest.approx(0.25)]
+
+
+def test_time_that_does_not_increase_is_refused():
+    with pytest.raises(MeasureError):
+        measure.rising_edges([0.0, 1.0, 1.0], [0.0, 0.0, 1.0], 0.5)
+
+
+def test_phase_error_sign_is_feedback_less_reference():
+    errors = measure.phase_errors([10e-9, 22.5e-9], [10.2e-9, 22.3e-9])
+    assert errors[0][1] == pytest.approx(0.2e-9)
+    assert errors[1][1] == pytest.approx(-0.2e-9)
+
+
+def test_lock_cycles_count_back_from_the_end():
+    period = 12.5e-9
+    ref = [i * period for i in range(20)]
+    offsets = [500e-12] * 8 + [60e-12, -40e-12] + [10e-12] * 10
+    fb = [t + offset for t, offset in zip(ref, offsets)]
+    assert measure.lock_cycles(ref, fb, 50e-12) == 11
+
+
+def test_lock_cycles_stop_at_a_late_miss_of_either_sign():
+    period = 12.5e-9
+    ref = [i * period for i in range(10)]
+    early = [t + (-51e-12 if i == 7 else 0.0) for i, t in enumerate(ref)]
+    late = [t + (51e-12 if i == 7 else 0.0) for i, t in enumerate(ref)]
+    assert measure.lock_cycles(ref, early, 50e-12) == 2
+    assert measure.lock_cycles(ref, late, 50e-12) == 2
+
+
+def test_lock_cycles_of_a_loop_off_frequency_are_few():
+    ref = [i * 12.5e-9 for i in range(200)]
+    fb = [i * 12.5e-9 * 1.001 for i in range(200)]
+    assert measure.lock_cycles(ref, fb, 50e-12) == 0
+
+
+def test_lock_cycles_need_edges():
+    with pytest.raises(MeasureError):
+        measure.lock_cycles([], [1e-9], 50e-12)
+    with pytest.raises(MeasureError):
+        measure.lock_cycles([1e-9], [], 50e-12)
+
+
+def test_power_of_a_steady_current():
+    time = [0.0, 1e-9, 3e-9, 4e-9]
+    current = [5e-3] * 4
+    assert measure.average_power(time, current, 1.8, 1e-9, 4e-9) == pytest.approx(9e-3)
+
+
+def test_power_of_a_ramp_is_its_mean_over_the_window():
+    time = [0.0, 10e-9]
+    current = [0.0, 10e-3]
+    assert measure.average_power(time, current, 2.0, 5e-9, 10e-9) == pytest.approx(2.0 * 7.5e-3)
+    assert measure.average_power(time, current, 2.0, 0.0, 5e-9) == pytest.approx(2.0 * 2.5e-3)
+
+
+def test_power_window_outside_the_run_is_refused():
+    with pytest.raises(MeasureError):
+        measure.average_power([0.0, 1e-9], [1e-3, 1e-3], 1.8, 0.5e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        measure.average_power([0.0, 1e-9], [1e-3, 1e-3], 1.8, 1e-9, 1e-9)
+
+
+def test_frequency_of_edges():
+    edges = [i / 2.56e9 for i in range(30)]
+    assert measure.frequency(edges) == pytest.approx(2.56e9)
+    with pytest.raises(MeasureError):
+        measure.frequency([1e-9])
+
+
+def test_table_reads_named_columns():
+    data = measure.read_table(CASES / "table_good.txt", ["time", "v(fb_pfd)"])
+    assert data["time"] == [0.0, 1e-12, 2e-12]
+    assert data["v(fb_pfd)"] == [0.0, 0.9, 1.8]
+
+
+def test_table_that_is_missing_fails_clearly():
+    with pytest.raises(MeasureError, match="cannot be read"):
+        measure.read_table(CASES / "no_such_table.txt", ["time"])
+
+
+def test_table_without_the_column_fails_clearly():
+    with pytest.raises(MeasureError, match="no column i\\(vvdd\\)"):
+        measure.read_table(CASES / "table_good.txt", ["time", "i(vvdd)"])
+
+
+def test_garbled_table_fails_clearly():
+    with pytest.raises(MeasureError, match="table_garbled.txt:3"):
+        measure.read_table(CASES / "table_garbled.txt", ["time", "v(ref_pfd)"])
+
+
+def test_cut_table_fails_clearly():
+    with pytest.raises(MeasureError, match="table_cut.txt:4: 2 fields"):
+        measure.read_table(CASES / "table_cut.txt", ["time", "v(ref_pfd)"])
+
+
+def test_empty_table_fails_clearly():
+    with pytest.raises(MeasureError, match="empty"):
+        measure.read_table(CASES / "table_empty.txt", ["time"])

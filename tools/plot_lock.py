@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+"""Lock transient of a loop run: phase error at the detector and vctrl against time."""
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table", help="loop_run.txt of a loop bench run")
+    parser.add_argument("png")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--title", default="")
+    args = parser.parse_args()
+
+    data = measure.read_table(args.table, ["time", "v(ref_pfd)", "v(fb_pfd)", "v(vctrl)"])
+    ref = measure.rising_edges(data["time"], data["v(ref_pfd)"], args.vdd / 2)
+    fb = measure.rising_edges(data["time"], data["v(fb_pfd)"], args.vdd / 2)
+    errors = measure.phase_errors(ref, fb)
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
+    top.plot([t * 1e6 for t, _ in errors], [e * 1e12 for _, e in errors], ".-", markersize=2, linewidth=0.6)
+    top.axhspan(-50, 50, color="tab:green", alpha=0.15, label="lock window, 50 ps")
+    top.set_ylabel("fb - ref (ps)")
+    top.legend(loc="upper right", fontsize=8)
+    top.grid(alpha=0.3)
+    step = max(1, len(data["time"]) // 4000)
+    bottom.plot([t * 1e6 for t in data["time"][::step]], data["v(vctrl)"][::step], linewidth=0.8)
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(alpha=0.3)
+    if args.title:
+        top.set_title(args.title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(args.png)
+
+
+if __name__ == "__main__":
+    main()
