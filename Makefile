@@ -15,7 +15,7 @@ all: netlists corners
 setup:
 	bash tools/setup.sh
 
-test: setup
+test: setup all
 	$(PYTHON) -m pytest tests
 
 # the closed loop on transistors at the typical corner, outside signoff

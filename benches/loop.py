@@ -88,6 +88,13 @@ class Setup:
             return ""
         return f".ic v({path}.tankp)=0.9 v({path}.tankn)=0.6"
 
+    def detector_clear(self):
+        """Both detector flags start clear, with the evaluate nodes low so that a clock already high cannot set them."""
+        if "pfd" in self.behavioural:
+            return ""
+        return (f".ic v(xpll.xpfd.yu)={self.vdd} v(xpll.xpfd.yd)={self.vdd} "
+                f"v(xpll.xpfd.xu)=0 v(xpll.xpfd.xd)=0")
+
     def cell_text(self):
         text = Path(self.cells).read_text()
         for name in self.behavioural:
@@ -135,7 +142,7 @@ def figures(text):
     return found
 
 
-# short count of one band at one vctrl, on the oscillator with its buffers and first divider
+# short count of one band at one vctrl, on the oscillator with its buffers and dividers
 def oscillator_deck(setup, code, vctrl):
     bits = band_bits(code)
     first = COUNT_START_NS
@@ -200,6 +207,7 @@ cload_n clk2g56_n 0 {LOAD_FF}f
 cload_1g28 clk1g28 0 {LOAD_FF}f
 cload_80m clk80m 0 {LOAD_FF}f
 .ic v(vctrl)={vctrl:.4f} v(xpll.vcp)={vctrl:.4f} v(xpll.xlpf.zero)={vctrl:.4f}
+{setup.detector_clear()}
 {setup.kick("xpll.xosc")}
 .option klu
 .control
