@@ -9,7 +9,7 @@ BLOCK_DECKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 CORNERS := tt ss ff
 HEADERS := $(CORNERS:%=build/corner/%.spice)
 
-.PHONY: all netlists corners setup test loop blocks signoff clean
+.PHONY: all netlists corners setup test loop blocks plots signoff clean
 all: netlists corners
 
 setup:
@@ -31,6 +31,12 @@ build/blocks/%.log: benches/blocks/%.sp all
 	@! grep -iE '^error|fatal|timestep too small' build/blocks/$*.tmp | grep -v 'measure' || (echo "$<: failed, see build/blocks/$*.tmp"; false)
 	@mv build/blocks/$*.tmp $@
 	@grep -E '^\s*[a-z_0-9]+\s*=\s*[-+0-9.eE]+' $@ || true
+
+# lock transient of the last loop run at tt
+plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r tools/plot-requirements.txt
+	$(PYTHON) tools/plot_lock.py build/run/loop_tt/loop_run.txt doc/plots/lock_tt.png \
+		--title "loop bench at tt, all blocks on transistors (schematic)"
 
 signoff: all
 	signoff run signoff/iglcgen.toml

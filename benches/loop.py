@@ -31,6 +31,10 @@ REF_SOURCE_OHM = 50
 LOAD_FF = 150
 BANDS = 16
 
+# the detector's dynamic nodes float between edges; in ngspice's hspice mode, which signoff sets, a floating
+# node can stall the time step, so every node gets 1 pS to ground
+NUMERICS = ".option rshunt=1e12"
+
 
 class SimulationError(Exception):
     pass
@@ -81,10 +85,11 @@ class Setup:
         self.fref = fref
         self.behavioural = behavioural
         self.fallback = fallback
+        self.fit = None
 
     def kick(self, path):
         """Unequal tank voltages that start the oscillator; a behavioural one needs none."""
-        if "vco" in self.behavioural:
+        if "vco" in self.behavioural or self.fit:
             return ""
         return f".ic v({path}.tankp)=0.9 v({path}.tankn)=0.6"
 
@@ -115,8 +120,12 @@ class Setup:
             behavioural.write_text("".join(keep))
             lines.append(f".include {behavioural}")
         top = TOP.read_text()
-        if self.fallback:
+        if self.fit:
             top = re.sub(r"^\.subckt pll_osc .*?^\.ends[^\n]*\n", "", top, flags=re.S | re.M)
+            fband, kvco = self.fit
+            top, found = re.subn(r"^(xosc .* pll_osc)$", rf"\1 fband={fband:.6e} kvco={kvco:.6e}", top, flags=re.M)
+            if found != 1:
+                raise SimulationError(f"{TOP}: no single oscillator instance to replace")
             lines.append(f".include {BEHAVIOURAL_OSC}")
         (Path(self.workdir) / "top.spice").write_text(top)
         lines.append(f".include {Path(self.workdir) / 'top.spice'}")
@@ -148,6 +157,7 @@ def oscillator_deck(setup, code, vctrl):
     first = COUNT_START_NS
     return f"""oscillator count
 {setup.includes()}
+{NUMERICS}
 vreg vreg 0 {setup.vreg}
 vvctrl vctrl 0 {vctrl}
 {"".join(f"vband{i} band{i} 0 {bit * setup.vdd}{chr(10)}" for i, bit in enumerate(bits))}
@@ -191,6 +201,7 @@ def loop_deck(setup, code, vctrl, ref_delay, stop_ns, table):
                      f"{period / 2 - edge:.6e} {period:.6e})")
     return f"""closed loop
 {setup.includes()}
+{NUMERICS}
 vvdd vdd 0 {setup.vdd}
 {reference}
 rref_src ref_src ref_in {REF_SOURCE_OHM}
@@ -239,6 +250,7 @@ def reference_path_delay(setup):
     edge = REF_EDGE_PS * 1e-12
     deck.write_text(f"""reference path delay
 {setup.includes()}
+{NUMERICS}
 vvdd vdd 0 {setup.vdd}
 vreg vreg 0 {setup.vreg}
 vref_src ref_src 0 pulse(0 {setup.vdd} 2n {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})
@@ -309,15 +321,17 @@ def main(argv=None):
 def run(setup, stop_ns):
     target = 32 * setup.fref
     report = {}
-    if setup.fallback:
-        raise SimulationError("the fallback run is not wired to a fitted oscillator yet")
-
     code, counted = search_band(lambda c: count_frequency(setup, c, VCTRL_SEARCH, f"band{c}"), target)
     f_search = counted[code] if code in counted else count_frequency(setup, code, VCTRL_SEARCH, f"band{code}")
     v_other = VCTRL_SEARCH + (0.2 if target > f_search else -0.2)
     f_other = count_frequency(setup, code, v_other, f"band{code}_tune")
     vctrl, gain = preset_vctrl(f_search, f_other, v_other, target)
     report.update(band=code, band_f_ghz=f_search / 1e9, kvco_mhz_per_v=gain / 1e6, vctrl_preset_v=vctrl)
+
+    # the fallback settles on the oscillator and dividers fitted by the two counts just made
+    if setup.fallback:
+        setup.fit = (f_search, gain)
+        report["behavioural_oscillator"] = 1
 
     ref_delay = reference_path_delay(setup)
     _, _, fb_edges = run_loop(setup, code, vctrl, None, 30, "start")
@@ -332,9 +346,10 @@ def run(setup, stop_ns):
     report["start_error_ps"] = errors[0][1] * 1e12
     report["final_error_ps"] = errors[-1][1] * 1e12
     report["lock_cycles"] = measure.lock_cycles(ref_edges, fb_edges, LOCK_WINDOW_PS * 1e-12)
-    current = [-i for i in data["i(vvdd)"]]
-    report["power_mw"] = measure.average_power(data["time"], current, setup.vdd,
-                                               stop - POWER_WINDOW_NS * 1e-9, stop) * 1e3
+    if not setup.fit:
+        current = [-i for i in data["i(vvdd)"]]
+        report["power_mw"] = measure.average_power(data["time"], current, setup.vdd,
+                                                   stop - POWER_WINDOW_NS * 1e-9, stop) * 1e3
     report["vreg_v"] = sum(data["v(vreg)"][-100:]) / 100
     report["loop_cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return report

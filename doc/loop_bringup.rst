@@ -17,13 +17,55 @@ that a behavioural block is an ideal model. CPU time is ngspice's alone, on one 
      - lock_cycles (of 200)
      - Final phase error
      - CPU time
-@STEPS@
+   * - 0
+     - none
+     - all fourteen
+     - 170
+     - 0.1 ps
+     - 72 s
+   * - 1
+     - bandgap, bias, ldo
+     - the other eleven
+     - 169
+     - 1.7 ps
+     - 643 s
+   * - 2
+     - and tankbuf, div2, div8, clkbuf
+     - refrx, lvlshift, pfd, cp, lpf, vco, outbuf
+     - 157
+     - -0.9 ps
+     - 2,251 s
+   * - 3
+     - and refrx, lvlshift, pfd, cp, lpf
+     - vco, outbuf
+     - 150
+     - -2.0 ps
+     - 3,773 s
+   * - 4
+     - all fourteen
+     - none
+     - 0
+     - 124.5 ps
+     - 2,135 s
+   * - 5
+     - all fourteen, detector cleared at the start
+     - none
+     - 119
+     - 0.5 ps
+     - 2,381 s
 
-The behavioural oscillator is an XSPICE controlled sine, which makes ngspice lower its truncation tolerance for
+Steps 0 to 2 ran before the filter lost its MIM at vctrl (``doc/failures/lpf-c3-varactor.rst``), with C3 at
+0.9 pF in the behavioural filter and oscillator. The behavioural oscillator is an XSPICE controlled sine, which makes ngspice lower its truncation tolerance for
 the whole run, so the steps with it take longer than the same circuit would on transistors alone.
 
 The first all-transistor run failed to lock (``doc/failures/loop-detector-start-state.rst``). The detector's
 flags were set at the operating point, and the bench now clears them. The run after that fix is the one that
 the loop bench makes in CI.
 
-@PLOT@
+The same bench at the corners, after the fix, gave 173 cycles at ff and none at ss, where the count preset vctrl to
+0.94 V against a lock value of 1.09 V and the phase error was still 67 ps at the end of the run (the pending
+row of lock_corners).
+
+.. image:: plots/lock_tt.png
+
+.. image:: plots/lock_ss.png

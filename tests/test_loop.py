@@ -84,3 +84,26 @@ def test_the_bench_refuses_to_run_without_signoff_or_a_corner(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit, match="SIGNOFF_HEADER"):
         loop.main([])
+
+
+def test_fallback_swaps_in_the_fitted_oscillator(tmp_path):
+    cells = tmp_path / "cells.in"
+    cells.write_text(".subckt vco a b\n.ends vco\n")
+    setup = loop.Setup("header.spice", cells, tmp_path, 1.8, 1.5, 80e6, [], True)
+    setup.fit = (2.55e9, 1.2e8)
+    includes = setup.includes()
+    top = (tmp_path / "top.spice").read_text()
+    assert ".subckt pll_osc" not in top
+    assert "pll_osc fband=2.550000e+09 kvco=1.200000e+08" in top
+    assert str(loop.BEHAVIOURAL_OSC) in includes
+    assert setup.kick("xpll.xosc") == ""
+
+
+def test_transistor_run_keeps_the_oscillator(tmp_path):
+    cells = tmp_path / "cells.in"
+    cells.write_text(".subckt vco a b\n.ends vco\n")
+    setup = loop.Setup("header.spice", cells, tmp_path, 1.8, 1.5, 80e6, [], False)
+    includes = setup.includes()
+    assert ".subckt pll_osc" in (tmp_path / "top.spice").read_text()
+    assert str(loop.BEHAVIOURAL_OSC) not in includes
+    assert "tankp" in setup.kick("xpll.xosc")

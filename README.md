@@ -35,7 +35,34 @@ Figures from the schematic at the typical corner (tt, 27 C, VDD 1.8 V), unless t
 loop run is `benches/loop.py` (`make loop`, or the loop bench of `signoff run`). Block runs are the decks in
 `benches/blocks`, run by `make blocks`.
 
-@RESULTS@
+| Row | Limit | Figure | Run | Source | Status |
+|---|---|---|---|---|---|
+| lock_typical | at least 40 cycles at tt | 119 cycles, final error 0.5 ps | loop bench at tt | schematic | met |
+| lock_corners | at least 40 cycles at every corner | tt 119, ff 173, ss 0 (67 ps left at 2.5 us) | loop bench at tt, ss, ff | schematic | open |
+| power | at most 36 mW at tt, regulator included | 17.9 mW | loop bench at tt, last 500 ns | schematic | met |
+| range_low, range_high | 2.502 and 2.618 GHz covered at every corner | 2.326 to 2.824 GHz at tt only | `benches/blocks/vco.sp` and a copy with all sixteen codes | schematic | open: no osc bench, no corners |
+| band_overlap | above 0 MHz | band step at most 1.20 %, each band at least 1.5 % either side of 0.85 V, at tt only | `benches/blocks/vco.sp` | schematic | open |
+| static_phase, static_phase_corners | within 30 ps, 3 sigma and every corner | -11.2 ps at vctrl 0.45 V, no mismatch, tt only | `benches/blocks/pfdcp.sp` | schematic | open |
+| div2_fmax | at least 3.0 GHz | 4.8 GHz at tt | `benches/blocks/div2.sp` | schematic (not drawn yet) | open |
+| model_agreement, phase_margin, lock_time, integrated_jitter | | not run | | model not written | open |
+| reference_spur, supply_jitter | | not run | | benches not written | open |
+| logic and flow rows | | not run | | logic not written | open |
+
+| Block figure at tt | Value | Run |
+|---|---|---|
+| Oscillator differential amplitude, code 8, vctrl 0.85 V | 1.09 V peak at 4.50 mA | `benches/blocks/vco.sp` |
+| Oscillator gain, mean over the control window | 82 to 122 MHz/V (codes 15 and 0) | `benches/blocks/vco.sp` |
+| Oscillator pushing from VREG | -29.5 MHz/V (plan: at most 6) | `benches/blocks/vco.sp` |
+| Varactor control-node capacitance | 1.01 pF | `benches/blocks/vco.sp` |
+| outbuf duty cycle into 150 fF | 47.7 % | `benches/blocks/vco.sp` |
+| VREG at 0, 6 and 12 mA | 1.4997, 1.4985, 1.4983 V | `benches/blocks/ldo.sp` |
+| Regulator rejection at 1, 5, 10, 20 MHz | 23, 15, 11, 10 dB (plan: at least 30) | `benches/blocks/ldo.sp` |
+| Bandgap over -40 to 125 C | 0.7425 to 0.7498 V | `benches/blocks/bandgap.sp` |
+| Pump current, up and down mismatch over vctrl 0.45 to 1.25 V | 386 to 400 uA, within 0.52 % | `benches/blocks/pfdcp.sp` |
+| Detector reset delay | 135 to 145 ps | `benches/blocks/pfdcp.sp` |
+| Divider chain, 2.56 GHz in | 80.00 MHz out, divides to 4.4 GHz | `benches/blocks/divider.sp` |
+
+Every figure above is from the schematic; nothing is drawn or extracted yet, and no figure comes from a model.
 
 ## Set-up and use
 
@@ -64,7 +91,15 @@ with the reference held low, and starts the reference edge 0.5 ns ahead of it at
 driving VREG. `lock_cycles` counts the reference cycles at the end of the run whose feedback edge lies within
 50 ps of the reference edge, and `power_mw` is the mean power from VDD over the last 500 ns.
 
-@RUNTIME@
+The 2.5 us run at tt took 2,381 s of CPU time (about 40 minutes on one core) for 323,000 time points, and the
+band counts and the start-up run add about five minutes; ss and ff take about as long. This is over the
+30 minutes for which the plan allows a corner in CI. The two-run form serves there: `benches/loop.py --fallback`
+makes the settling run on the behavioural oscillator and dividers of `benches/behavioural/pll_osc.spice`, fitted
+by the same two counts on transistors at that corner. Its second part, ten reference cycles on transistors started
+in lock, is not written yet, so signoff still runs the whole transistor loop at every corner, the three corners
+side by side.
+
+![lock transient at tt](doc/plots/lock_tt.png)
 
 ## Repository
 
@@ -77,4 +112,5 @@ driving VREG. `lock_cycles` counts the reference cycles at the end of the run wh
 | `benches/behavioural/` | behavioural stand-ins of the leaf blocks, and the behavioural oscillator and dividers that serve as the fallback for a slow corner |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review, the loop bring-up and the design failures |
+| `doc/plots/` | lock transients, drawn by `tools/plot_lock.py` from loop bench runs (`make plots` after `make loop`) |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
