@@ -32,8 +32,10 @@ bandgap -> ldo reference and pump current     bias -> vco, ldo and pump currents
 ## Results
 
 Figures from the schematic at the typical corner (tt, 27 C, VDD 1.8 V), unless the row says otherwise. The
-loop run is `benches/loop.py` (`make loop`, or the loop bench of `signoff run`). Block runs are the decks in
-`benches/blocks`, run by `make blocks`.
+loop figures are from runs of `benches/loop.py` outside signoff (`make loop` and its `--corner` form), made
+before the bench added its 1 pS node shunt and without the hspice mode that signoff's ngspice start-up file
+selects; the loop bench of `signoff run` repeats them in CI. Block runs are the decks in `benches/blocks`, run by
+`make blocks`.
 
 | Row | Limit | Figure | Run | Source | Status |
 |---|---|---|---|---|---|
