@@ -34,7 +34,8 @@ bandgap -> ldo reference and pump current     bias -> vco, ldo and pump currents
 Figures from the schematic at the typical corner (tt, 27 C, VDD 1.8 V), unless the row says otherwise. The
 loop figures are from runs of `benches/loop.py` outside signoff (`make loop` and its `--corner` form), made
 before the bench added its 1 pS node shunt and without the hspice mode that signoff's ngspice start-up file
-selects; the loop bench of `signoff run` repeats them in CI. Block runs are the decks in `benches/blocks`, run by
+selects. The loop bench of `signoff run` in CI, with both, gave 121 cycles and 17.87 mW at tt, 0 cycles (64 ps
+left) at ss and 172 cycles at ff, in 2,862 s of CPU time at tt; the whole CI run took 54 minutes on 8 cores. Block runs are the decks in `benches/blocks`, run by
 `make blocks`.
 
 | Row | Limit | Figure | Run | Source | Status |
