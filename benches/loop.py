@@ -4,13 +4,13 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from spice import NUMERICS, SimulationError, figures, run_ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "netlist" / "iglcgen.spice"
@@ -30,15 +30,6 @@ REF_EDGE_PS = 200
 REF_SOURCE_OHM = 50
 LOAD_FF = 150
 BANDS = 16
-
-# the detector's dynamic nodes float between edges; in ngspice's hspice mode, which signoff sets, a floating
-# node can stall the time step, so every node gets 1 pS to ground
-NUMERICS = ".option rshunt=1e12"
-
-
-class SimulationError(Exception):
-    pass
-
 
 # band choice, as the sequencer does it
 def search_band(frequency_of, target):
@@ -130,25 +121,6 @@ class Setup:
         (Path(self.workdir) / "top.spice").write_text(top)
         lines.append(f".include {Path(self.workdir) / 'top.spice'}")
         return "\n".join(lines)
-
-
-def run_ngspice(deck_path, log_path):
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
-                                cwd=Path(deck_path).parent)
-    text = Path(log_path).read_text(errors="replace")
-    bad = re.search(r"^.*(error|aborted|timestep too small).*$", text, re.I | re.M)
-    if result.returncode != 0 or bad:
-        reason = bad.group(0).strip() if bad else f"exit {result.returncode}"
-        raise SimulationError(f"{deck_path}: {reason} (log {log_path})")
-    return text
-
-
-def figures(text):
-    found = {}
-    for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M):
-        found[name.lower()] = float(value)
-    return found
 
 
 # short count of one band at one vctrl, on the oscillator with its buffers and dividers
