@@ -9,7 +9,7 @@ BLOCK_DECKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 CORNERS := tt ss ff
 HEADERS := $(CORNERS:%=build/corner/%.spice)
 
-.PHONY: all netlists corners setup test loop blocks plots signoff clean
+.PHONY: all netlists corners setup test loop loop-full model blocks plots signoff clean
 all: netlists corners
 
 setup:
@@ -21,6 +21,21 @@ test: setup all
 # the closed loop on transistors at the typical corner, outside signoff
 loop: setup all
 	$(PYTHON) benches/loop.py --corner tt
+
+# the whole 2.5 us transistor loop at every corner, one run each, side by side
+loop-full: setup all
+	@mkdir -p build/run
+	@for corner in $(CORNERS); do \
+		( $(PYTHON) benches/loop.py --corner $$corner --stop-ns 2500 --workdir build/run/loop_full_$$corner \
+			> build/run/loop_full_$$corner.txt 2>&1; echo $$? > build/run/loop_full_$$corner.rc ) & \
+	done; wait
+	@for corner in $(CORNERS); do echo "== $$corner, exit $$(cat build/run/loop_full_$$corner.rc)"; \
+		cat build/run/loop_full_$$corner.txt; done
+	@for corner in $(CORNERS); do [ "$$(cat build/run/loop_full_$$corner.rc)" = 0 ] || exit 1; done
+
+# block runs, the model fitted to them and its figures at the typical corner, outside signoff
+model: setup all
+	$(PYTHON) benches/pll.py model --corner tt
 
 # block testbenches at the typical corner, one run folder each
 blocks: $(BLOCK_DECKS:%=build/blocks/%.log)
@@ -56,3 +71,12 @@ build/corner/%.spice: benches/corner.py
 
 clean:
 	rm -rf build
+
+# control logic on sky130_fd_sc_hd; fails on a latch or a logic loop
+.PHONY: synth
+all: synth
+synth: build/synth/pll_ctrl.v
+
+build/synth/pll_ctrl.v: rtl/pll_ctrl.sv synth/pll_ctrl.tcl
+	@mkdir -p $(@D)
+	yosys -q -l $(@D)/pll_ctrl.log -c synth/pll_ctrl.tcl || (rm -f $@; false)
