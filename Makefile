@@ -47,9 +47,11 @@ build/blocks/%.log: benches/blocks/%.sp all
 	@mv build/blocks/$*.tmp $@
 	@grep -E '^\s*[a-z_0-9]+\s*=\s*[-+0-9.eE]+' $@ || true
 
-# lock transient of the last loop run at tt
+# plots from the last runs: loop at tt (make loop) and osc at tt (signoff sim signoff/iglcgen.toml osc --corner tt)
 plots:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r tools/plot-requirements.txt
+	$(PYTHON) tools/plot_tuning.py build/signoff/iglcgen.sim.osc/spec/osc/tt/tuning.txt doc/plots/tuning_tt.png \
+		--title "osc bench at tt (signoff sim osc --corner tt), schematic: frequency of every band code"
 	$(PYTHON) tools/plot_lock.py build/run/loop_tt/loop_run.txt doc/plots/lock_tt.png \
 		--title "loop bench at tt, all blocks on transistors (schematic)"
 

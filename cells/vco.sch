@@ -4,326 +4,412 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -600 0 0 {name=p1 lab=vreg}
-C {iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -520 0 0 {name=p3 lab=vctrl}
-C {ipin.sym} -400 -480 0 0 {name=p4 lab=b0}
-C {ipin.sym} -400 -440 0 0 {name=p5 lab=b1}
-C {ipin.sym} -400 -400 0 0 {name=p6 lab=b2}
-C {ipin.sym} -400 -360 0 0 {name=p7 lab=b3}
-C {iopin.sym} -400 -320 0 0 {name=p8 lab=ib}
-C {opin.sym} -400 -280 0 0 {name=p9 lab=outp}
-C {opin.sym} -400 -240 0 0 {name=p10 lab=outn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M1 W=80 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {iopin.sym} -300 -800 0 1 {name=p1 lab=vreg}
+C {iopin.sym} -300 300 0 1 {name=p2 lab=vss}
+C {ipin.sym} 2460 100 0 0 {name=p3 lab=vctrl}
+C {ipin.sym} 2770 180 0 0 {name=p4 lab=b0}
+C {ipin.sym} 3170 180 0 0 {name=p5 lab=b1}
+C {ipin.sym} 3570 180 0 0 {name=p6 lab=b2}
+C {ipin.sym} 3970 180 0 0 {name=p7 lab=b3}
+C {iopin.sym} -100 -640 0 1 {name=p8 lab=ib}
+C {opin.sym} 4350 -360 0 0 {name=p9 lab=outp}
+C {opin.sym} 4350 -420 0 0 {name=p10 lab=outn}
+N -300 -800 800 -800 {lab=vreg}
+N -300 300 4350 300 {lab=vss}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -720 0 0 {name=M1 W=80 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -230 0 0 {name=l11 lab=vreg}
-C {lab_pin.sym} 20 -170 0 0 {name=l12 lab=ib}
-C {lab_pin.sym} -20 -200 0 0 {name=l13 lab=ib}
-C {lab_pin.sym} 20 -200 0 0 {name=l14 lab=vreg}
-T {bias diode, 50 ua} 40 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 260 -200 0 0 {name=R1 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 260 -230 0 0 {name=l15 lab=ib}
-C {lab_pin.sym} 260 -170 0 0 {name=l16 lab=tgate}
-C {lab_pin.sym} 240 -200 0 0 {name=l17 lab=vss}
-T {tail gate filter} 300 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -200 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 -230 0 0 {name=l18 lab=tgate}
-C {lab_pin.sym} 520 -170 0 0 {name=l19 lab=vreg}
-T {gate held to vreg} 560 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -200 0 0 {name=M2 W=80 L=2 nf=4 mult=90 model=pfet_01v8_lvt spiceprefix=X
+N 80 -750 80 -800 {lab=vreg}
+N 80 -720 110 -720 {lab=vreg}
+N 110 -720 110 -800 {lab=vreg}
+N 80 -690 80 -570 {lab=ib}
+N 40 -720 20 -720 {lab=ib}
+N 20 -720 20 -640 {lab=ib}
+N 20 -640 80 -640 {lab=ib}
+N -100 -640 20 -640 {lab=ib}
+T {diode for the 50 uA from the bias block,
+one unit of the tail} -220 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 80 -540 0 0 {name=R1 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 -540 0 0 {name=l1 lab=vss}
+N 80 -510 80 -460 {lab=tgate}
+N 80 -460 640 -460 {lab=tgate}
+C {lab_wire.sym} 560 -460 0 0 {name=l2 lab=tgate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -620 2 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 200 -650 200 -800 {lab=vreg}
+N 200 -590 200 -460 {lab=tgate}
+T {R1 C1 filter the tail gate
+against the mirror's noise} -230 -500 0 0 0.2 0.2 {}
+C {capa.sym} 140 -400 0 0 {name=Cw6 m=1 value=5f}
+N 140 -430 140 -460 {lab=tgate}
+N 140 -370 140 300 {lab=vss}
+T {wire load} 150 -350 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -720 0 0 {name=M9 W=80 L=2 nf=4 mult=8 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 800 -230 0 0 {name=l20 lab=vreg}
-C {lab_pin.sym} 800 -170 0 0 {name=l21 lab=tail}
-C {lab_pin.sym} 760 -200 0 0 {name=l22 lab=tgate}
-C {lab_pin.sym} 800 -200 0 0 {name=l23 lab=vreg}
-T {tail 4.5 ma, long l} 820 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -200 0 0 {name=M3 W=400 L=0.35 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
+N 320 -720 300 -720 {lab=tgate}
+N 300 -720 300 -460 {lab=tgate}
+N 360 -750 360 -800 {lab=vreg}
+N 360 -720 390 -720 {lab=vreg}
+N 390 -720 390 -800 {lab=vreg}
+N 360 -690 360 170 {lab=vbias}
+T {8 units, 400 uA: a stiff
+varactor gate bias} 380 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 200 0 0 {name=M10 W=2 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1060 -230 0 0 {name=l24 lab=tail}
-C {lab_pin.sym} 1060 -170 0 0 {name=l25 lab=outp}
-C {lab_pin.sym} 1020 -200 0 0 {name=l26 lab=outn}
-C {lab_pin.sym} 1060 -200 0 0 {name=l27 lab=tail}
-T {pmos pair, low vt} 1080 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -200 0 0 {name=M4 W=400 L=0.35 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
+N 360 230 360 300 {lab=vss}
+N 360 200 390 200 {lab=vss}
+N 390 200 390 300 {lab=vss}
+N 320 200 300 200 {lab=vbias}
+N 300 200 300 140 {lab=vbias}
+N 300 140 360 140 {lab=vbias}
+T {8 units: vbias near 1.05 V
+with a low impedance} 170 240 0 0 0.2 0.2 {}
+N 360 100 660 100 {lab=vbias}
+C {lab_pin.sym} 660 100 0 1 {name=l3 lab=vbias}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 170 0 0 {name=C7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 500 140 500 100 {lab=vbias}
+N 500 200 500 300 {lab=vss}
+C {capa.sym} 600 170 0 0 {name=Cw7 m=1 value=5f}
+N 600 140 600 100 {lab=vbias}
+N 600 200 600 300 {lab=vss}
+T {wire load} 610 220 0 0 0.2 0.2 {}
+T {C7 holds vbias while
+the gates recharge} 400 30 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -720 0 0 {name=M2 W=80 L=2 nf=4 mult=90 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 -230 0 0 {name=l28 lab=tail}
-C {lab_pin.sym} 1320 -170 0 0 {name=l29 lab=outn}
-C {lab_pin.sym} 1280 -200 0 0 {name=l30 lab=outp}
-C {lab_pin.sym} 1320 -200 0 0 {name=l31 lab=tail}
-T {pmos pair, low vt} 1340 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 -200 0 0 {name=M5 W=200 L=0.15 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X
+N 680 -720 640 -720 {lab=tgate}
+N 640 -720 640 -460 {lab=tgate}
+N 720 -750 720 -800 {lab=vreg}
+N 720 -720 750 -720 {lab=vreg}
+N 750 -720 750 -800 {lab=vreg}
+N 720 -690 720 -640 {lab=tail}
+N 720 -640 1320 -640 {lab=tail}
+C {lab_wire.sym} 880 -640 0 0 {name=l4 lab=tail}
+T {tail source, 90 units for 4.5 mA;
+L 2 um for output resistance} 770 -770 0 0 0.2 0.2 {}
+C {capa.sym} 800 -580 0 0 {name=Cw3 m=1 value=10f}
+N 800 -610 800 -640 {lab=tail}
+N 800 -550 800 300 {lab=vss}
+T {wire load} 810 -530 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -540 0 0 {name=M3 W=400 L=0.35 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1580 -230 0 0 {name=l32 lab=outp}
-C {lab_pin.sym} 1540 -200 0 0 {name=l33 lab=outn}
-C {lab_pin.sym} 1580 -170 0 0 {name=l34 lab=vss}
-C {lab_pin.sym} 1580 -200 0 0 {name=l35 lab=vss}
-T {nmos pair, headroom} 1600 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 -200 0 0 {name=M6 W=200 L=0.15 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -540 0 1 {name=M4 W=400 L=0.35 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1840 -230 0 0 {name=l36 lab=outn}
-C {lab_pin.sym} 1800 -200 0 0 {name=l37 lab=outp}
-C {lab_pin.sym} 1840 -170 0 0 {name=l38 lab=vss}
-C {lab_pin.sym} 1840 -200 0 0 {name=l39 lab=vss}
-T {nmos pair, headroom} 1860 -160 0 0 0.2 0.2 {}
-C {ind.sym} 2080 -200 0 0 {name=L1 m=1 value=0.75n}
-C {lab_pin.sym} 2080 -230 0 0 {name=l40 lab=outp}
-C {lab_pin.sym} 2080 -170 0 0 {name=l41 lab=coil1}
-T {coil half, 1.5 nh diff} 2120 -160 0 0 0.2 0.2 {}
-C {res.sym} 2340 -200 0 0 {name=R2 m=1 value=1.1}
-C {lab_pin.sym} 2340 -230 0 0 {name=l42 lab=coil1}
-C {lab_pin.sym} 2340 -170 0 0 {name=l43 lab=coilc}
-T {coil loss, q 11} 2380 -160 0 0 0.2 0.2 {}
-C {res.sym} 0 60 0 0 {name=R3 m=1 value=1.1}
-C {lab_pin.sym} 0 30 0 0 {name=l44 lab=coilc}
-C {lab_pin.sym} 0 90 0 0 {name=l45 lab=coil2}
-T {coil loss, q 11} 40 100 0 0 0.2 0.2 {}
-C {ind.sym} 260 60 0 0 {name=L2 m=1 value=0.75n}
-C {lab_pin.sym} 260 30 0 0 {name=l46 lab=coil2}
-C {lab_pin.sym} 260 90 0 0 {name=l47 lab=outn}
-T {coil half, 1.5 nh diff} 300 100 0 0 0.2 0.2 {}
-C {capa.sym} 520 60 0 0 {name=C2 m=1 value=40f}
-C {lab_pin.sym} 520 30 0 0 {name=l48 lab=outp}
-C {lab_pin.sym} 520 90 0 0 {name=l49 lab=vss}
-T {coil oxide} 560 100 0 0 0.2 0.2 {}
-C {capa.sym} 780 60 0 0 {name=C3 m=1 value=40f}
-C {lab_pin.sym} 780 30 0 0 {name=l50 lab=outn}
-C {lab_pin.sym} 780 90 0 0 {name=l51 lab=vss}
-T {coil oxide} 820 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 60 0 0 {name=C4 model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 30 0 0 {name=l52 lab=outp}
-C {lab_pin.sym} 1040 90 0 0 {name=l53 lab=outn}
-T {sets code 0 at 2.8 ghz} 1080 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 60 0 0 {name=C5 model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1300 30 0 0 {name=l54 lab=outp}
-C {lab_pin.sym} 1300 90 0 0 {name=l55 lab=vgp}
-T {varactor coupling} 1340 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 60 0 0 {name=C6 model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 30 0 0 {name=l56 lab=outn}
-C {lab_pin.sym} 1560 90 0 0 {name=l57 lab=vgn}
-T {varactor coupling} 1600 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 60 0 0 {name=M7 W=10 L=0.5 nf=1 mult=22 model=pfet_01v8 spiceprefix=X
+N 940 -570 940 -640 {lab=tail}
+N 940 -540 970 -540 {lab=tail}
+N 970 -540 970 -640 {lab=tail}
+N 1260 -570 1260 -640 {lab=tail}
+N 1260 -540 1230 -540 {lab=tail}
+N 1230 -540 1230 -640 {lab=tail}
+T {low-vt pmos pair: wide and short
+so the tail node sits near 1.15 V} 1360 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 -240 0 0 {name=M5 W=200 L=0.15 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1840 30 0 0 {name=l58 lab=vss}
-C {lab_pin.sym} 1840 90 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 1800 60 0 0 {name=l60 lab=vgp}
-C {lab_pin.sym} 1840 60 0 0 {name=l61 lab=vctrl}
-T {accumulation varactor} 1860 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 60 0 0 {name=M8 W=10 L=0.5 nf=1 mult=22 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 -240 0 1 {name=M6 W=200 L=0.15 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2100 30 0 0 {name=l62 lab=vss}
-C {lab_pin.sym} 2100 90 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 2060 60 0 0 {name=l64 lab=vgn}
-C {lab_pin.sym} 2100 60 0 0 {name=l65 lab=vctrl}
-T {accumulation varactor} 2120 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2340 60 0 0 {name=R4 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2340 30 0 0 {name=l66 lab=vgp}
-C {lab_pin.sym} 2340 90 0 0 {name=l67 lab=vbias}
-C {lab_pin.sym} 2320 60 0 0 {name=l68 lab=vss}
-T {low noise, fast settling} 2380 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=R5 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 290 0 0 {name=l69 lab=vgn}
-C {lab_pin.sym} 0 350 0 0 {name=l70 lab=vbias}
-C {lab_pin.sym} -20 320 0 0 {name=l71 lab=vss}
-T {low noise, fast settling} 40 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 320 0 0 {name=M9 W=80 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {low-vt nmos pair, minimum
+length for headroom} 1000 -150 0 0 0.2 0.2 {}
+N 940 -510 940 -270 {lab=outp}
+N 1260 -510 1260 -270 {lab=outn}
+N 900 -540 880 -540 {lab=outn}
+N 880 -540 880 -240 {lab=outn}
+N 880 -240 900 -240 {lab=outn}
+N 1300 -540 1320 -540 {lab=outp}
+N 1320 -540 1320 -240 {lab=outp}
+N 1320 -240 1300 -240 {lab=outp}
+N 880 -420 1260 -420 {lab=outn}
+N 940 -360 1320 -360 {lab=outp}
+N 1260 -420 4350 -420 {lab=outn}
+N 1320 -360 4350 -360 {lab=outp}
+N 940 -210 940 300 {lab=vss}
+N 940 -240 970 -240 {lab=vss}
+N 970 -240 970 -180 {lab=vss}
+N 970 -180 940 -180 {lab=vss}
+N 1260 -210 1260 300 {lab=vss}
+N 1260 -240 1230 -240 {lab=vss}
+N 1230 -240 1230 -180 {lab=vss}
+N 1230 -180 1260 -180 {lab=vss}
+
+C {ind.sym} 1450 -300 0 0 {name=L1 m=1 value=0.75n}
+C {res.sym} 1450 -200 0 0 {name=R2 m=1 value=1.1}
+C {res.sym} 1550 -200 2 0 {name=R3 m=1 value=1.1}
+C {ind.sym} 1550 -300 2 0 {name=L2 m=1 value=0.75n}
+N 1450 -330 1450 -360 {lab=outp}
+N 1450 -270 1450 -230 {lab=coil1}
+N 1450 -170 1450 -130 {lab=coilc}
+N 1450 -130 1550 -130 {lab=coilc}
+N 1550 -130 1550 -170 {lab=coilc}
+N 1550 -230 1550 -270 {lab=coil2}
+N 1550 -330 1550 -420 {lab=outn}
+T {coil pi model: 1.5 nH
+differential, Q 11 at 2.56 GHz} 1400 -100 0 0 0.2 0.2 {}
+C {capa.sym} 1650 -300 0 0 {name=C2 m=1 value=40f}
+N 1650 -330 1650 -360 {lab=outp}
+N 1650 -270 1650 300 {lab=vss}
+C {capa.sym} 1730 -300 0 0 {name=C3 m=1 value=40f}
+N 1730 -330 1730 -420 {lab=outn}
+N 1730 -270 1730 300 {lab=vss}
+T {coil oxide} 1640 -250 0 0 0.2 0.2 {}
+C {capa.sym} 1830 -300 0 0 {name=Cw1 m=1 value=20f}
+N 1830 -330 1830 -360 {lab=outp}
+N 1830 -270 1830 300 {lab=vss}
+C {capa.sym} 1910 -300 0 0 {name=Cw2 m=1 value=20f}
+N 1910 -330 1910 -420 {lab=outn}
+N 1910 -270 1910 300 {lab=vss}
+T {wire loads} 1820 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2030 -300 0 0 {name=C4 model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
+N 2030 -330 2030 -360 {lab=outp}
+N 2030 -270 2030 -240 {lab=outn}
+N 2030 -240 2090 -240 {lab=outn}
+N 2090 -240 2090 -420 {lab=outn}
+T {fixed tank capacitance:
+code 0 near 2.8 GHz} 1980 -200 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -300 0 0 {name=C5 model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
+N 2200 -330 2200 -360 {lab=outp}
+N 2200 -270 2200 -200 {lab=vgp}
+N 2200 -200 2260 -200 {lab=vgp}
+N 2200 -200 2200 -140 {lab=vgp}
+C {lab_wire.sym} 2240 -200 0 0 {name=l5 lab=vgp}
+C {sky130_fd_pr/pfet_01v8.sym} 2280 -200 0 0 {name=M7 W=10 L=0.5 nf=1 mult=22 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 290 0 0 {name=l72 lab=vreg}
-C {lab_pin.sym} 280 350 0 0 {name=l73 lab=vbias}
-C {lab_pin.sym} 240 320 0 0 {name=l74 lab=tgate}
-C {lab_pin.sym} 280 320 0 0 {name=l75 lab=vreg}
-T {bias copy, 50 ua} 300 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 320 0 0 {name=M10 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 2300 -230 2300 -250 {lab=vss}
+C {lab_pin.sym} 2300 -250 0 1 {name=l6 lab=vss}
+N 2300 -170 2300 -150 {lab=vss}
+C {lab_pin.sym} 2300 -150 0 1 {name=l7 lab=vss}
+N 2300 -200 2330 -200 {lab=vctrl}
+N 2330 -200 2330 40 {lab=vctrl}
+C {sky130_fd_pr/res_high_po.sym} 2200 -110 0 0 {name=R4 W=0.35 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2180 -110 0 0 {name=l8 lab=vss}
+N 2200 -80 2200 -60 {lab=vbias}
+C {lab_pin.sym} 2200 -60 0 0 {name=l9 lab=vbias}
+C {capa.sym} 2120 -150 0 0 {name=Cw4 m=1 value=5f}
+N 2120 -180 2120 -200 {lab=vgp}
+N 2120 -200 2200 -200 {lab=vgp}
+N 2120 -120 2120 300 {lab=vss}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 -300 0 0 {name=C6 model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
+N 2450 -330 2450 -420 {lab=outn}
+N 2450 -270 2450 -200 {lab=vgn}
+N 2450 -200 2510 -200 {lab=vgn}
+N 2450 -200 2450 -140 {lab=vgn}
+C {lab_wire.sym} 2490 -200 0 0 {name=l10 lab=vgn}
+C {sky130_fd_pr/pfet_01v8.sym} 2530 -200 0 0 {name=M8 W=10 L=0.5 nf=1 mult=22 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 540 290 0 0 {name=l76 lab=vbias}
-C {lab_pin.sym} 500 320 0 0 {name=l77 lab=vbias}
-C {lab_pin.sym} 540 350 0 0 {name=l78 lab=vss}
-C {lab_pin.sym} 540 320 0 0 {name=l79 lab=vss}
-T {sets vbias near 1 v} 560 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 320 0 0 {name=C7 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 780 290 0 0 {name=l80 lab=vbias}
-C {lab_pin.sym} 780 350 0 0 {name=l81 lab=vss}
-T {bias decoupling} 820 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 320 0 0 {name=C8 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 290 0 0 {name=l82 lab=outp}
-C {lab_pin.sym} 1040 350 0 0 {name=l83 lab=sa0}
-T {bank bit 0, 1 units} 1080 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 320 0 0 {name=C9 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1300 290 0 0 {name=l84 lab=outn}
-C {lab_pin.sym} 1300 350 0 0 {name=l85 lab=sb0}
-T {bank bit 0, 1 units} 1340 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 320 0 0 {name=M11 W=16 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+N 2550 -230 2550 -250 {lab=vss}
+C {lab_pin.sym} 2550 -250 0 1 {name=l11 lab=vss}
+N 2550 -170 2550 -150 {lab=vss}
+C {lab_pin.sym} 2550 -150 0 1 {name=l12 lab=vss}
+N 2550 -200 2580 -200 {lab=vctrl}
+N 2580 -200 2580 40 {lab=vctrl}
+C {sky130_fd_pr/res_high_po.sym} 2450 -110 0 0 {name=R5 W=0.35 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2430 -110 0 0 {name=l13 lab=vss}
+N 2450 -80 2450 -60 {lab=vbias}
+C {lab_pin.sym} 2450 -60 0 0 {name=l14 lab=vbias}
+C {capa.sym} 2390 -150 0 0 {name=Cw5 m=1 value=5f}
+N 2390 -180 2390 -200 {lab=vgn}
+N 2390 -200 2450 -200 {lab=vgn}
+C {lab_pin.sym} 2390 -120 0 0 {name=l15 lab=vss}
+N 2330 40 2580 40 {lab=vctrl}
+N 2460 40 2460 100 {lab=vctrl}
+T {C5 C6 3 pF couple the tank to the varactors;
+M7 M8 22 x 10 um x 0.5 um accumulation varactors,
+wells on vctrl, 1.5 to 2.2 % tuning either side of 0.85 V at tt;
+R4 R5 about 2.4 kOhm: the gates settle within
+20 ns of a start and cost under 1 % of swing;
+Cw4 Cw5 wire loads} 2130 -10 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2750 -300 0 0 {name=C8 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2990 -300 0 0 {name=C9 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+N 2750 -330 2750 -360 {lab=outp}
+N 2990 -330 2990 -420 {lab=outn}
+N 2750 -270 2750 -220 {lab=sa0}
+N 2750 -220 2870 -220 {lab=sa0}
+N 2750 -220 2750 -160 {lab=sa0}
+C {sky130_fd_pr/nfet_01v8.sym} 2850 -160 0 0 {name=M11 W=16 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1580 290 0 0 {name=l86 lab=sa0}
-C {lab_pin.sym} 1540 320 0 0 {name=l87 lab=b0}
-C {lab_pin.sym} 1580 350 0 0 {name=l88 lab=sb0}
-C {lab_pin.sym} 1580 320 0 0 {name=l89 lab=vss}
-T {switch, q near 25} 1600 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 320 0 0 {name=M12 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 2870 -220 2870 -190 {lab=sa0}
+N 2870 -130 2870 -100 {lab=sb0}
+N 2870 -100 2990 -100 {lab=sb0}
+N 2990 -270 2990 -100 {lab=sb0}
+N 2990 -100 2990 -60 {lab=sb0}
+N 2870 -160 2900 -160 {lab=vss}
+C {lab_pin.sym} 2900 -160 0 1 {name=l16 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2750 -130 0 0 {name=R6 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2730 -130 0 0 {name=l17 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2990 -30 0 0 {name=R7 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2970 -30 0 0 {name=l18 lab=vss}
+N 2750 -100 2750 40 {lab=bb0}
+N 2990 0 2990 40 {lab=bb0}
+N 2750 40 2990 40 {lab=bb0}
+N 2830 -160 2810 -160 {lab=b0}
+N 2810 -160 2810 230 {lab=b0}
+N 2810 120 2830 120 {lab=b0}
+N 2810 230 2830 230 {lab=b0}
+N 2770 180 2810 180 {lab=b0}
+C {sky130_fd_pr/pfet_01v8.sym} 2850 120 0 0 {name=M12 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1840 290 0 0 {name=l90 lab=vreg}
-C {lab_pin.sym} 1840 350 0 0 {name=l91 lab=bb0}
-C {lab_pin.sym} 1800 320 0 0 {name=l92 lab=b0}
-C {lab_pin.sym} 1840 320 0 0 {name=l93 lab=vreg}
-T {bit inverter} 1860 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 320 0 0 {name=M13 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 2870 90 2870 70 {lab=vreg}
+C {lab_pin.sym} 2870 70 0 1 {name=l19 lab=vreg}
+N 2870 120 2900 120 {lab=vreg}
+N 2900 120 2900 80 {lab=vreg}
+N 2900 80 2870 80 {lab=vreg}
+N 2870 150 2870 175 {lab=bb0}
+N 2870 175 2870 200 {lab=bb0}
+N 2870 175 2950 175 {lab=bb0}
+N 2950 175 2950 40 {lab=bb0}
+C {sky130_fd_pr/nfet_01v8.sym} 2850 230 0 0 {name=M13 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2100 290 0 0 {name=l94 lab=bb0}
-C {lab_pin.sym} 2060 320 0 0 {name=l95 lab=b0}
-C {lab_pin.sym} 2100 350 0 0 {name=l96 lab=vss}
-C {lab_pin.sym} 2100 320 0 0 {name=l97 lab=vss}
-T {bit inverter} 2120 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2340 320 0 0 {name=R6 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2340 290 0 0 {name=l98 lab=sa0}
-C {lab_pin.sym} 2340 350 0 0 {name=l99 lab=bb0}
-C {lab_pin.sym} 2320 320 0 0 {name=l100 lab=vss}
-T {reverse bias when off} 2380 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 580 0 0 {name=R7 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 550 0 0 {name=l101 lab=sb0}
-C {lab_pin.sym} 0 610 0 0 {name=l102 lab=bb0}
-C {lab_pin.sym} -20 580 0 0 {name=l103 lab=vss}
-T {reverse bias when off} 40 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 580 0 0 {name=C10 model=cap_mim_m3_1 W=8 L=8 MF=2 spiceprefix=X}
-C {lab_pin.sym} 260 550 0 0 {name=l104 lab=outp}
-C {lab_pin.sym} 260 610 0 0 {name=l105 lab=sa1}
-T {bank bit 1, 2 units} 300 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 580 0 0 {name=C11 model=cap_mim_m3_1 W=8 L=8 MF=2 spiceprefix=X}
-C {lab_pin.sym} 520 550 0 0 {name=l106 lab=outn}
-C {lab_pin.sym} 520 610 0 0 {name=l107 lab=sb1}
-T {bank bit 1, 2 units} 560 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 580 0 0 {name=M14 W=16 L=0.15 nf=2 mult=2 model=nfet_01v8 spiceprefix=X
+N 2870 260 2870 300 {lab=vss}
+N 2870 230 2900 230 {lab=vss}
+N 2900 230 2900 280 {lab=vss}
+N 2900 280 2870 280 {lab=vss}
+T {bit 0: one 8 x 8 um MIM a side,
+one 16 um switch (Q near 25)} 2700 -520 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 -300 0 0 {name=C10 model=cap_mim_m3_1 W=8 L=8 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3390 -300 0 0 {name=C11 model=cap_mim_m3_1 W=8 L=8 MF=2 spiceprefix=X}
+N 3150 -330 3150 -360 {lab=outp}
+N 3390 -330 3390 -420 {lab=outn}
+N 3150 -270 3150 -220 {lab=sa1}
+N 3150 -220 3270 -220 {lab=sa1}
+N 3150 -220 3150 -160 {lab=sa1}
+C {sky130_fd_pr/nfet_01v8.sym} 3250 -160 0 0 {name=M14 W=16 L=0.15 nf=2 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 800 550 0 0 {name=l108 lab=sa1}
-C {lab_pin.sym} 760 580 0 0 {name=l109 lab=b1}
-C {lab_pin.sym} 800 610 0 0 {name=l110 lab=sb1}
-C {lab_pin.sym} 800 580 0 0 {name=l111 lab=vss}
-T {switch, q near 25} 820 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 580 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 3270 -220 3270 -190 {lab=sa1}
+N 3270 -130 3270 -100 {lab=sb1}
+N 3270 -100 3390 -100 {lab=sb1}
+N 3390 -270 3390 -100 {lab=sb1}
+N 3390 -100 3390 -60 {lab=sb1}
+N 3270 -160 3300 -160 {lab=vss}
+C {lab_pin.sym} 3300 -160 0 1 {name=l20 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3150 -130 0 0 {name=R8 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3130 -130 0 0 {name=l21 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3390 -30 0 0 {name=R9 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3370 -30 0 0 {name=l22 lab=vss}
+N 3150 -100 3150 40 {lab=bb1}
+N 3390 0 3390 40 {lab=bb1}
+N 3150 40 3390 40 {lab=bb1}
+N 3230 -160 3210 -160 {lab=b1}
+N 3210 -160 3210 230 {lab=b1}
+N 3210 120 3230 120 {lab=b1}
+N 3210 230 3230 230 {lab=b1}
+N 3170 180 3210 180 {lab=b1}
+C {sky130_fd_pr/pfet_01v8.sym} 3250 120 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1060 550 0 0 {name=l112 lab=vreg}
-C {lab_pin.sym} 1060 610 0 0 {name=l113 lab=bb1}
-C {lab_pin.sym} 1020 580 0 0 {name=l114 lab=b1}
-C {lab_pin.sym} 1060 580 0 0 {name=l115 lab=vreg}
-T {bit inverter} 1080 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 580 0 0 {name=M16 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 3270 90 3270 70 {lab=vreg}
+C {lab_pin.sym} 3270 70 0 1 {name=l23 lab=vreg}
+N 3270 120 3300 120 {lab=vreg}
+N 3300 120 3300 80 {lab=vreg}
+N 3300 80 3270 80 {lab=vreg}
+N 3270 150 3270 175 {lab=bb1}
+N 3270 175 3270 200 {lab=bb1}
+N 3270 175 3350 175 {lab=bb1}
+N 3350 175 3350 40 {lab=bb1}
+C {sky130_fd_pr/nfet_01v8.sym} 3250 230 0 0 {name=M16 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 550 0 0 {name=l116 lab=bb1}
-C {lab_pin.sym} 1280 580 0 0 {name=l117 lab=b1}
-C {lab_pin.sym} 1320 610 0 0 {name=l118 lab=vss}
-C {lab_pin.sym} 1320 580 0 0 {name=l119 lab=vss}
-T {bit inverter} 1340 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1560 580 0 0 {name=R8 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1560 550 0 0 {name=l120 lab=sa1}
-C {lab_pin.sym} 1560 610 0 0 {name=l121 lab=bb1}
-C {lab_pin.sym} 1540 580 0 0 {name=l122 lab=vss}
-T {reverse bias when off} 1600 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1820 580 0 0 {name=R9 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 550 0 0 {name=l123 lab=sb1}
-C {lab_pin.sym} 1820 610 0 0 {name=l124 lab=bb1}
-C {lab_pin.sym} 1800 580 0 0 {name=l125 lab=vss}
-T {reverse bias when off} 1860 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 580 0 0 {name=C12 model=cap_mim_m3_1 W=8 L=8 MF=4 spiceprefix=X}
-C {lab_pin.sym} 2080 550 0 0 {name=l126 lab=outp}
-C {lab_pin.sym} 2080 610 0 0 {name=l127 lab=sa2}
-T {bank bit 2, 4 units} 2120 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 580 0 0 {name=C13 model=cap_mim_m3_1 W=8 L=8 MF=4 spiceprefix=X}
-C {lab_pin.sym} 2340 550 0 0 {name=l128 lab=outn}
-C {lab_pin.sym} 2340 610 0 0 {name=l129 lab=sb2}
-T {bank bit 2, 4 units} 2380 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 840 0 0 {name=M17 W=16 L=0.15 nf=2 mult=4 model=nfet_01v8 spiceprefix=X
+N 3270 260 3270 300 {lab=vss}
+N 3270 230 3300 230 {lab=vss}
+N 3300 230 3300 280 {lab=vss}
+N 3300 280 3270 280 {lab=vss}
+T {bit 1: two units} 3100 -520 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3550 -300 0 0 {name=C12 model=cap_mim_m3_1 W=8 L=8 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3790 -300 0 0 {name=C13 model=cap_mim_m3_1 W=8 L=8 MF=4 spiceprefix=X}
+N 3550 -330 3550 -360 {lab=outp}
+N 3790 -330 3790 -420 {lab=outn}
+N 3550 -270 3550 -220 {lab=sa2}
+N 3550 -220 3670 -220 {lab=sa2}
+N 3550 -220 3550 -160 {lab=sa2}
+C {sky130_fd_pr/nfet_01v8.sym} 3650 -160 0 0 {name=M17 W=16 L=0.15 nf=2 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 810 0 0 {name=l130 lab=sa2}
-C {lab_pin.sym} -20 840 0 0 {name=l131 lab=b2}
-C {lab_pin.sym} 20 870 0 0 {name=l132 lab=sb2}
-C {lab_pin.sym} 20 840 0 0 {name=l133 lab=vss}
-T {switch, q near 25} 40 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 840 0 0 {name=M18 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 3670 -220 3670 -190 {lab=sa2}
+N 3670 -130 3670 -100 {lab=sb2}
+N 3670 -100 3790 -100 {lab=sb2}
+N 3790 -270 3790 -100 {lab=sb2}
+N 3790 -100 3790 -60 {lab=sb2}
+N 3670 -160 3700 -160 {lab=vss}
+C {lab_pin.sym} 3700 -160 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3550 -130 0 0 {name=R10 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3530 -130 0 0 {name=l25 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3790 -30 0 0 {name=R11 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3770 -30 0 0 {name=l26 lab=vss}
+N 3550 -100 3550 40 {lab=bb2}
+N 3790 0 3790 40 {lab=bb2}
+N 3550 40 3790 40 {lab=bb2}
+N 3630 -160 3610 -160 {lab=b2}
+N 3610 -160 3610 230 {lab=b2}
+N 3610 120 3630 120 {lab=b2}
+N 3610 230 3630 230 {lab=b2}
+N 3570 180 3610 180 {lab=b2}
+C {sky130_fd_pr/pfet_01v8.sym} 3650 120 0 0 {name=M18 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 810 0 0 {name=l134 lab=vreg}
-C {lab_pin.sym} 280 870 0 0 {name=l135 lab=bb2}
-C {lab_pin.sym} 240 840 0 0 {name=l136 lab=b2}
-C {lab_pin.sym} 280 840 0 0 {name=l137 lab=vreg}
-T {bit inverter} 300 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 840 0 0 {name=M19 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 3670 90 3670 70 {lab=vreg}
+C {lab_pin.sym} 3670 70 0 1 {name=l27 lab=vreg}
+N 3670 120 3700 120 {lab=vreg}
+N 3700 120 3700 80 {lab=vreg}
+N 3700 80 3670 80 {lab=vreg}
+N 3670 150 3670 175 {lab=bb2}
+N 3670 175 3670 200 {lab=bb2}
+N 3670 175 3750 175 {lab=bb2}
+N 3750 175 3750 40 {lab=bb2}
+C {sky130_fd_pr/nfet_01v8.sym} 3650 230 0 0 {name=M19 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 540 810 0 0 {name=l138 lab=bb2}
-C {lab_pin.sym} 500 840 0 0 {name=l139 lab=b2}
-C {lab_pin.sym} 540 870 0 0 {name=l140 lab=vss}
-C {lab_pin.sym} 540 840 0 0 {name=l141 lab=vss}
-T {bit inverter} 560 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 780 840 0 0 {name=R10 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 780 810 0 0 {name=l142 lab=sa2}
-C {lab_pin.sym} 780 870 0 0 {name=l143 lab=bb2}
-C {lab_pin.sym} 760 840 0 0 {name=l144 lab=vss}
-T {reverse bias when off} 820 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 840 0 0 {name=R11 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 810 0 0 {name=l145 lab=sb2}
-C {lab_pin.sym} 1040 870 0 0 {name=l146 lab=bb2}
-C {lab_pin.sym} 1020 840 0 0 {name=l147 lab=vss}
-T {reverse bias when off} 1080 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 840 0 0 {name=C14 model=cap_mim_m3_1 W=8 L=8 MF=8 spiceprefix=X}
-C {lab_pin.sym} 1300 810 0 0 {name=l148 lab=outp}
-C {lab_pin.sym} 1300 870 0 0 {name=l149 lab=sa3}
-T {bank bit 3, 8 units} 1340 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 840 0 0 {name=C15 model=cap_mim_m3_1 W=8 L=8 MF=8 spiceprefix=X}
-C {lab_pin.sym} 1560 810 0 0 {name=l150 lab=outn}
-C {lab_pin.sym} 1560 870 0 0 {name=l151 lab=sb3}
-T {bank bit 3, 8 units} 1600 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 840 0 0 {name=M20 W=16 L=0.15 nf=2 mult=8 model=nfet_01v8 spiceprefix=X
+N 3670 260 3670 300 {lab=vss}
+N 3670 230 3700 230 {lab=vss}
+N 3700 230 3700 280 {lab=vss}
+N 3700 280 3670 280 {lab=vss}
+T {bit 2: four units} 3500 -520 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3950 -300 0 0 {name=C14 model=cap_mim_m3_1 W=8 L=8 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4190 -300 0 0 {name=C15 model=cap_mim_m3_1 W=8 L=8 MF=8 spiceprefix=X}
+N 3950 -330 3950 -360 {lab=outp}
+N 4190 -330 4190 -420 {lab=outn}
+N 3950 -270 3950 -220 {lab=sa3}
+N 3950 -220 4070 -220 {lab=sa3}
+N 3950 -220 3950 -160 {lab=sa3}
+C {sky130_fd_pr/nfet_01v8.sym} 4050 -160 0 0 {name=M20 W=16 L=0.15 nf=2 mult=8 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1840 810 0 0 {name=l152 lab=sa3}
-C {lab_pin.sym} 1800 840 0 0 {name=l153 lab=b3}
-C {lab_pin.sym} 1840 870 0 0 {name=l154 lab=sb3}
-C {lab_pin.sym} 1840 840 0 0 {name=l155 lab=vss}
-T {switch, q near 25} 1860 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 840 0 0 {name=M21 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 4070 -220 4070 -190 {lab=sa3}
+N 4070 -130 4070 -100 {lab=sb3}
+N 4070 -100 4190 -100 {lab=sb3}
+N 4190 -270 4190 -100 {lab=sb3}
+N 4190 -100 4190 -60 {lab=sb3}
+N 4070 -160 4100 -160 {lab=vss}
+C {lab_pin.sym} 4100 -160 0 1 {name=l28 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3950 -130 0 0 {name=R12 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3930 -130 0 0 {name=l29 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4190 -30 0 0 {name=R13 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4170 -30 0 0 {name=l30 lab=vss}
+N 3950 -100 3950 40 {lab=bb3}
+N 4190 0 4190 40 {lab=bb3}
+N 3950 40 4190 40 {lab=bb3}
+N 4030 -160 4010 -160 {lab=b3}
+N 4010 -160 4010 230 {lab=b3}
+N 4010 120 4030 120 {lab=b3}
+N 4010 230 4030 230 {lab=b3}
+N 3970 180 4010 180 {lab=b3}
+C {sky130_fd_pr/pfet_01v8.sym} 4050 120 0 0 {name=M21 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2100 810 0 0 {name=l156 lab=vreg}
-C {lab_pin.sym} 2100 870 0 0 {name=l157 lab=bb3}
-C {lab_pin.sym} 2060 840 0 0 {name=l158 lab=b3}
-C {lab_pin.sym} 2100 840 0 0 {name=l159 lab=vreg}
-T {bit inverter} 2120 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 840 0 0 {name=M22 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 4070 90 4070 70 {lab=vreg}
+C {lab_pin.sym} 4070 70 0 1 {name=l31 lab=vreg}
+N 4070 120 4100 120 {lab=vreg}
+N 4100 120 4100 80 {lab=vreg}
+N 4100 80 4070 80 {lab=vreg}
+N 4070 150 4070 175 {lab=bb3}
+N 4070 175 4070 200 {lab=bb3}
+N 4070 175 4150 175 {lab=bb3}
+N 4150 175 4150 40 {lab=bb3}
+C {sky130_fd_pr/nfet_01v8.sym} 4050 230 0 0 {name=M22 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2360 810 0 0 {name=l160 lab=bb3}
-C {lab_pin.sym} 2320 840 0 0 {name=l161 lab=b3}
-C {lab_pin.sym} 2360 870 0 0 {name=l162 lab=vss}
-C {lab_pin.sym} 2360 840 0 0 {name=l163 lab=vss}
-T {bit inverter} 2380 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1100 0 0 {name=R12 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1070 0 0 {name=l164 lab=sa3}
-C {lab_pin.sym} 0 1130 0 0 {name=l165 lab=bb3}
-C {lab_pin.sym} -20 1100 0 0 {name=l166 lab=vss}
-T {reverse bias when off} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 260 1100 0 0 {name=R13 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 260 1070 0 0 {name=l167 lab=sb3}
-C {lab_pin.sym} 260 1130 0 0 {name=l168 lab=bb3}
-C {lab_pin.sym} 240 1100 0 0 {name=l169 lab=vss}
-T {reverse bias when off} 300 1140 0 0 0.2 0.2 {}
-C {capa.sym} 520 1100 0 0 {name=Cw1 m=1 value=20f}
-C {lab_pin.sym} 520 1070 0 0 {name=l170 lab=outp}
-C {lab_pin.sym} 520 1130 0 0 {name=l171 lab=vss}
-T {wire load} 560 1140 0 0 0.2 0.2 {}
-C {capa.sym} 780 1100 0 0 {name=Cw2 m=1 value=20f}
-C {lab_pin.sym} 780 1070 0 0 {name=l172 lab=outn}
-C {lab_pin.sym} 780 1130 0 0 {name=l173 lab=vss}
-T {wire load} 820 1140 0 0 0.2 0.2 {}
-C {capa.sym} 1040 1100 0 0 {name=Cw3 m=1 value=10f}
-C {lab_pin.sym} 1040 1070 0 0 {name=l174 lab=tail}
-C {lab_pin.sym} 1040 1130 0 0 {name=l175 lab=vss}
-T {wire load} 1080 1140 0 0 0.2 0.2 {}
-C {capa.sym} 1300 1100 0 0 {name=Cw4 m=1 value=5f}
-C {lab_pin.sym} 1300 1070 0 0 {name=l176 lab=vgp}
-C {lab_pin.sym} 1300 1130 0 0 {name=l177 lab=vss}
-T {wire load} 1340 1140 0 0 0.2 0.2 {}
-C {capa.sym} 1560 1100 0 0 {name=Cw5 m=1 value=5f}
-C {lab_pin.sym} 1560 1070 0 0 {name=l178 lab=vgn}
-C {lab_pin.sym} 1560 1130 0 0 {name=l179 lab=vss}
-T {wire load} 1600 1140 0 0 0.2 0.2 {}
-C {capa.sym} 1820 1100 0 0 {name=Cw6 m=1 value=5f}
-C {lab_pin.sym} 1820 1070 0 0 {name=l180 lab=tgate}
-C {lab_pin.sym} 1820 1130 0 0 {name=l181 lab=vss}
-T {wire load} 1860 1140 0 0 0.2 0.2 {}
-C {capa.sym} 2080 1100 0 0 {name=Cw7 m=1 value=5f}
-C {lab_pin.sym} 2080 1070 0 0 {name=l182 lab=vbias}
-C {lab_pin.sym} 2080 1130 0 0 {name=l183 lab=vss}
-T {wire load} 2120 1140 0 0 0.2 0.2 {}
+N 4070 260 4070 300 {lab=vss}
+N 4070 230 4100 230 {lab=vss}
+N 4100 230 4100 280 {lab=vss}
+N 4100 280 4070 280 {lab=vss}
+T {bit 3: eight units} 3900 -520 0 0 0.2 0.2 {}
+T {every bit: the switch is sized with its caps (16 um a unit);
+20 um res_high_po (about 18 kOhm) holds an off switch at vreg,
+which keeps its junctions reverse-biased and loads the tank lightly;
+the bit inverter is minimum size because it only drives those resistors} 2700 340 0 0 0.2 0.2 {}

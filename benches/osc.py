@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+"""Oscillator bench: every band code across the control window, with its amplitude, vctrl ripple and settling."""
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from spice import SimulationError, corner_from_arguments, run_ngspice  # noqa: E402
+
+BANDS = 16
+VCTRL_SEARCH = 0.85
+VCTRL_POINTS = (0.40, 0.85, 1.30)
+COUNT_START_NS = 60
+COUNT_CYCLES = 20
+STOP_NS = 70
+SETTLED_NS = 300
+SETTLE_CODE = 8
+# trap reads an oscillator slightly slow: 4 ps gave 0.03 % below a 2 ps run
+MAX_STEP_PS = 5
+LOAD_FF = 150
+BIT_SOURCE_OHM = 1000
+COLUMNS = ["time", "v(tankp)", "v(tankn)", "v(vctrl)"]
+
+
+# measurements
+def count_frequency(time, signal, start, cycles):
+    """Frequency over `cycles` periods of signal's rising zero crossings, from the first one at or after start."""
+    edges = [t for t in measure.rising_edges(time, signal, 0.0) if t >= start]
+    if len(edges) < cycles + 1:
+        raise MeasureError(f"{len(edges)} rising crossings after {start * 1e9:.1f} ns, need {cycles + 1}")
+    return cycles / (edges[cycles] - edges[0]), edges[0], edges[cycles]
+
+
+def harmonic_peak_to_peak(time, signal, frequency, start, stop):
+    """Peak-to-peak of signal's component at frequency, over start to stop (a whole number of its periods)."""
+    if not stop > start:
+        raise MeasureError("empty window for the harmonic")
+    cosine = sine = 0.0
+    for i in range(1, len(time)):
+        t0, t1 = max(time[i - 1], start), min(time[i], stop)
+        if t1 <= t0:
+            continue
+        span = time[i] - time[i - 1]
+        v0 = signal[i - 1] + (signal[i] - signal[i - 1]) * (t0 - time[i - 1]) / span
+        v1 = signal[i - 1] + (signal[i] - signal[i - 1]) * (t1 - time[i - 1]) / span
+        w0, w1 = 2 * math.pi * frequency * t0, 2 * math.pi * frequency * t1
+        cosine += 0.5 * (v0 * math.cos(w0) + v1 * math.cos(w1)) * (t1 - t0)
+        sine += 0.5 * (v0 * math.sin(w0) + v1 * math.sin(w1)) * (t1 - t0)
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError("harmonic window lies outside the run")
+    amplitude = 2 * math.hypot(cosine, sine) / (stop - start)
+    if math.isnan(amplitude):
+        raise MeasureError("harmonic is not a number")
+    return 2 * amplitude
+
+
+def check_ranges(ranges):
+    """Band ranges as {code: (low, high)} for the codes 0 to BANDS-1, each low below high."""
+    if sorted(ranges) != list(range(BANDS)):
+        raise MeasureError(f"band codes {sorted(ranges)} are not 0 to {BANDS - 1}")
+    for code, (low, high) in ranges.items():
+        if not (math.isfinite(low) and math.isfinite(high)) or not 0 < low < high:
+            raise MeasureError(f"band {code} spans {low} to {high}")
+
+
+def coverage(ranges):
+    """Lowest and highest frequency of the unbroken union of the bands that reaches the highest one."""
+    check_ranges(ranges)
+    high = max(top for _, top in ranges.values())
+    low = min(bottom for bottom, top in ranges.values() if top == high)
+    extended = True
+    while extended:
+        extended = False
+        for bottom, top in ranges.values():
+            if bottom < low <= top:
+                low = bottom
+                extended = True
+    return low, high
+
+
+def least_overlap(ranges):
+    """Smallest overlap between codes c and c+1, negative for a gap, and the lower code of that pair."""
+    check_ranges(ranges)
+    overlaps = []
+    for code in range(BANDS - 1):
+        (low_a, high_a), (low_b, high_b) = ranges[code], ranges[code + 1]
+        overlaps.append((min(high_a, high_b) - max(low_a, low_b), code))
+    return min(overlaps)
+
+
+def tuning(f_low, f_centre, f_high, v_low=VCTRL_POINTS[0], v_high=VCTRL_POINTS[-1]):
+    """Tuning below and above the centre in % of the centre frequency, and the mean gain over the window."""
+    if not 0 < f_centre or not v_high > v_low:
+        raise MeasureError("no tuning without a centre frequency and a window")
+    return (100 * (f_centre - f_low) / f_centre, 100 * (f_high - f_centre) / f_centre,
+            (f_high - f_low) / (v_high - v_low))
+
+
+# deck
+def bench_deck(corner, points, settle_table):
+    lines = [f"oscillator bench at {corner.name}", corner.includes(top=False), f"""
+.param code={SETTLE_CODE} vc={VCTRL_SEARCH}
+.param b0v={{vdd*(code-2*floor(code/2))}} b1v={{vdd*(floor(code/2)-2*floor(code/4))}}
+.param b2v={{vdd*(floor(code/4)-2*floor(code/8))}} b3v={{vdd*floor(code/8)}}
+
+* supplies and bias
+vvdd vdd 0 {{vdd}}
+vvreg vreg 0 {{vreg}}
+xbias vdd 0 vdd ib_vco vdd vdd bias
+
+* band bits from the logic
+vb0 b0_src 0 {{b0v}}
+vb1 b1_src 0 {{b1v}}
+vb2 b2_src 0 {{b2v}}
+vb3 b3_src 0 {{b3v}}
+rb0 b0_src b0 {BIT_SOURCE_OHM}
+rb1 b1_src b1 {BIT_SOURCE_OHM}
+rb2 b2_src b2 {BIT_SOURCE_OHM}
+rb3 b3_src b3 {BIT_SOURCE_OHM}
+
+* filter driven at its input through a kit resistor, capacitors preset to the point
+vcp_src cp_src 0 {{vc}}
+xrcp vcp cp_src 0 sky130_fd_pr__res_high_po W=1 L=30
+xlpf 0 vcp vctrl lpf
+.ic v(vcp)={{vc}} v(xlpf.zero)={{vc}} v(vctrl)={{vc}}
+
+* oscillator and its next stages
+xvco vreg 0 vctrl b0 b1 b2 b3 ib_vco tankp tankn vco
+xoutbuf vreg 0 tankp tankn clk2g56_p clk2g56_n outbuf
+cload_p clk2g56_p 0 {LOAD_FF}f
+cload_n clk2g56_n 0 {LOAD_FF}f
+xtankbuf vreg 0 tankp tankn clk_div tankbuf
+xdiv2 vreg 0 clk_div clk_half div2
+
+* a small unequal start: a large one throws the coil current far out and stalls the buffers
+.ic v(tankp)=0.62 v(tankn)=0.58
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""]
+    vectors = " ".join(COLUMNS[1:])
+    for code, vctrl, table in points:
+        lines.append(f"alterparam code={code}\nalterparam vc={vctrl:.3f}\nreset\n"
+                     f"tran 2p {STOP_NS}n {COUNT_START_NS - 2}n {MAX_STEP_PS}p\nwrdata {table} {vectors}\n")
+    lines.append(f"alterparam code={SETTLE_CODE}\nalterparam vc={VCTRL_SEARCH:.3f}\nreset\n"
+                 f"tran 2p {SETTLED_NS + STOP_NS - COUNT_START_NS}n {COUNT_START_NS - 2}n {MAX_STEP_PS}p\n"
+                 f"wrdata {settle_table} {vectors}\n")
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def read_point(path, start_ns=COUNT_START_NS):
+    data = measure.read_table(path, COLUMNS)
+    difference = [p - n for p, n in zip(data["v(tankp)"], data["v(tankn)"])]
+    frequency, first, last = count_frequency(data["time"], difference, start_ns * 1e-9, COUNT_CYCLES)
+    window = [d for t, d in zip(data["time"], difference) if first <= t <= last]
+    amplitude = (max(window) - min(window)) / 2
+    ripple = harmonic_peak_to_peak(data["time"], data["v(vctrl)"], 2 * frequency, first, last)
+    return frequency, amplitude, ripple
+
+
+def run(corner):
+    workdir = Path(corner.workdir)
+    points = [(code, vctrl, f"band{code}_{round(vctrl * 1000)}mv.txt")
+              for code in range(BANDS) for vctrl in VCTRL_POINTS]
+    deck = workdir / "osc.sp"
+    deck.write_text(bench_deck(corner, points, "settle.txt"))
+    run_ngspice(deck, deck.with_suffix(".log"))
+
+    found = {}
+    table = ["code vctrl_v f_ghz amplitude_v ripple_mv"]
+    for code, vctrl, name in points:
+        found[code, vctrl] = read_point(workdir / name)
+        frequency, amplitude, ripple = found[code, vctrl]
+        table.append(f"{code} {vctrl:.3f} {frequency / 1e9:.6f} {amplitude:.4f} {ripple * 1e3:.2f}")
+    (workdir / "tuning.txt").write_text("\n".join(table) + "\n")
+
+    report = {}
+    ranges = {}
+    for code in range(BANDS):
+        f_low, f_centre, f_high = (found[code, v][0] for v in VCTRL_POINTS)
+        ranges[code] = (min(f_low, f_centre, f_high), max(f_low, f_centre, f_high))
+        down, up, gain = tuning(f_low, f_centre, f_high)
+        report[f"band_f_ghz_{code}"] = f_centre / 1e9
+        report[f"kvco_mhz_per_v_{code}"] = gain / 1e6
+        report[f"tune_down_pct_{code}"] = down
+        report[f"tune_up_pct_{code}"] = up
+    low, high = coverage(ranges)
+    overlap, pair = least_overlap(ranges)
+    gains = [report[f"kvco_mhz_per_v_{code}"] for code in range(BANDS)]
+    report.update({
+        "cover_low_ghz": low / 1e9,
+        "cover_high_ghz": high / 1e9,
+        "overlap_min_mhz": overlap / 1e6,
+        "overlap_min_code": pair,
+        "tune_min_pct": min(min(report[f"tune_down_pct_{c}"], report[f"tune_up_pct_{c}"]) for c in range(BANDS)),
+        "kvco_min_mhz_per_v": min(gains),
+        "kvco_max_mhz_per_v": max(gains),
+        "amplitude_min_v": min(value[1] for value in found.values()),
+        "vctrl_ripple_max_mv": max(value[2] for value in found.values()) * 1e3,
+    })
+
+    early, _, _ = read_point(workdir / "settle.txt", COUNT_START_NS)
+    settled, _, _ = read_point(workdir / "settle.txt", SETTLED_NS)
+    report[f"f_start_{COUNT_START_NS}ns_ghz"] = early / 1e9
+    report[f"f_start_{SETTLED_NS}ns_ghz"] = settled / 1e9
+    report["start_error_pct"] = 100 * (early - settled) / settled
+    return report
+
+
+def main(argv=None):
+    corner, _ = corner_from_arguments(__doc__, argv)
+    try:
+        report = run(corner)
+    except (SimulationError, MeasureError) as error:
+        print(f"osc.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
