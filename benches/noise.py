@@ -53,6 +53,8 @@ VARACTOR_GATES = ("vgp", "vgn")
 # sensitivity to an extra current drawn from ib_vco
 BIAS_STEP_A = 0.5e-6
 SENSE_OHM = 1e-3
+TAIL_GATE = "tgate"
+BIAS_GATE_TABLE = "noise_bias_gate.txt"
 SENSITIVITY_CYCLES = 40
 NOISE_SWEEP = "dec 5 1e3 1e10"
 BLOCK_SWEEP = "dec 10 1e3 1e8"
@@ -750,6 +752,10 @@ def bias_point_deck(setup, points, raw_names):
         plot += 1
         control += [f"noise v({node}) vvdd {NOISE_SWEEP} 1", f"setplot noise{2 * plot}",
                     "let total = onoise_total", f'echo "stage_{node} = $&total"']
+    # the tail gate's response to a current at ib_vco: every bias path to the tank passes that node
+    control += ["alter @vvdd[acmag] = 0", "alter @iib_ac[acmag] = 1", f"ac {BLOCK_SWEEP}",
+                f"let gate_gain = mag(v({setup.vco_instance}.{TAIL_GATE}))", "set wr_singlescale",
+                "set wr_vecnames", f"wrdata {BIAS_GATE_TABLE} gate_gain"]
     body = "\n".join(control)
     return f"""oscillator noise at the bias points of its cycle
 {includes(setup)}
@@ -758,6 +764,7 @@ vforce_p force_p 0 dc {points[0][0]:.6f}
 rforce_p {positive} force_p {FORCE_OHM} noisy=0
 vforce_n force_n 0 dc {points[0][1]:.6f}
 rforce_n {negative} force_n {FORCE_OHM} noisy=0
+iib_ac ib_vco 0 dc 0 ac 0
 {SOLVER}
 .control
 {body}
@@ -927,14 +934,26 @@ def varactor_noise(setup, tables, grid):
     return result
 
 
-def bias_noise(setup, table, sensitivity, grid):
-    """Phase density from the bias block's current into ib_vco through the oscillator's measured sensitivity."""
+def gate_response(table):
+    """Tail gate response to a current at ib_vco, as a share of its low-frequency value."""
+    gain = table["gate_gain"]
+    if gain[0] <= 0:
+        raise BudgetError("the tail gate does not respond to a current at ib_vco")
+    return [value / gain[0] for value in gain]
+
+
+def bias_noise(setup, table, sensitivity, gate, grid):
+    """Phase density from the bias block's current into ib_vco through the oscillator's measured sensitivity.
+
+    The sensitivity is a step response, so the tail gate's own filter (gate: frequency and share) shapes it.
+    """
     grouped = group_densities(device_densities(table), oscillator_groups(setup))
     frequency = table["frequency"]
     total = [0.0] * len(grid)
     for values in grouped.get("bias", {}).values():
         for i, f in enumerate(grid):
-            total[i] += sensitivity ** 2 * interpolate(frequency, values, f) / SENSE_OHM ** 2 / f ** 2
+            shape = interpolate(gate["frequency"], gate["share"], f)
+            total[i] += (sensitivity * shape) ** 2 * interpolate(frequency, values, f) / SENSE_OHM ** 2 / f ** 2
     return {"bias": total}
 
 
@@ -1021,7 +1040,9 @@ def budget(corner, params):
 
     oscillator_side = oscillator_noise(setup, isf, points_tables, f_osc, grid)
     add_into(oscillator_side, varactor_noise(setup, tables[3 * BIAS_POINTS:3 * BIAS_POINTS + 3], grid))
-    add_into(oscillator_side, bias_noise(setup, tables[-1], bias_sensitivity, grid))
+    gate_table = read_columns(setup.workdir / BIAS_GATE_TABLE, ["frequency", "gate_gain"])
+    gate = {"frequency": gate_table["frequency"], "share": gate_response(gate_table)}
+    add_into(oscillator_side, bias_noise(setup, tables[-1], bias_sensitivity, gate, grid))
 
     block_names = ["noise_regulator.raw", "noise_pump.raw", "noise_filter.raw"]
     deck = setup.workdir / "noise_blocks.sp"

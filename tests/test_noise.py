@@ -297,3 +297,13 @@ def test_budget_setup_picks_nearest_band_and_lowest_gain_in_both_orders(tmp_path
     assert (forward.code, backward.code) == (8, 7)
     assert forward.kvco_lock == backward.kvco_lock == 100e6
     assert forward.kvco_low == backward.kvco_low == 60e6
+
+
+def test_gate_response_is_a_share_of_its_low_frequency_value():
+    share = noise.gate_response({"frequency": [1e3, 1e5, 1e6], "gate_gain": [2000.0, 1000.0, 200.0]})
+    assert share == pytest.approx([1.0, 0.5, 0.1])
+
+
+def test_gate_response_refuses_a_dead_gate():
+    with pytest.raises(noise.BudgetError):
+        noise.gate_response({"frequency": [1e3, 1e5], "gate_gain": [0.0, 0.0]})

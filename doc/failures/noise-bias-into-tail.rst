@@ -1,17 +1,24 @@
 Bias block noise sets the random jitter
 =======================================
 
-The noise budget of the model bench at tt gives 8.4 ps rms from 10 kHz to 40 MHz, against the specification's
-1.5 ps, and the oscillator reads -80 dBc/Hz at 1 MHz, against the plan's -112 dBc/Hz. The bias block's share
-is 8.38 ps. Oscillator, pump and detector, regulator, filter and dividers together give 0.45 ps. Runs of
-benches/noise.py alone with the plan's band table gave 5.8 ps at ss and 9.7 ps at ff, the bias block's share
-again nearly all of it.
-The bias block's current into ib_vco carries 120 pA/rtHz at 10 kHz and 35 pA/rtHz at 1 MHz, most of it from
-its diode xm3, its mirror xm1 and xm2, xm4 and R1. The vco mirrors that current 90 to 1 into its tail, through a
-gate filter (about 10 kOhm and 1.8 pF) whose corner is near 9 MHz, and the oscillator moves by -3.9 MHz for
-each microampere drawn from ib_vco. The loop removes this only below its crossover, 1.5 to 1.8 MHz over the bands.
-Not fixed. The bias block's share must fall by about 15 dB between 100 kHz and 3 MHz to meet the row: the tail's
-reference needs far less noise current at ib_vco, a gate filter with its corner well below 100 kHz, a smaller
-mirror ratio, or a smaller frequency sensitivity to the tail current. Applied to the same run's current noise and
-sensitivity, a first-order filter at 100 kHz leaves 1.6 ps for this share, at 30 kHz 0.6 ps and at 10 kHz 0.2 ps,
-before the noise of the filter itself.
+The first noise budget of the model bench at tt gave 8.4 ps rms from 10 kHz to 40 MHz, against the
+specification's 1.5 ps, almost all of it the bias block's share. That figure was too high. The budget applied the
+oscillator's step response to a current drawn from ib_vco (-3.9 MHz for each microampere) at every offset, and
+took the tail gate's filter to be R1 with the 1.8 pF MIM alone, with a corner near 9 MHz. The gate capacitance of
+the tail device M2 (90 units of 80 um by 2 um) sits across the same node, so the filter's real corner is near
+300 kHz. An AC run of the oscillator from a current at ib_vco to the tail gate (tt) reads 2.35 kOhm at 1 kHz,
+2.0 kOhm at 100 kHz, 380 Ohm at 1 MHz and 38 Ohm at 10 MHz.
+
+The budget now measures that response in the same run as its .noise points and shapes the bias share with it.
+``python3 benches/noise.py --corner tt`` then gives 2.40 ps rms at the lowest gain over the codes (2.05 ps at
+the locking band 7), with the bias block's share at 2.35 ps and everything else together under 0.5 ps
+(oscillator 0.17, pump and detector 0.36, regulator 0.19, filter 0.09, dividers 0.01 ps). The oscillator
+reads -95.9 dBc/Hz at 1 MHz. The row is still missed.
+
+The bias block's current into ib_vco carries 120 pA/rtHz at 10 kHz and 35 pA/rtHz at 1 MHz, most of it from its
+diode xm3, its mirror xm1 and xm2, xm4 and R1, and the vco mirrors it 90 to 1 into its tail. Not fixed. A gate
+filter with its corner near 30 kHz leaves about 0.6 ps for this share, but its time constant of 5 us is as long
+as the sequencer's POWER_UP state, so the band search would count a tail current that is still settling. The
+candidate fix is a larger filter resistor that a switch bypasses while hold is asserted (POWER_UP and SEARCH), so
+that the tail settles fast for the counts and is filtered once the loop closes. That gives the vco a hold input
+and changes every deck that instantiates the oscillator.
