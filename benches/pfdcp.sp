@@ -1,0 +1,161 @@
+detector and pump static phase, reset delay and pump mismatch at one vctrl
+
+.param skew=0
+.param period={1/fref}
+.param edge=80p
+.param first=1n
+.csparam period={1/fref}
+.csparam first=1n
+.csparam vdd_level={vdd}
+.option rshunt=1e12
+
+* supplies and static controls
+vvdd vdd 0 {vdd}
+vvreg vreg 0 {vreg}
+ven en 0 {vdd}
+vicp0 icp0 0 {vdd}
+vicp1 icp1 0 0
+vhold hold 0 0
+
+* pump current and amplifier bias, as in the loop
+xbandgap vdd 0 en vbg bandgap
+xbias vdd 0 en vdd vdd ib_cp bias
+
+* vreg clocks through 1 kohm, fb later than ref by skew
+vref ref_source 0 pulse(0 {vreg} {first} {edge} {edge} {period/2-edge} {period})
+rref ref_source ref_in 1k
+vfb fb_source 0 pulse(0 {vreg} {first+skew} {edge} {edge} {period/2-edge} {period})
+rfb fb_source fb_in 1k
+
+* each shifter drives the detector and one equal buffer
+xshift_ref vreg vdd 0 ref_in ref lvlshift
+xshift_fb vreg vdd 0 fb_in fb lvlshift
+xbuffer_ref vdd 0 ref ref_buffered clkbuf
+xbuffer_fb vdd 0 fb fb_buffered clkbuf
+cload_ref ref_buffered 0 150f
+cload_fb fb_buffered 0 150f
+
+* detector, pump and filter; c3 stands for the varactors' 1.0 pf control node
+xpfd vdd 0 ref fb up upb dn dnb pfd
+xcp vdd 0 up upb dn dnb vbg ib_cp icp0 icp1 hold pump cp
+vsense pump vcp 0
+xlpf 0 vcp vctrl lpf
+xc3 vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+
+* second pump for the current test, its output held by 100 pf preset to vctrl. both switches
+* on from 4 to 6 ns give up less down, read in the first 1.5 ns, because with both on the
+* replica node carries no current and the amplifier then walks the sink off over a few ns.
+* up alone from 20 to 23 ns gives up; down is never read alone, because then the idle up
+* current fills the replica node and the amplifier raises the sink
+xbias_test vdd 0 en vdd vdd ib_test bias
+vup_test up_test_source 0 pwl(0 0 4n 0 4.05n {vdd} 6n {vdd} 6.05n 0 20n 0 20.05n {vdd} 23n {vdd} 23.05n 0)
+vupb_test upb_test_source 0 pwl(0 {vdd} 4n {vdd} 4.05n 0 6n 0 6.05n {vdd} 20n {vdd} 20.05n 0 23n 0 23.05n {vdd})
+vdn_test dn_test_source 0 pwl(0 0 4n 0 4.05n {vdd} 6n {vdd} 6.05n 0)
+vdnb_test dnb_test_source 0 pwl(0 {vdd} 4n {vdd} 4.05n 0 6n 0 6.05n {vdd})
+rup_test up_test_source up_test 500
+rupb_test upb_test_source upb_test 500
+rdn_test dn_test_source dn_test 500
+rdnb_test dnb_test_source dnb_test 500
+xcp_test vdd 0 up_test upb_test dn_test dnb_test vbg ib_test icp0 icp1 hold pump_test cp
+vsense_test pump_test held 0
+xheld held 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
+
+.ic v(vcp)={vctrl} v(vctrl)={vctrl} v(held)={vctrl}
+
+.control
+set num_threads=1
+
+* net charge of the third reference cycle at a trial skew. the chord through -20 and +20 ps
+* gives the slope, and each later trial steps to that line's zero until the step is under
+* 0.25 ps, about the numerical noise of the charge. a secant through two close trials would
+* read that noise as slope. a slope far from the pump's up current means a broken run, and
+* then no figure is printed
+let window_start = first + 1.75*period
+let window_stop = window_start + period
+let stop = window_stop + 0.2n
+set from = "$&window_start"
+set to = "$&window_stop"
+set stop = "$&stop"
+let threshold = vdd_level/2
+set threshold = "$&threshold"
+
+let skew = -20e-12
+let skew_last = 0
+let charge_last = 0
+let trial = 0
+let converged = 0
+let broken = 0
+while trial < 5
+  if converged = 0 & broken = 0
+    alterparam skew = $&skew
+    reset
+    tran 2p $stop 0 5p
+    meas tran charge_run integ i(vsense) from=$from to=$to
+    meas tran vctrl_run avg v(vctrl) from=$from to=$to
+    meas tran up_rise_run when v(up)=$threshold rise=1 from=$from
+    meas tran dn_rise_run when v(dn)=$threshold rise=1 from=$from
+    meas tran up_fall_run when v(up)=$threshold fall=1 from=$from
+    meas tran dn_fall_run when v(dn)=$threshold fall=1 from=$from
+    if trial = 0
+      meas tran pair_run avg i(vsense_test) from=4.5n to=5.5n
+      meas tran up_run avg i(vsense_test) from=21n to=22n
+    end
+
+    * results move to the constants plot; each is cleared first, so a failed measure leaves none
+    set run = $curplot
+    setplot const
+    unlet charge
+    unlet vctrl_held
+    unlet reset_delay
+    let charge = {$run}.charge_run
+    let vctrl_held = {$run}.vctrl_run
+    let reset_delay = min({$run}.up_fall_run, {$run}.dn_fall_run) - max({$run}.up_rise_run, {$run}.dn_rise_run)
+    if trial = 0
+      unlet up_current
+      unlet down_current
+      let up_current = {$run}.up_run
+      let down_current = up_current - {$run}.pair_run
+    end
+    destroy all
+
+    unlet skew_next
+    if trial = 0
+      let skew_next = skew + 40e-12
+    end
+    if trial = 1
+      unlet slope
+      let slope = (charge - charge_last)/(skew - skew_last)
+      if slope < 0.5*up_current | slope > 1.5*up_current
+        let broken = 1
+      end
+    end
+    if trial > 0 & broken = 0
+      let skew_next = skew - charge/slope
+      if abs(skew_next - skew) < 0.25e-12
+        let converged = 1
+      end
+    end
+    let skew_last = skew
+    let charge_last = charge
+    let skew = skew_next
+  end
+  let trial = trial + 1
+end
+
+if converged = 1
+  let static_phase = skew_next*1e12
+  echo "static_phase_ps = $&static_phase"
+else
+  echo "pfdcp: no zero of the pump charge found"
+end
+let reset_delay_ps = reset_delay*1e12
+let pump_mismatch = 100*(up_current - down_current)/(0.5*(up_current + down_current))
+let pump_up = up_current*1e6
+let pump_down = down_current*1e6
+echo "vctrl_v = $&vctrl_held"
+echo "reset_delay_ps = $&reset_delay_ps"
+echo "pump_mismatch_pct = $&pump_mismatch"
+echo "pump_up_ua = $&pump_up"
+echo "pump_down_ua = $&pump_down"
+.endc
+.end

@@ -1,0 +1,328 @@
+#!/usr/bin/env python3
+"""Reference spur: detector, pump and filter in lock on transistors, with the oscillator's measured gain."""
+import math
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from spice import SimulationError, corner_from_arguments, figures, need, run_ngspice  # noqa: E402
+
+DIVIDE = 32
+BANDS = 16
+SEARCH_VCTRL = 0.85
+VCTRL_LOW, VCTRL_HIGH = 0.40, 1.30
+DESIGN_GAIN = 100e6
+GAIN_SPAN = 0.1
+SETTLE_NS = 60
+COUNT_CYCLES = 24
+MAX_STEP_PS = 4
+TRIAL_SKEW_PS = 20
+SETTLE_CYCLES = 4
+RIPPLE_CYCLES = 5
+CLOCK_EDGE_PS = 80
+CLOCK_SOURCE_OHM = 1000
+LOAD_FF = 150
+WORKERS = 2
+
+
+# measurement
+def fourier_amplitude(time, values, frequency, start, cycles):
+    """Amplitude of the component at frequency over whole cycles from start.
+
+    The trend through the cycle means is taken out first, because a sine has zero mean over each of its
+    cycles while a drifting control voltage would otherwise leak into the sum.
+    """
+    if len(time) != len(values):
+        raise MeasureError("time and values differ in length")
+    if not (frequency > 0 and isinstance(cycles, int) and cycles >= 1):
+        raise MeasureError(f"no whole cycles to sum ({cycles} at {frequency} Hz)")
+    period = 1 / frequency
+    stop = start + cycles * period
+    if len(time) < 2 or time[0] > start or time[-1] < stop:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the data")
+    for i in range(1, len(time)):
+        if not time[i] > time[i - 1]:
+            raise MeasureError(f"time does not increase at sample {i}")
+    if any(math.isnan(v) or math.isinf(v) for v in values):
+        raise MeasureError("a value is not a number")
+
+    points = _window(time, values, start, stop)
+    if len(points) < 16 * cycles:
+        raise MeasureError(f"{len(points)} samples are too few for {cycles} cycles")
+
+    # trend through the cycle means
+    centres, means = [], []
+    for cycle in range(cycles):
+        low, high = start + cycle * period, start + (cycle + 1) * period
+        piece = _window([t for t, _ in points], [v for _, v in points], low, high)
+        centres.append(0.5 * (low + high))
+        means.append(_integral(piece, lambda t, v: v) / period)
+    if cycles > 1:
+        centre = sum(centres) / cycles
+        mean = sum(means) / cycles
+        slope = (sum((c - centre) * (m - mean) for c, m in zip(centres, means))
+                 / sum((c - centre) ** 2 for c in centres))
+    else:
+        centre, mean, slope = centres[0], means[0], 0.0
+    residual = [(t, v - mean - slope * (t - centre)) for t, v in points]
+
+    omega = 2 * math.pi * frequency
+    span = cycles * period
+    cosine = 2 / span * _integral(residual, lambda t, v: v * math.cos(omega * (t - start)))
+    sine = 2 / span * _integral(residual, lambda t, v: v * math.sin(omega * (t - start)))
+    return math.hypot(cosine, sine)
+
+
+def _window(time, values, start, stop):
+    """Samples between start and stop, with both ends interpolated."""
+    def at(t):
+        for i in range(1, len(time)):
+            if time[i] >= t:
+                share = (t - time[i - 1]) / (time[i] - time[i - 1])
+                return values[i - 1] + share * (values[i] - values[i - 1])
+        return values[-1]
+    inside = [(t, v) for t, v in zip(time, values) if start < t < stop]
+    return [(start, at(start))] + inside + [(stop, at(stop))]
+
+
+def _integral(points, integrand):
+    total = 0.0
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        total += 0.5 * (integrand(t0, v0) + integrand(t1, v1)) * (t1 - t0)
+    return total
+
+
+def spur_dbc(gain, amplitude, offset):
+    """Sideband of narrow-band FM: a ripple of amplitude on vctrl at offset, through gain in Hz/V."""
+    if not (gain > 0 and offset > 0):
+        raise MeasureError(f"gain {gain} Hz/V and offset {offset} Hz must be positive")
+    if not amplitude > 0:
+        raise MeasureError(f"ripple amplitude {amplitude} V is not positive")
+    return 20 * math.log10(gain * amplitude / (2 * offset))
+
+
+def search_band(frequency_of, target):
+    """Binary search from the MSB as the sequencer does it, then the nearer of c and c+1."""
+    counted = {}
+
+    def count(code):
+        if code not in counted:
+            counted[code] = frequency_of(code)
+        return counted[code]
+
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if count(code | bit) > target:
+            code |= bit
+    candidates = [c for c in (code, code + 1) if c < BANDS]
+    return min(candidates, key=lambda c: (abs(count(c) - target), c)), counted
+
+
+# decks
+def supplies(corner):
+    return f"""vvdd vdd 0 {corner.vdd}
+vvreg vreg 0 {corner.vreg}
+ven en 0 {corner.vdd}
+vlow low 0 0
+xbandgap vdd 0 en vbg bandgap
+xbias vdd 0 en ib_vco vdd ib_cp bias"""
+
+
+def oscillator(corner, code):
+    """The oscillator with its loads in the loop (div8 hangs behind the second div2 there)."""
+    bands = "\n".join(f"vband{bit} band{bit} 0 {((code >> bit) & 1) * corner.vdd}" for bit in range(4))
+    return f"""{bands}
+xvco vreg 0 vctrl band0 band1 band2 band3 ib_vco tankp tankn vco
+xoutbuf vreg 0 tankp tankn clk2g56_p clk2g56_n outbuf
+xtankbuf vreg 0 tankp tankn clk_div tankbuf
+xdiv2a vreg 0 clk_div clk_half div2
+xdiv2b vreg 0 clk_half clk_quarter div2
+xclkbuf vreg 0 clk_half clk1g28 clkbuf
+cload_p clk2g56_p 0 {LOAD_FF}f
+cload_n clk2g56_n 0 {LOAD_FF}f
+cload_1g28 clk1g28 0 {LOAD_FF}f"""
+
+
+def count_deck(corner, code, vctrl):
+    stop = SETTLE_NS + (COUNT_CYCLES + 2) / 2.0e9 * 1e9
+    return f"""oscillator count, band {code}, filter preset to {vctrl:.4f} V
+{corner.includes(top=False)}
+{supplies(corner)}
+
+* pump idle, filter preset by initial condition
+xcp vdd 0 low vdd low vdd vbg ib_cp vdd low low vcp cp
+xlpf 0 vcp vctrl lpf
+{oscillator(corner, code)}
+.ic v(vcp)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(tankp)=0.9 v(tankn)=0.6
+
+.control
+set num_threads=1
+tran 2p {stop:.2f}n 0 {MAX_STEP_PS}p
+let tank = v(tankp) - v(tankn)
+meas tran first_rise when tank=0 rise=1 from={SETTLE_NS}n
+meas tran last_rise when tank=0 rise={COUNT_CYCLES + 1} from={SETTLE_NS}n
+let f_osc = {COUNT_CYCLES}/(last_rise - first_rise)
+echo "f_osc = $&f_osc"
+.endc
+.end
+"""
+
+
+def ripple_deck(corner, code, vctrl, table):
+    period = 1 / corner.fref
+    edge = CLOCK_EDGE_PS * 1e-12
+    first = SETTLE_NS * 1e-9
+    trial_stop = first + 2.95 * period
+    stop = first + (SETTLE_CYCLES + RIPPLE_CYCLES + 0.2) * period
+    return f"""pump and filter in lock, band {code}, vctrl {vctrl:.4f} V
+{corner.includes(top=False)}
+.param skew=0
+{supplies(corner)}
+vicp0 icp0 0 {corner.vdd}
+
+* vreg clocks through the shifters, fb later than ref by skew; clocks start once the oscillator has settled
+vref ref_source 0 pulse(0 {corner.vreg} {first:.6e} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})
+rref ref_source ref_in {CLOCK_SOURCE_OHM}
+vfb fb_source 0 pulse(0 {corner.vreg} {{{first:.6e}+skew}} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})
+rfb fb_source fb_in {CLOCK_SOURCE_OHM}
+xshift_ref vreg vdd 0 ref_in ref lvlshift
+xshift_fb vreg vdd 0 fb_in fb lvlshift
+xbuffer_ref vdd 0 ref ref_buffered clkbuf
+xbuffer_fb vdd 0 fb fb_buffered clkbuf
+cload_ref ref_buffered 0 {LOAD_FF}f
+cload_fb fb_buffered 0 {LOAD_FF}f
+
+* detector, pump and filter, loaded by the oscillator's own control node
+xpfd vdd 0 ref fb up upb dn dnb pfd
+xcp vdd 0 up upb dn dnb vbg ib_cp icp0 low low pump cp
+vsense pump vcp 0
+xlpf 0 vcp vctrl lpf
+{oscillator(corner, code)}
+.ic v(vcp)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(tankp)=0.9 v(tankn)=0.6
+
+.control
+set num_threads=1
+
+* net charge of the third reference cycle at -20 and +20 ps; the secant's zero is the lock offset
+set from = "{first + 1.75 * period:.6e}"
+set to = "{first + 2.75 * period:.6e}"
+alterparam skew = -{TRIAL_SKEW_PS}e-12
+reset
+tran 2p {trial_stop:.6e} 0 {MAX_STEP_PS}p
+meas tran charge_early integ i(vsense) from=$from to=$to
+set run = $curplot
+setplot const
+unlet charge_low
+let charge_low = {{$run}}.charge_early
+destroy all
+
+alterparam skew = {TRIAL_SKEW_PS}e-12
+reset
+tran 2p {trial_stop:.6e} 0 {MAX_STEP_PS}p
+meas tran charge_late integ i(vsense) from=$from to=$to
+set run = $curplot
+setplot const
+unlet charge_high
+let charge_high = {{$run}}.charge_late
+destroy all
+
+unlet offset
+unlet slope
+let slope = (charge_high - charge_low)/{2 * TRIAL_SKEW_PS}e-12
+if slope > 100e-6 & slope < 1e-3
+  let offset = -{TRIAL_SKEW_PS}e-12 - charge_low/slope
+end
+let offset_ps = offset*1e12
+let slope_ua = slope*1e6
+echo "lock_offset_ps = $&offset_ps"
+echo "charge_slope_ua = $&slope_ua"
+
+alterparam skew = $&offset
+reset
+tran 2p {stop:.6e} 0 {MAX_STEP_PS}p
+set wr_singlescale
+set wr_vecnames
+wrdata {table} v(vctrl) v(vcp)
+.endc
+.end
+"""
+
+
+# runs
+def count_frequency(corner, code, vctrl, tag):
+    deck = corner.workdir / f"count_{tag}.sp"
+    deck.write_text(count_deck(corner, code, vctrl))
+    (frequency,) = need(figures(run_ngspice(deck)), ["f_osc"], deck)
+    return frequency
+
+
+def lock_point(corner, target):
+    """The band the search picks, and the gain and vctrl at lock from two counts around the estimate."""
+    code, counted = search_band(lambda c: count_frequency(corner, c, SEARCH_VCTRL, f"band{c}"), target)
+    estimate = SEARCH_VCTRL + (target - counted[code]) / DESIGN_GAIN
+    estimate = min(max(estimate, VCTRL_LOW + GAIN_SPAN), VCTRL_HIGH - GAIN_SPAN)
+    low, high = estimate - GAIN_SPAN, estimate + GAIN_SPAN
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        f_low, f_high = pool.map(lambda v: count_frequency(corner, code, v, f"gain{v:.3f}"), (low, high))
+    gain = (f_high - f_low) / (high - low)
+    if gain <= 0:
+        raise MeasureError(f"oscillator gain {gain / 1e6:.1f} MHz/V is not positive")
+    vctrl = low + (target - f_low) / gain
+    reached = VCTRL_LOW <= vctrl <= VCTRL_HIGH
+    return code, counted[code], gain, min(max(vctrl, VCTRL_LOW), VCTRL_HIGH), reached
+
+
+def ripple(corner, code, vctrl):
+    deck = corner.workdir / "ripple.sp"
+    table = corner.workdir / "ripple.txt"
+    deck.write_text(ripple_deck(corner, code, vctrl, table.name))
+    found = figures(run_ngspice(deck))
+    offset, slope = need(found, ["lock_offset_ps", "charge_slope_ua"], deck)
+    data = measure.read_table(table, ["time", "v(vctrl)"])
+    period = 1 / corner.fref
+    start = SETTLE_NS * 1e-9 + (SETTLE_CYCLES - 0.25) * period
+    amplitudes = [fourier_amplitude(data["time"], data["v(vctrl)"], harmonic * corner.fref, start,
+                                    harmonic * RIPPLE_CYCLES) for harmonic in (1, 2)]
+    stop = start + RIPPLE_CYCLES * period
+    window = _window(data["time"], data["v(vctrl)"], start, stop)
+    return offset, slope, amplitudes, _integral(window, lambda t, v: v) / (stop - start)
+
+
+def main(argv=None):
+    corner, _ = corner_from_arguments(__doc__, argv)
+    target = DIVIDE * corner.fref
+    try:
+        code, f_search, gain, vctrl, reached = lock_point(corner, target)
+        if not reached:
+            raise MeasureError(f"band {code} does not reach {target / 1e9:.4f} GHz inside the control window "
+                               f"(gain {gain / 1e6:.1f} MHz/V)")
+        offset, slope, (first, second), vctrl_mean = ripple(corner, code, vctrl)
+        report = {
+            "band": code,
+            "band_f_ghz": f_search / 1e9,
+            "kvco_mhz_per_v": gain / 1e6,
+            "lock_vctrl_v": vctrl,
+            "vctrl_mean_v": vctrl_mean,
+            "lock_offset_ps": offset,
+            "charge_slope_ua": slope,
+            "ripple_fref_uv": first * 1e6,
+            "ripple_2fref_uv": second * 1e6,
+            "spur_dbc": spur_dbc(gain, first, corner.fref),
+            "spur_2fref_dbc": spur_dbc(gain, second, 2 * corner.fref),
+        }
+    except (SimulationError, MeasureError) as error:
+        print(f"spur.py: {error}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report["ngspice_cpu_s"] = usage.ru_utime + usage.ru_stime
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
