@@ -1,35 +1,61 @@
 #!/usr/bin/env python3
-"""The closed loop on transistors: band choice, preset, a 2.5 us run, lock count and power."""
-import argparse
-import os
+"""The closed loop on transistors: band choice, preset, the loop run, lock count, power and the model comparison."""
 import re
 import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import measure  # noqa: E402
+import model_run  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spice import NUMERICS, SimulationError, figures, run_ngspice  # noqa: E402
+from spice import NUMERICS, TOP, SimulationError, corner_from_arguments, figures, run_ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-TOP = ROOT / "netlist" / "iglcgen.spice"
 BEHAVIOURAL_CELLS = ROOT / "benches" / "behavioural" / "cells.spice"
 BEHAVIOURAL_OSC = ROOT / "benches" / "behavioural" / "pll_osc.spice"
 
-RUN_NS = 2500
+N_DIV = 32
+BANDS = 16
+RUN_NS = 1100
 MAX_STEP_PS = 7.8
 START_ERROR_NS = 0.5
 LOCK_WINDOW_PS = 50
 POWER_WINDOW_NS = 500
-COUNT_START_NS = 60
-COUNT_CYCLES = 24
-VCTRL_SEARCH = 0.85
-VCTRL_LOW, VCTRL_HIGH = 0.40, 1.30
+STARTUP_NS = 45
+LIFT_WINDOW_NS = (1.0, 4.0)
+LIFT_WINDOW = tuple(t * 1e-9 for t in LIFT_WINDOW_NS)
 REF_EDGE_PS = 200
 REF_SOURCE_OHM = 50
 LOAD_FF = 150
-BANDS = 16
+VCTRL_LOW, VCTRL_HIGH = 0.40, 1.30
+BAND_VCTRL_V = 0.85
+DESIGN_GAIN = 100e6
+GAIN_SPAN_V = 0.1
+QUIET_PP_V = 0.02
+KICK_V = 0.05
+PRESET_HOLD_V = 0.1
+
+# with KLU and the default gmin the whole core's operating point at ff fails gmin and source stepping; a smaller
+# gmin lets source stepping converge there (doc/failures/loop-ff-operating-point.rst)
+SOLVER_GMIN = ".option gmin=1e-15"
+
+# the first count warms the regulator up, the others start from where it left off, the gain counts after
+# the oscillator's start has died down, and the settled count for the preset spans whole fb cycles, so the
+# dividers' own supply ripple averages out
+WARM_COUNT = dict(start_ns=300, cycles=64)
+SEARCH_COUNT = dict(start_ns=40, cycles=64)
+GAIN_COUNT = dict(start_ns=100, cycles=64)
+SETTLED_COUNT = dict(start_ns=150, cycles=256)
+
+# blocks whose quiet nodes are preset from the count before, and the nets between them. The regulator
+# recovers from the oscillator's start over about 0.7 us, so it needs the preset; the oscillator's own bias
+# nodes are left to the operating point, which puts them at their settled value once VREG and its bias
+# current are preset, whereas a mean taken from a count carries their slow start with it
+SETTLED_BLOCKS = {"xpll.xbandgap": "bandgap", "xpll.xbias": "bias", "xpll.xldo": "ldo"}
+SETTLED_NETS = ["xpll.vbg", "xpll.ib_vco", "xpll.ib_ldo", "xpll.ib_cp", "vreg"]
+
 
 # band choice, as the sequencer does it
 def search_band(frequency_of, target):
@@ -50,39 +76,101 @@ def search_band(frequency_of, target):
     return min(candidates, key=lambda c: (abs(count(c) - target), c)), counted
 
 
-def preset_vctrl(f_search, f_other, v_other, target):
-    """vctrl that puts the band on target, by a straight line through two measured points."""
-    if v_other == VCTRL_SEARCH:
+def gain_between(low, high):
+    """Oscillator gain from two (vctrl, frequency) counts."""
+    (v_low, f_low), (v_high, f_high) = sorted([low, high])
+    if v_high - v_low < 1e-3:
         raise MeasureError("two tuning points at one voltage")
-    gain = (f_other - f_search) / (v_other - VCTRL_SEARCH)
+    gain = (f_high - f_low) / (v_high - v_low)
     if gain <= 0:
         raise MeasureError(f"oscillator gain is {gain / 1e6:.1f} MHz/V, not positive")
-    vctrl = VCTRL_SEARCH + (target - f_search) / gain
-    return min(max(vctrl, VCTRL_LOW), VCTRL_HIGH), gain
+    return gain
+
+
+def preset_vctrl(point, gain, target):
+    """vctrl that puts the band on target, along the gain from a counted point, kept in the control window."""
+    vctrl, frequency = point
+    if gain <= 0:
+        raise MeasureError(f"oscillator gain is {gain / 1e6:.1f} MHz/V, not positive")
+    return min(max(vctrl + (target - frequency) / gain, VCTRL_LOW), VCTRL_HIGH)
 
 
 def band_bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
+def start_frequency_error(fb_edges, fref):
+    """Oscillator frequency less N fref, from the full fb periods after the first edge of a run."""
+    if len(fb_edges) < 3:
+        raise MeasureError(f"{len(fb_edges)} fb edges, at least 3 needed for the start frequency")
+    return N_DIV * measure.frequency(fb_edges[1:]) - N_DIV * fref
+
+
 # netlists
-class Setup:
-    def __init__(self, header, cells, workdir, vdd, vreg, fref, behavioural, fallback):
-        self.header = header
-        self.cells = cells
-        self.workdir = workdir
-        self.vdd = vdd
-        self.vreg = vreg
-        self.fref = fref
-        self.behavioural = behavioural
+def subckt_text(text, name):
+    found = re.search(rf"^\.subckt {name}\s.*?^\.ends\b[^\n]*\n", text, flags=re.S | re.M | re.I)
+    if not found:
+        raise SimulationError(f"no subcircuit {name} in the cell netlists")
+    return found.group(0)
+
+
+def internal_nodes(text, name):
+    """Nodes of a subcircuit that are not its ports, in the order they first appear."""
+    lines = re.sub(r"\n\+", " ", subckt_text(text, name)).lower().splitlines()
+    ports = set(lines[0].split()[2:])
+    nodes = []
+    for line in lines[1:]:
+        tokens = line.split()
+        if not tokens or tokens[0][0] in "*.":
+            continue
+        kind = tokens[0][0]
+        if kind == "x":
+            named = [i for i, token in enumerate(tokens) if "=" in token]
+            terminals = tokens[1:(named[0] if named else len(tokens)) - 1]
+        elif kind == "m":
+            terminals = tokens[1:5]
+        elif kind in "rclvidb":
+            terminals = tokens[1:3]
+        else:
+            raise SimulationError(f"{name}: device {tokens[0]} is not read")
+        for node in terminals:
+            if node not in ports and node != "0" and node not in nodes:
+                nodes.append(node)
+    return nodes
+
+
+class Bench:
+    """One corner's loop bench: its netlists, its decks and their ngspice runs."""
+
+    def __init__(self, corner, behavioural=(), fallback=False):
+        self.corner = corner
+        self.workdir = Path(corner.workdir)
+        self.behavioural = list(behavioural)
         self.fallback = fallback
         self.fit = None
+        self.tank_cm = None
+        self.cells = self.cell_text()
 
-    def kick(self, path):
-        """Unequal tank voltages that start the oscillator; a behavioural one needs none."""
+    @property
+    def vdd(self):
+        return self.corner.vdd
+
+    def cell_text(self):
+        text = Path(self.corner.cells).read_text()
+        for name in self.behavioural:
+            text = re.sub(rf"^\.subckt {name} .*?^\.ends\b[^\n]*\n", "", text, flags=re.S | re.M | re.I)
+        return text
+
+    def kick(self):
+        """Unequal tank voltages that start the oscillator; a behavioural one needs none. Once a count has
+        found the tank's common mode, the kick is split evenly about it, so that the coupling capacitors of
+        the varactor gates start with the charge they hold while the tank swings."""
         if "vco" in self.behavioural or self.fit:
             return ""
-        return f".ic v({path}.tankp)=0.9 v({path}.tankn)=0.6"
+        if self.tank_cm is None:
+            return ".ic v(xpll.xosc.tankp)=0.9 v(xpll.xosc.tankn)=0.6"
+        return (f".ic v(xpll.xosc.tankp)={self.tank_cm + KICK_V:.4f} "
+                f"v(xpll.xosc.tankn)={self.tank_cm - KICK_V:.4f}")
 
     def detector_clear(self):
         """Both detector flags start clear, with the evaluate nodes low so that a clock already high cannot set them."""
@@ -91,141 +179,189 @@ class Setup:
         return (f".ic v(xpll.xpfd.yu)={self.vdd} v(xpll.xpfd.yd)={self.vdd} "
                 f"v(xpll.xpfd.xu)=0 v(xpll.xpfd.xd)=0")
 
-    def cell_text(self):
-        text = Path(self.cells).read_text()
-        for name in self.behavioural:
-            text = re.sub(rf"^\.subckt {name} .*?^\.ends\b[^\n]*\n", "", text, flags=re.S | re.M | re.I)
-        return text
-
-    def includes(self):
-        cells = Path(self.workdir) / "cells.spice"
-        cells.write_text(self.cell_text())
-        lines = [f".include {self.header}", f".include {cells}"]
-        if self.behavioural:
-            behavioural = Path(self.workdir) / "behavioural.spice"
-            keep = []
-            for block in re.findall(r"^\.subckt .*?^\.ends[^\n]*\n", BEHAVIOURAL_CELLS.read_text(),
-                                    flags=re.S | re.M):
-                if block.split()[1] in self.behavioural:
-                    keep.append(block)
-            behavioural.write_text("".join(keep))
-            lines.append(f".include {behavioural}")
+    def top_text(self, idle):
         top = TOP.read_text()
+        if idle:
+            # the detector's fb input is held low, so the pump stays idle while fb runs into its other loads
+            top, found = re.subn(r"^(xpfd \S+ \S+ \S+ )fb_pfd ", r"\1vss ", top, flags=re.M)
+            if found != 1:
+                raise SimulationError(f"{TOP}: no single detector instance to idle")
         if self.fit:
             top = re.sub(r"^\.subckt pll_osc .*?^\.ends[^\n]*\n", "", top, flags=re.S | re.M)
-            fband, kvco = self.fit
-            top, found = re.subn(r"^(xosc .* pll_osc)$", rf"\1 fband={fband:.6e} kvco={kvco:.6e}", top, flags=re.M)
+            fband, kvco, vfit = self.fit
+            top, found = re.subn(r"^(xosc .* pll_osc)$", rf"\1 fband={fband:.6e} kvco={kvco:.6e} vfit={vfit:.4f}",
+                                 top, flags=re.M)
             if found != 1:
                 raise SimulationError(f"{TOP}: no single oscillator instance to replace")
+        return top
+
+    def includes(self, idle=False):
+        cells = self.workdir / "cells.spice"
+        cells.write_text(self.cells)
+        lines = [f".include {self.corner.header}", f".include {cells}"]
+        if self.behavioural:
+            behavioural = self.workdir / "behavioural.spice"
+            keep = [block for block in re.findall(r"^\.subckt .*?^\.ends[^\n]*\n", BEHAVIOURAL_CELLS.read_text(),
+                                                  flags=re.S | re.M)
+                    if block.split()[1] in self.behavioural]
+            behavioural.write_text("".join(keep))
+            lines.append(f".include {behavioural}")
+        if self.fit:
             lines.append(f".include {BEHAVIOURAL_OSC}")
-        (Path(self.workdir) / "top.spice").write_text(top)
-        lines.append(f".include {Path(self.workdir) / 'top.spice'}")
+        top = self.workdir / ("top_idle.spice" if idle else "top.spice")
+        top.write_text(self.top_text(idle))
+        lines.append(f".include {top}")
+        lines.append(NUMERICS)
         return "\n".join(lines)
 
+    def settled_nodes(self):
+        nodes = [f"{path}.{node}" for path, cell in SETTLED_BLOCKS.items() if cell not in self.behavioural
+                 for node in internal_nodes(self.cells, cell)]
+        return nodes + SETTLED_NETS
 
-# short count of one band at one vctrl, on the oscillator with its buffers and dividers
-def oscillator_deck(setup, code, vctrl):
-    bits = band_bits(code)
-    first = COUNT_START_NS
-    return f"""oscillator count
-{setup.includes()}
-{NUMERICS}
-vreg vreg 0 {setup.vreg}
-vvctrl vctrl 0 {vctrl}
-{"".join(f"vband{i} band{i} 0 {bit * setup.vdd}{chr(10)}" for i, bit in enumerate(bits))}
-xosc vreg 0 vctrl band0 band1 band2 band3 ib_vco clk2g56_p clk2g56_n clk1g28 fb_reg pll_osc
-ibias ib_vco 0 50u
-cload_p clk2g56_p 0 {LOAD_FF}f
-cload_n clk2g56_n 0 {LOAD_FF}f
-cload_1g28 clk1g28 0 {LOAD_FF}f
-{setup.kick("xosc")}
-.control
-set num_threads=1
-tran 2p {first + 12}n 0 4p
-let tank = v(xosc.tankp)-v(xosc.tankn)
-meas tran t_first when tank=0 rise=1 from={first}n
-meas tran t_last when tank=0 rise={COUNT_CYCLES + 1} from={first}n
-let f_osc = {COUNT_CYCLES}/(t_last-t_first)
-echo "f_osc = $&f_osc"
-.endc
-.end
-"""
-
-
-def count_frequency(setup, code, vctrl, tag):
-    deck = Path(setup.workdir) / f"count_{tag}.sp"
-    deck.write_text(oscillator_deck(setup, code, vctrl))
-    found = figures(run_ngspice(deck, deck.with_suffix(".log")))
-    if "f_osc" not in found:
-        raise SimulationError(f"{deck}: no frequency measured")
-    return found["f_osc"]
-
-
-# the whole loop
-def loop_deck(setup, code, vctrl, ref_delay, stop_ns, table):
-    bits = band_bits(code)
-    period = 1 / setup.fref
-    edge = REF_EDGE_PS * 1e-12
-    if ref_delay is None:
-        reference = "vref_src ref_src 0 0"
-    else:
-        reference = (f"vref_src ref_src 0 pulse(0 {setup.vdd} {ref_delay:.6e} {edge:.3e} {edge:.3e} "
-                     f"{period / 2 - edge:.6e} {period:.6e})")
-    return f"""closed loop
-{setup.includes()}
-{NUMERICS}
-vvdd vdd 0 {setup.vdd}
+    def circuit(self, code, hold, idle, reference, presets):
+        """The whole analog core with its loads, the band, pump code and enables from sources."""
+        vdd = self.vdd
+        bands = "".join(f"vband{i} band{i} 0 {bit * vdd}\n" for i, bit in enumerate(band_bits(code)))
+        preset = " ".join(f"v({node})={value:.5f}" for node, value in presets.items())
+        return f"""{self.includes(idle)}
+vvdd vdd 0 {vdd}
 {reference}
 rref_src ref_src ref_in {REF_SOURCE_OHM}
-{"".join(f"vband{i} band{i} 0 {bit * setup.vdd}{chr(10)}" for i, bit in enumerate(bits))}
-vicp0 icp0 0 {setup.vdd}
+{bands}vicp0 icp0 0 {vdd}
 vicp1 icp1 0 0
-vhold hold 0 0
-vldo_en ldo_en 0 {setup.vdd}
-vbias_en bias_en 0 {setup.vdd}
+vhold hold 0 {vdd if hold else 0}
+vldo_en ldo_en 0 {vdd}
+vbias_en bias_en 0 {vdd}
 xpll vdd 0 ref_in band0 band1 band2 band3 icp0 icp1 hold ldo_en bias_en
 + clk2g56_p clk2g56_n clk1g28 clk80m ref_pfd fb_pfd vctrl vreg iglcgen
 cload_p clk2g56_p 0 {LOAD_FF}f
 cload_n clk2g56_n 0 {LOAD_FF}f
 cload_1g28 clk1g28 0 {LOAD_FF}f
 cload_80m clk80m 0 {LOAD_FF}f
-.ic v(vctrl)={vctrl:.4f} v(xpll.vcp)={vctrl:.4f} v(xpll.xlpf.zero)={vctrl:.4f}
-{setup.detector_clear()}
-{setup.kick("xpll.xosc")}
+{".ic " + preset if preset else ""}
+{self.detector_clear()}
+{self.kick()}
 .option klu
+{SOLVER_GMIN}"""
+
+    def run(self, deck_name, text):
+        deck = self.workdir / deck_name
+        deck.write_text(text)
+        return run_ngspice(deck, deck.with_suffix(".log"))
+
+
+def filter_preset(vctrl):
+    return {"vctrl": vctrl, "xpll.vcp": vctrl, "xpll.xlpf.zero": vctrl}
+
+
+# frequency count on the whole core with the reference held: through the pump's hold path, or with the pump
+# idle and the filter preset; the time step is the loop run's, so both integrate the tank alike
+def count_deck(bench, code, vctrl, start_ns, cycles, state):
+    hold = vctrl is None
+    presets = dict(state) if hold else {**state, **filter_preset(vctrl)}
+    # bands run up to 15 % off the target, so the window leaves room for the slowest
+    stop_ns = start_ns + (cycles + 2) / (0.8 * N_DIV * bench.corner.fref) * 1e9
+    window = (f"meas tran t_first when tank=0 rise=1 from={start_ns}n\n"
+              f"meas tran t_last when tank=0 rise={cycles + 1} from={start_ns}n\n"
+              f"let f_osc = {cycles}/(t_last-t_first)\n"
+              f"echo \"f_osc = $&f_osc\"\n"
+              f"meas tran vctrl_mean avg v(vctrl) from=t_first to=t_last\n"
+              f"meas tran vreg_mean avg v(vreg) from=t_first to=t_last\n"
+              f"meas tran tank_cm avg tank_cm from=t_first to=t_last\n"
+              f"echo \"vctrl_mean = $&vctrl_mean\"\n"
+              f"echo \"vreg_mean = $&vreg_mean\"\n"
+              f"echo \"tank_cm = $&tank_cm\"\n")
+    for index, node in enumerate(bench.settled_nodes()):
+        window += (f"meas tran node_mean_{index} avg v({node}) from=t_first to=t_last\n"
+                   f"meas tran node_pp_{index} pp v({node}) from=t_first to=t_last\n"
+                   f"echo \"node_mean_{index} = $&node_mean_{index}\"\n"
+                   f"echo \"node_pp_{index} = $&node_pp_{index}\"\n")
+    return f"""oscillator count
+{bench.circuit(code, hold, not hold, "vref_src ref_src 0 0", presets)}
+.control
+set num_threads=1
+tran 2p {stop_ns:.1f}n 0 {MAX_STEP_PS}p
+let tank = v(xpll.xosc.tankp)-v(xpll.xosc.tankn)
+let tank_cm = (v(xpll.xosc.tankp)+v(xpll.xosc.tankn))/2
+{window}.endc
+.end
+"""
+
+
+class Count:
+    """Counts of one corner in sequence. Each starts the regulator and bias blocks from the quiet nodes
+    that the one before left, as they stay powered through the sequencer's search."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.state = {}
+
+    def __call__(self, code, vctrl, tag, start_ns, cycles):
+        """Frequency, mean vctrl and mean VREG of one band, held (vctrl None) or preset with the pump idle."""
+        bench = self.bench
+        deck = f"count_{tag}.sp"
+        found = figures(bench.run(deck, count_deck(bench, code, vctrl, start_ns, cycles, self.state)))
+        for name in ("f_osc", "vctrl_mean", "vreg_mean", "tank_cm"):
+            if name not in found:
+                raise SimulationError(f"{bench.workdir / deck}: no {name} measured")
+        if vctrl is not None and abs(found["vctrl_mean"] - vctrl) > PRESET_HOLD_V:
+            raise MeasureError(f"{bench.workdir / deck}: vctrl averaged {found['vctrl_mean']:.3f} V against a "
+                               f"preset of {vctrl:.3f} V, so the pump was not idle")
+        state = {}
+        for index, node in enumerate(bench.settled_nodes()):
+            mean, swing = found.get(f"node_mean_{index}"), found.get(f"node_pp_{index}")
+            if mean is None or swing is None:
+                raise SimulationError(f"{bench.workdir / deck}: no mean of {node}")
+            if swing < QUIET_PP_V:
+                state[node] = mean
+        self.state = state
+        bench.tank_cm = found["tank_cm"]
+        return found["f_osc"], found["vctrl_mean"], found["vreg_mean"]
+
+
+# the whole loop
+def loop_deck(bench, code, presets, ref_delay, stop_ns, table, idle=False):
+    period = 1 / bench.corner.fref
+    edge = REF_EDGE_PS * 1e-12
+    if ref_delay is None:
+        reference = "vref_src ref_src 0 0"
+    else:
+        reference = (f"vref_src ref_src 0 pulse(0 {bench.vdd} {ref_delay:.6e} {edge:.3e} {edge:.3e} "
+                     f"{period / 2 - edge:.6e} {period:.6e})")
+    return f"""closed loop
+{bench.circuit(code, False, idle, reference, presets)}
 .control
 set num_threads=1
 tran 2p {stop_ns}n 0 {MAX_STEP_PS}p
 set wr_singlescale
 set wr_vecnames
-wrdata {table} v(ref_pfd) v(fb_pfd) i(vvdd) v(vctrl) v(vreg)
+wrdata {table} v(ref_pfd) v(fb_pfd) i(vvdd) v(vctrl) v(vreg) v(xpll.vcp)
 .endc
 .end
 """
 
 
-def run_loop(setup, code, vctrl, ref_delay, stop_ns, tag):
-    deck = Path(setup.workdir) / f"loop_{tag}.sp"
-    table = Path(setup.workdir) / f"loop_{tag}.txt"
-    deck.write_text(loop_deck(setup, code, vctrl, ref_delay, stop_ns, table.name))
-    run_ngspice(deck, deck.with_suffix(".log"))
-    data = measure.read_table(table, ["time", "v(ref_pfd)", "v(fb_pfd)", "i(vvdd)", "v(vctrl)", "v(vreg)"])
-    threshold = setup.vdd / 2
+def run_loop(bench, code, presets, ref_delay, stop_ns, tag, idle=False):
+    table = bench.workdir / f"loop_{tag}.txt"
+    bench.run(f"loop_{tag}.sp", loop_deck(bench, code, presets, ref_delay, stop_ns, table.name, idle))
+    data = measure.read_table(table, ["time", "v(ref_pfd)", "v(fb_pfd)", "i(vvdd)", "v(vctrl)", "v(vreg)",
+                                      "v(xpll.vcp)"])
+    threshold = bench.vdd / 2
     return data, measure.rising_edges(data["time"], data["v(ref_pfd)"], threshold), \
         measure.rising_edges(data["time"], data["v(fb_pfd)"], threshold)
 
 
-def reference_path_delay(setup):
+def reference_path_delay(bench):
     """Delay from ref_in to the detector's input, on the receiver and shifter alone."""
-    deck = Path(setup.workdir) / "refpath.sp"
-    period = 1 / setup.fref
+    period = 1 / bench.corner.fref
     edge = REF_EDGE_PS * 1e-12
-    deck.write_text(f"""reference path delay
-{setup.includes()}
-{NUMERICS}
-vvdd vdd 0 {setup.vdd}
-vreg vreg 0 {setup.vreg}
-vref_src ref_src 0 pulse(0 {setup.vdd} 2n {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})
+    vdd = bench.vdd
+    text = bench.run("refpath.sp", f"""reference path delay
+{bench.includes()}
+vvdd vdd 0 {vdd}
+vreg vreg 0 {bench.corner.vreg}
+vref_src ref_src 0 pulse(0 {vdd} 2n {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})
 rref_src ref_src ref_in {REF_SOURCE_OHM}
 xrefrx vreg 0 ref_in ref_reg refrx
 xshift vreg vdd 0 ref_reg ref_pfd lvlshift
@@ -233,14 +369,14 @@ xpfd vdd 0 ref_pfd 0 up upb dn dnb pfd
 .control
 set num_threads=1
 tran 2p 20n 0 4p
-meas tran ref_delay trig v(ref_src) val={setup.vdd / 2} rise=2 targ v(ref_pfd) val={setup.vdd / 2} rise=2
+meas tran ref_delay trig v(ref_src) val={vdd / 2} rise=2 targ v(ref_pfd) val={vdd / 2} rise=2
 echo "ref_delay = $&ref_delay"
 .endc
 .end
 """)
-    found = figures(run_ngspice(deck, deck.with_suffix(".log")))
+    found = figures(text)
     if "ref_delay" not in found:
-        raise SimulationError(f"{deck}: no reference path delay")
+        raise SimulationError(f"{bench.workdir / 'refpath.sp'}: no reference path delay")
     return found["ref_delay"]
 
 
@@ -251,80 +387,144 @@ def first_feedback_edge(fb_edges, earliest):
     return later[0]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="run outside signoff at this corner (tt, ss, ff)")
-    parser.add_argument("--behavioural", default="", help="comma-separated cells replaced by behavioural ones")
-    parser.add_argument("--fallback", action="store_true", help="behavioural oscillator and dividers")
-    parser.add_argument("--stop-ns", type=float, default=RUN_NS)
-    parser.add_argument("--workdir", help="run folder outside signoff (default build/run/loop_CORNER)")
-    args = parser.parse_args(argv)
+def cpu_seconds():
+    total = 0.0
+    for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
-    if args.corner:
-        sys.path.insert(0, str(ROOT / "benches"))
-        from corner import CORNERS
-        corner = CORNERS[args.corner]
-        workdir = Path(args.workdir).resolve() if args.workdir else ROOT / "build" / "run" / f"loop_{args.corner}"
-        workdir.mkdir(parents=True, exist_ok=True)
-        cells = workdir / "all_cells.spice"
-        cells.write_text("".join(p.read_text() for p in sorted((ROOT / "build" / "xschem").glob("*.spice"))))
-        setup = Setup(ROOT / "build" / "corner" / f"{args.corner}.spice", cells, workdir,
-                      corner["vdd"], corner["vreg"], corner["fref"], [], args.fallback)
-    else:
-        env = os.environ
-        try:
-            setup = Setup(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"],
-                          float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VREG"]), float(env["SIGNOFF_FREF"]),
-                          [], args.fallback)
-        except KeyError as missing:
-            sys.exit(f"loop.py: {missing} is not set; give --corner to run outside signoff")
-    setup.behavioural = [name for name in args.behavioural.split(",") if name]
+
+def choose_band(counter, target, report):
+    """Band search through the hold path, then a gain from two short counts near the expected lock value."""
+    held = {}
+
+    def frequency_of(code):
+        timing = WARM_COUNT if not held else SEARCH_COUNT
+        held[code] = counter(code, None, f"band{code}", **timing)
+        return held[code][0]
+
+    code, _ = search_band(frequency_of, target)
+    f_hold, v_hold = held[code][0], held[code][1]
+    guess = min(max(v_hold + (target - f_hold) / DESIGN_GAIN, VCTRL_LOW + GAIN_SPAN_V / 2),
+                VCTRL_HIGH - GAIN_SPAN_V / 2)
+    points = []
+    # the gain is taken against the presets, because the oscillator's start lifts vctrl for tens of
+    # nanoseconds, alike in both counts
+    for side, vctrl in (("low", guess - GAIN_SPAN_V / 2), ("high", guess + GAIN_SPAN_V / 2)):
+        f_osc, _, _ = counter(code, vctrl, f"band{code}_{side}", **GAIN_COUNT)
+        points.append((vctrl, f_osc))
+    gain = gain_between(*points)
+    nearer = min(points, key=lambda point: abs(point[1] - target))
+    report.update(band=code, vctrl_hold_v=v_hold, band_hold_ghz=f_hold / 1e9, kvco_mhz_per_v=gain / 1e6)
+    return code, gain, preset_vctrl(nearer, gain, target)
+
+
+def model_error(corner, code, gain, settled, vctrl, freq0, errors):
+    """The model's step response from the run's own start against the run's, and the largest difference in
+    percent of the step. The pump and filter come from the block fits of this corner, the band's gain from
+    the loop bench's counts."""
+    f_settled, v_settled = settled
+    # one ngspice run at a time, since CI runs the three corners of this bench side by side
+    blocks.WORKERS = 1
+    params = blocks.measure(corner)
+    params["band_kvco_hz_per_v"][code] = gain
+    params["band_f_hz"][code] = f_settled + gain * (BAND_VCTRL_V - v_settled)
+    start = errors[0][0]
+    transistor = [(time - start, error) for time, error in errors]
+    model = model_run.step_response(params, Path(corner.workdir) / "model_step", code, vctrl, errors[0][1], freq0,
+                                    len(errors))
+    return measure.model_error_pct(transistor, model, errors[0][1])
+
+
+def bench(corner, stop_ns=RUN_NS, behavioural=(), fallback=False, model=True):
+    """Every figure of the loop bench at one corner, by name."""
+    cpu_start = cpu_seconds()
+    print(f"loop bench at {corner.name}: counts, start-up and loop runs of the schematic in {corner.workdir}, "
+          f"model_error_pct against the real-number model started from the loop run's first cycle")
+    loop = Bench(corner, behavioural, fallback)
+    fref = corner.fref
+    target = N_DIV * fref
+    report = {}
+
+    counter = Count(loop)
+    code, gain, estimate = choose_band(counter, target, report)
+    f_settled, v_settled, vreg_settled = counter(code, estimate, f"band{code}_settled", **SETTLED_COUNT)
+    state = counter.state
+    vctrl = preset_vctrl((v_settled, f_settled), gain, target)
+    report.update(band_settled_ghz=f_settled / 1e9, vctrl_settled_v=v_settled, vreg_settled_v=vreg_settled,
+                  vctrl_preset_v=vctrl, preset_nodes=len(state), counts_cpu_s=cpu_seconds() - cpu_start)
+
+    # the fallback settles on the oscillator and dividers fitted by the counts just made
+    if fallback:
+        loop.fit = (f_settled, gain, v_settled)
+        report["behavioural_oscillator"] = 1
+    presets = {**state, **filter_preset(vctrl)}
+
+    # the oscillator's start moves charge from the varactor wells into vctrl and vcp, which would lift
+    # them by tens of millivolts for the first 50 ns; a first idle start measures that lift and the
+    # presets of vctrl and vcp take it off, so that the loop run starts as from a running oscillator
+    lifted, _, _ = run_loop(loop, code, presets, None, LIFT_WINDOW_NS[1], "lift", idle=True)
+    lift_vctrl = measure.mean_over(lifted["time"], lifted["v(vctrl)"], *LIFT_WINDOW) - vctrl
+    lift_vcp = measure.mean_over(lifted["time"], lifted["v(xpll.vcp)"], *LIFT_WINDOW) - vctrl
+    presets.update({"vctrl": vctrl - lift_vctrl, "xpll.vcp": vctrl - lift_vcp})
+    report.update(start_lift_vctrl_mv=lift_vctrl * 1e3, start_lift_vcp_mv=lift_vcp * 1e3)
+
+    # the loop's own deck with the reference held gives the first fb edge, since the dividers' state at the
+    # operating point differs from deck to deck, and the deck with the pump idle gives the oscillator's
+    # frequency as the loop run starts it
+    ref_delay = reference_path_delay(loop)
+    _, _, fb_edges_start = run_loop(loop, code, presets, None, STARTUP_NS, "start")
+    _, _, fb_edges_idle = run_loop(loop, code, presets, None, STARTUP_NS, "idle", idle=True)
+    freq0 = start_frequency_error(fb_edges_idle, fref)
+    report["start_frequency_error_ppm"] = freq0 / target * 1e6
+    t_fb = first_feedback_edge(fb_edges_start, 1.5e-9 + ref_delay + START_ERROR_NS * 1e-9)
+    source_delay = t_fb - START_ERROR_NS * 1e-9 - ref_delay - REF_EDGE_PS * 1e-12 / 2
+
+    run_start = cpu_seconds()
+    data, ref_edges, fb_edges = run_loop(loop, code, presets, source_delay, stop_ns, "run")
+    report["run_cpu_s"] = cpu_seconds() - run_start
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    stop = data["time"][-1]
+    report["run_ns"] = stop * 1e9
+    report["start_error_ps"] = errors[0][1] * 1e12
+    report["final_error_ps"] = errors[-1][1] * 1e12
+    report["lock_cycles"] = measure.lock_cycles(ref_edges, fb_edges, LOCK_WINDOW_PS * 1e-12)
+    if not loop.fit:
+        current = [-i for i in data["i(vvdd)"]]
+        report["power_mw"] = measure.average_power(data["time"], current, corner.vdd,
+                                                   stop - POWER_WINDOW_NS * 1e-9, stop) * 1e3
+    last_cycle = (ref_edges[-1] - 1 / fref, ref_edges[-1])
+    report["vreg_v"] = measure.mean_over(data["time"], data["v(vreg)"], *last_cycle)
+    report["vctrl_final_v"] = measure.mean_over(data["time"], data["v(vctrl)"], *last_cycle)
+    if model and not loop.fit:
+        model_start = cpu_seconds()
+        report["model_error_pct"] = model_error(corner, code, gain, (f_settled, v_settled), vctrl, freq0, errors)
+        report["model_cpu_s"] = cpu_seconds() - model_start
+    report["loop_cpu_s"] = cpu_seconds() - cpu_start
+    return report
+
+
+def main(argv=None):
+    def options(parser):
+        parser.add_argument("--behavioural", default="", help="comma-separated cells replaced by behavioural ones")
+        parser.add_argument("--fallback", action="store_true", help="behavioural oscillator and dividers")
+        parser.add_argument("--stop-ns", type=float, default=RUN_NS)
+        parser.add_argument("--no-model", action="store_true", help="leave out the comparison with the model")
 
     try:
-        report = run(setup, args.stop_ns)
-    except (SimulationError, MeasureError) as error:
+        corner, args = corner_from_arguments(__doc__, argv, options)
+    except SimulationError as error:
+        sys.exit(f"loop.py: {error}")
+    behavioural = [name for name in args.behavioural.split(",") if name]
+    try:
+        report = bench(corner, args.stop_ns, behavioural, args.fallback, not args.no_model)
+    except (SimulationError, MeasureError, blocks.FitError, model_run.ModelError) as error:
         print(f"loop.py: {error}", file=sys.stderr)
         return 1
     for name, value in report.items():
         print(f"{name} = {value:.6g}")
     return 0
-
-
-def run(setup, stop_ns):
-    target = 32 * setup.fref
-    report = {}
-    code, counted = search_band(lambda c: count_frequency(setup, c, VCTRL_SEARCH, f"band{c}"), target)
-    f_search = counted[code] if code in counted else count_frequency(setup, code, VCTRL_SEARCH, f"band{code}")
-    v_other = VCTRL_SEARCH + (0.2 if target > f_search else -0.2)
-    f_other = count_frequency(setup, code, v_other, f"band{code}_tune")
-    vctrl, gain = preset_vctrl(f_search, f_other, v_other, target)
-    report.update(band=code, band_f_ghz=f_search / 1e9, kvco_mhz_per_v=gain / 1e6, vctrl_preset_v=vctrl)
-
-    # the fallback settles on the oscillator and dividers fitted by the two counts just made
-    if setup.fallback:
-        setup.fit = (f_search, gain)
-        report["behavioural_oscillator"] = 1
-
-    ref_delay = reference_path_delay(setup)
-    _, _, fb_edges = run_loop(setup, code, vctrl, None, 30, "start")
-    t_fb = first_feedback_edge(fb_edges, 1.5e-9 + ref_delay + START_ERROR_NS * 1e-9)
-    source_delay = t_fb - START_ERROR_NS * 1e-9 - ref_delay - REF_EDGE_PS * 1e-12 / 2
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    data, ref_edges, fb_edges = run_loop(setup, code, vctrl, source_delay, stop_ns, "run")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    errors = measure.phase_errors(ref_edges, fb_edges)
-    stop = data["time"][-1]
-    report["start_error_ps"] = errors[0][1] * 1e12
-    report["final_error_ps"] = errors[-1][1] * 1e12
-    report["lock_cycles"] = measure.lock_cycles(ref_edges, fb_edges, LOCK_WINDOW_PS * 1e-12)
-    if not setup.fit:
-        current = [-i for i in data["i(vvdd)"]]
-        report["power_mw"] = measure.average_power(data["time"], current, setup.vdd,
-                                                   stop - POWER_WINDOW_NS * 1e-9, stop) * 1e3
-    report["vreg_v"] = sum(data["v(vreg)"][-100:]) / 100
-    report["loop_cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return report
 
 
 if __name__ == "__main__":

@@ -109,3 +109,47 @@ def frequency(edges):
     if len(edges) < 2:
         raise MeasureError("fewer than two edges")
     return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def model_error_pct(transistor, model, step):
+    """Largest difference between two phase-step responses, one (time, error) pair a reference cycle, as a
+    percentage of the step; each response's times count from its own first cycle."""
+    if not transistor or not model:
+        raise MeasureError("an empty response")
+    if len(transistor) != len(model):
+        raise MeasureError(f"{len(transistor)} transistor cycles against {len(model)} model cycles")
+    if len(transistor) < 2:
+        raise MeasureError("fewer than two cycles to compare")
+    values = [value for pair in transistor + model for value in pair] + [step]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("a response value is not a number")
+    if step == 0:
+        raise MeasureError("zero step")
+    period = (transistor[-1][0] - transistor[0][0]) / (len(transistor) - 1)
+    if period <= 0:
+        raise MeasureError("the transistor cycles do not advance in time")
+    worst = 0.0
+    for (t_transistor, e_transistor), (t_model, e_model) in zip(transistor, model):
+        if abs((t_transistor - transistor[0][0]) - (t_model - model[0][0])) > 0.1 * period:
+            raise MeasureError(f"model cycle at {t_model * 1e9:.2f} ns is not the transistor cycle at "
+                               f"{t_transistor * 1e9:.2f} ns")
+        worst = max(worst, abs(e_transistor - e_model))
+    return 100 * worst / abs(step)
+
+
+def mean_over(time, signal, start, stop):
+    """Time average of a sampled signal between start and stop, by the trapezoidal rule."""
+    if not start < stop:
+        raise MeasureError("empty averaging window")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"averaging window {start:.3g} to {stop:.3g} s lies outside the run")
+    area = 0.0
+    for i in range(1, len(time)):
+        t0, t1 = max(time[i - 1], start), min(time[i], stop)
+        if t1 <= t0:
+            continue
+        span = time[i] - time[i - 1]
+        v0 = signal[i - 1] + (signal[i] - signal[i - 1]) * (t0 - time[i - 1]) / span
+        v1 = signal[i - 1] + (signal[i] - signal[i - 1]) * (t1 - time[i - 1]) / span
+        area += 0.5 * (v0 + v1) * (t1 - t0)
+    return area / (stop - start)

@@ -9,8 +9,10 @@ three cases. The tables below keep the result: the failing case, its severity, t
 or the reason for none, and the test or run that covers it now. Where the covering part is not built yet,
 the row names its entry in ``signoff/pending``, which is the list of what is still open.
 
-Runs named here are made by ``make blocks`` (the block decks in ``benches/blocks``, schematic netlists at the
-typical corner) and by the loop bench ``benches/loop.py``. Every figure below comes from the schematic.
+Runs named here are the sign-off benches (``signoff sim signoff/iglcgen.toml BENCH --corner CORNER``), the
+block decks of ``make blocks`` (schematic netlists at the typical corner) and the loop bench
+``benches/loop.py``. Every figure below comes from the schematic, or from the model fitted to schematic block
+runs where the row says so.
 
 First review
 ------------
@@ -31,16 +33,17 @@ First review
      - Filter resized on the exact third-order transfer (R 7.5 kOhm, C1 100 pF, C2 0.3 pF, R3 2.5 kOhm, C3 0.9 pF
        in all). The oscillator testbench then measured 1.01 pF on the control node, so the filter keeps no MIM at
        vctrl and C3 is the varactors alone (``doc/failures/lpf-c3-varactor.rst``).
-     - Control-node capacitance: ``benches/blocks/vco.sp`` (``c_vctrl``). The phase-margin row over band codes
-       and the model test that moves C3 from 0.7 to 1.1 pF wait for the model (``iglcgen:spec:phase_margin``).
+     - ``phase_margin`` at every corner, from the model bench's measured gain of every code and its measured
+       C3 (1.45 pF at tt, 1.44 at ss, 1.45 at ff): least margin 67.4, 67.7 and 67.2 degrees. No test moves C3
+       from 0.7 to 1.1 pF yet; ``tests/test_noise.py`` holds the plan's hand case and a C1 cut to a tenth.
    * - 2
      - A pump current from a beta-multiplier makes Icp x R follow 1/(mu R), 2.2 to 1 over temperature, and the
        margin fell to 50 degrees at ss and ff.
      - serious
      - The pump's unit current is vbg across a res_high_po of the filter R's type and width (1 um by 21.92 um,
        7.5 kOhm), forced by an amplifier in ``cells/cp.sch``.
-     - ``benches/blocks/pfdcp.sp`` gives 398.5 uA at vctrl 0.85 V (tt). Icp x R at each corner is for the model
-       bench (``iglcgen:spec:phase_margin``).
+     - The model bench prints Icp x R at every corner: 2.93 V at tt, 2.87 V at ss and 2.95 V at ff, while the
+       pump current itself runs from 321 to 470 uA.
    * - 3
      - At the slow corner the regulator had no headroom in the ripple trough, rejection fell near 0 dB and
        supply-induced jitter reached 12 to 40 ps peak-to-peak.
@@ -56,24 +59,30 @@ First review
      - serious
      - A fifth window counts whichever of c and c+1 was not counted and keeps the nearer. Each band tunes
        at least 1.5 % either side of its 0.85 V frequency.
-     - The loop bench picks its band by the same search (``tests/test_loop.py`` covers both ends, both orders
-       of nearness and the count of windows). ``benches/blocks/vco.sp`` gives -1.9/+2.1 % at code 0 and
-       -1.5/+1.6 % at code 15 (tt). The logic cases wait for the logic (``logic``).
+     - pll_ctrl's search and the logic bench's cases at both ends of the reference range, at codes 0 and 15,
+       and with the target beyond the last band (FAIL with cal_fail, never lock). The loop bench picks its band
+       by the same search (``tests/test_loop.py``). The osc bench prints each band's tuning either side of
+       0.85 V: least 1.50 % at tt, 1.37 % at ss and 1.31 % at ff, short of the plan's 1.5 % at ss and ff
+       (``doc/failures/vco-band-tuning.rst``). Earlier, ``benches/blocks/vco.sp`` gave -1.9/+2.1 % at code 0 and
+       -1.5/+1.6 % at code 15 (tt).
    * - 5
      - Gray samples on the reference's rising edge are ambiguous in lock, so a slipping loop set lock, lost it
        and relocked, and the failing calibration never reached FAIL.
      - serious
      - fb count sampled on the falling edge of ref_in. Lock after 512 clean cycles, lol on the first slip,
        FAIL on a second loss within 4,096 cycles.
-     - Not built. The logic bench cases (target out of reach, one forced slip) wait for the logic
-       (``logic``, ``iglcgen:spec:logic_bench``).
+     - Logic bench: a loop pinned at its rail 0.3 % off frequency reaches FAIL by the ACQUIRE timeout and never
+       sets lock; one forced slip sets lol, which holds through relock until LOLCLR; a second slip within
+       4,096 cycles enters FAIL. The planted fault that samples the Gray count on the rising edge is caught
+       (``tests/faults/fault_logic.patch``).
    * - 6
      - A 3 mA core gave 0.70 to 0.75 V differential peak at ss once the coil's 265 Ohm was loaded.
      - serious
      - 4.5 mA in the core, within the 12 mA regulator rating.
      - ``benches/blocks/vco.sp``: 1.09 V differential peak at 4.50 mA (tt, code 8, vctrl 0.85 V,
        ``amplitude_diff_peak``). ``benches/blocks/div2.sp``: tankbuf and div2 divide to 4.8 GHz from a 0.4 V
-       swing (tt). The other corners wait for the oscillator bench (``iglcgen:spec:range_low``).
+       swing (tt). The osc bench prints the least amplitude over the codes at every corner: 1.00 V at tt,
+       0.90 V at ss and 1.07 V at ff. div2 at the corners waits for its bench (``iglcgen:spec:div2_fmax``).
    * - 7
      - refrx on the 1.8 V rail moved its trip point with the ripple, 1.2 ps peak-to-peak for a 110 ps edge.
      - serious with 3, minor alone
@@ -85,31 +94,32 @@ First review
      - An ACQUIRE timeout of 4,096 cycles let lock or FAIL appear after 72 us.
      - minor
      - Timeout of 1,024 cycles.
-     - Not built (``logic``, ``iglcgen:spec:lock_time``).
+     - ``lock_time`` at every corner (28.9 to 30.1 us, model), and the logic bench's time to FAIL
+       (36.7 us in the pinned case, 23.0 us beyond the last band).
    * - 9
      - The static phase error was budgeted at typical only. At ss a 250 ps reset delay and 5 % mismatch gave
        12.5 ps.
      - minor
      - Reset delay at most 200 ps and mismatch at most 3 % at every corner, and a row without mismatch at
        every corner.
-     - ``benches/blocks/pfdcp.sp`` (tt): reset delay 135 to 145 ps, mismatch within 0.52 %, static phase error
-       -11.2 ps at 0.45 V, 3.9 ps at 0.85 V, 1.9 ps at 1.25 V. The corner and mismatch rows wait for the pfdcp
-       bench (``iglcgen:spec:static_phase``, ``iglcgen:spec:static_phase_corners``).
+     - ``static_phase`` (20 samples at tt, worst 3 sigma -25.2 ps at 0.45 V) and ``static_phase_corners``
+       (-22.6 to 9.3 ps over the corners). Reset delay at most 190 ps (ss) and mismatch within 2.4 % over the
+       corners, printed by the pfdcp bench.
    * - 10
      - 500 nV/rtHz of regulator noise at 20 MHz/V of pushing gave 0.64 ps.
      - minor
      - Pushing at most 6 MHz/V.
      - ``benches/blocks/ldo.sp``: 417 nV/rtHz at 100 kHz, 55 at 1 MHz. ``benches/blocks/vco.sp``: pushing
-       -29.5 MHz/V, which misses the 6 MHz/V target (``doc/failures/vco-tail-headroom.rst``). The jitter row
-       waits for the noise budget (``iglcgen:spec:integrated_jitter``).
+       -29.5 MHz/V, which misses the 6 MHz/V target (``doc/failures/vco-tail-headroom.rst``). The noise budget
+       prints each source: the regulator's share is 0.19 ps at tt, but the bias block's 2.35 ps misses the
+       row (``iglcgen:spec:integrated_jitter``).
    * - 11
      - A 4 us loop run at up to 20 minutes a corner, with a 1.5 ns start error that threw the pump node 0.45 V.
      - minor
      - 2.5 us run with a 0.5 ns start error, timed at one corner before it enters CI, and the two-run form
        for a corner over 30 minutes.
-     - The loop bench: 2.5 us at tt with a 0.5 ns start error (496 ps
-       measured at the first edge), 119 lock cycles, 2,381 s of CPU time, recorded in the README. Each corner
-       takes over 30 minutes, so the two-run form is still to be built (``iglcgen:spec:lock_corners``).
+     - The loop bench: a 0.5 ns start error (500 ps measured at the first edge at tt, 507 ps at ss) and a run
+       cut to 1.1 us, 1,576 s of CPU in all at tt, so no corner needs the two-run form (finding 15).
 
 Second review
 -------------
@@ -149,3 +159,106 @@ Second review
      - A second configuration of kind analog for tankbuf and div2, holding div2_fmax on the extracted
        netlist, and that netlist for the first divider in the loop bench.
      - Not built yet: nothing is drawn (``div2_layout``).
+
+Review of the first loop
+------------------------
+
+The first closed loop was read as a whole at a design review: the netlists of every leaf, the lock transients at
+tt and ss, the block figures and the pending list. Findings 18 to 22 came from a further reading of the changed
+plan. Figures below are from the schematic; each names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 12
+     - The detector inputs do not move together with VREG: the fb path moves by -1310 ps/V, the reference path
+       by -82 ps/V, which with the regulator's rejection and the oscillator's pushing gives up to 6.3 ps
+       peak-to-peak for a 30 mV ripple.
+     - serious
+     - fb retimed by the 1.28 GHz clock before its shifter, a matched delay in refrx, equal shifter loads;
+       paths within 150 ps/V of VREG and 15 ps/V of VDD; pushing at most 5 MHz/V.
+     - Not built yet (``case_path_delay``, ``case_fb_retiming``, ``iglcgen:spec:supply_jitter``,
+       ``case_supply_bench``).
+   * - 13
+     - The slow corner did not lock: the band count was made with an ideal source at vctrl 60 ns after a start,
+       and the preset missed the lock value by 0.15 V.
+     - serious
+     - Counts hold vctrl through the pump's hold path and the filter, with the bias block and the regulator
+       driving the oscillator, at the loop run's time step; the oscillator's varactor gate bias was made stiff
+       so that it settles within 0.02 % by 60 ns (``doc/failures/vco-start-settling.rst``); the rest of the
+       gap is in ``doc/failures/loop-ss-preset.rst``.
+     - ``lock_corners`` at ss in CI. The loop bench at ss (1.1 us, ``benches/loop.py --corner ss``) held 76
+       cycles with the model within 9.5 %; the 2.5 us run held 191. The five differences between the old count
+       and the loop (the count's start, the ideal 50 uA bias, the 1.425 V VREG source, the count's time step
+       and the ideal source at vctrl) add up to the whole 0.15 V. The osc bench prints the frequency 60 and
+       300 ns after every start (``start_error_pct``, 0.007 % at tt, 0.009 % at ss). At ff the whole core finds
+       no operating point with KLU and the default gmin (``doc/failures/loop-ff-operating-point.rst``).
+   * - 14
+     - The regulator has 40 degrees of margin at no load, a 2 to 10 mA step drops VREG to 0.74 V, and VREG sags
+       140 mV for 0.3 us when the oscillator starts.
+     - serious
+     - Margin of the regulator's loop at least 45 degrees from 0 to 12 mA at every corner, VREG back within 1 %
+       in 1 us after the oscillator starts.
+     - Not built yet (``case_regulator_loop``, ``regulator_characterisation``). The loop bench's counts see
+       the sag and wait for it (``doc/failures/loop-ss-preset.rst``).
+   * - 15
+     - The loop bench took 40 minutes of CPU a corner and CI 54 minutes.
+     - moderate
+     - A transistor run cut to what the 0.5 ns step needs to settle and hold 40 cycles.
+     - The loop bench prints ``loop_cpu_s``: 1,576 s at tt and 1,292 s at ss for the 1.1 us form, counts and
+       model comparison included. The 2.5 us runs are ``make loop-full`` (2,238 s at tt, 1,921 s at ss). The
+       CI time is recorded in the README.
+   * - 16
+     - The leaf schematics were grids of devices joined by labels, with no wire.
+     - moderate
+     - Leaves drawn with wires, devices placed by function.
+     - vco, lpf, pfd and cp are redrawn; ``tests/test_redraw.py`` compares each with its netlist before the
+       redraw by netgen (the vco's reference carries its settling change). The other ten are still grids
+       (``schematics_readable``).
+   * - 17
+     - The detector's dynamic nodes and reset delay were measured at tt only.
+     - minor
+     - No change; the pfdcp bench runs at every corner.
+     - ``static_phase_corners`` at every corner: -22.6 to 9.3 ps at ss. The pfdcp bench prints the reset
+       delay at every corner (138 to 145 ps at tt, 182 to 190 ps at ss, 107 to 114 ps at ff). At ss and
+       0.45 V the error is beyond the plan's 20 ps share and 20 mismatch samples there, run outside the rows,
+       reach -44 ps at 3 sigma (``case_static_phase_ss``).
+   * - 18
+     - A flop on the 1.28 GHz clock fed straight from div8 has no safe edge over corners.
+     - serious
+     - div8's output retimed first by its own 640 MHz clock, then by the 1.28 GHz clock.
+     - Not built yet (``case_fb_retiming``).
+   * - 19
+     - The supply budget's shares added up to 3.8 ps, not 2 ps.
+     - serious
+     - Shares re-derived: pushing 5 MHz/V, VREG difference 150 ps/V, VDD difference 15 ps/V, pump 0.2 ps.
+     - Not built yet (``iglcgen:spec:supply_jitter``, ``case_supply_bench``).
+   * - 20
+     - The hold path only gives 0.85 V, so it can neither preset the loop nor sweep the oscillator bench.
+     - serious
+     - The search holds through the hold path, the preset sets the filter's capacitors by initial condition, the
+       oscillator bench drives the filter's input through a kit resistor.
+     - The loop bench's counts (``benches/loop.py``) and the osc bench (``benches/osc.py``, res_high_po into
+       vcp with the filter preset). The model bench measures the hold path: 0.84 V at tt, 0.80 V at ss and
+       0.89 V at ff, because its divider runs from VDD.
+   * - 21
+     - A preset 0.1 % off leaves a phase tail that decays with R x C1, and a model started from the preset vctrl
+       has no such tail.
+     - serious
+     - Counts read the settled oscillator to 0.02 %, and the model starts from the run's measured phase and
+       frequency error.
+     - The loop bench's counts read the settled core at the run's time step, and ``model_error_pct`` starts
+       the model from the run's first phase error and the frequency error of its first cycles: 7.8 % at tt and
+       9.5 % at ss, against 20 %.
+   * - 22
+     - The two-run form gives no transistor step response.
+     - serious
+     - A third run of the whole transistor loop for the comparison.
+     - Not needed: the loop bench is one transistor run of 1.1 us from the 0.5 ns start at every corner, and
+       the model is compared with that run.

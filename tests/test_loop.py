@@ -6,6 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from spice import Corner  # noqa: E402
 
 
 def bands(top=2.80e9, step=0.0115):
@@ -44,22 +45,59 @@ def test_search_counts_few_bands():
     assert len(set(counted)) == len(counted)
 
 
+def test_gain_from_two_counts_in_either_order():
+    assert loop.gain_between((0.95, 2.55e9), (1.05, 2.57e9)) == pytest.approx(200e6)
+    assert loop.gain_between((1.05, 2.57e9), (0.95, 2.55e9)) == pytest.approx(200e6)
+
+
+def test_gain_refuses_a_falling_or_degenerate_pair():
+    with pytest.raises(MeasureError, match="not positive"):
+        loop.gain_between((0.95, 2.57e9), (1.05, 2.55e9))
+    with pytest.raises(MeasureError, match="one voltage"):
+        loop.gain_between((0.95, 2.55e9), (0.95, 2.57e9))
+
+
 def test_preset_lands_on_the_target_either_side():
-    vctrl, gain = loop.preset_vctrl(2.55e9, 2.57e9, 1.05, 2.56e9)
-    assert gain == pytest.approx(100e6)
-    assert vctrl == pytest.approx(0.95)
-    vctrl, gain = loop.preset_vctrl(2.57e9, 2.55e9, 0.65, 2.56e9)
-    assert vctrl == pytest.approx(0.75)
+    assert loop.preset_vctrl((1.05, 2.57e9), 100e6, 2.56e9) == pytest.approx(0.95)
+    assert loop.preset_vctrl((0.65, 2.55e9), 100e6, 2.56e9) == pytest.approx(0.75)
+    assert loop.preset_vctrl((0.90, 2.56e9), 50e6, 2.56e9) == pytest.approx(0.90)
 
 
 def test_preset_stays_in_the_control_window():
-    assert loop.preset_vctrl(2.50e9, 2.52e9, 1.05, 2.60e9)[0] == loop.VCTRL_HIGH
-    assert loop.preset_vctrl(2.62e9, 2.60e9, 0.65, 2.50e9)[0] == loop.VCTRL_LOW
+    assert loop.preset_vctrl((1.05, 2.52e9), 100e6, 2.60e9) == loop.VCTRL_HIGH
+    assert loop.preset_vctrl((0.65, 2.60e9), 100e6, 2.50e9) == loop.VCTRL_LOW
 
 
 def test_preset_refuses_a_falling_gain():
     with pytest.raises(MeasureError):
-        loop.preset_vctrl(2.56e9, 2.55e9, 1.05, 2.57e9)
+        loop.preset_vctrl((0.85, 2.56e9), -10e6, 2.57e9)
+
+
+def test_start_frequency_error_from_fb_periods():
+    fref = 81.8e6
+    fast = [2e-9 + 7e-9 * (k > 0) + k / (fref * 1.001) for k in range(4)]
+    assert loop.start_frequency_error(fast, fref) == pytest.approx(32 * fref * 0.001, rel=1e-6)
+    slow = [1e-9 + k / (fref * 0.999) for k in range(4)]
+    assert loop.start_frequency_error(slow, fref) == pytest.approx(-32 * fref * 0.001, rel=1e-6)
+    with pytest.raises(MeasureError):
+        loop.start_frequency_error(slow[:2], fref)
+
+
+def test_internal_nodes_leave_out_ports_and_read_every_device(tmp_path):
+    text = """.subckt cell vdd vss out
+XM1 a b vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1
++ mult=1 m=1
+XC1 a vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+R2 a out 1k
+Cw1 c vss 5f m=1
+xinner b c inner
+.ends
+"""
+    assert loop.internal_nodes(text, "cell") == ["a", "b", "c"]
+    with pytest.raises(loop.SimulationError, match="no subcircuit"):
+        loop.internal_nodes(text, "other")
+    with pytest.raises(loop.SimulationError, match="not read"):
+        loop.internal_nodes(text.replace("R2 a out 1k", "K1 l1 l2 0.9"), "cell")
 
 
 def test_band_bits_are_lsb_first():
@@ -72,6 +110,13 @@ def test_figures_are_read_by_name():
     assert loop.figures(text) == {"f_osc": 2.55e9, "ref_delay": 1.5e-10}
 
 
+def corner(tmp_path):
+    cells = tmp_path / "cells.in"
+    cells.write_text("".join(f".subckt {name} a b\nr1 a inner 1k\n.ends {name}\n"
+                             for name in ("vco", "bandgap", "bias", "ldo")))
+    return Corner("tt", "header.spice", cells, tmp_path, 1.8, 1.5, 80e6, 27)
+
+
 def test_a_failing_simulation_raises(tmp_path):
     deck = tmp_path / "broken_deck.sp"
     deck.write_text((Path(__file__).resolve().parent / "cases" / "broken_deck.sp").read_text())
@@ -80,30 +125,73 @@ def test_a_failing_simulation_raises(tmp_path):
 
 
 def test_the_bench_refuses_to_run_without_signoff_or_a_corner(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
-    with pytest.raises(SystemExit, match="SIGNOFF_HEADER"):
+    with pytest.raises(SystemExit, match="is not set"):
         loop.main([])
 
 
 def test_fallback_swaps_in_the_fitted_oscillator(tmp_path):
-    cells = tmp_path / "cells.in"
-    cells.write_text(".subckt vco a b\n.ends vco\n")
-    setup = loop.Setup("header.spice", cells, tmp_path, 1.8, 1.5, 80e6, [], True)
-    setup.fit = (2.55e9, 1.2e8)
-    includes = setup.includes()
+    bench = loop.Bench(corner(tmp_path), fallback=True)
+    bench.fit = (2.55e9, 1.2e8, 0.91)
+    includes = bench.includes()
     top = (tmp_path / "top.spice").read_text()
     assert ".subckt pll_osc" not in top
-    assert "pll_osc fband=2.550000e+09 kvco=1.200000e+08" in top
+    assert "pll_osc fband=2.550000e+09 kvco=1.200000e+08 vfit=0.9100" in top
     assert str(loop.BEHAVIOURAL_OSC) in includes
-    assert setup.kick("xpll.xosc") == ""
+    assert bench.kick() == ""
 
 
 def test_transistor_run_keeps_the_oscillator(tmp_path):
-    cells = tmp_path / "cells.in"
-    cells.write_text(".subckt vco a b\n.ends vco\n")
-    setup = loop.Setup("header.spice", cells, tmp_path, 1.8, 1.5, 80e6, [], False)
-    includes = setup.includes()
+    bench = loop.Bench(corner(tmp_path))
+    includes = bench.includes()
     assert ".subckt pll_osc" in (tmp_path / "top.spice").read_text()
     assert str(loop.BEHAVIOURAL_OSC) not in includes
-    assert "tankp" in setup.kick("xpll.xosc")
+    assert "tankp" in bench.kick()
+
+
+def test_idle_top_holds_only_the_detector_fb_input(tmp_path):
+    bench = loop.Bench(corner(tmp_path))
+    loop_top, idle_top = bench.top_text(False), bench.top_text(True)
+    assert "xpfd vdd vss ref_pfd fb_pfd up" in loop_top
+    assert "xpfd vdd vss ref_pfd vss up" in idle_top
+    changed = [(a, b) for a, b in zip(loop_top.splitlines(), idle_top.splitlines()) if a != b]
+    assert len(changed) == 1
+    assert "xshift_fb vreg vdd vss fb_reg fb_pfd lvlshift" in idle_top
+
+
+def test_count_deck_holds_or_presets_the_filter(tmp_path):
+    bench = loop.Bench(corner(tmp_path))
+    held = loop.count_deck(bench, 5, None, 40, 32, {"xpll.xldo.inner": 0.71})
+    assert "vhold hold 0 1.8" in held and "v(xpll.vcp)" not in held
+    assert ".ic v(xpll.xldo.inner)=0.71000" in held
+    idle = loop.count_deck(bench, 5, 1.02, 40, 32, {})
+    assert "vhold hold 0 0" in idle
+    assert "xpfd vdd vss ref_pfd vss up" in (tmp_path / "top_idle.spice").read_text()
+    assert ".ic v(vctrl)=1.02000 v(xpll.vcp)=1.02000 v(xpll.xlpf.zero)=1.02000" in idle
+    assert "meas tran node_pp_0 pp v(xpll.xbandgap.inner)" in idle
+    assert "meas tran node_mean_2 avg v(xpll.xldo.inner)" in idle
+    assert "meas tran node_mean_3 avg v(xpll.vbg)" in idle
+    assert "xvco" not in idle
+    assert f"{loop.MAX_STEP_PS}p" in idle and "rise=33 from=40n" in idle
+
+
+def test_kick_is_split_about_the_counted_common_mode(tmp_path):
+    bench = loop.Bench(corner(tmp_path))
+    assert bench.kick() == ".ic v(xpll.xosc.tankp)=0.9 v(xpll.xosc.tankn)=0.6"
+    bench.tank_cm = 0.58
+    assert bench.kick() == ".ic v(xpll.xosc.tankp)=0.6300 v(xpll.xosc.tankn)=0.5300"
+
+
+def test_a_preset_count_whose_vctrl_ran_away_fails(tmp_path, monkeypatch):
+    bench = loop.Bench(corner(tmp_path))
+    figures = ("f_osc = 2.5e9\nvctrl_mean = {}\nvreg_mean = 1.49\ntank_cm = 0.58\n"
+               + "".join(f"node_mean_{i} = 0.5\nnode_pp_{i} = 0.001\n" for i in range(8)))
+    counter = loop.Count(bench)
+    monkeypatch.setattr(bench, "run", lambda deck, text: figures.format(0.83))
+    assert counter(5, 0.85, "near", 40, 32) == (2.5e9, 0.83, 1.49)
+    assert bench.tank_cm == 0.58 and len(counter.state) == 8
+    monkeypatch.setattr(bench, "run", lambda deck, text: figures.format(0.017))
+    with pytest.raises(MeasureError, match="not idle"):
+        counter(5, 0.85, "away", 40, 32)
+    assert counter(5, None, "held", 40, 32)[1] == 0.017

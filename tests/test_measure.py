@@ -129,3 +129,50 @@ def test_cut_table_fails_clearly():
 def test_empty_table_fails_clearly():
     with pytest.raises(MeasureError, match="empty"):
         measure.read_table(CASES / "table_empty.txt", ["time"])
+
+
+def step_response(scale=1.0, cycles=60, period=12.5e-9, start=3e-9):
+    return [(start + k * period, scale * 500e-12 * math.exp(-k / 12) * math.cos(k / 9)) for k in range(cycles)]
+
+
+def test_model_agreement_of_a_known_difference():
+    transistor = step_response()
+    model = [(t, e + (20e-12 if k == 17 else 0.0)) for k, (t, e) in enumerate(step_response(start=0.0))]
+    assert measure.model_error_pct(transistor, model, 500e-12) == pytest.approx(4.0)
+    assert measure.model_error_pct(transistor, transistor, 500e-12) == 0.0
+
+
+def test_model_agreement_catches_a_factor_of_two_either_way():
+    transistor = step_response()
+    assert measure.model_error_pct(transistor, step_response(2.0), 500e-12) == pytest.approx(100.0)
+    assert measure.model_error_pct(step_response(2.0), transistor, 500e-12) == pytest.approx(100.0)
+    assert measure.model_error_pct(transistor, step_response(0.5), 500e-12) == pytest.approx(50.0)
+
+
+def test_model_agreement_catches_a_swapped_sign():
+    assert measure.model_error_pct(step_response(), step_response(-1.0), 500e-12) == pytest.approx(200.0)
+    assert measure.model_error_pct(step_response(), step_response(), -500e-12) == 0.0
+
+
+def test_model_agreement_refuses_garbled_responses():
+    good = step_response()
+    with pytest.raises(MeasureError, match="60 transistor cycles against 59"):
+        measure.model_error_pct(good, good[:-1], 500e-12)
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.model_error_pct(good, good[:5] + [(good[5][0], float("nan"))] + good[6:], 500e-12)
+    with pytest.raises(MeasureError, match="not the transistor cycle"):
+        measure.model_error_pct(good, step_response(period=14e-9), 500e-12)
+    with pytest.raises(MeasureError, match="empty"):
+        measure.model_error_pct([], good, 500e-12)
+    with pytest.raises(MeasureError, match="zero step"):
+        measure.model_error_pct(good, good, 0.0)
+
+
+def test_mean_over_a_window_of_a_ramp_and_a_step():
+    time = [0.0, 1e-9, 2e-9, 3e-9]
+    assert measure.mean_over(time, [0.0, 1.0, 2.0, 3.0], 1e-9, 3e-9) == pytest.approx(2.0)
+    assert measure.mean_over(time, [0.0, 0.0, 4.0, 4.0], 0.5e-9, 2e-9) == pytest.approx(4 / 3)
+    with pytest.raises(MeasureError):
+        measure.mean_over(time, [0.0] * 4, 2e-9, 4e-9)
+    with pytest.raises(MeasureError):
+        measure.mean_over(time, [0.0] * 4, 2e-9, 2e-9)

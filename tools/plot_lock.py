@@ -31,9 +31,11 @@ def main():
     top.set_ylabel("fb - ref (ps)")
     top.legend(loc="upper right", fontsize=8)
     top.grid(alpha=0.3)
-    step = max(1, len(data["time"]) // 4000)
-    bottom.plot([t * 1e6 for t in data["time"][::step]], data["v(vctrl)"][::step], linewidth=0.8)
-    bottom.set_ylabel("vctrl (V)")
+    # vctrl carries the tank's second harmonic, so each reference cycle is shown by its mean
+    cycles = list(zip(ref, ref[1:]))
+    means = [measure.mean_over(data["time"], data["v(vctrl)"], start, stop) for start, stop in cycles]
+    bottom.plot([start * 1e6 for start, _ in cycles], means, ".-", markersize=2, linewidth=0.6)
+    bottom.set_ylabel("vctrl, cycle mean (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
     if args.title:

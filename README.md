@@ -9,9 +9,10 @@ source's output impedance, and both detector inputs cross back to 1.8 V through 
 pump current is the bandgap voltage across a resistor of the loop filter's type, so the loop gain does not follow
 the resistor's spread.
 
-Every analog block is a first-cut transistor schematic, and the loop has been closed on transistors at the
-typical corner with the regulator driving VREG. The control logic, the real-number model, the drawn divider and
-the corner work are not built yet; `signoff/pending` lists everything that is still open.
+Every analog block is a transistor schematic of kit devices, and the loop has been closed on transistors at the
+typical and slow corners with the regulator driving VREG. The control logic pll_ctrl is synthesisable
+SystemVerilog, and a real-number model built around it is fitted to block runs at each corner. The drawn divider,
+the supply rows and the OpenROAD flow are not built yet; `signoff/pending` lists everything that is still open.
 
 ## Block diagram
 
@@ -31,78 +32,155 @@ bandgap -> ldo reference and pump current     bias -> vco, ldo and pump currents
 
 ## Results
 
-Figures from the schematic at the typical corner (tt, 27 C, VDD 1.8 V), unless the row says otherwise. The
-loop figures are from runs of `benches/loop.py` outside signoff (`make loop` and its `--corner` form), made
-before the bench added its 1 pS node shunt and without the hspice mode that signoff's ngspice start-up file
-selects. The loop bench of `signoff run` in CI, with both, gave 121 cycles and 17.87 mW at tt, 0 cycles (64 ps
-left) at ss and 172 cycles at ff, in 2,862 s of CPU time at tt; the whole CI run took 54 minutes on 8 cores. Block runs are the decks in `benches/blocks`, run by
-`make blocks`.
+Every figure below is from the schematic or from the model fitted to schematic block runs; nothing is drawn or
+extracted yet. The runs are `signoff sim signoff/iglcgen.toml BENCH --corner CORNER` made while the benches were
+written (folders under `build/signoff/`), except where the row names another. The whole CI run is recorded under
+CI below.
 
-| Row | Limit | Figure | Run | Source | Status |
-|---|---|---|---|---|---|
-| lock_typical | at least 40 cycles at tt | 119 cycles, final error 0.5 ps | loop bench at tt | schematic | met |
-| lock_corners | at least 40 cycles at every corner | tt 119, ff 173, ss 0 (67 ps left at 2.5 us) | loop bench at tt, ss, ff | schematic | open |
-| power | at most 36 mW at tt, regulator included | 17.9 mW | loop bench at tt, last 500 ns | schematic | met |
-| range_low, range_high | 2.502 and 2.618 GHz covered at every corner | 2.326 to 2.824 GHz at tt only | `benches/blocks/vco.sp` and a copy with all sixteen codes | schematic | open: no osc bench, no corners |
-| band_overlap | above 0 MHz | band step at most 1.20 %, each band at least 1.5 % either side of 0.85 V, at tt only | `benches/blocks/vco.sp` | schematic | open |
-| static_phase, static_phase_corners | within 30 ps, 3 sigma and every corner | -11.2 ps at vctrl 0.45 V, no mismatch, tt only | `benches/blocks/pfdcp.sp` | schematic | open |
-| div2_fmax | at least 3.0 GHz | 4.8 GHz at tt | `benches/blocks/div2.sp` | schematic (not drawn yet) | open |
-| model_agreement, phase_margin, lock_time, integrated_jitter | | not run | | model not written | open |
-| reference_spur, supply_jitter | | not run | | benches not written | open |
-| logic and flow rows | | not run | | logic not written | open |
+| Row | Limit | tt | ss | ff | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|
+| lock_typical, lock_corners | at least 40 cycles | 75 | 76 | no run | loop (1.1 us) | schematic | tt and ss met, ff open |
+| model_agreement | at most 20 % | 7.8 % | 9.5 % | no run | loop | schematic against model | tt and ss met, ff open |
+| power | at most 36 mW at tt | 18.5 mW | | | loop | schematic | met |
+| range_low | cover_low at most 2.502 GHz | 2.330 | 2.236 | 2.409 | osc | schematic | met |
+| range_high | cover_high at least 2.618 GHz | 2.836 | 2.756 | 2.893 | osc | schematic | met |
+| band_overlap | above 0 MHz | 53.4 | 47.3 | 55.7 | osc | schematic | met |
+| static_phase | within 30 ps, 3 sigma of 20 samples at tt | -25.2 ps (0.45 V) | | | pfdcp | schematic | met |
+| static_phase_corners | within 30 ps, no mismatch | -8.8 to 2.8 ps | -22.6 to 9.3 ps | -3.1 to -0.3 ps | pfdcp | schematic | met |
+| reference_spur | at most -45 dBc at ss | | -82.1 dBc | | spur | schematic | met |
+| phase_margin | at least 55 degrees | 67.4 | 67.7 | 67.2 | model | model | met |
+| lock_time | at most 50 us | 29.6 us | 28.9 us | 30.1 us | model | model | met |
+| integrated_jitter | at most 1.5 ps rms at tt | 2.40 ps | | | model (noise budget) | estimate from schematic device noise | missed |
+| logic_bench, logic_cases | 0 failures, at least 5 cases | 0 of 10 | | | logic | model with the plan's values | met |
+| reset_unknowns | 0 | 0 | | | reset | RTL in Icarus | met |
+| supply_jitter, div2_fmax, flow rows | | not run | | | | not built | open |
 
-| Block figure at tt | Value | Run |
-|---|---|---|
-| Oscillator differential amplitude, code 8, vctrl 0.85 V | 1.09 V peak at 4.50 mA | `benches/blocks/vco.sp` |
-| Oscillator gain, mean over the control window | 82 to 122 MHz/V (codes 15 and 0) | `benches/blocks/vco.sp` |
-| Oscillator pushing from VREG | -29.5 MHz/V (plan: at most 6) | `benches/blocks/vco.sp` |
-| Varactor control-node capacitance | 1.01 pF | `benches/blocks/vco.sp` |
-| outbuf duty cycle into 150 fF | 47.7 % | `benches/blocks/vco.sp` |
-| VREG at 0, 6 and 12 mA | 1.4997, 1.4985, 1.4983 V | `benches/blocks/ldo.sp` |
-| Regulator rejection at 1, 5, 10, 20 MHz | 23, 15, 11, 10 dB (plan: at least 30) | `benches/blocks/ldo.sp` |
-| Bandgap over -40 to 125 C | 0.7425 to 0.7498 V | `benches/blocks/bandgap.sp` |
-| Pump current, up and down mismatch over vctrl 0.45 to 1.25 V | 386 to 400 uA, within 0.52 % | `benches/blocks/pfdcp.sp` |
-| Detector reset delay | 135 to 145 ps | `benches/blocks/pfdcp.sp` |
-| Divider chain, 2.56 GHz in | 80.00 MHz out, divides to 4.4 GHz | `benches/blocks/divider.sp` |
+The static phase figures span the three control voltages (0.45, 0.85 and 1.25 V). The 3 sigma row is taken about
+the mean of 20 fixed-seed mismatch samples at each voltage, and its worst is -25.2 ps at 0.45 V (mean -9.2 ps,
+sigma 5.4 ps). The model rows come from the real-number model fitted in the same run to block measurements on
+the schematic (`model/README.md`). The integrated jitter is an estimate from .noise of the blocks at the
+oscillator's bias points and the oscillator's impulse sensitivity from 24 charge kicks in one transient, never
+from a noiseless transient. Its figure is from `python3 benches/noise.py --corner tt` with the blocks measured in
+the same run, at the lowest loop gain over the codes. The bias block's current noise reaching the oscillator's
+tail gives 2.35 ps of it (`doc/failures/noise-bias-into-tail.rst`). The estimate leaves out the low-frequency
+noise of the oscillator's own tail mirror, which is mirrored like the bias block's current.
 
-Every figure above is from the schematic; nothing is drawn or extracted yet, and no figure comes from a model.
+| Block figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Oscillator gain over the codes at 0.85 V | 84 to 126 MHz/V | 78 to 120 MHz/V | 85 to 126 MHz/V | osc |
+| Least tuning either side of 0.85 V (plan: 1.5 %) | 1.50 % | 1.37 % | 1.31 % | osc |
+| Oscillator differential amplitude, least over codes | 1.00 V | 0.90 V | 1.07 V | osc |
+| Frequency error of a count 60 ns after a start | 0.007 % | 0.009 % | 0.002 % | osc |
+| vctrl ripple at twice the oscillator frequency | 160 mV | 134 mV | 178 mV | osc |
+| Pump current, Icp x R | 391 uA, 2.93 V | 321 uA, 2.87 V | 470 uA, 2.95 V | model |
+| Control-node capacitance C3 | 1.45 pF | 1.44 pF | 1.45 pF | model |
+| Hold path voltage (plan: 0.85 V) | 0.84 V | 0.80 V | 0.89 V | model |
+| Detector reset delay | 138 to 145 ps | 182 to 190 ps | 107 to 114 ps | pfdcp |
+| Pump mismatch over the window | within 1.0 % | within 2.4 % | within 0.6 % | pfdcp |
+| Oscillator phase noise at 1 MHz (estimate) | -95.9 dBc/Hz | | | noise budget |
+| pll_ctrl on sky130_fd_sc_hd | 725 cells, 7,532 um2, 166 flip-flops | | | `make synth` |
+
+![tuning curves at tt](doc/plots/tuning_tt.png)
+
+![closed-loop phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 ## Set-up and use
 
 On a fresh machine of this project's kind, from the repository's root:
 
 ```
-make loop     # installs what is missing, builds the netlists and runs the closed loop at tt
-make test     # installs what is missing and runs the tests of the project's measurement code
+make loop     # installs what is missing, builds the netlists and the logic, and runs the closed loop at tt
+make test     # installs what is missing and runs the tests of the project's own code
 ```
 
-`make blocks` runs the block testbenches at tt, and `make signoff` runs the sign-off. `.ci/run` is what CI runs:
-the tests, the build, `signoff run signoff/iglcgen.toml` whole, and the pending list.
+`make model` runs the block fits and the model at tt, `make loop-full` the 2.5 us transistor loop at every corner,
+`make blocks` the block decks at tt, `make synth` the logic's synthesis, and `make signoff` the sign-off.
+`.ci/run` is what CI runs: the tests, the build, `signoff run signoff/iglcgen.toml` whole, and the pending list.
 
-The project needs these tools, which the machine provides: ngspice, xschem, the SKY130 kit under `$PDK_ROOT`,
-and `signoff`, the project's sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` is a
-sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of this
-first cut.
+The project needs these tools, which the machine provides: ngspice, xschem, netgen, Icarus Verilog, Yosys with
+read_slang, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only the last line
+`SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending
+list.
+
+## Benches
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| osc | bias, oscillator with outbuf and tankbuf into the first div2, all sixteen codes from 0.40 to 1.30 V, vctrl held by the filter preset by initial condition and driven through a res_high_po | cover_low_ghz, cover_high_ghz, overlap_min_mhz, each band's frequency, gain and tuning, amplitude, vctrl ripple, frequency 60 and 300 ns after a start |
+| pfdcp | lvlshift, pfd and cp with the real bandgap and bias into the filter preset to vctrl; the fb offset where the net charge per cycle is zero | static_phase_ps, reset_delay_ps, pump_mismatch_pct |
+| spur | band search and gain counts, then pfd, cp and lpf loaded by the oscillating vco at the lock offset; Fourier sum of vctrl over whole cycles | spur_dbc, spur_2fref_dbc |
+| model | block fits (`benches/blocks.py`), the model from reset (`benches/model_run.py`), the loop transfer and the noise budget (`benches/noise.py`, at tt) | pm_min_deg, lock_time_us, jitter_rms_ps and the fitted parameters |
+| loop | the whole core on transistors and its comparison with the model | lock_cycles, model_error_pct, power_mw, loop_cpu_s |
+| logic | pll_ctrl around the model with the plan's design values, ten cases | failures, cases, lock_time_us, fail_time_us |
+| reset | pll_ctrl alone in Icarus, reset twice with every input driven | unknown_outputs |
+
+Benches share no results. The model and loop benches are one script, `benches/pll.py`, which fits the model to
+block runs made in its own run folder at the corner it is given.
 
 ## Loop bench
 
-The loop bench picks the band the way the sequencer will, by a binary search on the oscillator frequency at
-vctrl 0.85 V (a short count on the oscillator with its buffers and dividers, after 60 ns of settling), then
-presets vctrl from a second count on the chosen band. It finds the first feedback edge in a 30 ns start-up run
-with the reference held low, and starts the reference edge 0.5 ns ahead of it at the detector. The run is
-2.5 us of trap integration with a time step of at most 7.8 ps, with every block on transistors and the ldo
-driving VREG. `lock_cycles` counts the reference cycles at the end of the run whose feedback edge lies within
-50 ps of the reference edge, and `power_mw` is the mean power from VDD over the last 500 ns.
+The loop bench counts the band the way the sequencer will: the whole core on transistors (bandgap, bias and
+regulator driving the oscillator), vctrl held through the pump's hold path and the filter, a binary search from
+the MSB with the fifth window, every count at the loop run's time step of 7.8 ps because trapezoidal integration
+runs the tank slow by about (2 pi f h)^2 / 12. Each count starts the bandgap, bias and regulator from the nodes
+that the count before it left, as they stay powered through the search. Two gain counts and one settled count
+of 256 tank cycles are then made with the pump idle and the filter's capacitors preset by initial condition, and
+the preset is taken from them. An idle start-up run measures how far the oscillator's start lifts vctrl and vcp,
+and the loop run presets them that much lower. The reference edge starts 0.5 ns ahead of the first fb edge, and
+the loop runs 1.1 us with every block on transistors. `lock_cycles` counts the reference cycles at the end of the
+run whose fb edge lies within 50 ps of the reference edge, and `power_mw` is the mean power from VDD over the last
+500 ns.
 
-The 2.5 us run at tt took 2,381 s of CPU time (about 40 minutes on one core) for 323,000 time points, and the
-band counts and the start-up run add about five minutes; ss and ff take about as long. This is over the
-30 minutes for which the plan allows a corner in CI. The two-run form serves there: `benches/loop.py --fallback`
-makes the settling run on the behavioural oscillator and dividers of `benches/behavioural/pll_osc.spice`, fitted
-by the same two counts on transistors at that corner. Its second part, ten reference cycles on transistors started
-in lock, is not written yet, so signoff still runs the whole transistor loop at every corner, the three corners
-side by side.
+`model_error_pct` is the largest difference between the transistor run's phase error per reference cycle and the
+model's, as a share of the 0.5 ns step. The model is started from the run's own first phase error and the
+frequency error of its first cycles, with the gain and band frequency from the bench's own counts and the pump and
+filter from block fits in the same run.
+
+pll_ctrl does not run in the transistor loop: its outputs (band, hold, icp, ldo_en and bias_en) are held by
+sources, set to what the sequencer would drive after its search.
+
+| Corner | Run | Band | lock_cycles | model_error_pct | power_mw | CPU |
+|---|---|---|---|---|---|---|
+| tt | 1.1 us, `signoff sim ... loop --corner tt` | 7 | 75 | 7.79 | 18.48 | 1,576 s |
+| ss | 1.1 us, `benches/loop.py --corner ss` | 2 | 76 | 9.51 | 17.71 | 1,292 s |
+| tt | 2.5 us, `make loop-full` commands | 7 | 187, final error 1.8 ps | 7.96 | 18.49 | 2,238 s |
+| ss | 2.5 us, `make loop-full` commands | 2 | 191, final error 24.7 ps | 9.65 | 17.73 | 1,921 s |
+| ff | both | | failed | | | |
+
+At ff the whole core finds no operating point: the band search's counts fail gmin and source stepping, with or
+without initial conditions, so neither the 1.1 us nor the 2.5 us run has run there
+(`doc/failures/loop-ff-operating-point.rst`). The 2.5 us runs were made with the exact arguments of
+`make loop-full`, started by hand one after the other. At ss a DC current of about 0.5 uA out of vctrl (125 C)
+leaves 25 ps of static phase at 2.5 us, within the 30 ps limit, with its source not found.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
+
+## Control logic
+
+pll_ctrl (`rtl/pll_ctrl.sv`) is clocked by ref_in. Its sequencer and band search follow the architecture's
+Control logic. A Gray-coded fb counter is sampled on the falling edge of ref_in and synchronised, and serves both
+the search and the lock detector. `make synth` maps it on sky130_fd_sc_hd with Yosys and fails on any latch or
+logic loop.
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | CTRL | {3'b0, icp[1:0], relock, manual, enable}, reset 8'h0D |
+| 1 | BAND | band for manual mode; reads the band in use |
+| 2 | STATUS, read only | {2'b0, state[2:0], cal_fail, lol, lock} |
+| 3 | LOLCLR | writing bit 0 as 1 clears lol |
+
+The states are RESET 0, POWER_UP 1, SEARCH 2, CLOSE 3, ACQUIRE 4, LOCKED 5 and FAIL 6. Read data is registered,
+so it follows the address by one cycle. At code 15 the fifth window counts code 15 again, so the search always
+takes five windows. A write to CTRL leaves FAIL for POWER_UP when enable is set. Loss of lock with relock clear
+returns to ACQUIRE.
+
+## Model
+
+The model (`model/`, described in `model/README.md`) is real-number SystemVerilog for the oscillator, the pump
+with its detector, the exact third-order filter, the dividers, the regulator and the bias, around the real
+pll_ctrl. It runs in Icarus Verilog, because its scheduler takes real-valued delays directly, so each
+oscillator and divider edge lands at its computed time, and the reset test runs there too. Verilator was not
+used.
 
 ## Repository
 
@@ -110,10 +188,12 @@ side by side.
 |---|---|
 | `cells/` | xschem schematics of the fourteen leaf blocks |
 | `netlist/iglcgen.spice` | the levels above the leaves |
-| `benches/blocks/` | block testbenches |
-| `benches/loop.py`, `benches/measure.py` | the loop bench and its measurement code |
-| `benches/behavioural/` | behavioural stand-ins of the leaf blocks, and the behavioural oscillator and dividers that serve as the fallback for a slow corner |
+| `rtl/`, `synth/` | pll_ctrl and its Yosys script |
+| `model/` | the real-number model and its testbench tops |
+| `benches/` | the sign-off benches (osc, pfdcp, spur, pll for model and loop, logic, reset), the block fits, the noise budget and the shared ngspice helpers |
+| `benches/blocks/` | block decks of the first cut, run by `make blocks` |
+| `benches/behavioural/` | behavioural stand-ins of the leaf blocks, and the behavioural oscillator and dividers for a settling run |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review, the loop bring-up and the design failures |
-| `doc/plots/` | lock transients, drawn by `tools/plot_lock.py` from loop bench runs (`make plots` after `make loop`) |
-| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
+| `doc/plots/` | lock transients (`tools/plot_lock.py`), tuning curves (`tools/plot_tuning.py`) and phase noise by source (`tools/plot_noise.py`), drawn from the runs named in their titles |
+| `tests/` | tests of the project's own code, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -90,5 +90,7 @@ model fitted to block runs on the schematic at the same corner. Each run's folde
 | CPU time of the block runs | 172 s | not printed | 178 s |
 
 The noise budget of `benches/noise.py` runs at tt only, where the integrated jitter row is judged, because its
-noise runs take over 20 minutes of CPU time at ff. It gave jitter_rms_ps = 8.39 at tt, of which 8.38 ps is its
-bias term, so the integrated jitter row is missed there.
+noise runs take over 20 minutes of CPU time at ff. Run alone at tt (`python3 benches/noise.py --corner tt`,
+blocks measured in the same run) it gives jitter_rms_ps = 2.40, of which 2.35 ps is the bias block's current
+noise reaching the oscillator's tail, so the integrated jitter row is missed
+(`doc/failures/noise-bias-into-tail.rst`).
