@@ -5,6 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import window_segments  # noqa: E402
 from spice import SimulationError, figures, need, run_ngspice  # noqa: E402
 
 N_DIV = 32
@@ -349,13 +350,7 @@ def rising_crossings(times, values):
 def mean_over(times, values, start, stop):
     """Trapezoidal mean of a sampled signal over start..stop."""
     area = span = 0.0
-    for index in range(1, len(times)):
-        t0, t1 = max(times[index - 1], start), min(times[index], stop)
-        if t1 <= t0:
-            continue
-        width = times[index] - times[index - 1]
-        v0 = values[index - 1] + (values[index] - values[index - 1]) * (t0 - times[index - 1]) / width
-        v1 = values[index - 1] + (values[index] - values[index - 1]) * (t1 - times[index - 1]) / width
+    for t0, t1, v0, v1 in window_segments(times, values, start, stop):
         area += (v0 + v1) / 2 * (t1 - t0)
         span += t1 - t0
     if span <= 0:

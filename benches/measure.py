@@ -83,21 +83,25 @@ def lock_cycles(ref_edges, fb_edges, window):
     return count
 
 
+def window_segments(time, signal, start, stop):
+    """Each sample interval clipped to start..stop, as (t0, t1, v0, v1) with the signal interpolated at its ends."""
+    for i in range(1, len(time)):
+        t0, t1 = max(time[i - 1], start), min(time[i], stop)
+        if t1 <= t0:
+            continue
+        span = time[i] - time[i - 1]
+        v0 = signal[i - 1] + (signal[i] - signal[i - 1]) * (t0 - time[i - 1]) / span
+        v1 = signal[i - 1] + (signal[i] - signal[i - 1]) * (t1 - time[i - 1]) / span
+        yield t0, t1, v0, v1
+
+
 def average_power(time, current, volts, start, stop):
     """Mean power drawn from a supply between start and stop; current flows out of the supply."""
     if not start < stop:
         raise MeasureError("empty power window")
     if time[0] > start or time[-1] < stop:
         raise MeasureError(f"power window {start:.3g} to {stop:.3g} s lies outside the run")
-    charge = 0.0
-    for i in range(1, len(time)):
-        t0, t1 = max(time[i - 1], start), min(time[i], stop)
-        if t1 <= t0:
-            continue
-        span = time[i] - time[i - 1]
-        i0 = current[i - 1] + (current[i] - current[i - 1]) * (t0 - time[i - 1]) / span
-        i1 = current[i - 1] + (current[i] - current[i - 1]) * (t1 - time[i - 1]) / span
-        charge += 0.5 * (i0 + i1) * (t1 - t0)
+    charge = sum(0.5 * (i0 + i1) * (t1 - t0) for t0, t1, i0, i1 in window_segments(time, current, start, stop))
     power = volts * charge / (stop - start)
     if math.isnan(power):
         raise MeasureError("power is not a number")
@@ -143,13 +147,5 @@ def mean_over(time, signal, start, stop):
         raise MeasureError("empty averaging window")
     if time[0] > start or time[-1] < stop:
         raise MeasureError(f"averaging window {start:.3g} to {stop:.3g} s lies outside the run")
-    area = 0.0
-    for i in range(1, len(time)):
-        t0, t1 = max(time[i - 1], start), min(time[i], stop)
-        if t1 <= t0:
-            continue
-        span = time[i] - time[i - 1]
-        v0 = signal[i - 1] + (signal[i] - signal[i - 1]) * (t0 - time[i - 1]) / span
-        v1 = signal[i - 1] + (signal[i] - signal[i - 1]) * (t1 - time[i - 1]) / span
-        area += 0.5 * (v0 + v1) * (t1 - t0)
+    area = sum(0.5 * (v0 + v1) * (t1 - t0) for t0, t1, v0, v1 in window_segments(time, signal, start, stop))
     return area / (stop - start)

@@ -38,13 +38,7 @@ def harmonic_peak_to_peak(time, signal, frequency, start, stop):
     if not stop > start:
         raise MeasureError("empty window for the harmonic")
     cosine = sine = 0.0
-    for i in range(1, len(time)):
-        t0, t1 = max(time[i - 1], start), min(time[i], stop)
-        if t1 <= t0:
-            continue
-        span = time[i] - time[i - 1]
-        v0 = signal[i - 1] + (signal[i] - signal[i - 1]) * (t0 - time[i - 1]) / span
-        v1 = signal[i - 1] + (signal[i] - signal[i - 1]) * (t1 - time[i - 1]) / span
+    for t0, t1, v0, v1 in measure.window_segments(time, signal, start, stop):
         w0, w1 = 2 * math.pi * frequency * t0, 2 * math.pi * frequency * t1
         cosine += 0.5 * (v0 * math.cos(w0) + v1 * math.cos(w1)) * (t1 - t0)
         sine += 0.5 * (v0 * math.sin(w0) + v1 * math.sin(w1)) * (t1 - t0)

@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from loop import search_band  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from spice import SimulationError, corner_from_arguments, figures, need, run_ngspice  # noqa: E402
 
@@ -105,24 +106,6 @@ def spur_dbc(gain, amplitude, offset):
     return 20 * math.log10(gain * amplitude / (2 * offset))
 
 
-def search_band(frequency_of, target):
-    """Binary search from the MSB as the sequencer does it, then the nearer of c and c+1."""
-    counted = {}
-
-    def count(code):
-        if code not in counted:
-            counted[code] = frequency_of(code)
-        return counted[code]
-
-    code = 0
-    for bit in (8, 4, 2, 1):
-        if count(code | bit) > target:
-            code |= bit
-    candidates = [c for c in (code, code + 1) if c < BANDS]
-    return min(candidates, key=lambda c: (abs(count(c) - target), c)), counted
-
-
-# decks
 def supplies(corner):
     return f"""vvdd vdd 0 {corner.vdd}
 vvreg vreg 0 {corner.vreg}
