@@ -37,10 +37,6 @@ QUIET_PP_V = 0.02
 KICK_V = 0.05
 PRESET_HOLD_V = 0.1
 
-# with KLU and the default gmin the whole core's operating point at ff fails gmin and source stepping; a smaller
-# gmin lets source stepping converge there (doc/failures/loop-ff-operating-point.rst)
-SOLVER_GMIN = ".option gmin=1e-15"
-
 # the first count warms the regulator up, the others start from where it left off, the gain counts after
 # the oscillator's start has died down, and the settled count for the preset spans whole fb cycles, so the
 # dividers' own supply ripple averages out
@@ -242,8 +238,7 @@ cload_80m clk80m 0 {LOAD_FF}f
 {".ic " + preset if preset else ""}
 {self.detector_clear()}
 {self.kick()}
-.option klu
-{SOLVER_GMIN}"""
+.option klu"""
 
     def run(self, deck_name, text):
         deck = self.workdir / deck_name

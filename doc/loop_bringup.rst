@@ -66,6 +66,15 @@ The same bench at the corners, after the fix, gave 173 cycles at ff and none at 
 0.94 V against a lock value of 1.09 V and the phase error was still 67 ps at the end of the run (the pending
 row of lock_corners).
 
+The bench was then rebuilt for the corners. Its counts now run on the whole core through the pump's hold
+path at the loop run's time step, which closed the 0.15 V gap at ss (``doc/failures/loop-ss-preset.rst``), and
+the run was cut to 1.1 us. Three failures on the way have notes of their own: the oscillator's bias nodes preset
+from a count carried a slow drift into the run (``doc/failures/loop-oscillator-drift.rst``), the oscillator's
+start lifted vctrl before the first edge (``doc/failures/loop-start-lift.rst``), and the dividers needed a
+defined start state (``doc/failures/loop-divider-start-state.rst``). The 1.1 us runs held 75 cycles at tt and 76
+at ss, and the 2.5 us runs 187 and 191. At ff the whole core found no operating point
+(``doc/failures/loop-ff-operating-point.rst``). The plots below are the 1.1 us runs.
+
 .. image:: plots/lock_tt.png
 
 .. image:: plots/lock_ss.png
