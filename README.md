@@ -34,8 +34,13 @@ bandgap -> ldo reference and pump current     bias -> vco, ldo and pump currents
 
 Every figure below is from the schematic or from the model fitted to schematic block runs; nothing is drawn or
 extracted yet. The runs are `signoff sim signoff/iglcgen.toml BENCH --corner CORNER` made while the benches were
-written (folders under `build/signoff/`), except where the row names another. The whole CI run is recorded under
-CI below.
+written (folders under `build/signoff/`), except where the row names another.
+
+The whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, on 8 cores) took 62 minutes and ended
+SIGNOFF OPEN, with 211 tests passed, both planted faults caught, and the spec rows' figures as below: loop 75
+cycles, 7.79 % and 18.48 mW at tt and 76 cycles and 9.20 % at ss, model 67.4, 67.7 and 67.2 degrees and 29.6,
+28.9 and 30.1 us, jitter 2.40 ps at tt, spur -82.1 dBc, and the same osc figures. The loop bench at ff ran into
+its 45-minute limit in an idle gain count, which sets most of the CI time.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
