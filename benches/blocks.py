@@ -17,7 +17,7 @@ VCTRL_BAND_V = 0.85
 SWEPT_CODES = (0, 5, 10, 15)
 PUSHING_CODE = 5
 PUSHING_STEP_V = 0.05
-# The sweep starts at once, from a preset filter, and is read from 80 ns on: the oscillator's frequency takes
+# the sweep starts at once, from a preset filter, and is read from 80 ns on: the oscillator's frequency takes
 # about 80 ns after a start to come within 0.02 % at ss.
 SWEEP_FROM_V, SWEEP_TO_V = 0.74, 0.96
 SWEEP_START_NS, SWEEP_STOP_NS = 80.0, 240.0
@@ -47,6 +47,9 @@ TANK_SWING_V = 0.5
 # the sweep drives the filter through a resistor drawn as the filter's R, so its value at the corner is known
 FILTER_R_WIDTH_UM, FILTER_R_LENGTH_UM = 1, 21.92
 
+# diode stand-ins of the bias outputs' loads: instance and width in um
+STAND_INS = {"ib_vco": ("xdvco", 20), "ib_ldo": ("xdldo", 8), "ib_cp": ("xdcp", 8)}
+
 
 class FitError(Exception):
     pass
@@ -60,11 +63,17 @@ def deck(corner, title, body):
     return f"{title}\n{corner.includes(top=False)}\n{body}\n.end\n"
 
 
-def bias_blocks(vdd_node="vdd"):
-    """Bandgap and bias on, with the unused bias outputs in diode stand-ins of their loads."""
-    return f"""xbg {vdd_node} 0 en vbg bandgap
-xbias {vdd_node} 0 en ib_vco ib_ldo ib_cp bias
-"""
+def stand_in(output, supply):
+    """Diode stand-in of the load on one bias output, its source on the supply named."""
+    name, width = STAND_INS[output]
+    return f"{name} {output} {output} {supply} {supply} sky130_fd_pr__pfet_01v8_lvt w={width} l=1 nf=1 m=1"
+
+
+def bias_blocks(**loads):
+    """Bandgap and bias on; each bias output named in loads, as output=supply, drives a diode stand-in."""
+    lines = ["xbg vdd 0 en vbg bandgap", "xbias vdd 0 en ib_vco ib_ldo ib_cp bias"]
+    lines += [stand_in(output, supply) for output, supply in loads.items()]
+    return "\n".join(lines) + "\n"
 
 
 def run_decks(decks, workdir):
@@ -106,9 +115,9 @@ vsup vdd 0 {corner.vdd}
 ven en_drive 0 pwl(0 0 {LDO_ENABLE_NS}n 0 {LDO_ENABLE_NS + 0.1}n {corner.vdd})
 ren en_drive en 1k
 {bias_blocks()}xldo vdd 0 en vbg ib_ldo vreg ldo
-xdvco ib_vco ib_vco vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 m=1
+{stand_in("ib_vco", "vreg")}
 vmcp vdd cp_top 0
-xdcp ib_cp ib_cp cp_top cp_top sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 m=1
+{stand_in("ib_cp", "cp_top")}
 rload vreg 0 {LDO_LOAD_OHM}
 .control
 set num_threads=1
@@ -201,9 +210,7 @@ def pump_deck(corner, skews_ns=PUMP_SKEWS_NS):
 vdd vdd 0 {corner.vdd}
 vvreg vreg 0 {corner.vreg}
 ven en 0 {corner.vdd}
-{bias_blocks()}xdvco ib_vco ib_vco vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 m=1
-xdldo ib_ldo ib_ldo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 m=1
-vicp0 icp0 0 {corner.vdd}
+{bias_blocks(ib_vco="vreg", ib_ldo="vdd")}vicp0 icp0 0 {corner.vdd}
 vicp1 icp1 0 0
 vhold hold 0 0
 vref ref_src 0 pulse(0 {corner.vreg} 2n 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})
@@ -255,9 +262,7 @@ def hold_deck(corner):
     return deck(corner, "pump hold path", f"""
 vdd vdd 0 {corner.vdd}
 ven en 0 {corner.vdd}
-{bias_blocks()}xdvco ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 m=1
-xdldo ib_ldo ib_ldo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 m=1
-vicp0 icp0 0 {corner.vdd}
+{bias_blocks(ib_vco="vdd", ib_ldo="vdd")}vicp0 icp0 0 {corner.vdd}
 vicp1 icp1 0 0
 vhold hold 0 {corner.vdd}
 vlow low 0 0
@@ -306,9 +311,7 @@ def osc_deck(corner, code, vreg, filter_fit, vreg_offset=0.0):
 vdd vdd 0 {corner.vdd}
 vvreg vreg 0 {vreg + vreg_offset}
 ven en 0 {corner.vdd}
-{bias_blocks()}xdcp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 m=1
-xdldo ib_ldo ib_ldo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 m=1
-vsweep sweep 0 pwl(0 {source:.6f} {stop:.6e} {source + slope * stop:.6f})
+{bias_blocks(ib_cp="vdd", ib_ldo="vdd")}vsweep sweep 0 pwl(0 {source:.6f} {stop:.6e} {source + slope * stop:.6f})
 xdrive sweep vcp 0 sky130_fd_pr__res_high_po w={FILTER_R_WIDTH_UM} l={FILTER_R_LENGTH_UM} m=1
 xlpf 0 vcp vfilter lpf
 vammeter vfilter vctrl 0
@@ -320,7 +323,9 @@ rb0 b0_src b0 1k
 rb1 b1_src b1 1k
 rb2 b2_src b2 1k
 rb3 b3_src b3 1k
-xvco vreg 0 vctrl b0 b1 b2 b3 ib_vco tankp tankn vco
+* hold high: the model's bands stand in for the band search's counts
+vhold hold 0 {corner.vdd}
+xvco vreg 0 vctrl b0 b1 b2 b3 ib_vco hold tankp tankn vco
 xoutbuf vreg 0 tankp tankn clkp clkn outbuf
 cclkp clkp 0 150f
 cclkn clkn 0 150f

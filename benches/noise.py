@@ -13,7 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice import TOP, SimulationError, corner_from_arguments, figures, run_ngspice  # noqa: E402
+from measure import MeasureError, read_table  # noqa: E402
+from spice import TOP, SimulationError, corner_from_arguments, figures, print_figures, run_ngspice  # noqa: E402
 
 BANDS = 16
 JITTER_BAND = (10e3, 40e6)
@@ -59,7 +60,7 @@ SENSITIVITY_CYCLES = 40
 NOISE_SWEEP = "dec 5 1e3 1e10"
 BLOCK_SWEEP = "dec 10 1e3 1e8"
 
-# KLU gives wrong .noise results, so the noise decks name the default solver and check that it ran
+# the noise decks name the default solver and check that it ran, since KLU gives wrong .noise results
 SOLVER = ".option sparse"
 
 
@@ -574,6 +575,8 @@ def oscillator_frame(setup):
         f"vhold hold_src 0 {setup.vctrl:.4f}",
         drive,
         instance_line(setup.top_lines, "xlpf", {"vss": "0", "vcp": "vcp", "vctrl": "vctrl"}),
+        "* hold low as in lock, so the tail gate is filtered",
+        "vosc_hold hold 0 0",
         *setup.osc_body,
         instance_line(setup.top_lines, "xshift_fb", {"vreg": "vreg", "vdd": "vdd", "vss": "0", "fb_reg": "fb_reg",
                                                       "fb_pfd": "fb_pfd"}),
@@ -638,26 +641,11 @@ def frequency_before(crossings, end, cycles):
 
 
 def read_columns(path, columns):
+    """A wrdata table of the noise runs, with four rows or more."""
     try:
-        handle = open(path)
-    except OSError as error:
-        raise BudgetError(f"{path}: cannot be read ({error.strerror})") from None
-    with handle:
-        names = handle.readline().split()
-        missing = [name for name in columns if name not in names]
-        if missing:
-            raise BudgetError(f"{path}: no column {', '.join(missing)}")
-        index = [names.index(name) for name in columns]
-        data = {name: [] for name in columns}
-        for line_number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if len(fields) != len(names):
-                raise BudgetError(f"{path}:{line_number}: {len(fields)} fields, expected {len(names)}")
-            try:
-                for name, i in zip(columns, index):
-                    data[name].append(float(fields[i]))
-            except ValueError:
-                raise BudgetError(f"{path}:{line_number}: not a number") from None
+        data = read_table(path, columns)
+    except MeasureError as error:
+        raise BudgetError(str(error)) from None
     if len(data[columns[0]]) < 4:
         raise BudgetError(f"{path}: too few rows")
     return data
@@ -1150,8 +1138,7 @@ def main(argv=None):
         return 1
     print("random jitter below is an estimate from the schematic's device noise and the oscillator's simulated "
           "sensitivities, not the jitter of a noiseless transient")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

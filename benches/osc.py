@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spice import SimulationError, corner_from_arguments, run_ngspice  # noqa: E402
+from spice import SimulationError, corner_from_arguments, print_figures, run_ngspice  # noqa: E402
 
 BANDS = 16
 VCTRL_SEARCH = 0.85
@@ -120,8 +120,9 @@ xrcp vcp cp_src 0 sky130_fd_pr__res_high_po W=1 L=30
 xlpf 0 vcp vctrl lpf
 .ic v(vcp)={{vc}} v(xlpf.zero)={{vc}} v(vctrl)={{vc}}
 
-* oscillator and its next stages
-xvco vreg 0 vctrl b0 b1 b2 b3 ib_vco tankp tankn vco
+* oscillator and its next stages, hold high as in the band search, whose counts this bench repeats
+vhold hold 0 {{vdd}}
+xvco vreg 0 vctrl b0 b1 b2 b3 ib_vco hold tankp tankn vco
 xoutbuf vreg 0 tankp tankn clk2g56_p clk2g56_n outbuf
 cload_p clk2g56_p 0 {LOAD_FF}f
 cload_n clk2g56_n 0 {LOAD_FF}f
@@ -213,8 +214,7 @@ def main(argv=None):
     except (SimulationError, MeasureError) as error:
         print(f"osc.py: {error}", file=sys.stderr)
         return 1
-    for name, value in report.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(report)
     return 0
 
 

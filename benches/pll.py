@@ -8,10 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import model_run  # noqa: E402
 import noise  # noqa: E402
-from spice import SimulationError, corner_from_arguments  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from spice import SimulationError, corner_from_arguments, print_figures  # noqa: E402
 
 
-# The specification gives the integrated jitter at the typical corner. The budget's noise runs take over
+# the specification gives the integrated jitter at the typical corner. The budget's noise runs take over
 # 20 minutes of CPU time at ff, so they are made only where the row is judged.
 JITTER_CORNERS = ("tt",)
 
@@ -71,9 +72,7 @@ def model_bench(corner):
         print(f"model bench: no lock from reset at {corner.name}, so no lock time", file=sys.stderr)
 
     if corner.name in JITTER_CORNERS:
-        budget = noise.budget(corner, params)
-        for name, value in budget.items():
-            show(name, value)
+        print_figures(noise.budget(corner, params))
     else:
         print(f"no noise budget at {corner.name}: the integrated jitter is judged at {', '.join(JITTER_CORNERS)} only")
     show("cpu_s", cpu_seconds())
@@ -99,7 +98,7 @@ def main(argv=None):
     corner, args = corner_from_arguments("model bench and loop bench", argv, mode)
     try:
         return model_bench(corner) if args.bench == "model" else loop_bench(corner)
-    except (SimulationError, blocks.FitError, model_run.ModelError, noise.BudgetError) as failure:
+    except (SimulationError, MeasureError, blocks.FitError, model_run.ModelError, noise.BudgetError) as failure:
         print(f"pll {args.bench}: {failure}", file=sys.stderr)
         return 1
 

@@ -104,6 +104,12 @@ def figures(text):
     return found
 
 
+def print_figures(report):
+    """Each figure of a report as a 'name = value' line, the form that figures reads back."""
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+
+
 def need(found, names, where):
     """The named figures of a run, or a failure that names the run."""
     missing = [name for name in names if name not in found]

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from loop import search_band  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spice import SimulationError, corner_from_arguments, figures, need, run_ngspice  # noqa: E402
+from spice import SimulationError, corner_from_arguments, figures, need, print_figures, run_ngspice  # noqa: E402
 
 DIVIDE = 32
 BANDS = 16
@@ -115,11 +115,12 @@ xbandgap vdd 0 en vbg bandgap
 xbias vdd 0 en ib_vco vdd ib_cp bias"""
 
 
-def oscillator(corner, code):
+def oscillator(corner, code, hold):
     """The oscillator with its loads in the loop (div8 hangs behind the second div2 there)."""
     bands = "\n".join(f"vband{bit} band{bit} 0 {((code >> bit) & 1) * corner.vdd}" for bit in range(4))
     return f"""{bands}
-xvco vreg 0 vctrl band0 band1 band2 band3 ib_vco tankp tankn vco
+vosc_hold osc_hold 0 {corner.vdd if hold else 0}
+xvco vreg 0 vctrl band0 band1 band2 band3 ib_vco osc_hold tankp tankn vco
 xoutbuf vreg 0 tankp tankn clk2g56_p clk2g56_n outbuf
 xtankbuf vreg 0 tankp tankn clk_div tankbuf
 xdiv2a vreg 0 clk_div clk_half div2
@@ -139,7 +140,7 @@ def count_deck(corner, code, vctrl):
 * pump idle, filter preset by initial condition
 xcp vdd 0 low vdd low vdd vbg ib_cp vdd low low vcp cp
 xlpf 0 vcp vctrl lpf
-{oscillator(corner, code)}
+{oscillator(corner, code, hold=True)}
 .ic v(vcp)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(tankp)=0.9 v(tankn)=0.6
 
 .control
@@ -153,6 +154,20 @@ echo "f_osc = $&f_osc"
 .endc
 .end
 """
+
+
+def trial_run(skew_ps, stop, charge, kept):
+    """One trial run at a skew; its net charge from $from to $to is kept in the const plot, as the run's own
+    plot is destroyed."""
+    return f"""alterparam skew = {skew_ps}e-12
+reset
+tran 2p {stop:.6e} 0 {MAX_STEP_PS}p
+meas tran {charge} integ i(vsense) from=$from to=$to
+set run = $curplot
+setplot const
+unlet {kept}
+let {kept} = {{$run}}.{charge}
+destroy all"""
 
 
 def ripple_deck(corner, code, vctrl, table):
@@ -184,7 +199,7 @@ xpfd vdd 0 ref fb up upb dn dnb pfd
 xcp vdd 0 up upb dn dnb vbg ib_cp icp0 low low pump cp
 vsense pump vcp 0
 xlpf 0 vcp vctrl lpf
-{oscillator(corner, code)}
+{oscillator(corner, code, hold=False)}
 .ic v(vcp)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(tankp)=0.9 v(tankn)=0.6
 
 .control
@@ -193,25 +208,9 @@ set num_threads=1
 * net charge of the third reference cycle at -20 and +20 ps; the secant's zero is the lock offset
 set from = "{first + 1.75 * period:.6e}"
 set to = "{first + 2.75 * period:.6e}"
-alterparam skew = -{TRIAL_SKEW_PS}e-12
-reset
-tran 2p {trial_stop:.6e} 0 {MAX_STEP_PS}p
-meas tran charge_early integ i(vsense) from=$from to=$to
-set run = $curplot
-setplot const
-unlet charge_low
-let charge_low = {{$run}}.charge_early
-destroy all
+{trial_run(-TRIAL_SKEW_PS, trial_stop, "charge_early", "charge_low")}
 
-alterparam skew = {TRIAL_SKEW_PS}e-12
-reset
-tran 2p {trial_stop:.6e} 0 {MAX_STEP_PS}p
-meas tran charge_late integ i(vsense) from=$from to=$to
-set run = $curplot
-setplot const
-unlet charge_high
-let charge_high = {{$run}}.charge_late
-destroy all
+{trial_run(TRIAL_SKEW_PS, trial_stop, "charge_late", "charge_high")}
 
 unlet offset
 unlet slope
@@ -302,8 +301,7 @@ def main(argv=None):
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     report["ngspice_cpu_s"] = usage.ru_utime + usage.ru_stime
-    for name, value in report.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(report)
     return 0
 
 

@@ -12,8 +12,9 @@ C {ipin.sym} 3170 180 0 0 {name=p5 lab=b1}
 C {ipin.sym} 3570 180 0 0 {name=p6 lab=b2}
 C {ipin.sym} 3970 180 0 0 {name=p7 lab=b3}
 C {iopin.sym} -100 -640 0 1 {name=p8 lab=ib}
-C {opin.sym} 4350 -360 0 0 {name=p9 lab=outp}
-C {opin.sym} 4350 -420 0 0 {name=p10 lab=outn}
+C {ipin.sym} -120 -540 0 0 {name=p9 lab=hold}
+C {opin.sym} 4350 -360 0 0 {name=p10 lab=outp}
+C {opin.sym} 4350 -420 0 0 {name=p11 lab=outn}
 N -300 -800 800 -800 {lab=vreg}
 N -300 300 4350 300 {lab=vss}
 
@@ -29,16 +30,27 @@ N 20 -640 80 -640 {lab=ib}
 N -100 -640 20 -640 {lab=ib}
 T {diode for the 50 uA from the bias block,
 one unit of the tail} -220 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 80 -540 0 0 {name=R1 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 60 -540 0 0 {name=l1 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 80 -540 0 0 {name=R1 W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
+N 60 -540 60 -500 {lab=vss}
+C {lab_pin.sym} 60 -500 0 0 {name=l1 lab=vss}
 N 80 -510 80 -460 {lab=tgate}
 N 80 -460 640 -460 {lab=tgate}
 C {lab_wire.sym} 560 -460 0 0 {name=l2 lab=tgate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -620 2 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 200 -650 200 -800 {lab=vreg}
 N 200 -590 200 -460 {lab=tgate}
-T {R1 C1 filter the tail gate
-against the mirror's noise} -230 -500 0 0 0.2 0.2 {}
+T {R1 76 kOhm on 73 pF of gates,
+a 28 kHz corner against the bias noise} -260 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -60 -540 0 0 {name=M23 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N -40 -570 -40 -640 {lab=ib}
+N -40 -510 -40 -460 {lab=tgate}
+N -40 -460 80 -460 {lab=tgate}
+N -40 -540 -10 -540 {lab=vss}
+C {lab_pin.sym} -10 -540 0 1 {name=l32 lab=vss}
+N -80 -540 -120 -540 {lab=hold}
+T {M23 bypasses R1 while hold is high,
+2 um for a gate settling in 0.3 us} -260 -610 0 0 0.2 0.2 {}
 C {capa.sym} 140 -400 0 0 {name=Cw6 m=1 value=5f}
 N 140 -430 140 -460 {lab=tgate}
 N 140 -370 140 300 {lab=vss}

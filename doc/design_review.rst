@@ -111,8 +111,8 @@ First review
      - Pushing at most 6 MHz/V.
      - ``benches/blocks/ldo.sp``: 417 nV/rtHz at 100 kHz, 55 at 1 MHz. ``benches/blocks/vco.sp``: pushing
        -29.5 MHz/V, which misses the 6 MHz/V target (``doc/failures/vco-tail-headroom.rst``). The noise budget
-       prints each source: the regulator's share is 0.19 ps at tt, but the bias block's 2.35 ps misses the
-       row (``iglcgen:spec:integrated_jitter``).
+       prints each source at tt: the regulator's share is 0.19 ps and the whole 0.73 ps, since the tail gate's
+       filter was moved to 28 kHz, bypassed while hold is asserted (``doc/failures/noise-bias-into-tail.rst``).
    * - 11
      - A 4 us loop run at up to 20 minutes a corner, with a 1.5 ns start error that threw the pump node 0.45 V.
      - minor

@@ -1,8 +1,8 @@
 * iglcgen analog core above the leaf cells
 
 * oscillator, its buffers and the 1.5 V dividers
-.subckt pll_osc vreg vss vctrl band0 band1 band2 band3 ib_vco clk2g56_p clk2g56_n clk1g28 fb_reg
-xvco vreg vss vctrl band0 band1 band2 band3 ib_vco tankp tankn vco
+.subckt pll_osc vreg vss vctrl band0 band1 band2 band3 ib_vco hold clk2g56_p clk2g56_n clk1g28 fb_reg
+xvco vreg vss vctrl band0 band1 band2 band3 ib_vco hold tankp tankn vco
 xoutbuf vreg vss tankp tankn clk2g56_p clk2g56_n outbuf
 xtankbuf vreg vss tankp tankn clk_div tankbuf
 xdiv2a vreg vss clk_div clk_half div2
@@ -25,6 +25,6 @@ xshift_fb vreg vdd vss fb_reg fb_pfd lvlshift
 xpfd vdd vss ref_pfd fb_pfd up upb dn dnb pfd
 xcp vdd vss up upb dn dnb vbg ib_cp icp0 icp1 hold vcp cp
 xlpf vss vcp vctrl lpf
-xosc vreg vss vctrl band0 band1 band2 band3 ib_vco clk2g56_p clk2g56_n clk1g28 fb_reg pll_osc
+xosc vreg vss vctrl band0 band1 band2 band3 ib_vco hold clk2g56_p clk2g56_n clk1g28 fb_reg pll_osc
 xclkbuf_80m vdd vss fb_pfd clk80m clkbuf
 .ends iglcgen

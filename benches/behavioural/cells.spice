@@ -56,7 +56,7 @@ r3 vcp vctrl 2.5k
 .ends lpf
 
 * the varactors' 1.0 pF is held on vctrl here, as in the transistor vco
-.subckt vco vreg vss vctrl b0 b1 b2 b3 ib outp outn
+.subckt vco vreg vss vctrl b0 b1 b2 b3 ib hold outp outn
 .param fband0=2.80e9 bandstep=0.0115 kvco=100e6
 bcode code vss v='(v(b0,vss) > 0.9)+2*(v(b1,vss) > 0.9)+4*(v(b2,vss) > 0.9)+8*(v(b3,vss) > 0.9)'
 bfreq freq vss v='fband0*pow(1-bandstep, v(code,vss))/1e9+kvco*(v(vctrl,vss)-0.85)/1e9'

@@ -11,8 +11,9 @@ vco and outbuf at one corner
 Vvco vreg_vco 0 {vsup}
 Vbuf vreg_buf 0 {vsup}
 
-* bias block stand-in
+* bias block stand-in, tail gate filter bypassed as in the band search
 Iib ib 0 50u
+Vhold hold 0 1.8
 
 * loop filter output stage: R3 and the filter's own capacitor
 Vctl ctl_src 0 pwl(0 {vc} 60n {vc} 80n {vc+ramp})
@@ -30,7 +31,7 @@ Rb1 b1_src b1 1k
 Rb2 b2_src b2 1k
 Rb3 b3_src b3 1k
 
-Xvco vreg_vco 0 vctrl b0 b1 b2 b3 ib tankp tankn vco
+Xvco vreg_vco 0 vctrl b0 b1 b2 b3 ib hold tankp tankn vco
 Xbuf vreg_buf 0 tankp tankn clkp clkn outbuf
 
 * tankbuf and its dummy

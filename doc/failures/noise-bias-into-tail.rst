@@ -1,24 +1,72 @@
 Bias block noise sets the random jitter
 =======================================
 
-The first noise budget of the model bench at tt gave 8.4 ps rms from 10 kHz to 40 MHz, against the
-specification's 1.5 ps, almost all of it the bias block's share. That figure was too high. The budget applied the
-oscillator's step response to a current drawn from ib_vco (-3.9 MHz for each microampere) at every offset, and
-took the tail gate's filter to be R1 with the 1.8 pF MIM alone, with a corner near 9 MHz. The gate capacitance of
-the tail device M2 (90 units of 80 um by 2 um) sits across the same node, so the filter's real corner is near
-300 kHz. An AC run of the oscillator from a current at ib_vco to the tail gate (tt) reads 2.35 kOhm at 1 kHz,
-2.0 kOhm at 100 kHz, 380 Ohm at 1 MHz and 38 Ohm at 10 MHz.
+The oscillator mirrors the bias block's 50 uA at ib 90 to 1 into its tail M2, and by M9 into the varactor gates'
+bias, so the bias block's current noise (120 pA/rtHz at 10 kHz, 35 pA/rtHz at 1 MHz) reaches the tank through the
+tail gate tgate. The budget measures the gate's response to a current at ib_vco in the same run as its .noise
+points and shapes the bias share with it. With R1 of 10 um res_high_po it gave 2.40 ps rms from 10 kHz to
+40 MHz, 2.35 ps of it from the bias block, against the specification's 1.5 ps.
+An AC run of the oscillator at its operating point (schematic, tt, code 8, vctrl 0.85 V) reads 73.1 pF on tgate,
+64.8 pF of M2, 5.7 pF of M9 and 1.8 pF of C1. With R1 at 10.9 kOhm and the diode M1 at 2.35 kOhm the gate's
+corner sat at 164 kHz.
 
-The budget now measures that response in the same run as its .noise points and shapes the bias share with it.
-``python3 benches/noise.py --corner tt`` then gives 2.40 ps rms at the lowest gain over the codes (2.05 ps at
-the locking band 7), with the bias block's share at 2.35 ps and everything else together under 0.5 ps
-(oscillator 0.17, pump and detector 0.36, regulator 0.19, filter 0.09, dividers 0.01 ps). The oscillator
-reads -95.9 dBc/Hz at 1 MHz. The row is still missed.
+R1 is now 75 um of res_high_po 0.35 um wide (75.6 kOhm at tt), which puts the corner at 28 kHz, a time constant of
+5.7 us. So that the band search does not count a tail that is still settling, an nfet_01v8 M23 of 2 um by 0.15 um
+shorts R1 while hold is high (POWER_UP, SEARCH and FAIL). The vco has a port hold after ib, and pll_osc passes
+the core's hold to it. The osc bench, the model's oscillator sweeps, the spur bench's counts and the vco block
+deck hold it high, as the band search does. The noise budget and the spur bench's locked run hold it low.
+Ten um of res_xhigh_po would give nearly the same value, but ngspice treats the kit model's voltage-dependent
+body as noiseless, so every noise run would lose R1's own noise.
 
-The bias block's current into ib_vco carries 120 pA/rtHz at 10 kHz and 35 pA/rtHz at 1 MHz, most of it from its
-diode xm3, its mirror xm1 and xm2, xm4 and R1, and the vco mirrors it 90 to 1 into its tail. Not fixed. A gate
-filter with its corner near 30 kHz leaves about 0.6 ps for this share, but its time constant of 5 us is as long
-as the sequencer's POWER_UP state, so the band search would count a tail current that is still settling. The
-candidate fix is a larger filter resistor that a switch bypasses while hold is asserted (POWER_UP and SEARCH), so
-that the tail settles fast for the counts and is filtered once the loop closes. That gives the vco a hold input
-and changes every deck that instantiates the oscillator.
+The AC run gives the gate's corner at each corner:
+
+======  ===========  ========  =========
+corner  R1 of 10 um  hold low  hold high
+======  ===========  ========  =========
+tt      164 kHz      28.0 kHz  489 kHz
+ss      140 kHz      23.7 kHz  292 kHz
+ff      188 kHz      32.3 kHz  648 kHz
+======  ===========  ========  =========
+
+With hold low, tgate sits within 2.2 uV of ib at ss and at ff process at 125 C, M23's leakage included, under
+2 ppm of frequency. With the tank shorted, the falling edge of hold steps tgate by 15 to 18 uV at tt, ss and ff,
+0.001 % of frequency, which decays with the filter.
+
+``python3 benches/noise.py --corner tt`` (schematic) gives these shares in ps rms at the lowest gain over the codes:
+
+=================  ===========  ==========
+source             R1 of 10 um  R1 and M23
+=================  ===========  ==========
+total              2.40         0.73
+total at band 7    2.05         0.66
+bias               2.35         0.57
+pump and detector  0.36         0.36
+regulator          0.19         0.19
+oscillator         0.17         0.16
+filter             0.09         0.09
+dividers           0.01         0.01
+=================  ===========  ==========
+
+The oscillator with the bias block reads -109.9 dBc/Hz at 1 MHz (-95.9 before), and the least phase margin is
+67.4 degrees (67.5 before).
+The budget still leaves out the tail mirror's own low-frequency noise through M2. A separate .noise run of tgate
+in the budget's frame at tt, scaled by the same measured sensitivity as the bias share, puts it at 0.35 ps with
+R1 of 10 um and at 0.18 ps now, almost all of it R1's thermal noise, which would raise the 0.73 ps to 0.75 ps.
+
+Starts of the oscillator in the osc bench's frame (bias block, filter held at 0.85 V, code 8, schematic), counted
+over 20 cycles. The first two columns compare the count 60 ns after the start with the count at 300 ns, the last
+the count at 1 us with the one at 60 ns:
+
+======  ===========  =========  ========
+corner  R1 of 10 um  hold high  hold low
+======  ===========  =========  ========
+tt      0.0064 %     0.0007 %   -0.014 %
+ff      0.0016 %     -0.0048 %  -0.004 %
+======  ===========  =========  ========
+
+With hold high tgate follows ib, whose own creep after the start moves the frequency by 0.009 % between 100 ns
+and 1 us at tt (0.002 % with R1 of 10 um).
+``python3 benches/osc.py --corner tt`` (schematic) reads the tuning as before, cover_low_ghz 2.3300,
+cover_high_ghz 2.8354, overlap_min_mhz 53.46, tune_min_pct 1.50 and amplitude_min_v 1.003, with start_error_pct
+0.0007 (0.0064 before).
+The start runs were not made at ss, and the loop bench and signoff have not been run with the change.

@@ -91,6 +91,6 @@ model fitted to block runs on the schematic at the same corner. Each run's folde
 
 The noise budget of `benches/noise.py` runs at tt only, where the integrated jitter row is judged, because its
 noise runs take over 20 minutes of CPU time at ff. Run alone at tt (`python3 benches/noise.py --corner tt`,
-blocks measured in the same run) it gives jitter_rms_ps = 2.40, of which 2.35 ps is the bias block's current
-noise reaching the oscillator's tail, so the integrated jitter row is missed
-(`doc/failures/noise-bias-into-tail.rst`).
+blocks measured in the same run) it gives jitter_rms_ps = 0.73, of which 0.57 ps is the bias block's current
+noise reaching the oscillator's tail through its gate filter, which hold bypasses only while the loop is open
+(`doc/failures/noise-bias-into-tail.rst`). The model's vco has no hold input and leaves that filter out.
