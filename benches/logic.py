@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Self-checking logic bench: pll_ctrl closed around the real-number model of the loop.
 
-The model runs with the plan's design values (model_run.design_parameters), not with figures fitted at a corner,
+The model runs with the design values (model_run.design_parameters), not with figures fitted at a corner,
 because this bench tests the logic and not the circuit."""
 import argparse
 import os
@@ -202,7 +202,7 @@ def judge(case, seen, assertions):
 
 def report(results):
     """One line a case, then the figures: the typical lock time, the slower FAIL and the failure count."""
-    lines = ["figures from the real-number model with the plan's design values, around the RTL of pll_ctrl"]
+    lines = ["figures from the real-number model with the design values, around the RTL of pll_ctrl"]
     for case, seen, misses in results:
         detail = f"state {seen['state']:.0f}, band {seen['band']:.0f}"
         if seen.get("lock_time_s", -1) > 0:

@@ -3,6 +3,7 @@
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -10,7 +11,8 @@ import blocks  # noqa: E402
 import measure  # noqa: E402
 import model_run  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spice import NUMERICS, TOP, SimulationError, corner_from_arguments, figures, run_ngspice  # noqa: E402
+from spice import (NUMERICS, TOP, SimulationError, corner_from_arguments, figures, print_figures,  # noqa: E402
+                   run_ngspice)
 
 ROOT = Path(__file__).resolve().parent.parent
 BEHAVIOURAL_CELLS = ROOT / "benches" / "behavioural" / "cells.spice"
@@ -33,7 +35,6 @@ VCTRL_LOW, VCTRL_HIGH = 0.40, 1.30
 BAND_VCTRL_V = 0.85
 DESIGN_GAIN = 100e6
 GAIN_SPAN_V = 0.1
-QUIET_PP_V = 0.02
 KICK_V = 0.05
 PRESET_HOLD_V = 0.1
 
@@ -45,12 +46,13 @@ SEARCH_COUNT = dict(start_ns=40, cycles=64)
 GAIN_COUNT = dict(start_ns=100, cycles=64)
 SETTLED_COUNT = dict(start_ns=150, cycles=256)
 
-# blocks whose quiet nodes are preset from the count before, and the nets between them. The regulator
-# recovers from the oscillator's start over about 0.7 us, so it needs the preset; the oscillator's own bias
-# nodes are left to the operating point, which puts them at their settled value once VREG and its bias
-# current are preset, whereas a mean taken from a count carries their slow start with it
-SETTLED_BLOCKS = {"xpll.xbandgap": "bandgap", "xpll.xbias": "bias", "xpll.xldo": "ldo"}
-SETTLED_NETS = ["xpll.vbg", "xpll.ib_vco", "xpll.ib_ldo", "xpll.ib_cp", "vreg"]
+# nodes on the regulator's and bandgap's large capacitors, preset from the count before. The regulator
+# recovers from the oscillator's start over about 0.7 us, so it needs the preset. Every other node of those
+# blocks settles within nanoseconds from these; presetting them all left the operating point at ff without a
+# solution (gmin and source stepping both failed)
+SETTLED_NETS = {"vreg": "ldo", "xpll.xldo.zc": "ldo", "xpll.vbg": "bandgap", "xpll.xbandgap.pg": "bandgap"}
+OSCILLATOR = "xpll.xosc"
+BAND_PORTS = ["b0", "b1", "b2", "b3"]
 
 
 # band choice, as the sequencer does it
@@ -110,28 +112,22 @@ def subckt_text(text, name):
     return found.group(0)
 
 
-def internal_nodes(text, name):
-    """Nodes of a subcircuit that are not its ports, in the order they first appear."""
-    lines = re.sub(r"\n\+", " ", subckt_text(text, name)).lower().splitlines()
-    ports = set(lines[0].split()[2:])
-    nodes = []
+def band_bias_nodes(text):
+    """Nodes of the vco's band switches and their bias inverters, by the band bit that drives them."""
+    lines = re.sub(r"\n\+", " ", subckt_text(text, "vco")).lower().splitlines()
+    supplies = set(lines[0].split()[2:4])
+    nodes = {}
     for line in lines[1:]:
         tokens = line.split()
-        if not tokens or tokens[0][0] in "*.":
+        if len(tokens) < 6 or tokens[0][0] != "x" or "fet" not in tokens[5]:
             continue
-        kind = tokens[0][0]
-        if kind == "x":
-            named = [i for i, token in enumerate(tokens) if "=" in token]
-            terminals = tokens[1:(named[0] if named else len(tokens)) - 1]
-        elif kind == "m":
-            terminals = tokens[1:5]
-        elif kind in "rclvidb":
-            terminals = tokens[1:3]
-        else:
-            raise SimulationError(f"{name}: device {tokens[0]} is not read")
-        for node in terminals:
-            if node not in ports and node != "0" and node not in nodes:
-                nodes.append(node)
+        drain, gate, source = tokens[1:4]
+        if gate in BAND_PORTS:
+            for node in (drain, source):
+                if node not in supplies:
+                    nodes[node] = BAND_PORTS.index(gate)
+    if sorted(set(nodes.values())) != list(range(len(BAND_PORTS))):
+        raise SimulationError("the vco netlist has no switch for every band bit")
     return nodes
 
 
@@ -211,9 +207,24 @@ class Bench:
         return "\n".join(lines)
 
     def settled_nodes(self):
-        nodes = [f"{path}.{node}" for path, cell in SETTLED_BLOCKS.items() if cell not in self.behavioural
-                 for node in internal_nodes(self.cells, cell)]
-        return nodes + SETTLED_NETS
+        return [node for node, cell in SETTLED_NETS.items() if cell not in self.behavioural]
+
+    def band_guess(self, code, vreg):
+        """Starting guesses for the band switches: a closed switch sits at ground and an open one at VREG.
+        Without them the operating point at ff needs source stepping, and with the presets it fails."""
+        if "vco" in self.behavioural or self.fit:
+            return ""
+        bits = band_bits(code)
+        guesses = " ".join(f"v({OSCILLATOR}.xvco.{node})={0 if bits[bit] else vreg:.4f}"
+                           for node, bit in band_bias_nodes(self.cells).items())
+        return f".nodeset {guesses}"
+
+    def divider_start(self):
+        """The dividers' clock starts low. At the operating point the tank buffer's output sits mid-rail, where
+        the dividers' loops have no unique solution at ff."""
+        if self.fit or {"tankbuf", "div2"} & set(self.behavioural):
+            return ""
+        return f".ic v({OSCILLATOR}.clk_div)=0"
 
     def circuit(self, code, hold, idle, reference, presets):
         """The whole analog core with its loads, the band, pump code and enables from sources."""
@@ -236,6 +247,8 @@ cload_n clk2g56_n 0 {LOAD_FF}f
 cload_1g28 clk1g28 0 {LOAD_FF}f
 cload_80m clk80m 0 {LOAD_FF}f
 {".ic " + preset if preset else ""}
+{self.band_guess(code, presets.get("vreg", self.corner.vreg))}
+{self.divider_start()}
 {self.detector_clear()}
 {self.kick()}
 .option klu"""
@@ -269,9 +282,7 @@ def count_deck(bench, code, vctrl, start_ns, cycles, state):
               f"echo \"tank_cm = $&tank_cm\"\n")
     for index, node in enumerate(bench.settled_nodes()):
         window += (f"meas tran node_mean_{index} avg v({node}) from=t_first to=t_last\n"
-                   f"meas tran node_pp_{index} pp v({node}) from=t_first to=t_last\n"
-                   f"echo \"node_mean_{index} = $&node_mean_{index}\"\n"
-                   f"echo \"node_pp_{index} = $&node_pp_{index}\"\n")
+                   f"echo \"node_mean_{index} = $&node_mean_{index}\"\n")
     return f"""oscillator count
 {bench.circuit(code, hold, not hold, "vref_src ref_src 0 0", presets)}
 .control
@@ -285,7 +296,7 @@ let tank_cm = (v(xpll.xosc.tankp)+v(xpll.xosc.tankn))/2
 
 
 class Count:
-    """Counts of one corner in sequence. Each starts the regulator and bias blocks from the quiet nodes
+    """Counts of one corner in sequence. Each starts the regulator and bandgap from the capacitor voltages
     that the one before left, as they stay powered through the sequencer's search."""
 
     def __init__(self, bench):
@@ -305,11 +316,9 @@ class Count:
                                f"preset of {vctrl:.3f} V, so the pump was not idle")
         state = {}
         for index, node in enumerate(bench.settled_nodes()):
-            mean, swing = found.get(f"node_mean_{index}"), found.get(f"node_pp_{index}")
-            if mean is None or swing is None:
+            if f"node_mean_{index}" not in found:
                 raise SimulationError(f"{bench.workdir / deck}: no mean of {node}")
-            if swing < QUIET_PP_V:
-                state[node] = mean
+            state[node] = found[f"node_mean_{index}"]
         self.state = state
         bench.tank_cm = found["tank_cm"]
         return found["f_osc"], found["vctrl_mean"], found["vreg_mean"]
@@ -415,14 +424,18 @@ def choose_band(counter, target, report):
     return code, gain, preset_vctrl(nearer, gain, target)
 
 
-def model_error(corner, code, gain, settled, vctrl, freq0, errors):
+def fit_blocks(corner):
+    """The block fits of this corner that the comparison needs, one ngspice run at a time."""
+    blocks.WORKERS = 1
+    return blocks.measure(corner)
+
+
+def model_error(corner, params, code, gain, settled, vctrl, freq0, errors):
     """The model's step response from the run's own start against the run's, and the largest difference in
     percent of the step. The pump and filter come from the block fits of this corner, the band's gain from
     the loop bench's counts."""
     f_settled, v_settled = settled
-    # one ngspice run at a time, since CI runs the three corners of this bench side by side
-    blocks.WORKERS = 1
-    params = blocks.measure(corner)
+    params = dict(params, band_kvco_hz_per_v=list(params["band_kvco_hz_per_v"]), band_f_hz=list(params["band_f_hz"]))
     params["band_kvco_hz_per_v"][code] = gain
     params["band_f_hz"][code] = f_settled + gain * (BAND_VCTRL_V - v_settled)
     start = errors[0][0]
@@ -433,7 +446,14 @@ def model_error(corner, code, gain, settled, vctrl, freq0, errors):
 
 
 def bench(corner, stop_ns=RUN_NS, behavioural=(), fallback=False, model=True):
-    """Every figure of the loop bench at one corner, by name."""
+    """Every figure of the loop bench at one corner, by name. The block fits for the comparison run beside
+    the transistor decks, since they need nothing from them."""
+    with ThreadPoolExecutor(max_workers=1) as fitting:
+        fit = fitting.submit(fit_blocks, corner) if model and not fallback else None
+        return transistor_loop(corner, stop_ns, behavioural, fallback, fit)
+
+
+def transistor_loop(corner, stop_ns, behavioural, fallback, fit):
     cpu_start = cpu_seconds()
     print(f"loop bench at {corner.name}: counts, start-up and loop runs of the schematic in {corner.workdir}, "
           f"model_error_pct against the real-number model started from the loop run's first cycle")
@@ -448,7 +468,7 @@ def bench(corner, stop_ns=RUN_NS, behavioural=(), fallback=False, model=True):
     state = counter.state
     vctrl = preset_vctrl((v_settled, f_settled), gain, target)
     report.update(band_settled_ghz=f_settled / 1e9, vctrl_settled_v=v_settled, vreg_settled_v=vreg_settled,
-                  vctrl_preset_v=vctrl, preset_nodes=len(state), counts_cpu_s=cpu_seconds() - cpu_start)
+                  vctrl_preset_v=vctrl, preset_nodes=len(state))
 
     # the fallback settles on the oscillator and dividers fitted by the counts just made
     if fallback:
@@ -476,9 +496,7 @@ def bench(corner, stop_ns=RUN_NS, behavioural=(), fallback=False, model=True):
     t_fb = first_feedback_edge(fb_edges_start, 1.5e-9 + ref_delay + START_ERROR_NS * 1e-9)
     source_delay = t_fb - START_ERROR_NS * 1e-9 - ref_delay - REF_EDGE_PS * 1e-12 / 2
 
-    run_start = cpu_seconds()
     data, ref_edges, fb_edges = run_loop(loop, code, presets, source_delay, stop_ns, "run")
-    report["run_cpu_s"] = cpu_seconds() - run_start
     errors = measure.phase_errors(ref_edges, fb_edges)
     stop = data["time"][-1]
     report["run_ns"] = stop * 1e9
@@ -492,10 +510,9 @@ def bench(corner, stop_ns=RUN_NS, behavioural=(), fallback=False, model=True):
     last_cycle = (ref_edges[-1] - 1 / fref, ref_edges[-1])
     report["vreg_v"] = measure.mean_over(data["time"], data["v(vreg)"], *last_cycle)
     report["vctrl_final_v"] = measure.mean_over(data["time"], data["v(vctrl)"], *last_cycle)
-    if model and not loop.fit:
-        model_start = cpu_seconds()
-        report["model_error_pct"] = model_error(corner, code, gain, (f_settled, v_settled), vctrl, freq0, errors)
-        report["model_cpu_s"] = cpu_seconds() - model_start
+    if fit is not None:
+        report["model_error_pct"] = model_error(corner, fit.result(), code, gain, (f_settled, v_settled), vctrl,
+                                                freq0, errors)
     report["loop_cpu_s"] = cpu_seconds() - cpu_start
     return report
 
@@ -517,8 +534,7 @@ def main(argv=None):
     except (SimulationError, MeasureError, blocks.FitError, model_run.ModelError) as error:
         print(f"loop.py: {error}", file=sys.stderr)
         return 1
-    for name, value in report.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(report)
     return 0
 
 

@@ -19,11 +19,11 @@ class ModelError(Exception):
 
 
 def design_parameters(fref_hz):
-    """The plan's design values. They serve the logic bench, which tests the logic and not the circuit."""
+    """Design values, not fitted. They serve the logic bench, which tests the logic and not the circuit."""
     params = dict(
         fref_hz=fref_hz, n_div=32,
         icp_a=400e-6, icp_mismatch=0.0, reset_delay_s=150e-12,
-        r_ohm=7.5e3, c1_f=100e-12, c2_f=0.3e-12, r3_ohm=2.5e3, c3_f=1.0e-12,
+        r_ohm=7.5e3, c1_f=200e-12, c2_f=0.3e-12, r3_ohm=2.5e3, c3_f=1.0e-12,
         band_f_hz=[2.80e9 * (1 - 0.0115) ** code for code in range(BANDS)],
         band_kvco_hz_per_v=[100e6] * BANDS,
         vctrl_hold_v=0.85, hold_r_ohm=5e3, pump_low_v=0.25, pump_high_v=1.40,

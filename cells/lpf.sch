@@ -6,7 +6,7 @@ S {}
 E {}
 T {no mim at vctrl, the varactors give c3} 700 -160 0 0 0.2 0.2 {}
 T {7.5 kohm, width as pump} -200 -160 0 0 0.2 0.2 {}
-T {100 pf integrating} -300 -10 0 0 0.2 0.2 {}
+T {200 pf integrating, zero 17x below the crossover} -300 -10 0 0 0.2 0.2 {}
 T {0.3 pf ripple pole} 100 -50 0 0 0.2 0.2 {}
 T {2.5 kohm third pole} 480 -230 0 0 0.2 0.2 {}
 T {wire load} -100 -20 0 0 0.2 0.2 {}
@@ -47,7 +47,7 @@ C {iopin.sym} -480 40 0 1 {name=p1 lab=vss}
 C {iopin.sym} -480 -200 0 1 {name=p2 lab=vcp}
 C {iopin.sym} 920 -110 0 0 {name=p3 lab=vctrl}
 C {sky130_fd_pr/res_high_po.sym} -320 -150 0 0 {name=R1 W=1 L=21.92 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -320 -60 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=55 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -320 -60 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=110 spiceprefix=X}
 C {capa.sym} -120 -60 0 0 {name=Cw3 m=1 value=5f}
 C {lab_wire.sym} -220 -110 0 0 {name=l1 lab=zero}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -100 0 0 {name=C2 model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}

@@ -32,7 +32,8 @@ First review
      - serious
      - Filter resized on the exact third-order transfer (R 7.5 kOhm, C1 100 pF, C2 0.3 pF, R3 2.5 kOhm, C3 0.9 pF
        in all). The oscillator testbench then measured 1.01 pF on the control node, so the filter keeps no MIM at
-       vctrl and C3 is the varactors alone (``doc/failures/lpf-c3-varactor.rst``).
+       vctrl and C3 is the varactors alone (``doc/failures/lpf-c3-varactor.rst``). C1 was later doubled to
+       200 pF to shorten the phase-step undershoot (``doc/failures/loop-ff-undershoot.rst``).
      - ``phase_margin`` at every corner, from the model bench's measured gain of every code and its measured
        C3 (1.45 pF at tt, 1.44 at ss, 1.45 at ff): least margin 67.4, 67.7 and 67.2 degrees. No test moves C3
        from 0.7 to 1.1 pF yet; ``tests/test_noise.py`` holds the plan's hand case and a C1 cut to a tenth.
@@ -197,8 +198,10 @@ plan. Figures below are from the schematic; each names the run that made it.
        cycles with the model within 9.5 %; the 2.5 us run held 191. The five differences between the old count
        and the loop (the count's start, the ideal 50 uA bias, the 1.425 V VREG source, the count's time step
        and the ideal source at vctrl) add up to the whole 0.15 V. The osc bench prints the frequency 60 and
-       300 ns after every start (``start_error_pct``, 0.007 % at tt, 0.009 % at ss). At ff the whole core finds
-       no operating point with KLU and the default gmin (``doc/failures/loop-ff-operating-point.rst``).
+       300 ns after every start (``start_error_pct``, 0.007 % at tt, 0.009 % at ss). At ff the whole core found
+       no operating point until the loop bench preset only the nodes on large capacitors, guessed the band
+       switches' bias from the code and started the dividers' clock low
+       (``doc/failures/loop-ff-operating-point.rst``); ``lock_corners`` at ff in CI.
    * - 14
      - The regulator has 40 degrees of margin at no load, a 2 to 10 mA step drops VREG to 0.74 V, and VREG sags
        140 mV for 0.3 us when the oscillator starts.
@@ -211,9 +214,11 @@ plan. Figures below are from the schematic; each names the run that made it.
      - The loop bench took 40 minutes of CPU a corner and CI 54 minutes.
      - moderate
      - A transistor run cut to what the 0.5 ns step needs to settle and hold 40 cycles.
-     - The loop bench prints ``loop_cpu_s``: 1,576 s at tt and 1,292 s at ss for the 1.1 us form, counts and
-       model comparison included. The 2.5 us runs are ``make loop-full`` (2,238 s at tt, 1,921 s at ss). The
-       CI time is recorded in the README.
+     - The loop bench prints ``loop_cpu_s``, counts and model comparison included, for the 1.1 us form at
+       every corner, and runs the model's block fits beside its transistor decks. The CPU time depends on the
+       machine's load: 1,571 to 1,694 s in one set of runs of the three corners, 2,049 to 2,195 s in the next,
+       with the same number of time points. The 2.5 us runs are ``make loop-full`` (2,238 s at tt, 1,921 s
+       at ss, before C1 was doubled). The CI time is recorded in the README.
    * - 16
      - The leaf schematics were grids of devices joined by labels, with no wire.
      - moderate
@@ -254,8 +259,9 @@ plan. Figures below are from the schematic; each names the run that made it.
      - Counts read the settled oscillator to 0.02 %, and the model starts from the run's measured phase and
        frequency error.
      - The loop bench's counts read the settled core at the run's time step, and ``model_error_pct`` starts
-       the model from the run's first phase error and the frequency error of its first cycles: 7.8 % at tt and
-       9.5 % at ss, against 20 %.
+       the model from the run's first phase error and the frequency error of its first cycles, at every corner
+       in CI. The loop's own undershoot after the step, not a preset error, cost the 1.1 us run its 40 cycles
+       at ff until C1 was doubled (``doc/failures/loop-ff-undershoot.rst``).
    * - 22
      - The two-run form gives no transistor step response.
      - serious

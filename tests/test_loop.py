@@ -83,21 +83,25 @@ def test_start_frequency_error_from_fb_periods():
         loop.start_frequency_error(slow[:2], fref)
 
 
-def test_internal_nodes_leave_out_ports_and_read_every_device(tmp_path):
-    text = """.subckt cell vdd vss out
-XM1 a b vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1
-+ mult=1 m=1
-XC1 a vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-R2 a out 1k
-Cw1 c vss 5f m=1
-xinner b c inner
+def test_band_bias_nodes_follow_each_bit(tmp_path):
+    text = """.subckt vco vreg vss vctrl b0 b1 b2 b3 ib hold outp outn
+XM1 tail ib vreg vreg sky130_fd_pr__pfet_01v8_lvt L=2 W=80
+XM11 s0a b0 s0b vss sky130_fd_pr__nfet_01v8 L=0.15 W=16
+XM12 n0 b0 vreg vreg sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XM13 n0 b0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
+XR6 n0 s0a vss sky130_fd_pr__res_high_po W=0.35 L=20
+XM14 s1a b1 s1b vss sky130_fd_pr__nfet_01v8 L=0.15
++ W=16
+XM17 s2a b2 s2b vss sky130_fd_pr__nfet_01v8 L=0.15 W=16
+XM20 s3a b3 s3b vss sky130_fd_pr__nfet_01v8 L=0.15 W=16
 .ends
 """
-    assert loop.internal_nodes(text, "cell") == ["a", "b", "c"]
+    nodes = loop.band_bias_nodes(text)
+    assert nodes == {"s0a": 0, "s0b": 0, "n0": 0, "s1a": 1, "s1b": 1, "s2a": 2, "s2b": 2, "s3a": 3, "s3b": 3}
+    with pytest.raises(loop.SimulationError, match="every band bit"):
+        loop.band_bias_nodes(text.replace("XM20 s3a b3", "XM20 s3a b2"))
     with pytest.raises(loop.SimulationError, match="no subcircuit"):
-        loop.internal_nodes(text, "other")
-    with pytest.raises(loop.SimulationError, match="not read"):
-        loop.internal_nodes(text.replace("R2 a out 1k", "K1 l1 l2 0.9"), "cell")
+        loop.band_bias_nodes(text.replace(".subckt vco", ".subckt osc"))
 
 
 def test_band_bits_are_lsb_first():
@@ -112,8 +116,9 @@ def test_figures_are_read_by_name():
 
 def corner(tmp_path):
     cells = tmp_path / "cells.in"
-    cells.write_text("".join(f".subckt {name} a b\nr1 a inner 1k\n.ends {name}\n"
-                             for name in ("vco", "bandgap", "bias", "ldo")))
+    switches = "".join(f"xm{bit} s{bit}a b{bit} s{bit}b vss sky130_fd_pr__nfet_01v8 l=0.15 w=16\n" for bit in range(4))
+    cells.write_text(f".subckt vco vreg vss vctrl b0 b1 b2 b3 ib hold outp outn\n{switches}.ends vco\n"
+                     + "".join(f".subckt {name} a b\nr1 a inner 1k\n.ends {name}\n" for name in ("bandgap", "bias", "ldo")))
     return Corner("tt", "header.spice", cells, tmp_path, 1.8, 1.5, 80e6, 27)
 
 
@@ -162,17 +167,19 @@ def test_idle_top_holds_only_the_detector_fb_input(tmp_path):
 
 def test_count_deck_holds_or_presets_the_filter(tmp_path):
     bench = loop.Bench(corner(tmp_path))
-    held = loop.count_deck(bench, 5, None, 40, 32, {"xpll.xldo.inner": 0.71})
+    held = loop.count_deck(bench, 5, None, 40, 32, {"xpll.xldo.zc": 0.71, "vreg": 1.48})
     assert "vhold hold 0 1.8" in held and "v(xpll.vcp)" not in held
-    assert ".ic v(xpll.xldo.inner)=0.71000" in held
+    assert ".ic v(xpll.xldo.zc)=0.71000 v(vreg)=1.48000" in held
+    assert "v(xpll.xosc.xvco.s0a)=0.0000 " in held and "v(xpll.xosc.xvco.s1b)=1.4800 " in held
+    assert ".ic v(xpll.xosc.clk_div)=0" in held
     idle = loop.count_deck(bench, 5, 1.02, 40, 32, {})
     assert "vhold hold 0 0" in idle
     assert "xpfd vdd vss ref_pfd vss up" in (tmp_path / "top_idle.spice").read_text()
     assert ".ic v(vctrl)=1.02000 v(xpll.vcp)=1.02000 v(xpll.xlpf.zero)=1.02000" in idle
-    assert "meas tran node_pp_0 pp v(xpll.xbandgap.inner)" in idle
-    assert "meas tran node_mean_2 avg v(xpll.xldo.inner)" in idle
-    assert "meas tran node_mean_3 avg v(xpll.vbg)" in idle
-    assert "xvco" not in idle
+    assert "v(xpll.xosc.xvco.s2a)=0.0000 v(xpll.xosc.xvco.s2b)=0.0000 v(xpll.xosc.xvco.s3a)=1.5000" in idle
+    assert "meas tran node_mean_0 avg v(vreg)" in idle
+    assert "meas tran node_mean_3 avg v(xpll.xbandgap.pg)" in idle
+    assert "\nxvco " not in idle
     assert f"{loop.MAX_STEP_PS}p" in idle and "rise=33 from=40n" in idle
 
 
@@ -186,11 +193,11 @@ def test_kick_is_split_about_the_counted_common_mode(tmp_path):
 def test_a_preset_count_whose_vctrl_ran_away_fails(tmp_path, monkeypatch):
     bench = loop.Bench(corner(tmp_path))
     figures = ("f_osc = 2.5e9\nvctrl_mean = {}\nvreg_mean = 1.49\ntank_cm = 0.58\n"
-               + "".join(f"node_mean_{i} = 0.5\nnode_pp_{i} = 0.001\n" for i in range(8)))
+               + "".join(f"node_mean_{i} = 0.5\n" for i in range(4)))
     counter = loop.Count(bench)
     monkeypatch.setattr(bench, "run", lambda deck, text: figures.format(0.83))
     assert counter(5, 0.85, "near", 40, 32) == (2.5e9, 0.83, 1.49)
-    assert bench.tank_cm == 0.58 and len(counter.state) == 8
+    assert bench.tank_cm == 0.58 and len(counter.state) == 4
     monkeypatch.setattr(bench, "run", lambda deck, text: figures.format(0.017))
     with pytest.raises(MeasureError, match="not idle"):
         counter(5, 0.85, "away", 40, 32)

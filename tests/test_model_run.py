@@ -104,8 +104,8 @@ def packet(params, workdir, icp, width, start):
 
 def test_filter_charge_packet_against_closed_form(tmp_path):
     params = model_run.design_parameters(80e6)
-    # the pump's compliance is not part of the linear filter
-    params["pump_high_v"] = 5.0
+    # the pump's compliance is not part of the linear filter, and the window spans several R x C1 of 100 pF
+    params.update(pump_high_v=5.0, c1_f=100e-12)
     icp, width, start = 400e-6, 1e-9, 0.85
     samples = packet(params, tmp_path, icp, width, start)
     assert len(samples) == 401

@@ -73,7 +73,7 @@ def changed(tmp_path, old, new):
 
 @pytest.mark.parametrize("old, new", [
     ("L=21.92", "L=10.96"),
-    ("MF=55 m=55", "MF=54 m=54"),
+    ("MF=110 m=110", "MF=109 m=109"),
     ("Cw1 vcp vss 10f", "Cw1 vcp vss 20f"),
     ("XR3 vctrl vcp vss", "XR3 vctrl zero vss"),
     ("Cw2 vctrl vss", "Cw2 vcp vss"),

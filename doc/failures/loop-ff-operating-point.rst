@@ -1,25 +1,31 @@
 Operating point fails at ff
 ===========================
 
-At ff the whole core has no easy operating point. In the first runs of the current band search, the counts of
-bands 8 and 12 converged only on source stepping, and the count of band 14 (held through the hold path)
-failed gmin and source stepping and was still in ngspice's transient operating point after 11 minutes. The
-same deck without any initial condition failed in the same way, and so did the idle deck of band 12, so the
-presets, the kick and the hold path are not the cause. The detector of the earlier netlist did not help either.
+At ff (-40 C, 1.89 V) the loop bench's decks of the whole core failed gmin stepping, and some failed source
+stepping too. ngspice then fell back to its transient operating point, which with the tank and the dividers in
+the circuit did not finish: in the CI run the idle gain count of band 12 sat in it until the bench's 45-minute
+limit, and outside signoff the same deck ran 400 s without a result.
 
-More iterations for the operating point (``.option itl1=1000 itl6=500 gminsteps=50``) let the ff decks reach
-a transient operating point, but one with the pump's down switch on: both gain counts of band 12 then read
-vctrl near 17 mV instead of their presets, and the same options broke a count at tt. The options were taken out
-again, and every preset count now fails when its mean vctrl lies more than 0.1 V from its preset.
+Three causes were found by cutting the deck down, one operating point at a time:
 
-The ff corner of the loop bench therefore fails in its band search until the core's operating point at ff is
-found. This is not fixed yet.
+- The vco alone (ideal VREG and bias) fails gmin stepping at ff and -40 C, though not at tt or ss, nor at ff
+  and 27 C. Taking out the band bank cures it, and so does opening every band switch. A closed switch sits with
+  drain and source at 0 V, an open one at VREG through its 20 um res_high_po, and from a start at 0 V Newton
+  does not reach the open switches' bias. A nodeset of those nodes (0 V for a closed switch, VREG for an open
+  one) converges directly.
+- At the operating point the tank buffer's self-biased output sits mid-rail, where both div2 stages conduct
+  through every device and their loops have no well-conditioned solution. With clk_div held low by an initial
+  condition the dividers take a logic state.
+- The presets of every internal node of bandgap, bias and ldo, taken as means from a running count, do not
+  agree with the circuit's DC state with the tank stopped. Forced together they left source stepping without a
+  path (it ramps the supplies but not the presets). Presetting any two of the three blocks converged; all three
+  hung.
 
-Two more tries were made outside the bench and taken out again. With ``.option gmin=1e-15`` beside KLU, every
-count of the band search converged by source stepping at ff (bands 8, 12, 13 and 14 held at 0.893 V, band 12
-chosen at 2.512 GHz), and the same count without KLU converged too, to the same 2.4679 GHz and 0.893 V. The idle
-gain count of band 12 at 0.742 V then came out with the detector's up flag set (vctrl 1.89 V). Tying the pump's
-switch inputs off in the idle decks mended that count, but the one at 0.842 V still read vctrl at 0.179 V, so the
-operating point reached by source stepping does not keep the filter's preset there. The smaller gmin also broke
-the loop run at tt (0 cycles, 1.18 ns off at 1.1 us, against 75 cycles with the default gmin), so neither change
-was kept, and the ff corner still hangs in its first count's operating point.
+The loop bench now presets only the nodes on large capacitors (VREG, the ldo's compensation node zc, vbg and the
+bandgap's pg), from which every other node of those blocks settles within nanoseconds, sets the band nodes by
+nodeset from the band code, and starts clk_div low. The deck that hung converges by true gmin stepping in 9 s.
+In a whole loop bench at ff (``benches/loop.py --corner ff``) the first count, which has no presets, converged by
+source stepping and every later deck by gmin stepping, and the bench ran through its loop run.
+
+Tried before and taken out: more iterations (``itl1``, ``itl6``, ``gminsteps``), which reached an operating point
+with the pump's down switch on, and ``gmin=1e-15``, which converged the counts but broke the loop run at tt.

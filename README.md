@@ -56,7 +56,7 @@ its 45-minute limit in an idle gain count, which sets most of the CI time.
 | phase_margin | at least 55 degrees | 67.4 | 67.7 | 67.2 | model | model | met |
 | lock_time | at most 50 us | 29.6 us | 28.9 us | 30.1 us | model | model | met |
 | integrated_jitter | at most 1.5 ps rms at tt | 2.40 ps | | | model (noise budget) | estimate from schematic device noise | missed |
-| logic_bench, logic_cases | 0 failures, at least 5 cases | 0 of 10 | | | logic | model with the plan's values | met |
+| logic_bench, logic_cases | 0 failures, at least 5 cases | 0 of 10 | | | logic | model with the design values | met |
 | reset_unknowns | 0 | 0 | | | reset | RTL in Icarus | met |
 | supply_jitter, div2_fmax, flow rows | | not run | | | | not built | open |
 
@@ -116,7 +116,7 @@ list.
 | spur | band search and gain counts, then pfd, cp and lpf loaded by the oscillating vco at the lock offset; Fourier sum of vctrl over whole cycles | spur_dbc, spur_2fref_dbc |
 | model | block fits (`benches/blocks.py`), the model from reset (`benches/model_run.py`), the loop transfer and the noise budget (`benches/noise.py`, at tt) | pm_min_deg, lock_time_us, jitter_rms_ps and the fitted parameters |
 | loop | the whole core on transistors and its comparison with the model | lock_cycles, model_error_pct, power_mw, loop_cpu_s |
-| logic | pll_ctrl around the model with the plan's design values, ten cases | failures, cases, lock_time_us, fail_time_us |
+| logic | pll_ctrl around the model with the design values, ten cases | failures, cases, lock_time_us, fail_time_us |
 | reset | pll_ctrl alone in Icarus, reset twice with every input driven | unknown_outputs |
 
 Benches share no results. The model and loop benches are one script, `benches/pll.py`, which fits the model to

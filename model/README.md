@@ -69,7 +69,7 @@ The block benches take about 4 minutes of CPU time at one corner, in two ngspice
 
 `benches/model_run.py` compiles `rtl/pll_ctrl.sv`, every file of `model/` and the named top, and fails on a
 compile error, an `$error` or `$fatal`, or a run that prints no `name = number` line. `design_parameters()` holds
-the plan's design values, which serve the logic bench only, because it tests the logic and not the circuit.
+the design values, which serve the logic bench only, because it tests the logic and not the circuit.
 
 ## Results
 
