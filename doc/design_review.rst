@@ -35,7 +35,7 @@ First review
        vctrl and C3 is the varactors alone (``doc/failures/lpf-c3-varactor.rst``). C1 was later doubled to
        200 pF to shorten the phase-step undershoot (``doc/failures/loop-ff-undershoot.rst``).
      - ``phase_margin`` at every corner, from the model bench's measured gain of every code and its measured
-       C3 (1.45 pF at tt, 1.44 at ss, 1.45 at ff): least margin 67.4, 67.7 and 67.2 degrees. No test moves C3
+       C3 (1.45 pF at tt, 1.43 at ss, 1.45 at ff): least margin 70.1, 69.9 and 70.7 degrees in the CI run. No test moves C3
        from 0.7 to 1.1 pF yet; ``tests/test_noise.py`` holds the plan's hand case and a C1 cut to a tenth.
    * - 2
      - A pump current from a beta-multiplier makes Icp x R follow 1/(mu R), 2.2 to 1 over temperature, and the
@@ -112,15 +112,17 @@ First review
      - Pushing at most 6 MHz/V.
      - ``benches/blocks/ldo.sp``: 417 nV/rtHz at 100 kHz, 55 at 1 MHz. ``benches/blocks/vco.sp``: pushing
        -29.5 MHz/V, which misses the 6 MHz/V target (``doc/failures/vco-tail-headroom.rst``). The noise budget
-       prints each source at tt: the regulator's share is 0.19 ps and the whole 0.73 ps, since the tail gate's
-       filter was moved to 28 kHz, bypassed while hold is asserted (``doc/failures/noise-bias-into-tail.rst``).
+       prints each source at tt: in the CI run the regulator's share is 0.23 ps and the whole 0.96 ps, since
+       the tail gate's filter was moved to 28 kHz, bypassed while hold is asserted
+       (``doc/failures/noise-bias-into-tail.rst``).
    * - 11
      - A 4 us loop run at up to 20 minutes a corner, with a 1.5 ns start error that threw the pump node 0.45 V.
      - minor
      - 2.5 us run with a 0.5 ns start error, timed at one corner before it enters CI, and the two-run form
        for a corner over 30 minutes.
-     - The loop bench: a 0.5 ns start error (500 ps measured at the first edge at tt, 507 ps at ss) and a run
-       cut to 1.1 us, 1,576 s of CPU in all at tt, so no corner needs the two-run form (finding 15).
+     - The loop bench: a 0.5 ns start error (500 ps measured at the first edge at tt, 507 ps at ss, 494 ps at
+       ff) and a run cut to 1.1 us, 1,635 to 1,781 s of CPU a corner in the CI run, so no corner needs the
+       two-run form (finding 15).
 
 Second review
 -------------
@@ -194,8 +196,8 @@ plan. Figures below are from the schematic; each names the run that made it.
        driving the oscillator, at the loop run's time step; the oscillator's varactor gate bias was made stiff
        so that it settles within 0.02 % by 60 ns (``doc/failures/vco-start-settling.rst``); the rest of the
        gap is in ``doc/failures/loop-ss-preset.rst``.
-     - ``lock_corners`` at ss in CI. The loop bench at ss (1.1 us, ``benches/loop.py --corner ss``) held 76
-       cycles with the model within 9.5 %; the 2.5 us run held 191. The five differences between the old count
+     - ``lock_corners`` at every corner in CI: 74, 75 and 70 cycles at tt, ss and ff in the 1.1 us run, the
+       model within 6.7, 9.8 and 6.0 %. Before C1 was doubled the 2.5 us run at ss held 191 cycles. The five differences between the old count
        and the loop (the count's start, the ideal 50 uA bias, the 1.425 V VREG source, the count's time step
        and the ideal source at vctrl) add up to the whole 0.15 V. The osc bench prints the frequency 60 and
        300 ns after every start (``start_error_pct``, 0.007 % at tt, 0.009 % at ss). At ff the whole core found

@@ -73,7 +73,11 @@ from a count carried a slow drift into the run (``doc/failures/loop-oscillator-d
 start lifted vctrl before the first edge (``doc/failures/loop-start-lift.rst``), and the dividers needed a
 defined start state (``doc/failures/loop-divider-start-state.rst``). The 1.1 us runs held 75 cycles at tt and 76
 at ss, and the 2.5 us runs 187 and 191. At ff the whole core found no operating point
-(``doc/failures/loop-ff-operating-point.rst``). The plots below are the 1.1 us runs.
+(``doc/failures/loop-ff-operating-point.rst``). Once the bench preset only the nodes on large capacitors, guessed
+the band switches' bias and started the dividers' clock low, the ff run held 26 cycles, short of 40 because of the
+loop's own undershoot after the step. C1 was doubled to 200 pF (``doc/failures/loop-ff-undershoot.rst``), and the
+1.1 us runs (``benches/loop.py --corner CORNER``) then held 74, 75 and 70 cycles at tt, ss and ff, with the
+model within 6.8, 9.8 and 6.1 %. The plots below are the 1.1 us runs at tt and ss with C1 at 200 pF.
 
 .. image:: plots/lock_tt.png
 

@@ -26,3 +26,8 @@ The hold path now charges C1 through R with a time constant near 2.3 us, so the 
 5 us after the enables, sees vctrl about 10 % short of the hold voltage, a frequency error near 0.4 %. The
 model's sequencer from reset still chooses the band that the loop bench chooses at every corner (7, 2 and 12),
 and its lock time stays at 29 to 30 us. The larger C1 costs 55 more units of 30 um by 30 um MIM.
+
+With C1 at 200 pF the whole CI run's loop benches held 74, 75 and 70 cycles at tt, ss and ff, the ff run
+undershooting to -41 ps, and the model agreed within 6.7, 9.8 and 6.0 %. The least phase margin rose to 69.9
+degrees. The price is in the noise budget, 0.96 ps at tt against 0.73 ps with 100 pF, since the loop now
+suppresses less of the oscillator's noise near 30 kHz; the row allows 1.5 ps.

@@ -70,3 +70,7 @@ and 1 us at tt (0.002 % with R1 of 10 um).
 cover_high_ghz 2.8354, overlap_min_mhz 53.46, tune_min_pct 1.50 and amplitude_min_v 1.003, with start_error_pct
 0.0007 (0.0064 before).
 The start runs were not made at ss, and the loop bench and signoff have not been run with the change.
+
+C1 of the loop filter was later doubled to 200 pF (``doc/failures/loop-ff-undershoot.rst``). The model bench at tt
+in the whole CI run then gave 0.96 ps, 0.84 ps of it the bias share, because the lower filter zero leaves more of
+the oscillator's noise near 30 kHz unsuppressed. The row is met, and so is its 1.1 ps stretch.

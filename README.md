@@ -33,29 +33,29 @@ bandgap -> ldo reference and pump current     bias -> vco, ldo and pump currents
 ## Results
 
 Every figure below is from the schematic or from the model fitted to schematic block runs; nothing is drawn or
-extracted yet. The runs are `signoff sim signoff/iglcgen.toml BENCH --corner CORNER` made while the benches were
-written (folders under `build/signoff/`), except where the row names another.
+extracted yet.
 
-The whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, on 8 cores) took 62 minutes and ended
-SIGNOFF OPEN, with 211 tests passed, both planted faults caught, and the spec rows' figures as below: loop 75
-cycles, 7.79 % and 18.48 mW at tt and 76 cycles and 9.20 % at ss, model 67.4, 67.7 and 67.2 degrees and 29.6,
-28.9 and 30.1 us, jitter 2.40 ps at tt, spur -82.1 dBc, and the same osc figures. The loop bench at ff ran into
-its 45-minute limit in an idle gain count, which sets most of the CI time.
+The whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, on 8 cores) took 49 minutes and ended
+SIGNOFF OPEN, with 211 tests passed, both planted faults caught, and 16 of the 23 spec rows met. The figures
+below are that run's (`build/signoff/iglcgen/spec/values.csv` and the benches' logs beside it), except the
+logic's synthesis, which is `make synth`.
+signoff starts the benches in the order of the spec rows, so the loop benches wait about 11 minutes for the osc
+and pfdcp benches and then take 30 minutes of their own.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| lock_typical, lock_corners | at least 40 cycles | 75 | 76 | no run | loop (1.1 us) | schematic | tt and ss met, ff open |
-| model_agreement | at most 20 % | 7.8 % | 9.5 % | no run | loop | schematic against model | tt and ss met, ff open |
+| lock_typical, lock_corners | at least 40 cycles | 74 | 75 | 70 | loop (1.1 us) | schematic | met |
+| model_agreement | at most 20 % | 6.7 % | 9.8 % | 6.0 % | loop | schematic against model | met |
 | power | at most 36 mW at tt | 18.5 mW | | | loop | schematic | met |
 | range_low | cover_low at most 2.502 GHz | 2.330 | 2.236 | 2.409 | osc | schematic | met |
 | range_high | cover_high at least 2.618 GHz | 2.836 | 2.756 | 2.893 | osc | schematic | met |
 | band_overlap | above 0 MHz | 53.4 | 47.3 | 55.7 | osc | schematic | met |
 | static_phase | within 30 ps, 3 sigma of 20 samples at tt | -25.2 ps (0.45 V) | | | pfdcp | schematic | met |
 | static_phase_corners | within 30 ps, no mismatch | -8.8 to 2.8 ps | -22.6 to 9.3 ps | -3.1 to -0.3 ps | pfdcp | schematic | met |
-| reference_spur | at most -45 dBc at ss | | -82.1 dBc | | spur | schematic | met |
-| phase_margin | at least 55 degrees | 67.4 | 67.7 | 67.2 | model | model | met |
-| lock_time | at most 50 us | 29.6 us | 28.9 us | 30.1 us | model | model | met |
-| integrated_jitter | at most 1.5 ps rms at tt | 2.40 ps | | | model (noise budget) | estimate from schematic device noise | missed |
+| reference_spur | at most -45 dBc at ss | | -81.8 dBc | | spur | schematic | met |
+| phase_margin | at least 55 degrees | 70.1 | 69.9 | 70.7 | model | model | met |
+| lock_time | at most 50 us | 29.4 us | 29.0 us | 30.1 us | model | model | met |
+| integrated_jitter | at most 1.5 ps rms at tt (stretch 1.1) | 0.96 ps | | | model (noise budget) | estimate from schematic device noise | met, stretch met |
 | logic_bench, logic_cases | 0 failures, at least 5 cases | 0 of 10 | | | logic | model with the design values | met |
 | reset_unknowns | 0 | 0 | | | reset | RTL in Icarus | met |
 | supply_jitter, div2_fmax, flow rows | | not run | | | | not built | open |
@@ -65,24 +65,26 @@ the mean of 20 fixed-seed mismatch samples at each voltage, and its worst is -25
 sigma 5.4 ps). The model rows come from the real-number model fitted in the same run to block measurements on
 the schematic (`model/README.md`). The integrated jitter is an estimate from .noise of the blocks at the
 oscillator's bias points and the oscillator's impulse sensitivity from 24 charge kicks in one transient, never
-from a noiseless transient. Its figure is from `python3 benches/noise.py --corner tt` with the blocks measured in
-the same run, at the lowest loop gain over the codes. The bias block's current noise reaching the oscillator's
-tail gives 2.35 ps of it (`doc/failures/noise-bias-into-tail.rst`). The estimate leaves out the low-frequency
-noise of the oscillator's own tail mirror, which is mirrored like the bias block's current.
+from a noiseless transient. It is taken at the lowest loop gain over the codes, and its shares at tt are bias
+0.84, pump and detector 0.36, regulator 0.23, oscillator 0.17 and filter 0.09 ps. The oscillator's tail gate is
+filtered at 28 kHz while the loop is closed and the filter is bypassed while hold is asserted
+(`doc/failures/noise-bias-into-tail.rst`). The estimate leaves out the low-frequency noise of the oscillator's
+own tail mirror, put at 0.18 ps by a separate .noise run.
 
 | Block figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Oscillator gain over the codes at 0.85 V | 84 to 126 MHz/V | 78 to 120 MHz/V | 85 to 126 MHz/V | osc |
 | Least tuning either side of 0.85 V (plan: 1.5 %) | 1.50 % | 1.37 % | 1.31 % | osc |
 | Oscillator differential amplitude, least over codes | 1.00 V | 0.90 V | 1.07 V | osc |
-| Frequency error of a count 60 ns after a start | 0.007 % | 0.009 % | 0.002 % | osc |
+| Frequency error of a count 60 ns after a start | 0.0004 % | 0.007 % | -0.005 % | osc |
 | vctrl ripple at twice the oscillator frequency | 160 mV | 134 mV | 178 mV | osc |
 | Pump current, Icp x R | 391 uA, 2.93 V | 321 uA, 2.87 V | 470 uA, 2.95 V | model |
-| Control-node capacitance C3 | 1.45 pF | 1.44 pF | 1.45 pF | model |
+| Control-node capacitance C3 | 1.45 pF | 1.43 pF | 1.45 pF | model |
+| Filter C1 as fitted | 200 pF | 224 pF | 177 pF | model |
 | Hold path voltage (plan: 0.85 V) | 0.84 V | 0.80 V | 0.89 V | model |
 | Detector reset delay | 138 to 145 ps | 182 to 190 ps | 107 to 114 ps | pfdcp |
 | Pump mismatch over the window | within 1.0 % | within 2.4 % | within 0.6 % | pfdcp |
-| Oscillator phase noise at 1 MHz (estimate) | -95.9 dBc/Hz | | | noise budget |
+| Oscillator phase noise at 1 MHz (estimate) | -109.9 dBc/Hz | | | model (noise budget) |
 | pll_ctrl on sky130_fd_sc_hd | 725 cells, 7,532 um2, 166 flip-flops | | | `make synth` |
 
 ![tuning curves at tt](doc/plots/tuning_tt.png)
@@ -127,8 +129,10 @@ block runs made in its own run folder at the corner it is given.
 The loop bench counts the band the way the sequencer will: the whole core on transistors (bandgap, bias and
 regulator driving the oscillator), vctrl held through the pump's hold path and the filter, a binary search from
 the MSB with the fifth window, every count at the loop run's time step of 7.8 ps because trapezoidal integration
-runs the tank slow by about (2 pi f h)^2 / 12. Each count starts the bandgap, bias and regulator from the nodes
-that the count before it left, as they stay powered through the search. Two gain counts and one settled count
+runs the tank slow by about (2 pi f h)^2 / 12. Each count starts the regulator and bandgap from the voltages that
+the count before it left on their large capacitors, as they stay powered through the search. Every deck guesses the
+band switches' bias from the code and starts the dividers' clock low, without which the operating point at ff
+has no solution (`doc/failures/loop-ff-operating-point.rst`). Two gain counts and one settled count
 of 256 tank cycles are then made with the pump idle and the filter's capacitors preset by initial condition, and
 the preset is taken from them. An idle start-up run measures how far the oscillator's start lifts vctrl and vcp,
 and the loop run presets them that much lower. The reference edge starts 0.5 ns ahead of the first fb edge, and
@@ -139,24 +143,31 @@ run whose fb edge lies within 50 ps of the reference edge, and `power_mw` is the
 `model_error_pct` is the largest difference between the transistor run's phase error per reference cycle and the
 model's, as a share of the 0.5 ns step. The model is started from the run's own first phase error and the
 frequency error of its first cycles, with the gain and band frequency from the bench's own counts and the pump and
-filter from block fits in the same run.
+filter from block fits in the same run, made beside the transistor decks.
 
 pll_ctrl does not run in the transistor loop: its outputs (band, hold, icp, ldo_en and bias_en) are held by
 sources, set to what the sequencer would drive after its search.
 
-| Corner | Run | Band | lock_cycles | model_error_pct | power_mw | CPU |
-|---|---|---|---|---|---|---|
-| tt | 1.1 us, `signoff sim ... loop --corner tt` | 7 | 75 | 7.79 | 18.48 | 1,576 s |
-| ss | 1.1 us, `benches/loop.py --corner ss` | 2 | 76 | 9.51 | 17.71 | 1,292 s |
-| tt | 2.5 us, `make loop-full` commands | 7 | 187, final error 1.8 ps | 7.96 | 18.49 | 2,238 s |
-| ss | 2.5 us, `make loop-full` commands | 2 | 191, final error 24.7 ps | 9.65 | 17.73 | 1,921 s |
-| ff | both | | failed | | | |
+| Corner | Run | C1 | Band | lock_cycles | model_error_pct | power_mw | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 1.1 us, CI run | 200 pF | 7 | 74 | 6.66 | 18.49 | 1,771 s |
+| ss | 1.1 us, CI run | 200 pF | 2 | 75 | 9.78 | 17.71 | 1,635 s |
+| ff | 1.1 us, CI run | 200 pF | 12 | 70 | 6.04 | 19.68 | 1,781 s |
+| tt | 1.1 us, `benches/loop.py --corner tt` | 200 pF | 7 | 74 | 6.82 | 18.49 | 2,195 s |
+| ss | 1.1 us, `benches/loop.py --corner ss` | 200 pF | 2 | 75 | 9.84 | 17.71 | 2,049 s |
+| ff | 1.1 us, `benches/loop.py --corner ff` | 200 pF | 12 | 70 | 6.14 | 19.69 | 2,298 s |
+| ff | 1.1 us, `benches/loop.py --corner ff` | 100 pF | 12 | 26 | 6.42 | 19.69 | 1,694 s |
+| tt | 2.5 us, `make loop-full` commands | 100 pF | 7 | 187, final error 1.8 ps | 7.96 | 18.49 | 2,238 s |
+| ss | 2.5 us, `make loop-full` commands | 100 pF | 2 | 191, final error 24.7 ps | 9.65 | 17.73 | 1,921 s |
 
-At ff the whole core finds no operating point: the band search's counts fail gmin and source stepping, with or
-without initial conditions, so neither the 1.1 us nor the 2.5 us run has run there
-(`doc/failures/loop-ff-operating-point.rst`). The 2.5 us runs were made with the exact arguments of
-`make loop-full`, started by hand one after the other. At ss a DC current of about 0.5 uA out of vctrl (125 C)
-leaves 25 ps of static phase at 2.5 us, within the 30 ps limit, with its source not found.
+The runs outside CI ran side by side, three at a time, with the model bench or other runs beside them; the same
+runs with C1 at 100 pF took 1,571 s at tt and 1,543 s at ss, so the CPU time moves by a third with the machine's
+load. In CI every corner stayed under 30 minutes of CPU. At ff with C1 at 100 pF the 0.5 ns step undershot to -72
+ps and crossed back inside 50 ps only after 770 ns. C1 at 200 pF halves the filter zero against the crossover and
+leaves an undershoot of -41 ps (`doc/failures/loop-ff-undershoot.rst`). The 2.5 us runs were made before that, with
+the exact arguments of `make loop-full`, started by hand one after the other, and `make loop-full` has not been run
+with C1 at 200 pF. At ss a DC current of about 0.5 uA out of vctrl (125 C) leaves 25 ps of static phase at 2.5 us,
+within the 30 ps limit, with its source not found.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 

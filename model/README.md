@@ -73,24 +73,25 @@ the design values, which serve the logic bench only, because it tests the logic 
 
 ## Results
 
-Figures of the model bench (`signoff sim signoff/iglcgen.toml model --corner CORNER`), from the real-number
-model fitted to block runs on the schematic at the same corner. Each run's folder is
-`build/signoff/iglcgen.sim.model/spec/model/CORNER`.
+Figures of the model bench in the whole CI run (`signoff run signoff/iglcgen.toml`, folders
+`build/signoff/iglcgen/spec/model/CORNER`), from the real-number model fitted to block runs on the schematic at
+the same corner, with C1 at 200 pF.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| pm_min_deg (limit at least 55) | 67.4 | 67.7 | 67.2 |
-| lock_time_us (limit at most 50) | 29.6 | 28.9 | 30.1 |
+| pm_min_deg (limit at least 55) | 70.1 | 69.9 | 70.7 |
+| lock_time_us (limit at most 50) | 29.4 | 29.0 | 30.1 |
 | band after the search | 7 | 2 | 12 |
 | icp_ua, icp_mismatch_pct | 390.7, 3.7 | 321.4, 8.4 | 469.6, -1.3 |
 | icp_r_v | 2.93 | 2.87 | 2.95 |
-| c3_pf | 1.45 | 1.44 | 1.45 |
-| kvco_mhz_per_v, codes 0 and 15 | 144, 105 | 137, 100 | 147, 104 |
-| vctrl_hold_v | 0.843 | 0.800 | 0.888 |
-| CPU time of the block runs | 172 s | not printed | 178 s |
+| c1_pf, c3_pf | 200.0, 1.45 | 224.4, 1.43 | 176.9, 1.45 |
+| kvco_mhz_per_v, codes 0 and 15 | 146, 106 | 137, 100 | 149, 106 |
+| vctrl_hold_v | 0.842 | 0.800 | 0.888 |
+| CPU time of the block runs | 265 s | 249 s | 260 s |
 
 The noise budget of `benches/noise.py` runs at tt only, where the integrated jitter row is judged, because its
-noise runs take over 20 minutes of CPU time at ff. Run alone at tt (`python3 benches/noise.py --corner tt`,
-blocks measured in the same run) it gives jitter_rms_ps = 0.73, of which 0.57 ps is the bias block's current
-noise reaching the oscillator's tail through its gate filter, which hold bypasses only while the loop is open
-(`doc/failures/noise-bias-into-tail.rst`). The model's vco has no hold input and leaves that filter out.
+noise runs take over 20 minutes of CPU time at ff. In the CI run it gives jitter_rms_ps = 0.96 at tt, of which
+0.84 ps is the bias block's current noise reaching the oscillator's tail through its gate filter, which hold
+bypasses only while the loop is open (`doc/failures/noise-bias-into-tail.rst`). With C1 at 100 pF the same
+budget gave 0.73 ps; the larger C1 lowers the filter zero, so the loop suppresses less of the oscillator's
+noise near 30 kHz. The model's vco has no hold input and leaves that filter out.
