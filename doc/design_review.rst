@@ -235,7 +235,8 @@ plan. Figures below are from the schematic; each names the run that made it.
      - ``static_phase_corners`` at every corner: -22.6 to 9.3 ps at ss. The pfdcp bench prints the reset
        delay at every corner (138 to 145 ps at tt, 182 to 190 ps at ss, 107 to 114 ps at ff). At ss and
        0.45 V the error is beyond the plan's 20 ps share and 20 mismatch samples there, run outside the rows,
-       reach -44 ps at 3 sigma (``case_static_phase_ss``).
+       reach -44 ps at 3 sigma (``case_static_phase_ss``). The 2.5 us transistor loop at ss ends 41.6 ps off
+       and still rising, as if about 0.5 uA left vctrl (``case_loop_static_phase_ss``).
    * - 18
      - A flop on the 1.28 GHz clock fed straight from div8 has no safe edge over corners.
      - serious

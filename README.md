@@ -157,17 +157,23 @@ sources, set to what the sequencer would drive after its search.
 | ss | 1.1 us, `benches/loop.py --corner ss` | 200 pF | 2 | 75 | 9.84 | 17.71 | 2,049 s |
 | ff | 1.1 us, `benches/loop.py --corner ff` | 200 pF | 12 | 70 | 6.14 | 19.69 | 2,298 s |
 | ff | 1.1 us, `benches/loop.py --corner ff` | 100 pF | 12 | 26 | 6.42 | 19.69 | 1,694 s |
+| tt | 2.5 us, `make loop-full` | 200 pF | 7 | 186, final error 5.8 ps | 6.82 | 18.50 | 1,913 s |
+| ss | 2.5 us, `make loop-full` | 200 pF | 2 | 189, final error 41.6 ps | 12.24 | 17.75 | 1,832 s |
+| ff | 2.5 us, `make loop-full` | 200 pF | 12 | 180, final error -5.7 ps | 6.14 | 19.69 | 2,029 s |
 | tt | 2.5 us, `make loop-full` commands | 100 pF | 7 | 187, final error 1.8 ps | 7.96 | 18.49 | 2,238 s |
 | ss | 2.5 us, `make loop-full` commands | 100 pF | 2 | 191, final error 24.7 ps | 9.65 | 17.73 | 1,921 s |
 
-The runs outside CI ran side by side, three at a time, with the model bench or other runs beside them; the same
-runs with C1 at 100 pF took 1,571 s at tt and 1,543 s at ss, so the CPU time moves by a third with the machine's
-load. In CI every corner stayed under 30 minutes of CPU. At ff with C1 at 100 pF the 0.5 ns step undershot to -72
-ps and crossed back inside 50 ps only after 770 ns. C1 at 200 pF halves the filter zero against the crossover and
-leaves an undershoot of -41 ps (`doc/failures/loop-ff-undershoot.rst`). The 2.5 us runs were made before that, with
-the exact arguments of `make loop-full`, started by hand one after the other, and `make loop-full` has not been run
-with C1 at 200 pF. At ss a DC current of about 0.5 uA out of vctrl (125 C) leaves 25 ps of static phase at 2.5 us,
-within the 30 ps limit, with its source not found.
+The 1.1 us runs outside CI ran side by side, three at a time, with the model bench or other runs beside them; the
+same runs with C1 at 100 pF took 1,571 s at tt and 1,543 s at ss, so the CPU time moves by a third with the
+machine's load. In CI every corner stayed under 30 minutes of CPU. At ff with C1 at 100 pF the 0.5 ns step
+undershot to -72 ps and crossed back inside 50 ps only after 770 ns. C1 at 200 pF halves the filter zero against
+the crossover and leaves an undershoot of -41 ps (`doc/failures/loop-ff-undershoot.rst`). `make loop-full` ran once
+with C1 at 200 pF, the three corners side by side; the 2.5 us runs with C1 at 100 pF were made earlier with its
+exact arguments, one corner after the other. At ss the phase error does not settle to the pfdcp bench's static
+phase (9.3 ps at 0.85 V): after the step it rises slowly, to 24.7 ps at 2.5 us with C1 at 100 pF and to 41.6 ps
+with 200 pF, still rising, as if about 0.5 uA left vctrl. Its source is not found; the vco alone draws 7 nA from
+vctrl at its operating point at ss, and the pending list carries it (`case_loop_static_phase_ss`). The model, which
+has no such current, differs from the 2.5 us run at ss by 12.2 %.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
