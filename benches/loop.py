@@ -160,9 +160,9 @@ class Bench:
         if "vco" in self.behavioural or self.fit:
             return ""
         if self.tank_cm is None:
-            return ".ic v(xpll.xosc.tankp)=0.9 v(xpll.xosc.tankn)=0.6"
-        return (f".ic v(xpll.xosc.tankp)={self.tank_cm + KICK_V:.4f} "
-                f"v(xpll.xosc.tankn)={self.tank_cm - KICK_V:.4f}")
+            return f".ic v({OSCILLATOR}.tankp)=0.9 v({OSCILLATOR}.tankn)=0.6"
+        return (f".ic v({OSCILLATOR}.tankp)={self.tank_cm + KICK_V:.4f} "
+                f"v({OSCILLATOR}.tankn)={self.tank_cm - KICK_V:.4f}")
 
     def detector_clear(self):
         """Both detector flags start clear, with the evaluate nodes low so that a clock already high cannot set them."""
@@ -288,8 +288,8 @@ def count_deck(bench, code, vctrl, start_ns, cycles, state):
 .control
 set num_threads=1
 tran 2p {stop_ns:.1f}n 0 {MAX_STEP_PS}p
-let tank = v(xpll.xosc.tankp)-v(xpll.xosc.tankn)
-let tank_cm = (v(xpll.xosc.tankp)+v(xpll.xosc.tankn))/2
+let tank = v({OSCILLATOR}.tankp)-v({OSCILLATOR}.tankn)
+let tank_cm = (v({OSCILLATOR}.tankp)+v({OSCILLATOR}.tankn))/2
 {window}.endc
 .end
 """
@@ -435,7 +435,8 @@ def model_error(corner, params, code, gain, settled, vctrl, freq0, errors):
     percent of the step. The pump and filter come from the block fits of this corner, the band's gain from
     the loop bench's counts."""
     f_settled, v_settled = settled
-    params = dict(params, band_kvco_hz_per_v=list(params["band_kvco_hz_per_v"]), band_f_hz=list(params["band_f_hz"]))
+    params = dict(params, band_kvco_hz_per_v=list(params["band_kvco_hz_per_v"]),
+                  band_f_hz=list(params["band_f_hz"]))
     params["band_kvco_hz_per_v"][code] = gain
     params["band_f_hz"][code] = f_settled + gain * (BAND_VCTRL_V - v_settled)
     start = errors[0][0]
