@@ -63,7 +63,7 @@ First review
      - pll_ctrl's search and the logic bench's cases at both ends of the reference range, at codes 0 and 15,
        and with the target beyond the last band (FAIL with cal_fail, never lock). The loop bench picks its band
        by the same search (``tests/test_loop.py``). The osc bench prints each band's tuning either side of
-       0.85 V: least 1.50 % at tt, 1.37 % at ss and 1.31 % at ff, short of the plan's 1.5 % at ss and ff
+       0.85 V: least 1.50 % at tt, 1.36 % at ss and 1.32 % at ff, short of the plan's 1.5 % at ss and ff
        (``doc/failures/vco-band-tuning.rst``). Earlier, ``benches/blocks/vco.sp`` gave -1.9/+2.1 % at code 0 and
        -1.5/+1.6 % at code 15 (tt).
    * - 5

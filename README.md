@@ -74,7 +74,7 @@ own tail mirror, put at 0.18 ps by a separate .noise run.
 | Block figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Oscillator gain over the codes at 0.85 V | 84 to 126 MHz/V | 78 to 120 MHz/V | 85 to 126 MHz/V | osc |
-| Least tuning either side of 0.85 V (plan: 1.5 %) | 1.50 % | 1.37 % | 1.31 % | osc |
+| Least tuning either side of 0.85 V (plan: 1.5 %) | 1.50 % | 1.36 % | 1.32 % | osc |
 | Oscillator differential amplitude, least over codes | 1.00 V | 0.90 V | 1.07 V | osc |
 | Frequency error of a count 60 ns after a start | 0.0004 % | 0.007 % | -0.005 % | osc |
 | vctrl ripple at twice the oscillator frequency | 160 mV | 134 mV | 178 mV | osc |
