@@ -40,7 +40,9 @@ SIGNOFF OPEN, with 211 tests passed, both planted faults caught, and 16 of the 2
 below are that run's (`build/signoff/iglcgen/spec/values.csv` and the benches' logs beside it), except the
 logic's synthesis, which is `make synth`.
 signoff starts the benches in the order of the spec rows, so the loop benches wait about 11 minutes for the osc
-and pfdcp benches and then take 30 minutes of their own.
+and pfdcp benches and then take 30 minutes of their own. A second whole run, on a later commit that changed only
+how the loop bench writes its decks (the decks themselves are unchanged), gave the same figures in 35 minutes,
+with the loop benches at 1,226 to 1,337 s of CPU on a quieter machine.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
