@@ -47,13 +47,18 @@ build/blocks/%.log: benches/blocks/%.sp all
 	@mv build/blocks/$*.tmp $@
 	@grep -E '^\s*[a-z_0-9]+\s*=\s*[-+0-9.eE]+' $@ || true
 
-# plots from the last runs: loop at tt (make loop) and osc at tt (signoff sim signoff/iglcgen.toml osc --corner tt)
+# plots from the last runs: loop at tt (make loop), osc at tt (signoff sim signoff/iglcgen.toml osc --corner tt)
+# and the drawn cells (make layout)
 plots:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r tools/plot-requirements.txt
 	$(PYTHON) tools/plot_tuning.py build/signoff/iglcgen.sim.osc/spec/osc/tt/tuning.txt doc/plots/tuning_tt.png \
 		--title "osc bench at tt (signoff sim osc --corner tt), schematic: frequency of every band code"
 	$(PYTHON) tools/plot_lock.py build/run/loop_tt/loop_run.txt doc/plots/lock_tt.png \
 		--title "loop bench at tt, all blocks on transistors (schematic)"
+	$(PYTHON) tools/plot_layout.py build/layout/div2.gds doc/plots/layout_div2.png \
+		--title "div2 as drawn (make layout, build/layout/div2.gds)"
+	$(PYTHON) tools/plot_layout.py build/layout/tankbuf.gds doc/plots/layout_tankbuf.png \
+		--title "tankbuf as drawn (make layout, build/layout/tankbuf.gds)"
 
 signoff: all
 	signoff run signoff/iglcgen.toml
@@ -70,6 +75,27 @@ build/xschem/%.spice: cells/%.sch
 build/corner/%.spice: benches/corner.py
 	@mkdir -p $(@D)
 	$(PYTHON) benches/corner.py $* > $@
+
+# Magic layouts of tankbuf and the first div2, each drawn by its own script
+.PHONY: layout
+LAYOUTS := tankbuf div2
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+all: layout
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# Magic goes on after an error in its script, so a missing GDS is the failure
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.log 2>&1 || (cat $(@D)/$*.log; rm -f $@; false)
+	@test -s $@ || (cat $(@D)/$*.log; echo "$@: Magic wrote no GDS"; false)
+
+# the drawn cells extracted as signoff extracts them, for the benches' runs outside signoff
+.PHONY: extracted
+all: extracted
+extracted: $(LAYOUTS:%=build/extracted/%.spice)
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/div2.toml
+	signoff extract signoff/div2.toml $* > build/layout/$*.extract.log 2>&1 || (cat build/layout/$*.extract.log; rm -f $@; false)
+	@test -s $@ || (echo "$@: signoff extract wrote no netlist"; false)
 
 clean:
 	rm -rf build

@@ -50,7 +50,7 @@ class Corner:
         workdir = Path(workdir).resolve()
         workdir.mkdir(parents=True, exist_ok=True)
         header = ROOT / "build" / "corner" / f"{name}.spice"
-        built = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+        built = cell_netlists()
         if not header.exists() or not built:
             raise SimulationError("the corner headers and cell netlists are not built; run make all")
         cells = workdir / "all_cells.spice"
@@ -64,6 +64,13 @@ class Corner:
             lines.append(f".include {TOP}")
         lines.append(NUMERICS)
         return "\n".join(lines)
+
+
+def cell_netlists(root=ROOT):
+    """Each cell's netlist: the extracted one of a drawn cell where signoff extract wrote it, else xschem's."""
+    extracted = root / "build" / "extracted"
+    return [extracted / path.name if (extracted / path.name).is_file() else path
+            for path in sorted((root / "build" / "xschem").glob("*.spice"))]
 
 
 def corner_from_arguments(description, argv=None, extra=None):

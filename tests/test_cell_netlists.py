@@ -1,0 +1,27 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import spice  # noqa: E402
+
+
+def test_an_extracted_cell_replaces_its_schematic_netlist(tmp_path):
+    (tmp_path / "build" / "xschem").mkdir(parents=True)
+    (tmp_path / "build" / "extracted").mkdir()
+    for cell in ("div2", "div8", "tankbuf"):
+        (tmp_path / "build" / "xschem" / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
+    (tmp_path / "build" / "extracted" / "div2.spice").write_text(".subckt div2\n.ends\n")
+    (tmp_path / "build" / "extracted" / "nocell.spice").write_text(".subckt nocell\n.ends\n")
+    found = spice.cell_netlists(tmp_path)
+    assert [path.relative_to(tmp_path).as_posix() for path in found] == [
+        "build/extracted/div2.spice", "build/xschem/div8.spice", "build/xschem/tankbuf.spice"]
+
+
+def test_without_extraction_every_schematic_netlist_is_used(tmp_path):
+    (tmp_path / "build" / "xschem").mkdir(parents=True)
+    (tmp_path / "build" / "xschem" / "div2.spice").write_text(".subckt div2\n.ends\n")
+    assert spice.cell_netlists(tmp_path) == [tmp_path / "build" / "xschem" / "div2.spice"]
+
+
+def test_no_built_netlist_gives_none(tmp_path):
+    assert spice.cell_netlists(tmp_path) == []
