@@ -465,7 +465,7 @@ rtank_n tank_n inn {TANK_SOURCE_OHM}
 xtankbuf vreg 0 inp inn clk tankbuf
 xdiv2_first vreg 0 clk half div2
 xdiv2_second vreg 0 half quarter div2
-xdiv8 vreg 0 quarter fb_reg div8
+xdiv8 vreg 0 quarter half fb_reg div8
 xclkbuf vreg 0 half clk1g28 clkbuf
 cclk1g28 clk1g28 0 150f
 xshift_fb vreg vdd 0 fb_reg fb_pfd lvlshift

@@ -241,7 +241,7 @@ vhold hold 0 {vdd if hold else 0}
 vldo_en ldo_en 0 {vdd}
 vbias_en bias_en 0 {vdd}
 xpll vdd 0 ref_in band0 band1 band2 band3 icp0 icp1 hold ldo_en bias_en
-+ clk2g56_p clk2g56_n clk1g28 clk80m ref_pfd fb_pfd vctrl vreg iglcgen
++ clk2g56_p clk2g56_n clk1g28 clk80m ref_pfd fb_pfd vctrl vreg ref_ctrl fb_ctrl iglcgen
 cload_p clk2g56_p 0 {LOAD_FF}f
 cload_n clk2g56_n 0 {LOAD_FF}f
 cload_1g28 clk1g28 0 {LOAD_FF}f

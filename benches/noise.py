@@ -42,10 +42,11 @@ FORCE_OHM = 1e-3
 LOAD_FF = 150
 DRIVE_SQUARES = 20
 
-# the fb edge passes tankbuf, both div2, div8 and its shifter; the reference edge passes refrx, its shifter and
-# the detector's flop, which are not simulated here and are counted as three more stages of the same kind
-FB_STAGES = ("clk_div", "clk_half", "clk_quarter", "fb_reg", "fb_pfd")
-REFERENCE_SIDE_STAGES = 3
+# div8's last flop is clocked by the first div2, so the fb edge passes tankbuf, that div2, the last flop and its
+# shifter; the reference edge passes refrx's six inverters (its matched delay included), its shifter and the
+# detector's flop, which are not simulated here and are counted as eight more stages of the same kind
+FB_STAGES = ("clk_div", "clk_half", "fb_reg", "fb_pfd")
+REFERENCE_SIDE_STAGES = 8
 
 VARACTOR_GATES = ("vgp", "vgn")
 

@@ -88,7 +88,7 @@ aout [out_d] [out] div_dac
 .model div_dac dac_bridge(out_low=0 out_high=1.5 t_rise=20p t_fall=20p)
 .ends div2
 
-.subckt div8 vreg vss clk out
+.subckt div8 vreg vss clk clk_retime out
 aclk [clk] [clk_d] div_adc
 adiv clk_d out_d div_by8
 aout [out_d] [out] div_dac

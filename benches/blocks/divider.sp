@@ -23,7 +23,7 @@ vclkbuf vreg vreg_clkbuf 0
 xtankbuf vreg_tankbuf 0 inp inn clk tankbuf
 xdiv2_first vreg_div2_first 0 clk half div2
 xdiv2_second vreg_div2_second 0 half quarter div2
-xdiv8 vreg_div8 0 quarter fb div8
+xdiv8 vreg_div8 0 quarter half fb div8
 xclkbuf vreg_clkbuf 0 half clk1g28 clkbuf
 cclk1g28 clk1g28 0 150f
 * lvlshift input

@@ -26,13 +26,17 @@ rtank_n tank_n inn 132
 xtankbuf vreg 0 inp inn clk tankbuf
 xdiv2_first vreg 0 clk half div2
 xdiv2_second vreg 0 half quarter div2
-xdiv8 vreg 0 quarter fb_reg div8
+xdiv8 vreg 0 quarter half fb_reg div8
 xclkbuf vreg 0 half clk1g28 clkbuf
 cclk1g28 clk1g28 0 150f
 xshift_fb vreg vdd 0 fb_reg fb_pfd lvlshift
 
-* both shifters drive the detector
+* each shifter drives the detector and one buffer; the 80 MHz buffer hangs behind the fb one
 xpfd vdd 0 ref_pfd fb_pfd up upb dn dnb pfd
+xbuf_ref vdd 0 ref_pfd ref_ctrl clkbuf
+xbuf_fb vdd 0 fb_pfd fb_ctrl clkbuf
+xclkbuf_80m vdd 0 fb_ctrl clk80m clkbuf
+cload_80m clk80m 0 150f
 
 .control
 set num_threads=1

@@ -3,8 +3,9 @@ reference path: refrx and lvlshift into the detector
 .include ../../build/xschem/refrx.spice
 .include ../../build/xschem/lvlshift.spice
 .include ../../build/xschem/pfd.spice
+.include ../../build/xschem/clkbuf.spice
 
-* supplies, the detector on its own rail so that the path current is clean
+* supplies, the detector and buffer on their own rail so that the path current is clean
 vvreg vreg 0 {vreg}
 vvdd vdd 0 {vdd}
 vpfd vddpfd 0 {vdd}
@@ -16,7 +17,7 @@ rsrc src ref_in 50
 xrx vreg 0 ref_in rxout refrx
 xls vreg vdd 0 rxout lsout lvlshift
 xpfd vddpfd 0 lsout fbin up upb dn dnb pfd
-cload lsout 0 10f
+xbuf vddpfd 0 lsout ref_ctrl clkbuf
 
 * feedback input of the detector toggles in step, through 1 kohm
 vfb fbsrc 0 pulse(0 1.8 1.6n 50p 50p {0.5/fref-50p} {1/fref})
