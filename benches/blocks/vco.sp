@@ -3,12 +3,12 @@ vco and outbuf at one corner
 .include ../../build/xschem/vco.spice
 .include ../../build/xschem/outbuf.spice
 
-.param code=8 vc=0.85 vsup={vreg} ramp=0
+.param code=8 vc=0.85 vsup={vreg} ramp=0 vstep=0
 .param b0v={1.8*(code-2*floor(code/2))} b1v={1.8*(floor(code/2)-2*floor(code/4))}
 .param b2v={1.8*(floor(code/4)-2*floor(code/8))} b3v={1.8*floor(code/8)}
 
 * supplies, separate for vco and outbuf
-Vvco vreg_vco 0 {vsup}
+Vvco vreg_vco 0 pwl(0 {vsup} 100n {vsup} 101n {vsup+vstep})
 Vbuf vreg_buf 0 {vsup}
 
 * bias block stand-in, tail gate filter bypassed as in the band search
@@ -95,26 +95,22 @@ foreach code $codes
   end
 end
 
-* pushing at code 8 and 0.85 V
+* pushing at code 8 and 0.85 V: a 50 mV step on the vco's VREG within one run, counted over 40 cycles
+* before it and 40 cycles from 10 ns after it. Two runs can settle 0.02 % apart at equal supplies, as
+* much as 5 MHz/V across 0.1 V.
 alterparam code = 8
 alterparam vc = 0.85
-alterparam vsup = 1.45
+alterparam vstep = 0.05
 reset
-tran 5p 80n
+tran 5p 130n
 let vd = v(tankp)-v(tankn)
 meas tran ta when vd=0 rise=1 td=60n
 meas tran tb when vd=0 rise=41 td=60n
-let flow = 40/(tb-ta)
-set flow_hz = $&flow
-alterparam vsup = 1.55
-reset
-tran 5p 80n
-let vd = v(tankp)-v(tankn)
-meas tran ta when vd=0 rise=1 td=60n
-meas tran tb when vd=0 rise=41 td=60n
-let fhigh = 40/(tb-ta)
-let pushing = (fhigh-$flow_hz)/0.1
+meas tran tc when vd=0 rise=1 td=110n
+meas tran te when vd=0 rise=41 td=110n
+let pushing = (40/(te-tc)-40/(tb-ta))/0.05
 echo "pushing_hz_per_v = $&pushing"
+alterparam vstep = 0
 
 * control-node capacitance from a 0.1 V ramp over 20 ns
 alterparam vsup = 1.5
