@@ -50,7 +50,7 @@ SETTLED_COUNT = dict(start_ns=150, cycles=256)
 # recovers from the oscillator's start over about 0.7 us, so it needs the preset. Every other node of those
 # blocks settles within nanoseconds from these; presetting them all left the operating point at ff without a
 # solution (gmin and source stepping both failed)
-SETTLED_NETS = {"vreg": "ldo", "xpll.xldo.zc": "ldo", "xpll.vbg": "bandgap", "xpll.xbandgap.pg": "bandgap"}
+SETTLED_NETS = {"vreg": "ldo", "xpll.xldo.cnf": "ldo", "xpll.vbg": "bandgap", "xpll.xbandgap.pg": "bandgap"}
 OSCILLATOR = "xpll.xosc"
 BAND_PORTS = ["b0", "b1", "b2", "b3"]
 
