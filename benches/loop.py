@@ -46,11 +46,12 @@ SEARCH_COUNT = dict(start_ns=40, cycles=64)
 GAIN_COUNT = dict(start_ns=100, cycles=64)
 SETTLED_COUNT = dict(start_ns=150, cycles=256)
 
-# nodes on the regulator's and bandgap's large capacitors, preset from the count before. The regulator
-# recovers from the oscillator's start over about 0.7 us, so it needs the preset. Every other node of those
-# blocks settles within nanoseconds from these; presetting them all left the operating point at ff without a
-# solution (gmin and source stepping both failed)
-SETTLED_NETS = {"vreg": "ldo", "xpll.xldo.cnf": "ldo", "xpll.vbg": "bandgap", "xpll.xbandgap.pg": "bandgap"}
+# nodes on the regulator's and bandgap's large capacitors, preset from the count before, with the pass gate:
+# VREG held alone at the operating point leaves the amplifier railed, and VREG then jumps toward VDD at the
+# release. Every other node of those blocks settles within nanoseconds from these; presetting them all left
+# the operating point at ff without a solution (gmin and source stepping both failed)
+SETTLED_NETS = {"vreg": "ldo", "xpll.xldo.gp": "ldo", "xpll.xldo.cnf": "ldo", "xpll.vbg": "bandgap",
+                "xpll.xbandgap.pg": "bandgap"}
 OSCILLATOR = "xpll.xosc"
 BAND_PORTS = ["b0", "b1", "b2", "b3"]
 

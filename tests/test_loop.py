@@ -178,7 +178,7 @@ def test_count_deck_holds_or_presets_the_filter(tmp_path):
     assert ".ic v(vctrl)=1.02000 v(xpll.vcp)=1.02000 v(xpll.xlpf.zero)=1.02000" in idle
     assert "v(xpll.xosc.xvco.s2a)=0.0000 v(xpll.xosc.xvco.s2b)=0.0000 v(xpll.xosc.xvco.s3a)=1.5000" in idle
     assert "meas tran node_mean_0 avg v(vreg)" in idle
-    assert "meas tran node_mean_3 avg v(xpll.xbandgap.pg)" in idle
+    assert "meas tran node_mean_4 avg v(xpll.xbandgap.pg)" in idle
     assert "\nxvco " not in idle
     assert f"{loop.MAX_STEP_PS}p" in idle and "rise=33 from=40n" in idle
 
@@ -193,11 +193,11 @@ def test_kick_is_split_about_the_counted_common_mode(tmp_path):
 def test_a_preset_count_whose_vctrl_ran_away_fails(tmp_path, monkeypatch):
     bench = loop.Bench(corner(tmp_path))
     figures = ("f_osc = 2.5e9\nvctrl_mean = {}\nvreg_mean = 1.49\ntank_cm = 0.58\n"
-               + "".join(f"node_mean_{i} = 0.5\n" for i in range(4)))
+               + "".join(f"node_mean_{i} = 0.5\n" for i in range(5)))
     counter = loop.Count(bench)
     monkeypatch.setattr(bench, "run", lambda deck, text: figures.format(0.83))
     assert counter(5, 0.85, "near", 40, 32) == (2.5e9, 0.83, 1.49)
-    assert bench.tank_cm == 0.58 and len(counter.state) == 4
+    assert bench.tank_cm == 0.58 and len(counter.state) == 5
     monkeypatch.setattr(bench, "run", lambda deck, text: figures.format(0.017))
     with pytest.raises(MeasureError, match="not idle"):
         counter(5, 0.85, "away", 40, 32)
