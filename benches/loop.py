@@ -12,7 +12,7 @@ import measure  # noqa: E402
 import model_run  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from spice import (NUMERICS, TOP, SimulationError, corner_from_arguments, figures, print_figures,  # noqa: E402
-                   run_ngspice)
+                   run_ngspice, subckt)
 
 ROOT = Path(__file__).resolve().parent.parent
 BEHAVIOURAL_CELLS = ROOT / "benches" / "behavioural" / "cells.spice"
@@ -106,16 +106,9 @@ def start_frequency_error(fb_edges, fref):
 
 
 # netlists
-def subckt_text(text, name):
-    found = re.search(rf"^\.subckt {name}\s.*?^\.ends\b[^\n]*\n", text, flags=re.S | re.M | re.I)
-    if not found:
-        raise SimulationError(f"no subcircuit {name} in the cell netlists")
-    return found.group(0)
-
-
 def band_bias_nodes(text):
     """Nodes of the vco's band switches and their bias inverters, by the band bit that drives them."""
-    lines = re.sub(r"\n\+", " ", subckt_text(text, "vco")).lower().splitlines()
+    lines = re.sub(r"\n\+", " ", subckt(text, "vco")).lower().splitlines()
     supplies = set(lines[0].split()[2:4])
     nodes = {}
     for line in lines[1:]:
@@ -222,10 +215,11 @@ class Bench:
 
     def divider_start(self):
         """The dividers' clock starts low. At the operating point the tank buffer's output sits mid-rail, where
-        the dividers' loops have no unique solution at ff."""
+        the dividers' loops have no unique solution at ff. A guess, not an initial condition: held at 0 V, the
+        retiming flop on the first div2's output left some codes at ff without an operating point."""
         if self.fit or {"tankbuf", "div2"} & set(self.behavioural):
             return ""
-        return f".ic v({OSCILLATOR}.clk_div)=0"
+        return f".nodeset v({OSCILLATOR}.clk_div)=0"
 
     def circuit(self, code, hold, idle, reference, presets):
         """The whole analog core with its loads, the band, pump code and enables from sources."""

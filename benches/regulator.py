@@ -9,7 +9,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spice import SimulationError, corner_from_arguments, figures, need, print_figures, run_ngspice  # noqa: E402
+from spice import (SimulationError, corner_from_arguments, figures, need, print_figures, run_ngspice,  # noqa: E402
+                   subckt)
 
 RIPPLE_TROUGH_V = 0.015
 REJECTION_LOAD_MA = 12
@@ -166,13 +167,6 @@ def read_complex(path, names):
 
 
 # netlists
-
-def subckt(text, name):
-    found = re.search(rf"^\.subckt {name}\s.*?^\.ends\b[^\n]*\n", text, flags=re.S | re.M | re.I)
-    if not found:
-        raise SimulationError(f"no subcircuit {name} in the cell netlists")
-    return found.group(0)
-
 
 def broken_ldo(text):
     """The ldo with its pass device's gate cut from the amplifier, both ends brought out as ports."""

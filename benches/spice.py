@@ -123,3 +123,11 @@ def need(found, names, where):
     if missing:
         raise SimulationError(f"{where}: no {', '.join(missing)} measured")
     return [found[name] for name in names]
+
+
+def subckt(text, name):
+    """One subcircuit of a netlist, from its .subckt line to its .ends line."""
+    found = re.search(rf"^\.subckt {name}\s.*?^\.ends\b[^\n]*\n", text, flags=re.S | re.M | re.I)
+    if not found:
+        raise SimulationError(f"no subcircuit {name} in the cell netlists")
+    return found.group(0)

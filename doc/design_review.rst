@@ -50,10 +50,12 @@ First review
        supply-induced jitter reached 12 to 40 ps peak-to-peak.
      - serious
      - Current-mode bandgap on the kit's PNP (0.75 V), pass device sized for 100 mV at 12 mA.
-     - ``benches/blocks/ldo.sp``: 1.494 V at ss, 125 C, VDD 1.695 V and 12 mA, with 200 mV across the pass
-       device (Vdsat 114 mV). Rejection at tt is 23, 15, 11 and 10 dB at 1, 5, 10 and 20 MHz, short of the
-       30 dB design target. The supply row and the crossing runs are open (``iglcgen:spec:supply_jitter``,
-       ``regulator_characterisation``, ``crossings``).
+     - The regulator bench (``benches/regulator.py``, rows ``regulator_rejection_tt`` and
+       ``regulator_rejection``) at 12 mA with VDD 15 mV below the corner's: 199 mV across the pass device at
+       ss in the 1.695 V trough, still saturated. Rejection at tt is 40.5, 51.4, 32.5, 25.8 and 19.3 dB at 1, 2,
+       5, 10 and 20 MHz; the least is 16.5 dB at ss and 21.2 dB at ff, so both rows are open above 10 MHz
+       (``doc/failures/ldo-rejection-high-frequency.rst``). The supply bench (row ``supply_jitter``) takes the
+       trough at every corner: 3.84, 5.27 and 3.58 ps at tt, ss and ff, open at ss.
    * - 4
      - The band search kept the band above the target, up to 1.8 % high, never counted code 0, and judged
        reach on another code's count.
@@ -83,14 +85,16 @@ First review
      - ``benches/blocks/vco.sp``: 1.09 V differential peak at 4.50 mA (tt, code 8, vctrl 0.85 V,
        ``amplitude_diff_peak``). ``benches/blocks/div2.sp``: tankbuf and div2 divide to 4.8 GHz from a 0.4 V
        swing (tt). The osc bench prints the least amplitude over the codes at every corner: 1.00 V at tt,
-       0.90 V at ss and 1.07 V at ff. div2 at the corners waits for its bench (``iglcgen:spec:div2_fmax``).
+       0.90 V at ss and 1.07 V at ff. ``div2_fmax`` drives the drawn tankbuf from that swing at each corner
+       (1.00, 0.90 and 1.06 V) and reads 4.31, 3.38 and 5.50 GHz on the extracted netlist.
    * - 7
      - refrx on the 1.8 V rail moved its trip point with the ripple, 1.2 ps peak-to-peak for a 110 ps edge.
      - serious with 3, minor alone
      - refrx on VREG, and one lvlshift cell on each detector input.
-     - ``netlist/iglcgen.spice`` places refrx on VREG and the same lvlshift cell on both paths, and the loop
-       bench runs them (119 lock cycles at tt). The supply bench with both paths on the ripple waits
-       (``iglcgen:spec:supply_jitter``); second review case 2 shows that the delays are not yet common.
+     - ``netlist/iglcgen.spice`` places refrx on VREG and the same lvlshift cell on both paths. The paths bench
+       (``benches/paths.py``, schematic with tankbuf and div2 extracted) moves VDD by 50 mV either way: the two
+       paths differ by -0.9, -1.6 and -0.6 ps/V of VDD at tt, ss and ff, within the plan's 15 ps/V. The supply
+       bench takes its path terms from the same runs (0.03 to 0.05 ps).
    * - 8
      - An ACQUIRE timeout of 4,096 cycles let lock or FAIL appear after 72 us.
      - minor
@@ -144,8 +148,9 @@ Second review
        The bandgap's output is filtered by 20 pF, so its own path is small.
      - ``benches/blocks/supplypath.sp`` (tt, .ac from VDD): vbg -59 dB at 1 MHz and -72 dB at 20 MHz, so the
        bandgap path does not hold for this design. vctrl with the pump idle is -46 dB at 1 MHz and -21 dB at
-       20 MHz, which is about 0.8 ps peak-to-peak at 20 MHz before the loop. Not built yet: the supply bench
-       (``case_supply_bench``).
+       20 MHz, which is about 0.8 ps peak-to-peak at 20 MHz before the loop. The supply bench
+       (``benches/supply.py``) now runs bandgap, bias, ldo, the oscillator with its loads and the idle pump and
+       filter on transistors from the rippled VDD; the pump's term is 1.37 to 2.13 ps over the corners.
    * - 2
      - Supply-induced delay is not common to both detector inputs, because only the feedback path has the
        tank buffer and the dividers on VREG.
@@ -153,15 +158,20 @@ Second review
      - None yet. Matching the reference path's delay and sensitivity to the feedback path's, and a supply
        bench that holds both paths at the highest and lowest loop gain, are the expected fix.
      - ``benches/blocks/pathdelay.sp`` (tt): the feedback path moves by -1310 ps/V and the reference path by
-       -82 ps/V, a difference of 1228 ps/V, or 3.7 ps for 3 mV peak-to-peak on VREG. Still open
-       (``case_path_delay``).
+       -82 ps/V, a difference of 1228 ps/V, or 3.7 ps for 3 mV peak-to-peak on VREG. The retimed fb path and
+       the matched refrx now differ by -4.3, -43.7 and 22.0 ps/V at tt, ss and ff (paths bench; first review
+       finding 12).
    * - 3
      - The drawn divider would be judged in the configuration of kind models on its schematic, so no DRC, LVS or
        extraction would be required and the loop would never see the layout.
      - serious
      - A second configuration of kind analog for tankbuf and div2, holding div2_fmax on the extracted
        netlist, and that netlist for the first divider in the loop bench.
-     - Not built yet: nothing is drawn (``div2_layout``).
+     - ``signoff/div2.toml`` (kind analog) holds tankbuf and div2 drawn in Magic Tcl (``layout/``): zero DRC
+       errors in Magic's full rules and the kit's KLayout deck, an LVS match, and ``div2_fmax`` on the
+       extracted netlist, 4.31, 3.38 and 5.50 GHz at tt, ss and ff. ``signoff/iglcgen.toml`` gives both
+       cells their layouts, so every bench, the loop included, simulates them extracted. ``fault_layout``
+       routes one inner net of div2 over poly and must fail ``div2_fmax``.
 
 Review of the first loop
 ------------------------
@@ -186,8 +196,10 @@ plan. Figures below are from the schematic; each names the run that made it.
      - serious
      - fb retimed by the 1.28 GHz clock before its shifter, a matched delay in refrx, equal shifter loads;
        paths within 150 ps/V of VREG and 15 ps/V of VDD; pushing at most 5 MHz/V.
-     - Not built yet (``case_path_delay``, ``case_fb_retiming``, ``iglcgen:spec:supply_jitter``,
-       ``case_supply_bench``).
+     - The paths bench at every corner: fb and reference move by -1161 and -1157 ps/V of VREG at tt, -1522 and
+       -1479 at ss, -835 and -857 at ff, differences of -4.3, -43.7 and 22.0 ps/V within the plan's 150. The
+       oscillator still pushes -40, -76 and -37 MHz/V (``case_vco_pushing``,
+       ``doc/failures/vco-pushing.rst``), and ``supply_jitter`` is open at ss (5.27 ps).
    * - 13
      - The slow corner did not lock: the band count was made with an ideal source at vctrl 60 ns after a start,
        and the preset missed the lock value by 0.15 V.
@@ -210,8 +222,12 @@ plan. Figures below are from the schematic; each names the run that made it.
      - serious
      - Margin of the regulator's loop at least 45 degrees from 0 to 12 mA at every corner, VREG back within 1 %
        in 1 us after the oscillator starts.
-     - Not built yet (``case_regulator_loop``, ``regulator_characterisation``). The loop bench's counts see
-       the sag and wait for it (``doc/failures/loop-ss-preset.rst``).
+     - Rows ``regulator_phase_margin`` and ``regulator_start`` of the regulator bench at every corner: least
+       margin over 0, 2, 6 and 12 mA of 49.5, 49.6 and 50.8 degrees at tt, ss and ff, and VREG within 1 % 114,
+       129 and 86 ns after the oscillator starts (lowest point 1.460 V at tt). The compensation now feeds VREG
+       into the output cascode's source (``doc/failures/ldo-gate-dominant-margin.rst``); the planted fault
+       ``fault_circuit`` cuts that capacitor to a tenth and must fail the margin row. The characterisation
+       over load and line waits (``regulator_characterisation``).
    * - 15
      - The loop bench took 40 minutes of CPU a corner and CI 54 minutes.
      - moderate
@@ -225,9 +241,10 @@ plan. Figures below are from the schematic; each names the run that made it.
      - The leaf schematics were grids of devices joined by labels, with no wire.
      - moderate
      - Leaves drawn with wires, devices placed by function.
-     - vco, lpf, pfd and cp are redrawn; ``tests/test_redraw.py`` compares each with its netlist before the
-       redraw by netgen (the vco's reference carries its settling change). The other ten are still grids
-       (``schematics_readable``).
+     - vco, lpf, pfd, cp, tankbuf, div2, div8, lvlshift, refrx and ldo are redrawn; ``tests/test_redraw.py``
+       compares each with its intended netlist by netgen (the references of vco, div8, refrx and ldo carry
+       their circuit changes, those of tankbuf and div2 drop the estimated wire loads). bandgap, bias, outbuf
+       and clkbuf are still grids (``schematics_readable``).
    * - 17
      - The detector's dynamic nodes and reset delay were measured at tt only.
      - minor
@@ -241,12 +258,19 @@ plan. Figures below are from the schematic; each names the run that made it.
      - A flop on the 1.28 GHz clock fed straight from div8 has no safe edge over corners.
      - serious
      - div8's output retimed first by its own 640 MHz clock, then by the 1.28 GHz clock.
-     - Not built yet (``case_fb_retiming``).
+     - div8 holds the last flop (f5), on the rising edge of the first div2's output; the falling edge left
+       negative hold at ff (``doc/failures/paths-margin-wrong-data-edge.rst``). The paths bench prints its
+       setup and hold margins, 269 and 494 ps at tt, 84 and 669 ps at ss, 412 and 375 ps at ff, and the fb
+       edge's phase against the 1.28 GHz clock over a plain start, three forced divider states and a 1.4 %
+       frequency step: spread 0.08, 0.96 and 0.07 ps.
    * - 19
      - The supply budget's shares added up to 3.8 ps, not 2 ps.
      - serious
      - Shares re-derived: pushing 5 MHz/V, VREG difference 150 ps/V, VDD difference 15 ps/V, pump 0.2 ps.
-     - Not built yet (``iglcgen:spec:supply_jitter``, ``case_supply_bench``).
+     - The supply bench prints each term at its worst tone and gain: at ss pushing 3.07 ps (1 MHz, 50 MHz/V),
+       VREG path 0.03 ps, VDD path 0.05 ps and pump 2.13 ps (5 MHz), 5.27 ps in all. The pump's term is ten
+       times its share, because ripple enters through the pump's own VDD pin
+       (``doc/failures/supply-pump-coupling.rst``); ``iglcgen:spec:supply_jitter`` stays open.
    * - 20
      - The hold path only gives 0.85 V, so it can neither preset the loop nor sweep the oscillator bench.
      - serious

@@ -9,19 +9,22 @@ source's output impedance, and both detector inputs cross back to 1.8 V through 
 pump current is the bandgap voltage across a resistor of the loop filter's type, so the loop gain does not follow
 the resistor's spread.
 
-Every analog block is a transistor schematic of kit devices, and the loop has been closed on transistors at the
-typical and slow corners with the regulator driving VREG. The control logic pll_ctrl is synthesisable
-SystemVerilog, and a real-number model built around it is fitted to block runs at each corner. The drawn divider,
-the supply rows and the OpenROAD flow are not built yet; `signoff/pending` lists everything that is still open.
+Every analog block is a transistor schematic of kit devices, and the loop is closed on transistors at every
+corner with the regulator driving VREG. The first div2 and its input buffer tankbuf are drawn in Magic Tcl
+(`layout/`) and every bench simulates them extracted. The fb edge is retimed by the first div2's 1.28 GHz output
+just before its shifter, and refrx carries a matched delay, so both detector inputs move together with VREG. The
+control logic pll_ctrl is synthesisable SystemVerilog, and a real-number model built around it is fitted to block
+runs at each corner. The OpenROAD flow, the drift tracking and the datasheet are not built yet; `signoff/pending`
+lists everything that is still open.
 
 ## Block diagram
 
 ```
 ref_in -> refrx -> lvlshift -> pfd -> up/dn -> cp -> lpf -> vctrl -> vco (LC tank) -> outbuf -> clk2g56_p/n
                       (VREG)     ^                                    |
-                                 |                                    +-> tankbuf -> div2 -+-> div2 -> div8 -> lvlshift -> fb
-                                 |                                                         +-> clkbuf -> clk1g28
-                                 +------------------------------ fb <-------------------------------------------+-> clkbuf -> clk80m
+                                 |                                    +-> tankbuf -> div2 -+-> div2 -> div8 -> retime -> lvlshift -> fb
+                                 |                                                         +-> clkbuf -> clk1g28  (clocked by div2)
+                                 +------------------------------ fb <-------------------------------------------------+-> buffer -> clkbuf -> clk80m
 bandgap -> ldo reference and pump current     bias -> vco, ldo and pump currents     ldo: VDD 1.8 V -> VREG 1.5 V
 ```
 
@@ -103,11 +106,13 @@ make test     # installs what is missing and runs the tests of the project's own
 ```
 
 `make model` runs the block fits and the model at tt, `make loop-full` the 2.5 us transistor loop at every corner,
-`make blocks` the block decks at tt, `make synth` the logic's synthesis, and `make signoff` the sign-off.
-`.ci/run` is what CI runs: the tests, the build, `signoff run signoff/iglcgen.toml` whole, and the pending list.
+`make blocks` the block decks at tt, `make paths` the detector-path bench at every corner, `make crossings` the
+block decks at the crossings of the corners, `make layout` the Magic scripts of the drawn cells, `make synth` the
+logic's synthesis, and `make signoff` the sign-off. `.ci/run` is what CI runs: the tests, the build,
+`signoff run` whole on `signoff/iglcgen.toml` and `signoff/div2.toml`, and the pending list.
 
-The project needs these tools, which the machine provides: ngspice, xschem, netgen, Icarus Verilog, Yosys with
-read_slang, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only the last line
+The project needs these tools, which the machine provides: ngspice, xschem, Magic, netgen, KLayout, Icarus
+Verilog, Yosys with read_slang, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only the last line
 `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
 
@@ -120,11 +125,17 @@ list.
 | spur | band search and gain counts, then pfd, cp and lpf loaded by the oscillating vco at the lock offset; Fourier sum of vctrl over whole cycles | spur_dbc, spur_2fref_dbc |
 | model | block fits (`benches/blocks.py`), the model from reset (`benches/model_run.py`), the loop transfer and the noise budget (`benches/noise.py`, at tt) | pm_min_deg, lock_time_us, jitter_rms_ps and the fitted parameters |
 | loop | the whole core on transistors and its comparison with the model | lock_cycles, model_error_pct, power_mw, loop_cpu_s |
+| supply | bandgap, bias, ldo and the oscillator with its loads on transistors from VDD carrying eight 30 mV tones (1, 2, 3, 5, 10 and 20 MHz and both peaks of the loop's high-pass), the idle pump and filter by .ac, the detector paths from the paths bench's runs, through the model's loop transfer at 50 and 200 MHz/V | jitter_pp_ps and its four terms, rejection and oscillator deviation at each tone |
+| regulator | bandgap, bias and ldo at 12 mA with VDD 15 mV low, loop broken at the pass gate, then the oscillator's start | rejection_min_db, pm_min_deg, start_settle_ns, vreg_v, noise |
+| div2 | the drawn tankbuf driven by the tank's least swing at the corner through 132.5 Ohm a side, into the first div2 loaded by the second, the 1.28 GHz clkbuf and div8's retiming flop; bisection from 2 to 6 GHz | fmax_ghz |
 | logic | pll_ctrl around the model with the design values, ten cases | failures, cases, lock_time_us, fail_time_us |
 | reset | pll_ctrl alone in Icarus, reset twice with every input driven | unknown_outputs |
 
 Benches share no results. The model and loop benches are one script, `benches/pll.py`, which fits the model to
-block runs made in its own run folder at the corner it is given.
+block runs made in its own run folder at the corner it is given. The div2 bench serves both configurations:
+`signoff/div2.toml` (kind analog) holds the drawn cells' DRC, LVS and `div2_fmax`, and `signoff/iglcgen.toml`
+holds the same row with the cells extracted. The paths bench (`benches/paths.py`, `make paths`) is not a sign-off
+bench; the supply bench uses its sensitivity runs.
 
 ## Loop bench
 
@@ -178,6 +189,76 @@ vctrl at its operating point at ss, and the pending list carries it (`case_loop_
 has no such current, differs from the 2.5 us run at ss by 12.2 %.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
+
+## Drawn cells
+
+tankbuf and the first div2 are drawn by one short Magic Tcl script each (`layout/tankbuf.tcl`,
+`layout/div2.tcl`, `make layout`), which places the kit's device generators and draws every wire by hand: VREG
+and its n-tap on top, VSS and its p-tap at the bottom, signal from left to right, the div2 clock on one 6 um
+metal2 track to its four gates. tankbuf's two MIM capacitors sit on the left and its two 40 um resistors, five
+8 um bars each, in the middle. Both div2 instances of the loop use the drawn cell. The figures are signoff's
+(`signoff sim signoff/div2.toml div2 --corner CORNER` and `signoff run signoff/div2.toml --only drawn`).
+
+| Cell | Area | Size | Wiring capacitance | DRC (Magic, KLayout) | LVS |
+|---|---|---|---|---|---|
+| tankbuf | 331.6 um2 | 24.30 x 13.64 um | 46.7 fF | 0, 0 | 14 devices, 5 ports match |
+| div2 | 106.0 um2 | 9.30 x 11.39 um | 23.3 fF | 0, 0 | 13 devices, 4 ports match |
+
+| div2_fmax (at least 3.0 GHz) | tt | ss | ff |
+|---|---|---|---|
+| extracted layout | 4.31 GHz | 3.38 GHz | 5.50 GHz |
+| schematic, no wire loads | above 5.9 GHz | 4.81 GHz | above 5.9 GHz |
+| tank swing that drives tankbuf | 1.00 V | 0.90 V | 1.06 V |
+
+The search stops at 5.94 GHz. At ss the wiring of both cells costs speed: with div2's extracted capacitors
+removed the extracted netlist reads 4.25 GHz, with tankbuf's removed 3.75 GHz. The planted layout fault
+(`tests/faults/fault_layout.patch`) runs div2's inner net `second` over a poly strap around the first stage, 8.9 fF
+against 3.2 fF, and reads 2.88 GHz at ss.
+
+![div2 as drawn](doc/plots/layout_div2.png)
+
+![tankbuf as drawn](doc/plots/layout_tankbuf.png)
+
+## Detector paths and supply
+
+The fb edge leaves div8 through two flops: f4 on div8's own 640 MHz clock, then f5 on the rising edge of the first
+div2's 1.28 GHz output, so the dividers' own delay never reaches the edge. refrx follows its input stage with four
+loaded inverters sized like div8's flop stages and drives its shifter with div8's output driver. Each shifter
+drives the pfd and one clkbuf, and the 80 MHz clkbuf and pll_ctrl hang behind the fb side's. The paths bench
+(`make paths`, schematic with tankbuf and div2 extracted) steps VREG and VDD by 50 mV either way with the reference
+source at the corner's nominal VDD.
+
+| Paths bench | tt | ss | ff | Plan |
+|---|---|---|---|---|
+| fb and reference delay against VREG | -1161, -1157 ps/V | -1522, -1479 ps/V | -835, -857 ps/V | |
+| difference against VREG | -4.3 ps/V | -43.7 ps/V | 22.0 ps/V | at most 150 |
+| difference against VDD | -0.9 ps/V | -1.6 ps/V | -0.6 ps/V | at most 15 |
+| f5 setup and hold margin | 269, 494 ps | 84, 669 ps | 412, 375 ps | positive |
+| fb phase spread over starts and a 1.4 % step | 0.08 ps | 0.96 ps | 0.07 ps | |
+
+The regulator feeds VREG into the output cascode's source through its compensation capacitor and filters both
+cascode gates (`doc/failures/ldo-gate-dominant-margin.rst`, `ldo-cascode-bias-ripple.rst`). The regulator bench
+runs at 12 mA with VDD 15 mV below the corner's.
+
+| Regulator bench | tt | ss | ff | Row |
+|---|---|---|---|---|
+| rejection at 1, 2, 5, 10, 20 MHz | 40.5, 51.4, 32.5, 25.8, 19.3 dB | 35.7, 33.1, 26.9, 21.4, 16.5 dB | 39.7, 47.4, 34.4, 27.7, 21.2 dB | least 30 dB at tt, 20 dB at every corner: open |
+| least loop margin, 0 to 12 mA | 49.5 deg | 49.6 deg | 50.8 deg | at least 45: met |
+| VREG within 1 % after the oscillator starts | 114 ns | 129 ns | 86 ns | at most 1000 ns: met |
+| output noise at 100 kHz | 479 nV/rtHz | 565 nV/rtHz | 440 nV/rtHz | plan 500 |
+
+| Supply bench, ps peak-to-peak | tt | ss | ff |
+|---|---|---|---|
+| pushing through the loop's high-pass | 1.94 | 3.07 | 2.19 |
+| VREG path difference | 0.002 | 0.032 | 0.007 |
+| VDD path difference | 0.028 | 0.045 | 0.016 |
+| pump's coupling from VDD | 1.88 | 2.13 | 1.37 |
+| supply_jitter (at most 4, stretch 2) | 3.84 | 5.27 | 3.58 |
+
+The oscillator still pushes -40, -76 and -37 MHz/V of VREG at tt, ss and ff, against the plan's 5 MHz/V: for
+4.5 mA its tail node sits near 1.13 V, which leaves the tail source 0.29 V at ss, and no tail within that
+headroom holds its current within 0.1 mA/V (`doc/failures/vco-pushing.rst`). At 1 to 2 MHz the oscillator's
+deviation under the ripple is larger than the ripple left on VREG explains, and the path is not found yet.
 
 ## Control logic
 
