@@ -29,6 +29,7 @@ STARTUP_NS = 45
 LIFT_WINDOW_NS = (1.0, 4.0)
 LIFT_WINDOW = tuple(t * 1e-9 for t in LIFT_WINDOW_NS)
 REF_EDGE_PS = 200
+SOURCE_START_NS = 0.1
 REF_SOURCE_OHM = 50
 LOAD_FF = 150
 VCTRL_LOW, VCTRL_HIGH = 0.40, 1.30
@@ -352,7 +353,7 @@ def run_loop(bench, code, presets, ref_delay, stop_ns, tag, idle=False):
 
 
 def reference_path_delay(bench):
-    """Delay from ref_in to the detector's input, on the receiver and shifter alone."""
+    """Delay from ref_in to the detector's input, on the receiver and shifter with their loads."""
     period = 1 / bench.corner.fref
     edge = REF_EDGE_PS * 1e-12
     vdd = bench.vdd
@@ -365,6 +366,7 @@ rref_src ref_src ref_in {REF_SOURCE_OHM}
 xrefrx vreg 0 ref_in ref_reg refrx
 xshift vreg vdd 0 ref_reg ref_pfd lvlshift
 xpfd vdd 0 ref_pfd 0 up upb dn dnb pfd
+xbuf_ref vdd 0 ref_pfd ref_ctrl clkbuf
 .control
 set num_threads=1
 tran 2p 20n 0 4p
@@ -380,10 +382,14 @@ echo "ref_delay = $&ref_delay"
 
 
 def first_feedback_edge(fb_edges, earliest):
-    later = [t for t in fb_edges if t >= earliest]
-    if not later:
-        raise MeasureError(f"no feedback edge after {earliest * 1e9:.2f} ns")
-    return later[0]
+    """The first fb edge, which the reference must lead. An fb edge that the reference cannot lead would start
+    the run with a down pulse of a whole reference period."""
+    if not fb_edges:
+        raise MeasureError("no feedback edge in the start run")
+    if fb_edges[0] < earliest:
+        raise MeasureError(f"the first feedback edge, at {fb_edges[0] * 1e9:.2f} ns, comes before the reference "
+                           f"can lead it (earliest {earliest * 1e9:.2f} ns)")
+    return fb_edges[0]
 
 
 def cpu_seconds():
@@ -489,7 +495,8 @@ def transistor_loop(corner, stop_ns, behavioural, fallback, fit):
     _, _, fb_edges_idle = run_loop(loop, code, presets, None, STARTUP_NS, "idle", idle=True)
     freq0 = start_frequency_error(fb_edges_idle, fref)
     report["start_frequency_error_ppm"] = freq0 / target * 1e6
-    t_fb = first_feedback_edge(fb_edges_start, 1.5e-9 + ref_delay + START_ERROR_NS * 1e-9)
+    earliest = (SOURCE_START_NS + START_ERROR_NS) * 1e-9 + ref_delay + REF_EDGE_PS * 1e-12 / 2
+    t_fb = first_feedback_edge(fb_edges_start, earliest)
     source_delay = t_fb - START_ERROR_NS * 1e-9 - ref_delay - REF_EDGE_PS * 1e-12 / 2
 
     data, ref_edges, fb_edges = run_loop(loop, code, presets, source_delay, stop_ns, "run")

@@ -202,3 +202,14 @@ def test_a_preset_count_whose_vctrl_ran_away_fails(tmp_path, monkeypatch):
     with pytest.raises(MeasureError, match="not idle"):
         counter(5, 0.85, "away", 40, 32)
     assert counter(5, None, "held", 40, 32)[1] == 0.017
+
+
+def test_first_feedback_edge_is_the_first_one():
+    assert loop.first_feedback_edge([2.1e-9, 14.5e-9], 1.8e-9) == 2.1e-9
+
+
+def test_a_feedback_edge_the_reference_cannot_lead_fails():
+    with pytest.raises(MeasureError, match="before the reference"):
+        loop.first_feedback_edge([1.2e-9, 13.6e-9], 1.8e-9)
+    with pytest.raises(MeasureError, match="no feedback edge"):
+        loop.first_feedback_edge([], 1.8e-9)
