@@ -381,15 +381,23 @@ echo "ref_delay = $&ref_delay"
     return found["ref_delay"]
 
 
-def first_feedback_edge(fb_edges, earliest):
-    """The first fb edge, which the reference must lead. An fb edge that the reference cannot lead would start
-    the run with a down pulse of a whole reference period."""
+def reference_source_delay(fb_edges, ref_delay):
+    """Delay of the reference source that puts its edge at the detector the start error ahead of the first fb
+    edge, or behind it where the dividers' first edge comes sooner than the reference path can lead it. An fb
+    edge with no reference edge near it would start the run with a down pulse of a whole reference period."""
     if not fb_edges:
         raise MeasureError("no feedback edge in the start run")
-    if fb_edges[0] < earliest:
-        raise MeasureError(f"the first feedback edge, at {fb_edges[0] * 1e9:.2f} ns, comes before the reference "
-                           f"can lead it (earliest {earliest * 1e9:.2f} ns)")
-    return fb_edges[0]
+    for error in (START_ERROR_NS, -START_ERROR_NS):
+        delay = fb_edges[0] - error * 1e-9 - ref_delay - REF_EDGE_PS * 1e-12 / 2
+        if delay >= SOURCE_START_NS * 1e-9:
+            return delay
+
+    # the reference as early as it can be, while the step stays within twice the start error
+    lag = SOURCE_START_NS * 1e-9 + ref_delay + REF_EDGE_PS * 1e-12 / 2 - fb_edges[0]
+    if lag <= 2 * START_ERROR_NS * 1e-9:
+        return SOURCE_START_NS * 1e-9
+    raise MeasureError(f"the first feedback edge, at {fb_edges[0] * 1e9:.2f} ns, comes before the reference path "
+                       f"({ref_delay * 1e9:.2f} ns) can reach the detector within {2 * START_ERROR_NS} ns of it")
 
 
 def cpu_seconds():
@@ -495,9 +503,7 @@ def transistor_loop(corner, stop_ns, behavioural, fallback, fit):
     _, _, fb_edges_idle = run_loop(loop, code, presets, None, STARTUP_NS, "idle", idle=True)
     freq0 = start_frequency_error(fb_edges_idle, fref)
     report["start_frequency_error_ppm"] = freq0 / target * 1e6
-    earliest = (SOURCE_START_NS + START_ERROR_NS) * 1e-9 + ref_delay + REF_EDGE_PS * 1e-12 / 2
-    t_fb = first_feedback_edge(fb_edges_start, earliest)
-    source_delay = t_fb - START_ERROR_NS * 1e-9 - ref_delay - REF_EDGE_PS * 1e-12 / 2
+    source_delay = reference_source_delay(fb_edges_start, ref_delay)
 
     data, ref_edges, fb_edges = run_loop(loop, code, presets, source_delay, stop_ns, "run")
     errors = measure.phase_errors(ref_edges, fb_edges)

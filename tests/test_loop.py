@@ -204,12 +204,23 @@ def test_a_preset_count_whose_vctrl_ran_away_fails(tmp_path, monkeypatch):
     assert counter(5, None, "held", 40, 32)[1] == 0.017
 
 
-def test_first_feedback_edge_is_the_first_one():
-    assert loop.first_feedback_edge([2.1e-9, 14.5e-9], 1.8e-9) == 2.1e-9
+
+def test_reference_leads_the_first_feedback_edge():
+    delay = loop.reference_source_delay([3.0e-9, 15.5e-9], 1.0e-9)
+    assert delay == pytest.approx(3.0e-9 - 0.5e-9 - 1.0e-9 - 0.1e-9)
 
 
-def test_a_feedback_edge_the_reference_cannot_lead_fails():
-    with pytest.raises(MeasureError, match="before the reference"):
-        loop.first_feedback_edge([1.2e-9, 13.6e-9], 1.8e-9)
+def test_reference_follows_a_feedback_edge_it_cannot_lead():
+    delay = loop.reference_source_delay([1.5e-9, 13.6e-9], 1.0e-9)
+    assert delay == pytest.approx(1.5e-9 + 0.5e-9 - 1.0e-9 - 0.1e-9)
+
+
+def test_reference_as_early_as_it_can_be_within_twice_the_start_error():
+    assert loop.reference_source_delay([0.6e-9, 13.0e-9], 1.0e-9) == pytest.approx(loop.SOURCE_START_NS * 1e-9)
+
+
+def test_a_feedback_edge_too_early_for_either_side_fails():
+    with pytest.raises(MeasureError, match="before the reference path"):
+        loop.reference_source_delay([0.1e-9, 13.0e-9], 1.0e-9)
     with pytest.raises(MeasureError, match="no feedback edge"):
-        loop.first_feedback_edge([], 1.8e-9)
+        loop.reference_source_delay([], 1.0e-9)
