@@ -9,7 +9,7 @@ BLOCK_DECKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 CORNERS := tt ss ff
 HEADERS := $(CORNERS:%=build/corner/%.spice)
 
-.PHONY: all netlists corners setup test loop loop-full model blocks plots signoff clean
+.PHONY: all netlists corners setup test loop loop-full model blocks plots signoff clean paths
 all: netlists corners
 
 setup:
@@ -21,6 +21,10 @@ test: setup all
 # the closed loop on transistors at the typical corner, outside signoff
 loop: setup all
 	$(PYTHON) benches/loop.py --corner tt
+
+# detector paths at every corner: supply sensitivities, the retiming flop's margins and the fb phase, outside signoff
+paths: setup all
+	@for corner in $(CORNERS); do $(PYTHON) benches/paths.py --corner $$corner || exit 1; done
 
 # the whole 2.5 us transistor loop at every corner, one run each, side by side
 loop-full: setup all
@@ -46,6 +50,12 @@ build/blocks/%.log: benches/blocks/%.sp all
 	@! grep -iE '^error|fatal|timestep too small' build/blocks/$*.tmp | grep -v 'measure' || (echo "$<: failed, see build/blocks/$*.tmp"; false)
 	@mv build/blocks/$*.tmp $@
 	@grep -E '^\s*[a-z_0-9]+\s*=\s*[-+0-9.eE]+' $@ || true
+
+# every block deck once at each crossing of the corners (benches/corner.py), outside CI; table in build/crossings
+.PHONY: crossings
+JOBS ?= 1
+crossings: all
+	$(PYTHON) benches/crossings.py --jobs $(JOBS)
 
 # plots from the last runs: loop at tt (make loop), osc at tt (signoff sim signoff/iglcgen.toml osc --corner tt)
 # and the drawn cells (make layout)

@@ -10,9 +10,18 @@ CORNERS = {
     "ff": dict(process="ff", rescap="low", vdd=1.89, temp=-40, vreg=1.575, fref=78.2e6),
 }
 
+# run once outside CI, never by signoff. vreg follows VDD's 5 % and fref follows the passives, because the
+# MIM bank sets the tank, so each crossing asks the oscillator for the end of the range it reaches least easily
+CROSSINGS = {
+    "ss_cold": dict(process="ss", rescap="high", vdd=1.71, temp=-40, vreg=1.425, fref=81.8e6),
+    "ff_hot": dict(process="ff", rescap="low", vdd=1.71, temp=125, vreg=1.425, fref=78.2e6),
+    "ss_rc_low": dict(process="ss", rescap="low", vdd=1.71, temp=125, vreg=1.425, fref=78.2e6),
+    "ff_rc_high": dict(process="ff", rescap="high", vdd=1.89, temp=-40, vreg=1.575, fref=81.8e6),
+}
+
 
 def header(name, pdk_root):
-    corner = CORNERS[name]
+    corner = {**CORNERS, **CROSSINGS}[name]
     combined = COMBINED.replace("$PDK_ROOT", pdk_root)
     process = corner["process"]
     rescap = corner["rescap"]
@@ -38,8 +47,9 @@ def header(name, pdk_root):
 
 if __name__ == "__main__":
     import os
-    if len(sys.argv) != 2 or sys.argv[1] not in CORNERS:
-        sys.exit(f"usage: corner.py {{{','.join(CORNERS)}}}")
+    names = [*CORNERS, *CROSSINGS]
+    if len(sys.argv) != 2 or sys.argv[1] not in names:
+        sys.exit(f"usage: corner.py {{{','.join(names)}}}")
     root = os.environ.get("PDK_ROOT")
     if not root:
         sys.exit("corner.py: PDK_ROOT is not set")
