@@ -393,8 +393,9 @@ and 0.7422 V at ff_hot and ff_rc_high, and ib_vco at 31 uA at the cold crossings
 measurements fail and the runs count as failed, although both blocks start and settle (vbg at 40 us equals its
 operating point). The figures printed before the failed measurement are judged.
 
-The misses above are open. None of them is a row of the project yet, and each is listed here and in the failure
-notes named.
+The misses above are open. No block was mended for them yet, and each stands in ``signoff/pending`` under a key
+of the project's own (``crossing_...``, and ``case_reset_delay_ff`` for the reset delay, which the fast corner misses
+too).
 
 What the testbenches leave out
 ------------------------------
