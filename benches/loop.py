@@ -222,6 +222,14 @@ class Bench:
             return ""
         return f".nodeset v({OSCILLATOR}.clk_div)=0"
 
+    def feedback_start(self):
+        """div8's first retiming flop starts low, so that the first fb edge comes a divide cycle after the start
+        and the reference can lead it. From its own state at the operating point the first fb edge came 0.84 ns
+        after the start at ss, sooner than the reference path's 1.14 ns."""
+        if self.fit or "div8" in self.behavioural:
+            return ""
+        return f".ic v({OSCILLATOR}.xdiv8.retimed)=0"
+
     def circuit(self, code, hold, idle, reference, presets):
         """The whole analog core with its loads, the band, pump code and enables from sources."""
         vdd = self.vdd
@@ -331,6 +339,7 @@ def loop_deck(bench, code, presets, ref_delay, stop_ns, table, idle=False):
                      f"{period / 2 - edge:.6e} {period:.6e})")
     return f"""closed loop
 {bench.circuit(code, False, idle, reference, presets)}
+{bench.feedback_start()}
 .control
 set num_threads=1
 tran 2p {stop_ns}n 0 {MAX_STEP_PS}p
