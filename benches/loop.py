@@ -214,14 +214,6 @@ class Bench:
                            for node, bit in band_bias_nodes(self.cells).items())
         return f".nodeset {guesses}"
 
-    def divider_start(self):
-        """The dividers' clock starts low. At the operating point the tank buffer's output sits mid-rail, where
-        the dividers' loops have no unique solution at ff. A guess, not an initial condition: held at 0 V, the
-        retiming flop on the first div2's output left some codes at ff without an operating point."""
-        if self.fit or {"tankbuf", "div2"} & set(self.behavioural):
-            return ""
-        return f".nodeset v({OSCILLATOR}.clk_div)=0"
-
     def feedback_start(self):
         """div8's first retiming flop starts low, so that the first fb edge comes a divide cycle after the start
         and the reference can lead it. From its own state at the operating point the first fb edge came 0.84 ns
@@ -252,7 +244,6 @@ cload_1g28 clk1g28 0 {LOAD_FF}f
 cload_80m clk80m 0 {LOAD_FF}f
 {".ic " + preset if preset else ""}
 {self.band_guess(code, presets.get("vreg", self.corner.vreg))}
-{self.divider_start()}
 {self.detector_clear()}
 {self.kick()}
 .option klu"""

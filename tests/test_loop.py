@@ -171,7 +171,7 @@ def test_count_deck_holds_or_presets_the_filter(tmp_path):
     assert "vhold hold 0 1.8" in held and "v(xpll.vcp)" not in held
     assert ".ic v(xpll.xldo.zc)=0.71000 v(vreg)=1.48000" in held
     assert "v(xpll.xosc.xvco.s0a)=0.0000 " in held and "v(xpll.xosc.xvco.s1b)=1.4800 " in held
-    assert ".nodeset v(xpll.xosc.clk_div)=0" in held
+    assert "clk_div" not in held
     idle = loop.count_deck(bench, 5, 1.02, 40, 32, {})
     assert "vhold hold 0 0" in idle
     assert "xpfd vdd vss ref_pfd vss up" in (tmp_path / "top_idle.spice").read_text()

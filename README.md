@@ -144,15 +144,15 @@ regulator driving the oscillator), vctrl held through the pump's hold path and t
 the MSB with the fifth window, every count at the loop run's time step of 7.8 ps because trapezoidal integration
 runs the tank slow by about (2 pi f h)^2 / 12. Each count starts the regulator and bandgap from the voltages that
 the count before it left on their large capacitors, as they stay powered through the search. Every deck guesses the
-band switches' bias from the code and guesses the dividers' clock low, without which the operating point at ff
-has no solution (`doc/failures/loop-ff-operating-point.rst`); the regulator's pass gate is preset with VREG, because
-VREG held alone at the operating point leaves the regulator's amplifier railed. Two gain counts and one settled count
+band switches' bias from the code, without which the operating point at ff has no solution
+(`doc/failures/loop-ff-operating-point.rst`), and the regulator's pass gate is preset with VREG, because VREG held
+alone at the operating point leaves the regulator's amplifier railed. Two gain counts and one settled count
 of 256 tank cycles are then made with the pump idle and the filter's capacitors preset by initial condition, and
 the preset is taken from them. An idle start-up run measures how far the oscillator's start lifts vctrl and vcp,
-and the loop run presets them that much lower. The reference edge starts 0.5 ns ahead of the first fb edge, or
-behind it where the retimed fb path gives its first edge sooner than the reference path can lead it (the
-reference path's delay is 0.73 to 1.14 ns over the corners), and the loop runs 1.1 us with every block on
-transistors and tankbuf and both div2 extracted. `lock_cycles` counts the reference cycles at the end of the
+and the loop run presets them that much lower. The loop decks start div8's first retiming flop low, so that the
+first fb edge comes a divide cycle after the start, and the reference edge starts 0.5 ns ahead of it (the
+reference path takes 0.73 to 1.14 ns over the corners; `doc/failures/loop-retimed-first-edge.rst`). The loop
+runs 1.1 us with every block on transistors and tankbuf and both div2 extracted. `lock_cycles` counts the reference cycles at the end of the
 run whose fb edge lies within 50 ps of the reference edge, and `power_mw` is the mean power from VDD over the last
 500 ns.
 
