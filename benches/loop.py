@@ -217,7 +217,8 @@ class Bench:
     def feedback_start(self):
         """div8's first retiming flop starts low, so that the first fb edge comes a divide cycle after the start
         and the reference can lead it. From its own state at the operating point the first fb edge came 0.84 ns
-        after the start at ss, sooner than the reference path's 1.14 ns."""
+        after the start at ss, sooner than the reference path's 1.14 ns. Held, it also pins the dividers' state,
+        without which some decks at ff found no operating point under signoff's ngspice settings."""
         if self.fit or "div8" in self.behavioural:
             return ""
         return f".ic v({OSCILLATOR}.xdiv8.retimed)=0"
@@ -244,6 +245,7 @@ cload_1g28 clk1g28 0 {LOAD_FF}f
 cload_80m clk80m 0 {LOAD_FF}f
 {".ic " + preset if preset else ""}
 {self.band_guess(code, presets.get("vreg", self.corner.vreg))}
+{self.feedback_start()}
 {self.detector_clear()}
 {self.kick()}
 .option klu"""
@@ -330,7 +332,6 @@ def loop_deck(bench, code, presets, ref_delay, stop_ns, table, idle=False):
                      f"{period / 2 - edge:.6e} {period:.6e})")
     return f"""closed loop
 {bench.circuit(code, False, idle, reference, presets)}
-{bench.feedback_start()}
 .control
 set num_threads=1
 tran 2p {stop_ns}n 0 {MAX_STEP_PS}p

@@ -226,9 +226,9 @@ def test_a_feedback_edge_too_early_for_either_side_fails():
         loop.reference_source_delay([], 1.0e-9)
 
 
-def test_loop_deck_starts_the_retiming_flop_low(tmp_path):
+def test_every_deck_starts_the_retiming_flop_low(tmp_path):
     bench = loop.Bench(corner(tmp_path))
     deck = loop.loop_deck(bench, 5, {}, 1e-9, 100, "run.txt")
     assert ".ic v(xpll.xosc.xdiv8.retimed)=0" in deck
     count = loop.count_deck(bench, 5, None, 40, 32, {})
-    assert "xdiv8.retimed" not in count
+    assert ".ic v(xpll.xosc.xdiv8.retimed)=0" in count

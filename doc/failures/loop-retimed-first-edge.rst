@@ -36,3 +36,10 @@ point, without which ff had no operating point. With the new div8 that initial c
 signoff's ngspice settings (the whole CI run stalled there). With neither, every count and start deck that was
 tried at ff (codes 12, 13, 14, the settled count and the start deck) and the tt and ss decks find their operating
 point by gmin stepping, so the decks now leave the dividers to their own operating point.
+
+The next whole CI run stalled again at ff, in the idle count of code 12 below the band's 0.85 V (gmin and
+source stepping failed, and the transient operating point had not finished after 14 minutes). The same deck
+under the same settings finds its operating point by gmin stepping once ``retimed`` is held low, as the loop decks
+already held it, while removing the band switches' guesses, restoring the clock guess or raising the counts of
+gmin and source steps to 100 did not help. Every deck, counts included, now holds ``retimed`` low. This was
+checked on that deck and on the start decks of every corner, not yet in a whole CI run.
