@@ -208,8 +208,10 @@ plan. Figures below are from the schematic; each names the run that made it.
        driving the oscillator, at the loop run's time step; the oscillator's varactor gate bias was made stiff
        so that it settles within 0.02 % by 60 ns (``doc/failures/vco-start-settling.rst``); the rest of the
        gap is in ``doc/failures/loop-ss-preset.rst``.
-     - ``lock_corners`` at every corner in CI: 74, 75 and 70 cycles at tt, ss and ff in the 1.1 us run, the
-       model within 6.7, 9.8 and 6.0 %. Before C1 was doubled the 2.5 us run at ss held 191 cycles. The five differences between the old count
+     - ``lock_corners``: 73 and 74 cycles at tt and ss in the last CI run, the model within 10.1 and 12.5 %, and
+       71 cycles at ff outside signoff (the CI run's ff loop bench stalled in an operating point,
+       ``doc/failures/loop-retimed-first-edge.rst``); before the cells were drawn and the fb edge retimed, 74, 75
+       and 70 cycles in CI. Before C1 was doubled the 2.5 us run at ss held 191 cycles. The five differences between the old count
        and the loop (the count's start, the ideal 50 uA bias, the 1.425 V VREG source, the count's time step
        and the ideal source at vctrl) add up to the whole 0.15 V. The osc bench prints the frequency 60 and
        300 ns after every start (``start_error_pct``, 0.007 % at tt, 0.009 % at ss). At ff the whole core found

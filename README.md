@@ -35,35 +35,39 @@ bandgap -> ldo reference and pump current     bias -> vco, ldo and pump currents
 
 ## Results
 
-Every figure below is from the schematic or from the model fitted to schematic block runs; nothing is drawn or
-extracted yet.
+Every figure below is from the schematic with tankbuf and both div2 extracted from their layouts, or from the
+model fitted to such block runs, as the Source column says.
 
-The whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, on 8 cores) took 49 minutes and ended
-SIGNOFF OPEN, with 211 tests passed, both planted faults caught, and 16 of the 23 spec rows met. The figures
-below are that run's (`build/signoff/iglcgen/spec/values.csv` and the benches' logs beside it), except the
-logic's synthesis, which is `make synth`.
-signoff starts the benches in the order of the spec rows, so the loop benches wait about 11 minutes for the osc
-and pfdcp benches and then take 30 minutes of their own. A second whole run, on a later commit that changed only
-how the loop bench writes its decks (the decks themselves are unchanged), gave the same figures in 35 minutes,
-with the loop benches at 1,226 to 1,337 s of CPU on a quieter machine.
+The last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, on commit d35ad30) passed 337 tests
+and ended `SIGNOFF PASS` on `signoff/div2.toml` (DRC, LVS, `div2_fmax` and the layout fault). On
+`signoff/iglcgen.toml` every bench finished except the loop bench at ff, which stalled in the operating point of
+one band count (`doc/failures/loop-retimed-first-edge.rst`); the run was stopped there, so that configuration has
+no verdict from it and its faults were not run. The loop bench now holds div8's first retiming flop low in every
+deck, which gave that deck its operating point; no whole CI run has been made since. The figures below are that
+run's logs (`build/signoff/iglcgen/spec/BENCH/CORNER/command.log`), except where a cell names another run.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| lock_typical, lock_corners | at least 40 cycles | 74 | 75 | 70 | loop (1.1 us) | schematic | met |
-| model_agreement | at most 20 % | 6.7 % | 9.8 % | 6.0 % | loop | schematic against model | met |
-| power | at most 36 mW at tt | 18.5 mW | | | loop | schematic | met |
-| range_low | cover_low at most 2.502 GHz | 2.330 | 2.236 | 2.409 | osc | schematic | met |
-| range_high | cover_high at least 2.618 GHz | 2.836 | 2.756 | 2.893 | osc | schematic | met |
-| band_overlap | above 0 MHz | 53.4 | 47.3 | 55.7 | osc | schematic | met |
-| static_phase | within 30 ps, 3 sigma of 20 samples at tt | -25.2 ps (0.45 V) | | | pfdcp | schematic | met |
+| lock_typical, lock_corners | at least 40 cycles | 73 | 74 | 71, outside signoff on 4d4caf6 | loop (1.1 us) | schematic, drawn cells extracted | met at tt and ss in CI; ff not judged in CI |
+| model_agreement | at most 20 % | 10.1 % | 12.5 % | 7.1 %, outside signoff on 4d4caf6 | loop | schematic against model | met at tt and ss in CI; ff not judged in CI |
+| power | at most 36 mW at tt | 19.4 mW | | | loop | schematic, drawn cells extracted | met |
+| range_low | cover_low at most 2.502 GHz | 2.329 | 2.235 | 2.408 | osc | schematic, drawn cells extracted | met |
+| range_high | cover_high at least 2.618 GHz | 2.834 | 2.754 | 2.891 | osc | schematic, drawn cells extracted | met |
+| band_overlap | above 0 MHz | 53.3 | 47.3 | 55.6 | osc | schematic, drawn cells extracted | met |
+| static_phase | within 30 ps, 3 sigma of 20 samples at tt | -25.2 ps (0.45 V), previous whole CI run | | | pfdcp | schematic | met |
 | static_phase_corners | within 30 ps, no mismatch | -8.8 to 2.8 ps | -22.6 to 9.3 ps | -3.1 to -0.3 ps | pfdcp | schematic | met |
-| reference_spur | at most -45 dBc at ss | | -81.8 dBc | | spur | schematic | met |
-| phase_margin | at least 55 degrees | 70.1 | 69.9 | 70.7 | model | model | met |
-| lock_time | at most 50 us | 29.4 us | 29.0 us | 30.1 us | model | model | met |
-| integrated_jitter | at most 1.5 ps rms at tt (stretch 1.1) | 0.96 ps | | | model (noise budget) | estimate from schematic device noise | met, stretch met |
+| reference_spur | at most -45 dBc at ss | | -73.4 dBc | | spur | schematic, drawn cells extracted | met |
+| supply_jitter | at most 4 ps (stretch 2) | 3.84 ps | 5.27 ps | 3.58 ps | supply | schematic, drawn cells extracted, through the model's loop transfer | open at ss, stretch missed |
+| phase_margin | at least 55 degrees | 70.2 | 70.0 | 70.7 | model | model | met |
+| lock_time | at most 50 us | 29.4 us | 28.8 us | 30.1 us | model | model | met |
+| integrated_jitter | at most 1.5 ps rms at tt (stretch 1.1) | 0.98 ps | | | model (noise budget) | estimate from schematic device noise | met, stretch met |
+| div2_fmax | at least 3.0 GHz | 4.31 GHz | 3.38 GHz | 5.50 GHz | div2 | extracted layout | met |
 | logic_bench, logic_cases | 0 failures, at least 5 cases | 0 of 10 | | | logic | model with the design values | met |
 | reset_unknowns | 0 | 0 | | | reset | RTL in Icarus | met |
-| supply_jitter, div2_fmax, flow rows | | not run | | | | not built | open |
+| regulator_phase_margin (own row) | at least 45 degrees | 49.5 | 49.8 | 50.7 | regulator | schematic | met |
+| regulator_start (own row) | at most 1000 ns | 106 ns | 98 ns | 88 ns | regulator | schematic | met |
+| regulator_rejection_tt, regulator_rejection (own rows) | at least 30 dB at tt, 20 dB at every corner | 19.3 dB | 16.5 dB | 21.2 dB | regulator | schematic | open |
+| flow rows | | not run | | | | not built | open |
 
 The static phase figures span the three control voltages (0.45, 0.85 and 1.25 V). The 3 sigma row is taken about
 the mean of 20 fixed-seed mismatch samples at each voltage, and its worst is -25.2 ps at 0.45 V (mean -9.2 ps,
@@ -71,7 +75,7 @@ sigma 5.4 ps). The model rows come from the real-number model fitted in the same
 the schematic (`model/README.md`). The integrated jitter is an estimate from .noise of the blocks at the
 oscillator's bias points and the oscillator's impulse sensitivity from 24 charge kicks in one transient, never
 from a noiseless transient. It is taken at the lowest loop gain over the codes, and its shares at tt are bias
-0.84, pump and detector 0.36, regulator 0.23, oscillator 0.17 and filter 0.09 ps. The oscillator's tail gate is
+0.84, pump and detector 0.36, regulator 0.32, oscillator 0.17, filter 0.09 and dividers 0.01 ps. The oscillator's tail gate is
 filtered at 28 kHz while the loop is closed and the filter is bypassed while hold is asserted
 (`doc/failures/noise-bias-into-tail.rst`). The estimate leaves out the low-frequency noise of the oscillator's
 own tail mirror, put at 0.18 ps by a separate .noise run.
@@ -149,8 +153,8 @@ band switches' bias from the code, without which the operating point at ff has n
 alone at the operating point leaves the regulator's amplifier railed. Two gain counts and one settled count
 of 256 tank cycles are then made with the pump idle and the filter's capacitors preset by initial condition, and
 the preset is taken from them. An idle start-up run measures how far the oscillator's start lifts vctrl and vcp,
-and the loop run presets them that much lower. The loop decks start div8's first retiming flop low, so that the
-first fb edge comes a divide cycle after the start, and the reference edge starts 0.5 ns ahead of it (the
+and the loop run presets them that much lower. Every deck starts div8's first retiming flop low, so that the
+first fb edge comes a divide cycle after the start and the dividers' state is pinned at the operating point, and the reference edge starts 0.5 ns ahead of it (the
 reference path takes 0.73 to 1.14 ns over the corners; `doc/failures/loop-retimed-first-edge.rst`). The loop
 runs 1.1 us with every block on transistors and tankbuf and both div2 extracted. `lock_cycles` counts the reference cycles at the end of the
 run whose fb edge lies within 50 ps of the reference edge, and `power_mw` is the mean power from VDD over the last
@@ -166,9 +170,12 @@ sources, set to what the sequencer would drive after its search.
 
 | Corner | Run | C1 | Band | lock_cycles | model_error_pct | power_mw | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 1.1 us, CI run | 200 pF | 7 | 74 | 6.66 | 18.49 | 1,771 s |
-| ss | 1.1 us, CI run | 200 pF | 2 | 75 | 9.78 | 17.71 | 1,635 s |
-| ff | 1.1 us, CI run | 200 pF | 12 | 70 | 6.04 | 19.68 | 1,781 s |
+| tt | 1.1 us, CI run on d35ad30, drawn cells extracted, fb retimed | 200 pF | 7 | 73 | 10.13 | 19.41 | 1,756 s |
+| ss | 1.1 us, CI run on d35ad30, drawn cells extracted, fb retimed | 200 pF | 2 | 74 | 12.49 | 18.68 | 1,600 s |
+| ff | 1.1 us, `benches/loop.py --corner ff` on 4d4caf6, drawn cells extracted, fb retimed | 200 pF | 12 | 71 | 7.10 | 20.62 | 1,534 s |
+| tt | 1.1 us, earlier CI run, schematic cells, fb not retimed | 200 pF | 7 | 74 | 6.66 | 18.49 | 1,771 s |
+| ss | 1.1 us, earlier CI run, schematic cells, fb not retimed | 200 pF | 2 | 75 | 9.78 | 17.71 | 1,635 s |
+| ff | 1.1 us, earlier CI run, schematic cells, fb not retimed | 200 pF | 12 | 70 | 6.04 | 19.68 | 1,781 s |
 | tt | 1.1 us, `benches/loop.py --corner tt` | 200 pF | 7 | 74 | 6.82 | 18.49 | 2,195 s |
 | ss | 1.1 us, `benches/loop.py --corner ss` | 200 pF | 2 | 75 | 9.84 | 17.71 | 2,049 s |
 | ff | 1.1 us, `benches/loop.py --corner ff` | 200 pF | 12 | 70 | 6.14 | 19.69 | 2,298 s |
@@ -178,6 +185,9 @@ sources, set to what the sequencer would drive after its search.
 | ff | 2.5 us, `make loop-full` | 200 pF | 12 | 180, final error -5.7 ps | 6.14 | 19.69 | 2,029 s |
 | tt | 2.5 us, `make loop-full` commands | 100 pF | 7 | 187, final error 1.8 ps | 7.96 | 18.49 | 2,238 s |
 | ss | 2.5 us, `make loop-full` commands | 100 pF | 2 | 191, final error 24.7 ps | 9.65 | 17.73 | 1,921 s |
+
+The first three rows are from the present circuit; the rest were made before tankbuf and div2 were drawn and the fb
+edge retimed.
 
 The 1.1 us runs outside CI ran side by side, three at a time, with the model bench or other runs beside them; the
 same runs with C1 at 100 pF took 1,571 s at tt and 1,543 s at ss, so the CPU time moves by a third with the
