@@ -55,6 +55,7 @@ SETTLED_NETS = {"vreg": "ldo", "xpll.xldo.gp": "ldo", "xpll.xldo.cnf": "ldo", "x
                 "xpll.xbandgap.pg": "bandgap"}
 OSCILLATOR = "xpll.xosc"
 BAND_PORTS = ["b0", "b1", "b2", "b3"]
+DIVIDER_FLOPS = ["half", "quarter", "eighth", "retimed", "aligned"]
 
 
 # band choice, as the sequencer does it
@@ -125,6 +126,27 @@ def band_bias_nodes(text):
         raise SimulationError("the vco netlist has no switch for every band bit")
     return nodes
 
+
+def divider_state_nodes(text):
+    """div8's flops as (output, slave node, master node): the slave node drives the output through an
+    inverter, and the master node reaches the slave node through the slave's pass gate."""
+    lines = re.sub(r"\n\+", " ", subckt(text, "div8")).lower().splitlines()
+    supplies = set(lines[0].split()[2:4])
+    fets = [tokens[1:4] for tokens in map(str.split, lines[1:])
+            if len(tokens) > 5 and tokens[0][0] == "x" and "fet" in tokens[5]]
+    flops = []
+    for output in DIVIDER_FLOPS:
+        slave = {gate for drain, gate, source in fets if drain == output and source in supplies}
+        if len(slave) != 1:
+            raise SimulationError(f"div8: {output} is not driven by one inverter")
+        slave = slave.pop()
+        keepers = {drain for drain, gate, source in fets if gate == output and source in supplies}
+        masters = {node for drain, _, source in fets if slave in (drain, source) and source not in supplies
+                   for node in (drain, source)} - {slave} - keepers
+        if len(masters) != 1:
+            raise SimulationError(f"div8: no single master latch behind {output}")
+        flops.append((output, slave, masters.pop()))
+    return flops
 
 class Bench:
     """One corner's loop bench: its netlists, its decks and their ngspice runs."""
@@ -214,14 +236,19 @@ class Bench:
                            for node, bit in band_bias_nodes(self.cells).items())
         return f".nodeset {guesses}"
 
-    def feedback_start(self):
-        """div8's first retiming flop starts low, so that the first fb edge comes a divide cycle after the start
-        and the reference can lead it. From its own state at the operating point the first fb edge came 0.84 ns
-        after the start at ss, sooner than the reference path's 1.14 ns. Held, it also pins the dividers' state,
-        without which some decks at ff found no operating point under signoff's ngspice settings."""
+    def feedback_start(self, vreg):
+        """div8 starts at a count of zero, every latch of its flops pinned to agree with its output. Left to the
+        operating point, a flop whose clock sat high kept its master latch at the metastable point, and the
+        count resolved at random: at tt the first fb cycle was then half a period long, and the reference,
+        placed from the first edge, met the second one 6.5 ns late. Pinned, they also give the ff decks an
+        operating point under signoff's ngspice settings."""
         if self.fit or "div8" in self.behavioural:
             return ""
-        return f".ic v({OSCILLATOR}.xdiv8.retimed)=0"
+        pins = []
+        for output, slave, master in divider_state_nodes(self.cells):
+            pins += [f"v({OSCILLATOR}.xdiv8.{output})=0", f"v({OSCILLATOR}.xdiv8.{slave})={vreg:.4f}",
+                     f"v({OSCILLATOR}.xdiv8.{master})={vreg:.4f}"]
+        return ".ic " + " ".join(pins)
 
     def circuit(self, code, hold, idle, reference, presets):
         """The whole analog core with its loads, the band, pump code and enables from sources."""
@@ -245,7 +272,7 @@ cload_1g28 clk1g28 0 {LOAD_FF}f
 cload_80m clk80m 0 {LOAD_FF}f
 {".ic " + preset if preset else ""}
 {self.band_guess(code, presets.get("vreg", self.corner.vreg))}
-{self.feedback_start()}
+{self.feedback_start(presets.get("vreg", self.corner.vreg))}
 {self.detector_clear()}
 {self.kick()}
 .option klu"""

@@ -118,7 +118,8 @@ def corner(tmp_path):
     cells = tmp_path / "cells.in"
     switches = "".join(f"xm{bit} s{bit}a b{bit} s{bit}b vss sky130_fd_pr__nfet_01v8 l=0.15 w=16\n" for bit in range(4))
     cells.write_text(f".subckt vco vreg vss vctrl b0 b1 b2 b3 ib hold outp outn\n{switches}.ends vco\n"
-                     + "".join(f".subckt {name} a b\nr1 a inner 1k\n.ends {name}\n" for name in ("bandgap", "bias", "ldo")))
+                     + "".join(f".subckt {name} a b\nr1 a inner 1k\n.ends {name}\n" for name in ("bandgap", "bias", "ldo"))
+                     + DIV8)
     return Corner("tt", "header.spice", cells, tmp_path, 1.8, 1.5, 80e6, 27)
 
 
@@ -226,9 +227,44 @@ def test_a_feedback_edge_too_early_for_either_side_fails():
         loop.reference_source_delay([], 1.0e-9)
 
 
-def test_every_deck_starts_the_retiming_flop_low(tmp_path):
+def flop(name, clock, data, output):
+    """One static master-slave flop drawn as div8 draws it, with inner node names of its own."""
+    m, mb, mk, s, sk = (f"{name}_{node}" for node in ("m", "mb", "mk", "s", "sk"))
+    return (f"x{name}t1n {m} {name}_n {data} vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5\n"
+            f"x{name}i1p {mb} {m} vreg vreg sky130_fd_pr__pfet_01v8 l=0.15 w=1\n"
+            f"x{name}k1n {mk} {mb} vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42\n"
+            f"x{name}t2n {mk} {name}_p {m} vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5\n"
+            f"x{name}t3n {s} {name}_p {mb} vss sky130_fd_pr__nfet_01v8 l=0.15\n+ w=0.5\n"
+            f"x{name}i2n {output} {s} vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5\n"
+            f"x{name}k2p {sk} {output} vreg vreg sky130_fd_pr__pfet_01v8 l=0.15 w=0.42\n"
+            f"x{name}t4n {sk} {name}_n {s} vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5\n"
+            f"x{name}c1n {name}_n {clock} vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5\n")
+
+
+DIV8 = (".subckt div8 vreg vss clk clk_retime out\n"
+        + flop("f1", "clk", "d1", "half") + "xd1 d1 half vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5\n"
+        + flop("f2", "half", "d2", "quarter") + flop("f3", "quarter", "d3", "eighth")
+        + flop("f4", "clk", "eighth", "retimed") + flop("f5", "clk_retime", "retimed", "aligned")
+        + "xo out aligned vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5\n.ends\n")
+
+
+def test_divider_state_nodes_are_each_flops_latches():
+    assert loop.divider_state_nodes(DIV8) == [("half", "f1_s", "f1_mb"), ("quarter", "f2_s", "f2_mb"),
+                                              ("eighth", "f3_s", "f3_mb"), ("retimed", "f4_s", "f4_mb"),
+                                              ("aligned", "f5_s", "f5_mb")]
+    with pytest.raises(loop.SimulationError, match="one inverter"):
+        loop.divider_state_nodes(DIV8.replace("xf3i2n eighth", "xf3i2n other"))
+    with pytest.raises(loop.SimulationError, match="master latch"):
+        loop.divider_state_nodes(DIV8.replace("xf4t4n f4_sk f4_n f4_s", "xf4t4n f4_mk f4_n f4_s"))
+    with pytest.raises(loop.SimulationError, match="no subcircuit"):
+        loop.divider_state_nodes(DIV8.replace(".subckt div8", ".subckt div4"))
+
+
+def test_every_deck_starts_div8_at_zero(tmp_path):
     bench = loop.Bench(corner(tmp_path))
+    pins = (".ic v(xpll.xosc.xdiv8.half)=0 v(xpll.xosc.xdiv8.f1_s)=1.5000 v(xpll.xosc.xdiv8.f1_mb)=1.5000 "
+            "v(xpll.xosc.xdiv8.quarter)=0")
     deck = loop.loop_deck(bench, 5, {}, 1e-9, 100, "run.txt")
-    assert ".ic v(xpll.xosc.xdiv8.retimed)=0" in deck
-    count = loop.count_deck(bench, 5, None, 40, 32, {})
-    assert ".ic v(xpll.xosc.xdiv8.retimed)=0" in count
+    assert pins in deck and "v(xpll.xosc.xdiv8.f5_mb)=1.5000" in deck
+    count = loop.count_deck(bench, 5, None, 40, 32, {"vreg": 1.49})
+    assert "v(xpll.xosc.xdiv8.f5_s)=1.4900" in count and "xdiv8.retimed)=0" in count
