@@ -208,9 +208,9 @@ plan. Figures below are from the schematic; each names the run that made it.
        driving the oscillator, at the loop run's time step; the oscillator's varactor gate bias was made stiff
        so that it settles within 0.02 % by 60 ns (``doc/failures/vco-start-settling.rst``); the rest of the
        gap is in ``doc/failures/loop-ss-preset.rst``.
-     - ``lock_corners``: 73 and 74 cycles at tt and ss in the last CI run, the model within 10.1 and 12.5 %, and
-       71 cycles at ff outside signoff (the CI run's ff loop bench stalled in an operating point,
-       ``doc/failures/loop-retimed-first-edge.rst``); before the cells were drawn and the fb edge retimed, 74, 75
+     - ``lock_corners``: 73, 74 and 71 cycles at tt, ss and ff in the last CI run, with div8 started at a count
+       of zero (``doc/failures/loop-divider-pinned-start.rst``), the model within 10.1, 12.4 and 7.7 %;
+       before the cells were drawn and the fb edge retimed, 74, 75
        and 70 cycles in CI. Before C1 was doubled the 2.5 us run at ss held 191 cycles. The five differences between the old count
        and the loop (the count's start, the ideal 50 uA bias, the 1.425 V VREG source, the count's time step
        and the ideal source at vctrl) add up to the whole 0.15 V. The osc bench prints the frequency 60 and

@@ -38,26 +38,25 @@ bandgap -> ldo reference and pump current     bias -> vco, ldo and pump currents
 Every figure below is from the schematic with tankbuf and both div2 extracted from their layouts, or from the
 model fitted to such block runs, as the Source column says.
 
-The last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, on commit d35ad30) passed 337 tests
-and ended `SIGNOFF PASS` on `signoff/div2.toml` (DRC, LVS, `div2_fmax` and the layout fault). On
-`signoff/iglcgen.toml` every bench finished except the loop bench at ff, which stalled in the operating point of
-one band count (`doc/failures/loop-retimed-first-edge.rst`); the run was stopped there, so that configuration has
-no verdict from it and its faults were not run. The loop bench now holds div8's first retiming flop low in every
-deck, which gave that deck its operating point; no whole CI run has been made since. The figures below are that
-run's logs (`build/signoff/iglcgen/spec/BENCH/CORNER/command.log`), except where a cell names another run.
+The last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, on commit 966d2ce) passed 338 tests,
+ended `SIGNOFF PASS` on `signoff/div2.toml` (DRC, LVS, `div2_fmax` and the layout fault) and `SIGNOFF OPEN` on
+`signoff/iglcgen.toml`, open only on rows listed in `signoff/pending`, with its three faults caught. Other runs
+shared the machine, so the supply bench passed its 20 minutes at every corner and gave no figure; its figures
+below are from the run before (commit d35ad30), as their cells say. The other figures are the 966d2ce run's logs
+(`build/signoff/iglcgen/spec/BENCH/CORNER/command.log`), except where a cell names another run.
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| lock_typical, lock_corners | at least 40 cycles | 73 | 74 | 71, outside signoff on 4d4caf6 | loop (1.1 us) | schematic, drawn cells extracted | met at tt and ss in CI; ff not judged in CI |
-| model_agreement | at most 20 % | 10.1 % | 12.5 % | 7.1 %, outside signoff on 4d4caf6 | loop | schematic against model | met at tt and ss in CI; ff not judged in CI |
+| lock_typical, lock_corners | at least 40 cycles | 73 | 74 | 71 | loop (1.1 us) | schematic, drawn cells extracted | met |
+| model_agreement | at most 20 % | 10.1 % | 12.4 % | 7.7 % | loop | schematic against model | met |
 | power | at most 36 mW at tt | 19.4 mW | | | loop | schematic, drawn cells extracted | met |
 | range_low | cover_low at most 2.502 GHz | 2.329 | 2.235 | 2.408 | osc | schematic, drawn cells extracted | met |
 | range_high | cover_high at least 2.618 GHz | 2.834 | 2.754 | 2.891 | osc | schematic, drawn cells extracted | met |
 | band_overlap | above 0 MHz | 53.3 | 47.3 | 55.6 | osc | schematic, drawn cells extracted | met |
-| static_phase | within 30 ps, 3 sigma of 20 samples at tt | -25.2 ps (0.45 V), previous whole CI run | | | pfdcp | schematic | met |
+| static_phase | within 30 ps, 3 sigma of 20 samples at tt | -25.7 ps (0.45 V) | | | pfdcp | schematic | met |
 | static_phase_corners | within 30 ps, no mismatch | -8.8 to 2.8 ps | -22.6 to 9.3 ps | -3.1 to -0.3 ps | pfdcp | schematic | met |
 | reference_spur | at most -45 dBc at ss | | -73.4 dBc | | spur | schematic, drawn cells extracted | met |
-| supply_jitter | at most 4 ps (stretch 2) | 3.84 ps | 5.27 ps | 3.58 ps | supply | schematic, drawn cells extracted, through the model's loop transfer | open at ss, stretch missed |
+| supply_jitter | at most 4 ps (stretch 2) | 3.84 ps, run on d35ad30 | 5.27 ps, run on d35ad30 | 3.58 ps, run on d35ad30 | supply | schematic, drawn cells extracted, through the model's loop transfer | open at ss, stretch missed |
 | phase_margin | at least 55 degrees | 70.2 | 70.0 | 70.7 | model | model | met |
 | lock_time | at most 50 us | 29.4 us | 28.8 us | 30.1 us | model | model | met |
 | integrated_jitter | at most 1.5 ps rms at tt (stretch 1.1) | 0.98 ps | | | model (noise budget) | estimate from schematic device noise | met, stretch met |
@@ -170,9 +169,9 @@ sources, set to what the sequencer would drive after its search.
 
 | Corner | Run | C1 | Band | lock_cycles | model_error_pct | power_mw | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 1.1 us, CI run on d35ad30, drawn cells extracted, fb retimed | 200 pF | 7 | 73 | 10.13 | 19.41 | 1,756 s |
-| ss | 1.1 us, CI run on d35ad30, drawn cells extracted, fb retimed | 200 pF | 2 | 74 | 12.49 | 18.68 | 1,600 s |
-| ff | 1.1 us, `benches/loop.py --corner ff` on 4d4caf6, drawn cells extracted, fb retimed | 200 pF | 12 | 71 | 7.10 | 20.62 | 1,534 s |
+| tt | 1.1 us, CI run on 966d2ce, drawn cells extracted, fb retimed | 200 pF | 7 | 73 | 10.11 | 19.41 | 1,726 s |
+| ss | 1.1 us, CI run on 966d2ce, drawn cells extracted, fb retimed | 200 pF | 2 | 74 | 12.39 | 18.68 | 1,607 s |
+| ff | 1.1 us, CI run on 966d2ce, drawn cells extracted, fb retimed | 200 pF | 12 | 71 | 7.72 | 20.62 | 1,851 s |
 | tt | 1.1 us, earlier CI run, schematic cells, fb not retimed | 200 pF | 7 | 74 | 6.66 | 18.49 | 1,771 s |
 | ss | 1.1 us, earlier CI run, schematic cells, fb not retimed | 200 pF | 2 | 75 | 9.78 | 17.71 | 1,635 s |
 | ff | 1.1 us, earlier CI run, schematic cells, fb not retimed | 200 pF | 12 | 70 | 6.04 | 19.68 | 1,781 s |
