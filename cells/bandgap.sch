@@ -4,166 +4,230 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -600 40 0 0 {name=p2 lab=vss}
-C {ipin.sym} -600 80 0 0 {name=p3 lab=en}
-C {opin.sym} -600 120 0 0 {name=p4 lab=vbg}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {weak start-up pull-up} -1170 -56 0 0 0.2 0.2 {}
+T {clears start-up when running} -1170 104 0 0 0.2 0.2 {}
+T {disable switch} -970 -146 0 0 0.2 0.2 {}
+T {start-up kick, small} -970 24 0 0 0.2 0.2 {}
+T {no kick while disabled} -970 194 0 0 0.2 0.2 {}
+T {2 pF, loop pole, psrr} -685 -205 0 0 0.2 0.2 {}
+T {wire load} -545 -20 0 0 0.2 0.2 {}
+T {core mirror, long for match} -370 -276 0 0 0.2 0.2 {}
+T {ptat, set for flat tc} -365 38 0 0 0.2 0.2 {}
+T {eight units, ln8 ptat} -378 194 0 0 0.2 0.2 {}
+T {ctat, matches R1} -245 -102 0 0 0.2 0.2 {}
+T {wire load} -105 -120 0 0 0.2 0.2 {}
+T {half width, no offset} 30 -276 0 1 0.2 0.2 {}
+T {half width, no offset} 290 -276 0 0 0.2 0.2 {}
+T {lvt pair, input near vbe} 100 -56 0 0 0.2 0.2 {}
+T {tail bias diode} -30 84 0 1 0.2 0.2 {}
+T {amplifier tail, 10 uA} 170 84 0 0 0.2 0.2 {}
+T {tail bias copy} 530 -276 0 0 0.2 0.2 {}
+T {core mirror, long for match} 730 -276 0 0 0.2 0.2 {}
+T {wire load} 575 -20 0 0 0.2 0.2 {}
+T {unit emitter} 722 144 0 0 0.2 0.2 {}
+T {ctat, about 135 kohm} 855 38 0 0 0.2 0.2 {}
+T {output mirror, 10 uA} 1070 -276 0 0 0.2 0.2 {}
+T {sets vbg to 0.75 V} 1075 38 0 0 0.2 0.2 {}
+T {20 pF, noise filter} 1275 38 0 0 0.2 0.2 {}
+T {wire load} 1435 20 0 0 0.2 0.2 {}
+T {start-up} -1260 -460 0 0 0.3 0.3 {}
+T {ptat branch} -480 -460 0 0 0.3 0.3 {}
+T {amplifier} 40 -460 0 0 0.3 0.3 {}
+T {ctat branch} 640 -460 0 0 0.3 0.3 {}
+T {output} 1000 -460 0 0 0.3 0.3 {}
+N -1180 -110 -1180 -400 {lab=vdd}
+N -1180 110 -1180 400 {lab=vss}
+N -1220 -80 -1260 -80 {lab=vss}
+N -1220 80 -1260 80 {lab=vbg}
+N -1180 -50 -1180 0 {lab=st}
+N -1180 0 -1180 50 {lab=st}
+N -1180 0 -1140 0 {lab=st}
+N -1140 0 -1020 0 {lab=st}
+N -980 -200 -980 -400 {lab=vdd}
+N -980 200 -980 400 {lab=vss}
+N -980 -140 -980 -100 {lab=pg}
+N -980 -100 -980 -30 {lab=pg}
+N -980 30 -980 80 {lab=stx}
+N -980 80 -980 140 {lab=stx}
+N -1020 -170 -1060 -170 {lab=en}
+N -1020 170 -1080 170 {lab=en}
+N -980 -100 -940 -100 {lab=pg}
+N -940 -100 -700 -100 {lab=pg}
+N -700 -100 -560 -100 {lab=pg}
+N -560 -100 -460 -100 {lab=pg}
+N -460 -100 -460 -300 {lab=pg}
+N -460 -300 -420 -300 {lab=pg}
+N -700 -280 -700 -400 {lab=vdd}
+N -700 -220 -700 -100 {lab=pg}
+N -560 -100 -560 -70 {lab=pg}
+N -560 -10 -560 400 {lab=vss}
+N -380 -330 -380 -400 {lab=vdd}
+N -380 -270 -380 -200 {lab=vb}
+N -380 -200 -380 -30 {lab=vb}
+N -380 30 -380 80 {lab=vq2}
+N -380 80 -380 120 {lab=vq2}
+N -400 0 -420 0 {lab=vss}
+N -420 0 -420 150 {lab=vss}
+N -420 150 -420 400 {lab=vss}
+N -380 180 -380 400 {lab=vss}
+N -380 -200 -260 -200 {lab=vb}
+N -260 -200 -260 -170 {lab=vb}
+N -260 -110 -260 400 {lab=vss}
+N -280 -140 -280 -110 {lab=vss}
+N -280 -110 -260 -110 {lab=vss}
+N -260 -200 -220 -200 {lab=vb}
+N -220 -200 -120 -200 {lab=vb}
+N -120 -200 -40 -200 {lab=vb}
+N -40 -200 -40 -100 {lab=vb}
+N -40 -100 0 -100 {lab=vb}
+N -120 -200 -120 -170 {lab=vb}
+N -120 -110 -120 400 {lab=vss}
+N 40 -330 40 -400 {lab=vdd}
+N 280 -330 280 -400 {lab=vdd}
+N 80 -300 160 -300 {lab=on}
+N 160 -300 240 -300 {lab=on}
+N 40 -270 40 -240 {lab=on}
+N 40 -240 40 -130 {lab=on}
+N 40 -240 100 -240 {lab=on}
+N 100 -240 160 -240 {lab=on}
+N 160 -240 160 -300 {lab=on}
+N 280 -270 280 -200 {lab=pg}
+N 280 -200 280 -130 {lab=pg}
+N 40 -70 40 -20 {lab=tail}
+N 40 -20 160 -20 {lab=tail}
+N 160 -20 200 -20 {lab=tail}
+N 200 -20 280 -20 {lab=tail}
+N 280 -20 280 -70 {lab=tail}
+N 160 -20 160 30 {lab=tail}
+N 20 60 70 60 {lab=nb}
+N 70 60 120 60 {lab=nb}
+N -20 30 -20 0 {lab=nb}
+N -20 0 70 0 {lab=nb}
+N 70 0 70 60 {lab=nb}
+N -20 90 -20 400 {lab=vss}
+N 160 90 160 400 {lab=vss}
+N 520 -330 520 -400 {lab=vdd}
+N 520 -270 520 -240 {lab=nb}
+N 720 -330 720 -400 {lab=vdd}
+N 280 -200 440 -200 {lab=pg}
+N 440 -200 560 -200 {lab=pg}
+N 560 -200 640 -200 {lab=pg}
+N 640 -200 640 -300 {lab=pg}
+N 640 -300 680 -300 {lab=pg}
+N 440 -200 440 -300 {lab=pg}
+N 440 -300 480 -300 {lab=pg}
+N 720 -270 720 -150 {lab=va}
+N 720 -150 720 -100 {lab=va}
+N 720 -100 720 70 {lab=va}
+N 720 -100 600 -100 {lab=va}
+N 600 -100 560 -100 {lab=va}
+N 560 -100 320 -100 {lab=va}
+N 560 -100 560 -70 {lab=va}
+N 560 -10 560 400 {lab=vss}
+N 680 100 680 400 {lab=vss}
+N 720 130 720 400 {lab=vss}
+N 720 -150 840 -150 {lab=va}
+N 840 -150 840 -30 {lab=va}
+N 840 30 840 400 {lab=vss}
+N 820 0 820 30 {lab=vss}
+N 820 30 840 30 {lab=vss}
+N 1060 -330 1060 -400 {lab=vdd}
+N 1020 -300 980 -300 {lab=pg}
+N 1060 -270 1060 -150 {lab=vbg}
+N 1060 -150 1060 -30 {lab=vbg}
+N 1060 30 1060 400 {lab=vss}
+N 1040 0 1040 30 {lab=vss}
+N 1040 30 1060 30 {lab=vss}
+N 1060 -150 1260 -150 {lab=vbg}
+N 1260 -150 1420 -150 {lab=vbg}
+N 1420 -150 1540 -150 {lab=vbg}
+N 1260 -150 1260 -30 {lab=vbg}
+N 1260 30 1260 400 {lab=vss}
+N 1420 -150 1420 -30 {lab=vbg}
+N 1420 30 1420 400 {lab=vss}
+N -1300 -400 -1180 -400 {lab=vdd}
+N -1180 -400 -980 -400 {lab=vdd}
+N -980 -400 -700 -400 {lab=vdd}
+N -700 -400 -380 -400 {lab=vdd}
+N -380 -400 40 -400 {lab=vdd}
+N 40 -400 280 -400 {lab=vdd}
+N 280 -400 520 -400 {lab=vdd}
+N 520 -400 720 -400 {lab=vdd}
+N 720 -400 1060 -400 {lab=vdd}
+N -1300 400 -1180 400 {lab=vss}
+N -1180 400 -980 400 {lab=vss}
+N -980 400 -560 400 {lab=vss}
+N -560 400 -420 400 {lab=vss}
+N -420 400 -380 400 {lab=vss}
+N -380 400 -260 400 {lab=vss}
+N -260 400 -120 400 {lab=vss}
+N -120 400 -20 400 {lab=vss}
+N -20 400 160 400 {lab=vss}
+N 160 400 560 400 {lab=vss}
+N 560 400 680 400 {lab=vss}
+N 680 400 720 400 {lab=vss}
+N 720 400 840 400 {lab=vss}
+N 840 400 1060 400 {lab=vss}
+N 1060 400 1260 400 {lab=vss}
+N 1260 400 1420 400 {lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} -1200 -80 0 0 {name=M11 W=0.5 L=8 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=va}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {core mirror, long for match} 40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} -1200 80 0 0 {name=M12 W=1 L=1 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=pg}
-C {lab_pin.sym} 320 30 0 0 {name=l7 lab=vb}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
-T {core mirror, long for match} 340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M3 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} -1260 -80 0 0 {name=l1 lab=vss}
+C {lab_pin.sym} -1260 80 0 0 {name=l2 lab=vbg}
+C {lab_wire.sym} -1140 0 0 0 {name=l3 lab=st}
+C {sky130_fd_pr/pfet3_01v8.sym} -1000 -170 0 0 {name=M15 W=1 L=0.15 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=pg}
-C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vbg}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-T {output mirror, 10 ua} 640 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M4 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} -1000 0 0 0 {name=M13 W=0.42 L=1 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=pg}
-C {lab_pin.sym} 920 30 0 0 {name=l15 lab=nb}
-C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
-T {tail bias copy} 940 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} -1000 170 0 0 {name=M14 W=0.42 L=1 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=nb}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=nb}
-C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
-T {tail bias diode} 1240 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_wire.sym} -980 80 0 0 {name=l4 lab=stx}
+C {lab_pin.sym} -1060 -170 0 0 {name=l5 lab=en}
+C {lab_wire.sym} -940 -100 0 0 {name=l6 lab=pg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -700 -250 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=10 spiceprefix=X}
+C {capa.sym} -560 -40 0 0 {name=Cw1 m=1 value=5f}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -400 -300 0 0 {name=M2 W=4 L=2 body=vdd nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=tail}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=nb}
-C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=vss}
-T {amplifier tail, 10 ua} 1540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M7 W=10 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/res_high_po.sym} -380 0 0 0 {name=R0 W=1 L=38 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pnp_05v5.sym} -400 150 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
+C {lab_wire.sym} -380 80 0 0 {name=l7 lab=vq2}
+C {sky130_fd_pr/res_high_po.sym} -260 -140 0 0 {name=R2 W=1 L=418 model=res_high_po spiceprefix=X mult=1}
+C {lab_wire.sym} -220 -200 0 0 {name=l8 lab=vb}
+C {capa.sym} -120 -140 0 0 {name=Cw3 m=1 value=5f}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 60 -300 0 1 {name=M9 W=2 L=2 body=vdd nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=on}
-C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=vb}
-C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=tail}
-C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=vss}
-T {lvt pair, input near vbe} 1840 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=M8 W=10 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 260 -300 0 0 {name=M10 W=2 L=2 body=vdd nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=pg}
-C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=va}
-C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=tail}
-C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=vss}
-T {lvt pair, input near vbe} 2140 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=M9 W=2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 20 -100 0 0 {name=M7 W=10 L=1 body=vss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 270 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} -20 300 0 0 {name=l34 lab=on}
-C {lab_pin.sym} 20 330 0 0 {name=l35 lab=on}
-C {lab_pin.sym} 20 300 0 0 {name=l36 lab=vdd}
-T {half width, no offset} 40 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=M10 W=2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 300 -100 0 1 {name=M8 W=10 L=1 body=vss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 270 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 280 300 0 0 {name=l38 lab=on}
-C {lab_pin.sym} 320 330 0 0 {name=l39 lab=pg}
-C {lab_pin.sym} 320 300 0 0 {name=l40 lab=vdd}
-T {half width, no offset} 340 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M11 W=0.5 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 0 60 0 1 {name=M5 W=2 L=2 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 270 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 580 300 0 0 {name=l42 lab=vss}
-C {lab_pin.sym} 620 330 0 0 {name=l43 lab=st}
-C {lab_pin.sym} 620 300 0 0 {name=l44 lab=vdd}
-T {weak start-up pull-up} 640 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M12 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 140 60 0 0 {name=M6 W=2 L=2 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 270 0 0 {name=l45 lab=st}
-C {lab_pin.sym} 880 300 0 0 {name=l46 lab=vbg}
-C {lab_pin.sym} 920 330 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 920 300 0 0 {name=l48 lab=vss}
-T {clears start-up when running} 940 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M13 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_wire.sym} 100 -240 0 0 {name=l9 lab=on}
+C {lab_wire.sym} 200 -20 0 0 {name=l10 lab=tail}
+C {lab_pin.sym} -20 0 0 0 {name=l11 lab=nb}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 500 -300 0 0 {name=M4 W=4 L=2 body=vdd nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 270 0 0 {name=l49 lab=pg}
-C {lab_pin.sym} 1180 300 0 0 {name=l50 lab=st}
-C {lab_pin.sym} 1220 330 0 0 {name=l51 lab=stx}
-C {lab_pin.sym} 1220 300 0 0 {name=l52 lab=vss}
-T {start-up kick, small} 1240 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=M14 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 520 -240 0 1 {name=l12 lab=nb}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 700 -300 0 0 {name=M1 W=4 L=2 body=vdd nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 270 0 0 {name=l53 lab=stx}
-C {lab_pin.sym} 1480 300 0 0 {name=l54 lab=en}
-C {lab_pin.sym} 1520 330 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 1520 300 0 0 {name=l56 lab=vss}
-T {no kick while disabled} 1540 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_wire.sym} 560 -200 0 0 {name=l13 lab=pg}
+C {lab_wire.sym} 600 -100 0 0 {name=l14 lab=va}
+C {capa.sym} 560 -40 0 0 {name=Cw2 m=1 value=5f}
+C {sky130_fd_pr/pnp_05v5.sym} 700 100 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 840 0 0 0 {name=R1 W=1 L=418 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1040 -300 0 0 {name=M3 W=4 L=2 body=vdd nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1820 270 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} 1780 300 0 0 {name=l58 lab=en}
-C {lab_pin.sym} 1820 330 0 0 {name=l59 lab=pg}
-C {lab_pin.sym} 1820 300 0 0 {name=l60 lab=vdd}
-T {disable switch} 1840 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 2100 300 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 2120 270 0 0 {name=l61 lab=va}
-C {lab_pin.sym} 2080 300 0 0 {name=l62 lab=vss}
-C {lab_pin.sym} 2120 330 0 0 {name=l63 lab=vss}
-T {unit emitter} 2140 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 0 600 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l64 lab=vq2}
-C {lab_pin.sym} -20 600 0 0 {name=l65 lab=vss}
-C {lab_pin.sym} 20 630 0 0 {name=l66 lab=vss}
-T {eight units, ln8 ptat} 40 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 600 0 0 {name=R0 W=1 L=38 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 570 0 0 {name=l67 lab=vb}
-C {lab_pin.sym} 300 630 0 0 {name=l68 lab=vq2}
-C {lab_pin.sym} 280 600 0 0 {name=l69 lab=vss}
-T {ptat, set for flat tc} 340 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 600 0 0 {name=R1 W=1 L=418 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 570 0 0 {name=l70 lab=va}
-C {lab_pin.sym} 600 630 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 580 600 0 0 {name=l72 lab=vss}
-T {ctat, about 130k} 640 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 600 0 0 {name=R2 W=1 L=418 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 570 0 0 {name=l73 lab=vb}
-C {lab_pin.sym} 900 630 0 0 {name=l74 lab=vss}
-C {lab_pin.sym} 880 600 0 0 {name=l75 lab=vss}
-T {ctat, matches r1} 940 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=R3 W=1 L=241.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 570 0 0 {name=l76 lab=vbg}
-C {lab_pin.sym} 1200 630 0 0 {name=l77 lab=vss}
-C {lab_pin.sym} 1180 600 0 0 {name=l78 lab=vss}
-T {sets vbg to 0.75 v} 1240 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
-C {lab_pin.sym} 1500 570 0 0 {name=l79 lab=vbg}
-C {lab_pin.sym} 1500 630 0 0 {name=l80 lab=vss}
-T {20 pf, noise filter} 1540 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=10 spiceprefix=X}
-C {lab_pin.sym} 1800 570 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 1800 630 0 0 {name=l82 lab=pg}
-T {2 pf, loop pole, psrr} 1840 650 0 0 0.2 0.2 {}
-C {capa.sym} 2100 600 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 2100 570 0 0 {name=l83 lab=pg}
-C {lab_pin.sym} 2100 630 0 0 {name=l84 lab=vss}
-T {wire load} 2140 650 0 0 0.2 0.2 {}
-C {capa.sym} 0 900 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 0 870 0 0 {name=l85 lab=va}
-C {lab_pin.sym} 0 930 0 0 {name=l86 lab=vss}
-T {wire load} 40 950 0 0 0.2 0.2 {}
-C {capa.sym} 300 900 0 0 {name=Cw3 m=1 value=5f}
-C {lab_pin.sym} 300 870 0 0 {name=l87 lab=vb}
-C {lab_pin.sym} 300 930 0 0 {name=l88 lab=vss}
-T {wire load} 340 950 0 0 0.2 0.2 {}
-C {capa.sym} 600 900 0 0 {name=Cw4 m=1 value=20f}
-C {lab_pin.sym} 600 870 0 0 {name=l89 lab=vbg}
-C {lab_pin.sym} 600 930 0 0 {name=l90 lab=vss}
-T {wire load} 640 950 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 -300 0 0 {name=l15 lab=pg}
+C {sky130_fd_pr/res_high_po.sym} 1060 0 0 0 {name=R3 W=1 L=241.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
+C {capa.sym} 1420 0 0 0 {name=Cw4 m=1 value=20f}
+C {iopin.sym} -1300 -400 0 1 {name=p16 lab=vdd}
+C {iopin.sym} -1300 400 0 1 {name=p17 lab=vss}
+C {ipin.sym} -1080 170 0 0 {name=p18 lab=en}
+C {opin.sym} 1540 -150 0 0 {name=p19 lab=vbg}

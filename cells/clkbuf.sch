@@ -4,83 +4,104 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -360 0 0 {name=p1 lab=vsup}
-C {iopin.sym} -600 -320 0 0 {name=p2 lab=vss}
-C {ipin.sym} -600 -280 0 0 {name=p3 lab=in}
-C {opin.sym} -600 -240 0 0 {name=p4 lab=out}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1P W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {small input load} 30 -56 0 0 0.2 0.2 {}
+T {small input load} 30 104 0 0 0.2 0.2 {}
+T {taper of 2.8} 330 -56 0 0 0.2 0.2 {}
+T {taper of 2.8} 330 104 0 0 0.2 0.2 {}
+T {taper of 2.8} 630 -56 0 0 0.2 0.2 {}
+T {taper of 2.8} 630 104 0 0 0.2 0.2 {}
+T {drives 150 fF} 930 -56 0 0 0.2 0.2 {}
+T {drives 150 fF} 930 104 0 0 0.2 0.2 {}
+T {wire load} -105 100 0 0 0.2 0.2 {}
+T {wire load} 195 100 0 0 0.2 0.2 {}
+T {wire load} 495 100 0 0 0.2 0.2 {}
+T {wire load} 795 100 0 0 0.2 0.2 {}
+T {wire load} 1055 100 0 0 0.2 0.2 {}
+N 20 -110 20 -200 {lab=vsup}
+N 20 110 20 200 {lab=vss}
+N 20 -50 20 0 {lab=stage1}
+N 20 0 20 50 {lab=stage1}
+N -20 -80 -20 0 {lab=in}
+N -20 0 -20 80 {lab=in}
+N 320 -110 320 -200 {lab=vsup}
+N 320 110 320 200 {lab=vss}
+N 320 -50 320 0 {lab=stage2}
+N 320 0 320 50 {lab=stage2}
+N 280 -80 280 0 {lab=stage1}
+N 280 0 280 80 {lab=stage1}
+N 620 -110 620 -200 {lab=vsup}
+N 620 110 620 200 {lab=vss}
+N 620 -50 620 0 {lab=stage3}
+N 620 0 620 50 {lab=stage3}
+N 580 -80 580 0 {lab=stage2}
+N 580 0 580 80 {lab=stage2}
+N 920 -110 920 -200 {lab=vsup}
+N 920 110 920 200 {lab=vss}
+N 920 -50 920 0 {lab=out}
+N 920 0 920 50 {lab=out}
+N 880 -80 880 0 {lab=stage3}
+N 880 0 880 80 {lab=stage3}
+N -120 0 -120 50 {lab=in}
+N -120 110 -120 200 {lab=vss}
+N 180 0 180 50 {lab=stage1}
+N 180 110 180 200 {lab=vss}
+N 480 0 480 50 {lab=stage2}
+N 480 110 480 200 {lab=vss}
+N 780 0 780 50 {lab=stage3}
+N 780 110 780 200 {lab=vss}
+N 1040 0 1040 50 {lab=out}
+N 1040 110 1040 200 {lab=vss}
+N -240 0 -120 0 {lab=in}
+N -120 0 -20 0 {lab=in}
+N 20 0 90 0 {lab=stage1}
+N 90 0 180 0 {lab=stage1}
+N 180 0 280 0 {lab=stage1}
+N 320 0 390 0 {lab=stage2}
+N 390 0 480 0 {lab=stage2}
+N 480 0 580 0 {lab=stage2}
+N 620 0 690 0 {lab=stage3}
+N 690 0 780 0 {lab=stage3}
+N 780 0 880 0 {lab=stage3}
+N 920 0 1040 0 {lab=out}
+N 1040 0 1140 0 {lab=out}
+N -240 -200 20 -200 {lab=vsup}
+N 20 -200 320 -200 {lab=vsup}
+N 320 -200 620 -200 {lab=vsup}
+N 620 -200 920 -200 {lab=vsup}
+N -240 200 -120 200 {lab=vss}
+N -120 200 20 200 {lab=vss}
+N 20 200 180 200 {lab=vss}
+N 180 200 320 200 {lab=vss}
+N 320 200 480 200 {lab=vss}
+N 480 200 620 200 {lab=vss}
+N 620 200 780 200 {lab=vss}
+N 780 200 920 200 {lab=vss}
+N 920 200 1040 200 {lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -80 0 0 {name=M1P W=1.2 L=0.15 body=vsup nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=stage1}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vsup}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vsup}
-T {small input load} 30 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1N W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 0 80 0 0 {name=M1N W=0.5 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=stage1}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=in}
-C {lab_pin.sym} 220 30 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-T {small input load} 230 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2P W=3.4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 300 -80 0 0 {name=M2P W=3.4 L=0.15 body=vsup nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 30 0 0 {name=l9 lab=stage2}
-C {lab_pin.sym} 380 0 0 0 {name=l10 lab=stage1}
-C {lab_pin.sym} 420 -30 0 0 {name=l11 lab=vsup}
-C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vsup}
-T {taper of 2.8} 430 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2N W=1.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 300 80 0 0 {name=M2N W=1.4 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=stage2}
-C {lab_pin.sym} 580 0 0 0 {name=l14 lab=stage1}
-C {lab_pin.sym} 620 30 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
-T {taper of 2.8} 630 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3P W=9.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 600 -80 0 0 {name=M3P W=9.6 L=0.15 body=vsup nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 30 0 0 {name=l17 lab=stage3}
-C {lab_pin.sym} 780 0 0 0 {name=l18 lab=stage2}
-C {lab_pin.sym} 820 -30 0 0 {name=l19 lab=vsup}
-C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vsup}
-T {taper of 2.8} 830 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M3N W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 600 80 0 0 {name=M3N W=4 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=stage3}
-C {lab_pin.sym} 980 0 0 0 {name=l22 lab=stage2}
-C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=vss}
-T {taper of 2.8} 1030 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4P W=28 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 900 -80 0 0 {name=M4P W=28 L=0.15 body=vsup nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 30 0 0 {name=l25 lab=out}
-C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=stage3}
-C {lab_pin.sym} 1220 -30 0 0 {name=l27 lab=vsup}
-C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=vsup}
-T {drives 150 fF} 1230 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M4N W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 900 80 0 0 {name=M4N W=10 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=out}
-C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=stage3}
-C {lab_pin.sym} 1420 30 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=vss}
-T {drives 150 fF} 1430 -70 0 0 0.2 0.2 {}
-C {capa.sym} 0 200 0 0 {name=Cw1 m=1 value=1f}
-C {lab_pin.sym} 0 170 0 0 {name=l33 lab=in}
-C {lab_pin.sym} 0 230 0 0 {name=l34 lab=vss}
-T {wire load} 30 130 0 0 0.2 0.2 {}
-C {capa.sym} 200 200 0 0 {name=Cw2 m=1 value=1f}
-C {lab_pin.sym} 200 170 0 0 {name=l35 lab=stage1}
-C {lab_pin.sym} 200 230 0 0 {name=l36 lab=vss}
-T {wire load} 230 130 0 0 0.2 0.2 {}
-C {capa.sym} 400 200 0 0 {name=Cw3 m=1 value=2f}
-C {lab_pin.sym} 400 170 0 0 {name=l37 lab=stage2}
-C {lab_pin.sym} 400 230 0 0 {name=l38 lab=vss}
-T {wire load} 430 130 0 0 0.2 0.2 {}
-C {capa.sym} 600 200 0 0 {name=Cw4 m=1 value=3f}
-C {lab_pin.sym} 600 170 0 0 {name=l39 lab=stage3}
-C {lab_pin.sym} 600 230 0 0 {name=l40 lab=vss}
-T {wire load} 630 130 0 0 0.2 0.2 {}
-C {capa.sym} 800 200 0 0 {name=Cw5 m=1 value=5f}
-C {lab_pin.sym} 800 170 0 0 {name=l41 lab=out}
-C {lab_pin.sym} 800 230 0 0 {name=l42 lab=vss}
-T {wire load} 830 130 0 0 0.2 0.2 {}
+C {capa.sym} -120 80 0 0 {name=Cw1 m=1 value=1f}
+C {capa.sym} 180 80 0 0 {name=Cw2 m=1 value=1f}
+C {capa.sym} 480 80 0 0 {name=Cw3 m=1 value=2f}
+C {capa.sym} 780 80 0 0 {name=Cw4 m=1 value=3f}
+C {capa.sym} 1040 80 0 0 {name=Cw5 m=1 value=5f}
+C {lab_wire.sym} 90 0 0 0 {name=l1 lab=stage1}
+C {lab_wire.sym} 390 0 0 0 {name=l2 lab=stage2}
+C {lab_wire.sym} 690 0 0 0 {name=l3 lab=stage3}
+C {iopin.sym} -240 -200 0 1 {name=p4 lab=vsup}
+C {iopin.sym} -240 200 0 1 {name=p5 lab=vss}
+C {ipin.sym} -240 0 0 0 {name=p6 lab=in}
+C {opin.sym} 1140 0 0 0 {name=p7 lab=out}

@@ -4,143 +4,189 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=vreg}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -320 0 0 {name=p3 lab=inp}
-C {ipin.sym} -400 -280 0 0 {name=p4 lab=inn}
-C {opin.sym} -400 -240 0 0 {name=p5 lab=outp}
-C {opin.sym} -400 -200 0 0 {name=p6 lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 -230 0 0 {name=l7 lab=inp}
-C {lab_pin.sym} 0 -170 0 0 {name=l8 lab=xp}
-T {ac coupling, light load} 40 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 260 -200 0 0 {name=R1 W=0.35 L=20 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 260 -230 0 0 {name=l9 lab=xp}
-C {lab_pin.sym} 260 -170 0 0 {name=l10 lab=yp}
-C {lab_pin.sym} 240 -200 0 0 {name=l11 lab=vss}
-T {self bias, 150 kohm} 300 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 -200 0 0 {name=M1 W=8.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {ac coupling, light load} -480 -40 0 0 0.2 0.2 {}
+T {self bias, 150 kohm} -175 42 0 0 0.2 0.2 {}
+T {first stage, small} 30 -56 0 0 0.2 0.2 {}
+T {first stage, small} 30 104 0 0 0.2 0.2 {}
+T {taper of 2.5} 330 -56 0 0 0.2 0.2 {}
+T {taper of 2.5} 330 104 0 0 0.2 0.2 {}
+T {drives 150 fF} 630 -56 0 0 0.2 0.2 {}
+T {drives 150 fF} 630 104 0 0 0.2 0.2 {}
+T {wire load} -245 100 0 0 0.2 0.2 {}
+T {wire load} 165 100 0 0 0.2 0.2 {}
+T {wire load} 465 100 0 0 0.2 0.2 {}
+T {wire load} 775 100 0 0 0.2 0.2 {}
+T {ac coupling, light load} -480 520 0 0 0.2 0.2 {}
+T {self bias, 150 kohm} -175 602 0 0 0.2 0.2 {}
+T {first stage, small} 30 504 0 0 0.2 0.2 {}
+T {first stage, small} 30 664 0 0 0.2 0.2 {}
+T {taper of 2.5} 330 504 0 0 0.2 0.2 {}
+T {taper of 2.5} 330 664 0 0 0.2 0.2 {}
+T {drives 150 fF} 630 504 0 0 0.2 0.2 {}
+T {drives 150 fF} 630 664 0 0 0.2 0.2 {}
+T {wire load} -245 660 0 0 0.2 0.2 {}
+T {wire load} 165 660 0 0 0.2 0.2 {}
+T {wire load} 465 660 0 0 0.2 0.2 {}
+T {wire load} 775 660 0 0 0.2 0.2 {}
+N -480 0 -390 0 {lab=inp}
+N -330 0 -310 0 {lab=xp}
+N -310 0 -260 0 {lab=xp}
+N -260 0 -200 0 {lab=xp}
+N -100 0 -120 0 {lab=vss}
+N -20 -80 -200 -80 {lab=xp}
+N -200 -80 -200 -30 {lab=xp}
+N -200 -30 -200 0 {lab=xp}
+N -200 0 -200 80 {lab=xp}
+N -200 80 -20 80 {lab=xp}
+N -80 -30 -200 -30 {lab=xp}
+N -80 30 20 30 {lab=yp}
+N 20 -110 20 -200 {lab=vreg}
+N 20 110 20 200 {lab=vss}
+N 20 -50 20 0 {lab=yp}
+N 20 0 20 30 {lab=yp}
+N 20 30 20 50 {lab=yp}
+N 320 -110 320 -200 {lab=vreg}
+N 320 110 320 200 {lab=vss}
+N 320 -50 320 0 {lab=zp}
+N 320 0 320 50 {lab=zp}
+N 280 -80 280 0 {lab=yp}
+N 280 0 280 80 {lab=yp}
+N 620 -110 620 -200 {lab=vreg}
+N 620 110 620 200 {lab=vss}
+N 620 -50 620 0 {lab=outn}
+N 620 0 620 50 {lab=outn}
+N 580 -80 580 0 {lab=zp}
+N 580 0 580 80 {lab=zp}
+N 20 0 60 0 {lab=yp}
+N 60 0 150 0 {lab=yp}
+N 150 0 280 0 {lab=yp}
+N 320 0 360 0 {lab=zp}
+N 360 0 450 0 {lab=zp}
+N 450 0 580 0 {lab=zp}
+N 620 0 760 0 {lab=outn}
+N 760 0 900 0 {lab=outn}
+N -260 0 -260 50 {lab=xp}
+N -260 110 -260 200 {lab=vss}
+N 150 0 150 50 {lab=yp}
+N 150 110 150 200 {lab=vss}
+N 450 0 450 50 {lab=zp}
+N 450 110 450 200 {lab=vss}
+N 760 0 760 50 {lab=outn}
+N 760 110 760 200 {lab=vss}
+N -480 -200 20 -200 {lab=vreg}
+N 20 -200 320 -200 {lab=vreg}
+N 320 -200 620 -200 {lab=vreg}
+N -480 200 -260 200 {lab=vss}
+N -260 200 20 200 {lab=vss}
+N 20 200 150 200 {lab=vss}
+N 150 200 320 200 {lab=vss}
+N 320 200 450 200 {lab=vss}
+N 450 200 620 200 {lab=vss}
+N 620 200 760 200 {lab=vss}
+N -480 560 -390 560 {lab=inn}
+N -330 560 -310 560 {lab=xn}
+N -310 560 -260 560 {lab=xn}
+N -260 560 -200 560 {lab=xn}
+N -100 560 -120 560 {lab=vss}
+N -20 480 -200 480 {lab=xn}
+N -200 480 -200 530 {lab=xn}
+N -200 530 -200 560 {lab=xn}
+N -200 560 -200 640 {lab=xn}
+N -200 640 -20 640 {lab=xn}
+N -80 530 -200 530 {lab=xn}
+N -80 590 20 590 {lab=yn}
+N 20 450 20 360 {lab=vreg}
+N 20 670 20 760 {lab=vss}
+N 20 510 20 560 {lab=yn}
+N 20 560 20 590 {lab=yn}
+N 20 590 20 610 {lab=yn}
+N 320 450 320 360 {lab=vreg}
+N 320 670 320 760 {lab=vss}
+N 320 510 320 560 {lab=zn}
+N 320 560 320 610 {lab=zn}
+N 280 480 280 560 {lab=yn}
+N 280 560 280 640 {lab=yn}
+N 620 450 620 360 {lab=vreg}
+N 620 670 620 760 {lab=vss}
+N 620 510 620 560 {lab=outp}
+N 620 560 620 610 {lab=outp}
+N 580 480 580 560 {lab=zn}
+N 580 560 580 640 {lab=zn}
+N 20 560 60 560 {lab=yn}
+N 60 560 150 560 {lab=yn}
+N 150 560 280 560 {lab=yn}
+N 320 560 360 560 {lab=zn}
+N 360 560 450 560 {lab=zn}
+N 450 560 580 560 {lab=zn}
+N 620 560 760 560 {lab=outp}
+N 760 560 900 560 {lab=outp}
+N -260 560 -260 610 {lab=xn}
+N -260 670 -260 760 {lab=vss}
+N 150 560 150 610 {lab=yn}
+N 150 670 150 760 {lab=vss}
+N 450 560 450 610 {lab=zn}
+N 450 670 450 760 {lab=vss}
+N 760 560 760 610 {lab=outp}
+N 760 670 760 760 {lab=vss}
+N -480 360 20 360 {lab=vreg}
+N 20 360 320 360 {lab=vreg}
+N 320 360 620 360 {lab=vreg}
+N -480 760 -260 760 {lab=vss}
+N -260 760 20 760 {lab=vss}
+N 20 760 150 760 {lab=vss}
+N 150 760 320 760 {lab=vss}
+N 320 760 450 760 {lab=vss}
+N 450 760 620 760 {lab=vss}
+N 620 760 760 760 {lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -360 0 3 1 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_wire.sym} -310 0 0 0 {name=l1 lab=xp}
+C {sky130_fd_pr/res_xhigh_po.sym} -80 0 0 0 {name=R1 W=0.35 L=20 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} -120 0 0 0 {name=l2 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -80 0 0 {name=M1 W=8.0 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 540 -230 0 0 {name=l12 lab=vreg}
-C {lab_pin.sym} 540 -170 0 0 {name=l13 lab=yp}
-C {lab_pin.sym} 500 -200 0 0 {name=l14 lab=xp}
-C {lab_pin.sym} 540 -200 0 0 {name=l15 lab=vreg}
-T {first stage, small} 560 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 -200 0 0 {name=M2 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 0 80 0 0 {name=M2 W=4.0 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 800 -230 0 0 {name=l16 lab=yp}
-C {lab_pin.sym} 760 -200 0 0 {name=l17 lab=xp}
-C {lab_pin.sym} 800 -170 0 0 {name=l18 lab=vss}
-C {lab_pin.sym} 800 -200 0 0 {name=l19 lab=vss}
-T {first stage, small} 820 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -200 0 0 {name=M3 W=20.0 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 300 -80 0 0 {name=M3 W=20.0 L=0.15 body=vreg nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1060 -230 0 0 {name=l20 lab=vreg}
-C {lab_pin.sym} 1060 -170 0 0 {name=l21 lab=zp}
-C {lab_pin.sym} 1020 -200 0 0 {name=l22 lab=yp}
-C {lab_pin.sym} 1060 -200 0 0 {name=l23 lab=vreg}
-T {taper by three} 1080 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=M4 W=10.0 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 300 80 0 0 {name=M4 W=10.0 L=0.15 body=vss nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 -230 0 0 {name=l24 lab=zp}
-C {lab_pin.sym} 1280 -200 0 0 {name=l25 lab=yp}
-C {lab_pin.sym} 1320 -170 0 0 {name=l26 lab=vss}
-C {lab_pin.sym} 1320 -200 0 0 {name=l27 lab=vss}
-T {taper by three} 1340 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 -200 0 0 {name=M5 W=48.0 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 600 -80 0 0 {name=M5 W=48.0 L=0.15 body=vreg nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1580 -230 0 0 {name=l28 lab=vreg}
-C {lab_pin.sym} 1580 -170 0 0 {name=l29 lab=outn}
-C {lab_pin.sym} 1540 -200 0 0 {name=l30 lab=zp}
-C {lab_pin.sym} 1580 -200 0 0 {name=l31 lab=vreg}
-T {drives 150 ff} 1600 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 -200 0 0 {name=M6 W=24.0 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 600 80 0 0 {name=M6 W=24.0 L=0.15 body=vss nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1840 -230 0 0 {name=l32 lab=outn}
-C {lab_pin.sym} 1800 -200 0 0 {name=l33 lab=zp}
-C {lab_pin.sym} 1840 -170 0 0 {name=l34 lab=vss}
-C {lab_pin.sym} 1840 -200 0 0 {name=l35 lab=vss}
-T {drives 150 ff} 1860 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 -200 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2080 -230 0 0 {name=l36 lab=inn}
-C {lab_pin.sym} 2080 -170 0 0 {name=l37 lab=xn}
-T {ac coupling, light load} 2120 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 2340 -200 0 0 {name=R2 W=0.35 L=20 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2340 -230 0 0 {name=l38 lab=xn}
-C {lab_pin.sym} 2340 -170 0 0 {name=l39 lab=yn}
-C {lab_pin.sym} 2320 -200 0 0 {name=l40 lab=vss}
-T {self bias, 150 kohm} 2380 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 60 0 0 {name=M7 W=8.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_wire.sym} 60 0 0 0 {name=l3 lab=yp}
+C {lab_wire.sym} 360 0 0 0 {name=l4 lab=zp}
+C {capa.sym} -260 80 0 0 {name=Cw1 m=1 value=2f}
+C {capa.sym} 150 80 0 0 {name=Cw3 m=1 value=2f}
+C {capa.sym} 450 80 0 0 {name=Cw5 m=1 value=2f}
+C {capa.sym} 760 80 0 0 {name=Cw8 m=1 value=5f}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -360 560 3 1 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_wire.sym} -310 560 0 0 {name=l5 lab=xn}
+C {sky130_fd_pr/res_xhigh_po.sym} -80 560 0 0 {name=R2 W=0.35 L=20 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} -120 560 0 0 {name=l6 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 480 0 0 {name=M7 W=8.0 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 30 0 0 {name=l41 lab=vreg}
-C {lab_pin.sym} 20 90 0 0 {name=l42 lab=yn}
-C {lab_pin.sym} -20 60 0 0 {name=l43 lab=xn}
-C {lab_pin.sym} 20 60 0 0 {name=l44 lab=vreg}
-T {first stage, small} 40 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 60 0 0 {name=M8 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 0 640 0 0 {name=M8 W=4.0 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 30 0 0 {name=l45 lab=yn}
-C {lab_pin.sym} 240 60 0 0 {name=l46 lab=xn}
-C {lab_pin.sym} 280 90 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 280 60 0 0 {name=l48 lab=vss}
-T {first stage, small} 300 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 60 0 0 {name=M9 W=20.0 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 300 480 0 0 {name=M9 W=20.0 L=0.15 body=vreg nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 540 30 0 0 {name=l49 lab=vreg}
-C {lab_pin.sym} 540 90 0 0 {name=l50 lab=zn}
-C {lab_pin.sym} 500 60 0 0 {name=l51 lab=yn}
-C {lab_pin.sym} 540 60 0 0 {name=l52 lab=vreg}
-T {taper by three} 560 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 60 0 0 {name=M10 W=10.0 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 300 640 0 0 {name=M10 W=10.0 L=0.15 body=vss nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 800 30 0 0 {name=l53 lab=zn}
-C {lab_pin.sym} 760 60 0 0 {name=l54 lab=yn}
-C {lab_pin.sym} 800 90 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 800 60 0 0 {name=l56 lab=vss}
-T {taper by three} 820 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 60 0 0 {name=M11 W=48.0 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 600 480 0 0 {name=M11 W=48.0 L=0.15 body=vreg nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1060 30 0 0 {name=l57 lab=vreg}
-C {lab_pin.sym} 1060 90 0 0 {name=l58 lab=outp}
-C {lab_pin.sym} 1020 60 0 0 {name=l59 lab=zn}
-C {lab_pin.sym} 1060 60 0 0 {name=l60 lab=vreg}
-T {drives 150 ff} 1080 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 60 0 0 {name=M12 W=24.0 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 600 640 0 0 {name=M12 W=24.0 L=0.15 body=vss nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 30 0 0 {name=l61 lab=outp}
-C {lab_pin.sym} 1280 60 0 0 {name=l62 lab=zn}
-C {lab_pin.sym} 1320 90 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 1320 60 0 0 {name=l64 lab=vss}
-T {drives 150 ff} 1340 100 0 0 0.2 0.2 {}
-C {capa.sym} 1560 60 0 0 {name=Cw1 m=1 value=2f}
-C {lab_pin.sym} 1560 30 0 0 {name=l65 lab=xp}
-C {lab_pin.sym} 1560 90 0 0 {name=l66 lab=vss}
-T {wire load} 1600 100 0 0 0.2 0.2 {}
-C {capa.sym} 1820 60 0 0 {name=Cw2 m=1 value=2f}
-C {lab_pin.sym} 1820 30 0 0 {name=l67 lab=xn}
-C {lab_pin.sym} 1820 90 0 0 {name=l68 lab=vss}
-T {wire load} 1860 100 0 0 0.2 0.2 {}
-C {capa.sym} 2080 60 0 0 {name=Cw3 m=1 value=2f}
-C {lab_pin.sym} 2080 30 0 0 {name=l69 lab=yp}
-C {lab_pin.sym} 2080 90 0 0 {name=l70 lab=vss}
-T {wire load} 2120 100 0 0 0.2 0.2 {}
-C {capa.sym} 2340 60 0 0 {name=Cw4 m=1 value=2f}
-C {lab_pin.sym} 2340 30 0 0 {name=l71 lab=yn}
-C {lab_pin.sym} 2340 90 0 0 {name=l72 lab=vss}
-T {wire load} 2380 100 0 0 0.2 0.2 {}
-C {capa.sym} 0 320 0 0 {name=Cw5 m=1 value=2f}
-C {lab_pin.sym} 0 290 0 0 {name=l73 lab=zp}
-C {lab_pin.sym} 0 350 0 0 {name=l74 lab=vss}
-T {wire load} 40 360 0 0 0.2 0.2 {}
-C {capa.sym} 260 320 0 0 {name=Cw6 m=1 value=2f}
-C {lab_pin.sym} 260 290 0 0 {name=l75 lab=zn}
-C {lab_pin.sym} 260 350 0 0 {name=l76 lab=vss}
-T {wire load} 300 360 0 0 0.2 0.2 {}
-C {capa.sym} 520 320 0 0 {name=Cw7 m=1 value=5f}
-C {lab_pin.sym} 520 290 0 0 {name=l77 lab=outp}
-C {lab_pin.sym} 520 350 0 0 {name=l78 lab=vss}
-T {wire load} 560 360 0 0 0.2 0.2 {}
-C {capa.sym} 780 320 0 0 {name=Cw8 m=1 value=5f}
-C {lab_pin.sym} 780 290 0 0 {name=l79 lab=outn}
-C {lab_pin.sym} 780 350 0 0 {name=l80 lab=vss}
-T {wire load} 820 360 0 0 0.2 0.2 {}
+C {lab_wire.sym} 60 560 0 0 {name=l7 lab=yn}
+C {lab_wire.sym} 360 560 0 0 {name=l8 lab=zn}
+C {capa.sym} -260 640 0 0 {name=Cw2 m=1 value=2f}
+C {capa.sym} 150 640 0 0 {name=Cw4 m=1 value=2f}
+C {capa.sym} 450 640 0 0 {name=Cw6 m=1 value=2f}
+C {capa.sym} 760 640 0 0 {name=Cw7 m=1 value=5f}
+C {lab_pin.sym} -480 360 0 0 {name=l9 lab=vreg}
+C {lab_pin.sym} -480 760 0 0 {name=l10 lab=vss}
+C {iopin.sym} -480 -200 0 1 {name=p11 lab=vreg}
+C {iopin.sym} -480 200 0 1 {name=p12 lab=vss}
+C {ipin.sym} -480 0 0 0 {name=p13 lab=inp}
+C {ipin.sym} -480 560 0 0 {name=p14 lab=inn}
+C {opin.sym} 900 560 0 0 {name=p15 lab=outp}
+C {opin.sym} 900 0 0 0 {name=p16 lab=outn}
