@@ -268,7 +268,9 @@ xlpf 0 vcp vctrl lpf
 * this load stands in for them until the oscillator starts, so the regulator does not spend a microsecond
 * recovering from the start
 iload vreg 0 pwl(0 {start_load:.6e} {release})
-.ic v(vcp)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(tankp)=0.9 v(tankn)=0.6"""
+
+* a 0.1 V kick, because 0.3 V stalled the start deck at tt in its first femtoseconds (time step too small)
+.ic v(vcp)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(tankp)=0.8 v(tankn)=0.7"""
 
 
 def start_deck(corner, code, vctrl):

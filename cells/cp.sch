@@ -93,6 +93,11 @@ T {wire load} 1455 610 0 0 0.2 0.2 {}
 T {wire load} 865 370 0 1 0.2 0.2 {}
 T {wire load} 865 610 0 1 0.2 0.2 {}
 T {wire load} 295 -490 0 0 0.2 0.2 {}
+T {quiet level} 1680 -60 0 0 0.3 0.3 {}
+T {500 kohm, leakage only} 1815 90 0 0 0.2 0.2 {}
+T {11 pf, 30 khz corner} 1815 258 0 0 0.2 0.2 {}
+T {switch wells, the parked switch's gate and holdb run from here,} 1680 -30 0 0 0.2 0.2 {}
+T {because from vdd their junctions and gates put the ripple on vcp} 1680 -12 0 0 0.2 0.2 {}
 N -1740 -290 -1740 -270 {lab=vdd}
 N -1740 -210 -1740 -180 {lab=icp0b}
 N -1740 -180 -1740 -150 {lab=icp0b}
@@ -113,7 +118,7 @@ N -1400 -180 -1400 -120 {lab=icp1}
 N -1400 -120 -1380 -120 {lab=icp1}
 N -1460 -180 -1400 -180 {lab=icp1}
 N -1340 -180 -1220 -180 {lab=icp1b}
-N -940 -290 -940 -270 {lab=vdd}
+N -940 -290 -940 -270 {lab=quiet}
 N -940 -210 -940 -180 {lab=holdb}
 N -940 -180 -940 -150 {lab=holdb}
 N -940 -90 -940 -70 {lab=vss}
@@ -261,7 +266,7 @@ N 640 620 660 620 {lab=hold}
 N 420 650 420 680 {lab=nd}
 N 700 650 700 680 {lab=nd}
 N 940 260 980 260 {lab=upb}
-N 1240 260 1260 260 {lab=vdd}
+N 1240 260 1260 260 {lab=quiet}
 N 1020 290 1020 320 {lab=xu}
 N 1020 320 1020 350 {lab=xu}
 N 1020 320 1300 320 {lab=xu}
@@ -440,6 +445,11 @@ N -660 830 -660 860 {lab=vss}
 N -340 830 -340 860 {lab=vss}
 N -940 830 -940 860 {lab=vss}
 N -220 830 -220 860 {lab=vss}
+N 1800 0 1800 30 {lab=vdd}
+N 1800 90 1800 160 {lab=quiet}
+N 1800 160 1800 190 {lab=quiet}
+N 1800 160 1920 160 {lab=quiet}
+N 1800 250 1800 280 {lab=vss}
 C {iopin.sym} -1900 -800 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1900 -760 0 1 {name=p2 lab=vss}
 C {ipin.sym} 340 260 0 0 {name=p3 lab=up}
@@ -460,7 +470,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} -1360 -240 0 0 {name=Mi1p W=1 L=0.15 body=vdd nf
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet3_01v8.sym} -1360 -120 0 0 {name=Mi1n W=0.5 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8.sym} -960 -240 0 0 {name=Mi2p W=1 L=0.15 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} -960 -240 0 0 {name=Mi2p W=1 L=0.15 body=quiet nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet3_01v8.sym} -960 -120 0 0 {name=Mi2n W=0.5 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -524,17 +534,17 @@ C {sky130_fd_pr/pfet3_01v8.sym} 1080 880 0 1 {name=Mgn2p W=2 L=0.15 body=vdd nf=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet3_01v8.sym} 1320 940 0 0 {name=Mgn2o W=1 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 260 0 0 {name=Msu W=40 L=0.15 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 260 0 0 {name=Msu W=40 L=0.15 body=quiet nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 380 0 0 {name=Msh W=40 L=0.15 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 380 0 0 {name=Msh W=40 L=0.15 body=quiet nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8.sym} 1280 260 0 0 {name=Msx W=40 L=0.15 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 1280 260 0 0 {name=Msx W=40 L=0.15 body=quiet nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8.sym} 400 260 0 0 {name=Msd W=40 L=0.15 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 400 260 0 0 {name=Msd W=40 L=0.15 body=quiet nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8.sym} 400 380 0 0 {name=Mse W=40 L=0.15 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 400 380 0 0 {name=Mse W=40 L=0.15 body=quiet nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8.sym} 680 260 0 0 {name=Msb W=40 L=0.15 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 680 260 0 0 {name=Msb W=40 L=0.15 body=quiet nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet3_01v8.sym} 1000 620 0 0 {name=Mtu W=20 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -589,7 +599,7 @@ C {sky130_fd_pr/res_high_po.sym} 2000 580 0 0 {name=Rh1 W=1 L=28.06 model=res_hi
 C {sky130_fd_pr/res_high_po.sym} 2000 700 0 0 {name=Rh2 W=1 L=24.99 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 1780 580 0 0 {name=Mh1 W=4 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8.sym} 1780 700 0 0 {name=Mh2 W=8 L=0.15 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 1780 700 0 0 {name=Mh2 W=8 L=0.15 body=quiet nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {capa.sym} -20 -530 0 0 {name=Cw1 m=1 value=10f}
 C {capa.sym} 140 910 0 0 {name=Cw2 m=1 value=10f}
@@ -608,7 +618,7 @@ C {lab_pin.sym} -1620 -180 0 1 {name=l3 lab=icp0b}
 C {lab_pin.sym} -1340 -290 0 0 {name=l4 lab=vdd}
 C {lab_pin.sym} -1340 -70 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} -1220 -180 0 1 {name=l6 lab=icp1b}
-C {lab_pin.sym} -940 -290 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} -940 -290 0 0 {name=l7 lab=quiet}
 C {lab_pin.sym} -940 -70 0 0 {name=l8 lab=vss}
 C {lab_pin.sym} -820 -180 0 1 {name=l9 lab=holdb}
 C {lab_pin.sym} -1160 -680 0 0 {name=l10 lab=vdd}
@@ -642,7 +652,7 @@ C {lab_pin.sym} 240 560 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 360 500 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 880 640 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 640 620 0 0 {name=l40 lab=hold}
-C {lab_pin.sym} 1240 260 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 1240 260 0 0 {name=l41 lab=quiet}
 C {lab_pin.sym} 1440 400 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 940 380 0 0 {name=l43 lab=hold}
 C {lab_pin.sym} 940 500 0 0 {name=l44 lab=holdb}
@@ -714,3 +724,9 @@ C {lab_wire.sym} -980 190 0 0 {name=l110 lab=na}
 C {lab_wire.sym} -700 750 0 0 {name=l111 lab=nc}
 C {lab_wire.sym} -300 750 0 0 {name=l112 lab=ne}
 C {lab_wire.sym} -980 740 0 0 {name=l113 lab=pc}
+C {sky130_fd_pr/res_high_po.sym} 1800 60 0 0 {name=Rquiet W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 220 0 0 {name=Cquiet model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {lab_pin.sym} 1800 0 0 0 {name=l114 lab=vdd}
+C {lab_pin.sym} 1780 60 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 1800 280 0 0 {name=l116 lab=vss}
+C {lab_pin.sym} 1920 160 0 1 {name=l117 lab=quiet}
