@@ -13,7 +13,8 @@ fi
 
 python3 -m pip install -q --disable-pip-version-check -r tools/requirements.txt
 
-for tool in ngspice xschem netgen magic klayout iverilog vvp yosys signoff; do
+for tool in ngspice xschem netgen magic klayout iverilog vvp yosys openroad signoff; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "setup: no sky130A under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
+[ -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ] || { echo "setup: no OpenROAD flow under ${FLOW_HOME:-/opt/orfs/flow}" >&2; exit 1; }
