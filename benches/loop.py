@@ -32,6 +32,8 @@ REF_EDGE_PS = 200
 SOURCE_START_NS = 0.1
 REF_SOURCE_OHM = 50
 LOAD_FF = 150
+# pll_ctrl's input gates and their wire
+CONTROL_LOAD_FF = 10
 VCTRL_LOW, VCTRL_HIGH = 0.40, 1.30
 BAND_VCTRL_V = 0.85
 DESIGN_GAIN = 100e6
@@ -265,11 +267,13 @@ vhold hold 0 {vdd if hold else 0}
 vldo_en ldo_en 0 {vdd}
 vbias_en bias_en 0 {vdd}
 xpll vdd 0 ref_in band0 band1 band2 band3 icp0 icp1 hold ldo_en bias_en
-+ clk2g56_p clk2g56_n clk1g28 clk80m ref_pfd fb_pfd vctrl vreg ref_ctrl fb_ctrl iglcgen
++ clk2g56_p clk2g56_n clk1g28 clk80m ref_pfd fb_pfd vctrl vreg ref_ctrl fb_ctrl vctrl_low vctrl_high iglcgen
 cload_p clk2g56_p 0 {LOAD_FF}f
 cload_n clk2g56_n 0 {LOAD_FF}f
 cload_1g28 clk1g28 0 {LOAD_FF}f
 cload_80m clk80m 0 {LOAD_FF}f
+cload_low vctrl_low 0 {CONTROL_LOAD_FF}f
+cload_high vctrl_high 0 {CONTROL_LOAD_FF}f
 {".ic " + preset if preset else ""}
 {self.band_guess(code, presets.get("vreg", self.corner.vreg))}
 {self.feedback_start(presets.get("vreg", self.corner.vreg))}

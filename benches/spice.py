@@ -43,13 +43,23 @@ class Corner:
 
     @classmethod
     def outside_signoff(cls, name, workdir):
-        """A corner of benches/corner.py with the netlists that make built, for runs while designing."""
+        """A corner or crossing of benches/corner.py with the netlists that make built, for runs while designing."""
         sys.path.insert(0, str(ROOT / "benches"))
-        from corner import CORNERS
-        corner = CORNERS[name]
+        from corner import CORNERS, CROSSINGS
+        from corner import header as corner_header
+        if name not in CORNERS and name not in CROSSINGS:
+            raise SimulationError(f"no corner or crossing named {name}")
+        corner = {**CORNERS, **CROSSINGS}[name]
         workdir = Path(workdir).resolve()
         workdir.mkdir(parents=True, exist_ok=True)
         header = ROOT / "build" / "corner" / f"{name}.spice"
+
+        # the crossings' headers are made only by their own runs
+        if name in CROSSINGS:
+            if not os.environ.get("PDK_ROOT"):
+                raise SimulationError("PDK_ROOT is not set")
+            header = workdir / f"{name}.spice"
+            header.write_text(corner_header(name, os.environ["PDK_ROOT"]))
         built = cell_netlists()
         if not header.exists() or not built:
             raise SimulationError("the corner headers and cell netlists are not built; run make all")
@@ -76,7 +86,7 @@ def cell_netlists(root=ROOT):
 def corner_from_arguments(description, argv=None, extra=None):
     """Parse --corner and --workdir; with no --corner the bench runs inside signoff."""
     parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("--corner", help="run outside signoff at this corner (tt, ss, ff)")
+    parser.add_argument("--corner", help="run outside signoff at this corner (tt, ss, ff) or crossing (ss_cold, ff_hot, ss_rc_low, ff_rc_high)")
     parser.add_argument("--workdir", help="run folder outside signoff (default build/run/BENCH_CORNER)")
     if extra:
         extra(parser)

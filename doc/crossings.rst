@@ -397,6 +397,43 @@ The misses above are open. No block was mended for them yet, and each stands in 
 of the project's own (``crossing_...``, and ``case_reset_delay_ff`` for the reset delay, which the fast corner misses
 too).
 
+Window comparator
+-----------------
+
+The window comparator was drawn after the run above, so its own bench ran at each crossing separately
+(``python3 benches/window.py --corner CROSSING``, schematic, VREG from the bandgap, bias and regulator on
+transistors). Every crossing meets the project's rows ``window_threshold`` (at most 40 mV) and
+``window_hysteresis`` (at least 10 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Largest threshold error
+     - Least hysteresis
+     - Longest delay
+     - Current
+   * - ss_cold
+     - 28.7 mV
+     - 20.4 mV
+     - 64.2 ns
+     - 6.9 uA
+   * - ff_hot
+     - 12.8 mV
+     - 16.1 mV
+     - 31.1 ns
+     - 14.1 uA
+   * - ss_rc_low
+     - 14.7 mV
+     - 17.9 mV
+     - 35.9 ns
+     - 11.8 uA
+   * - ff_rc_high
+     - 28.2 mV
+     - 17.6 mV
+     - 36.2 ns
+     - 11.0 uA
+
 What the testbenches leave out
 ------------------------------
 

@@ -12,7 +12,7 @@ xclkbuf_1g28 vreg vss clk_half clk1g28 clkbuf
 .ends pll_osc
 
 .subckt iglcgen vdd vss ref_in band0 band1 band2 band3 icp0 icp1 hold ldo_en bias_en
-+ clk2g56_p clk2g56_n clk1g28 clk80m ref_pfd fb_pfd vctrl vreg ref_ctrl fb_ctrl
++ clk2g56_p clk2g56_n clk1g28 clk80m ref_pfd fb_pfd vctrl vreg ref_ctrl fb_ctrl vctrl_low vctrl_high
 xbandgap vdd vss bias_en vbg bandgap
 xbias vdd vss bias_en ib_vco ib_ldo ib_cp bias
 xldo vdd vss ldo_en vbg ib_ldo vreg ldo
@@ -29,4 +29,7 @@ xcp vdd vss up upb dn dnb vbg ib_cp icp0 icp1 hold vcp cp
 xlpf vss vcp vctrl lpf
 xosc vreg vss vctrl band0 band1 band2 band3 ib_vco hold clk2g56_p clk2g56_n clk1g28 fb_reg pll_osc
 xclkbuf_80m vdd vss fb_ctrl clk80m clkbuf
+
+* drift tracking and lock gating watch vctrl through a gate-only window comparator
+xwindow vdd vss vreg vctrl bias_en vctrl_low vctrl_high window
 .ends iglcgen

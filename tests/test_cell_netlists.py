@@ -25,3 +25,18 @@ def test_without_extraction_every_schematic_netlist_is_used(tmp_path):
 
 def test_no_built_netlist_gives_none(tmp_path):
     assert spice.cell_netlists(tmp_path) == []
+
+
+def test_a_crossing_gets_its_own_header_and_an_unknown_corner_fails(tmp_path, monkeypatch):
+    import pytest
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    monkeypatch.setattr(spice, "cell_netlists", lambda: [])
+    with pytest.raises(spice.SimulationError, match="not built"):
+        spice.Corner.outside_signoff("ss_cold", tmp_path)
+    header = (tmp_path / "ss_cold.spice").read_text()
+    assert ".temp -40" in header and "/kit/sky130A/libs.tech/combined/corners/ss.spice" in header
+    with pytest.raises(spice.SimulationError, match="no corner or crossing named warm"):
+        spice.Corner.outside_signoff("warm", tmp_path)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(spice.SimulationError, match="PDK_ROOT"):
+        spice.Corner.outside_signoff("ff_hot", tmp_path / "other")

@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.sch"))
 LEAVES = {"bandgap", "bias", "ldo", "refrx", "lvlshift", "pfd", "cp", "lpf",
-          "vco", "tankbuf", "div2", "div8", "outbuf", "clkbuf"}
+          "vco", "tankbuf", "div2", "div8", "outbuf", "clkbuf", "window"}
 COIL = {"L1", "L2", "R2", "R3", "C2", "C3"}
 
 
