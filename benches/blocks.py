@@ -534,6 +534,9 @@ def measure(corner, checks=None):
     # model compliance of the pump output, not measured
     params["pump_low_v"], params["pump_high_v"] = 0.25, 1.40
 
+    # window comparators on vctrl, design values until their circuit is measured
+    params.update(window_low_v=0.50, window_high_v=1.20, window_hysteresis_v=0.015, window_delay_s=20e-9)
+
     if checks is not None:
         checks.update(swept=swept, c3_by_code=dict(zip(SWEPT_CODES, capacitances)),
                       law_residual=law["law_residual"], pushed_f_hz=pushed["f_hz"])

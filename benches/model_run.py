@@ -27,6 +27,7 @@ def design_parameters(fref_hz):
         band_f_hz=[2.80e9 * (1 - 0.0115) ** code for code in range(BANDS)],
         band_kvco_hz_per_v=[100e6] * BANDS,
         vctrl_hold_v=0.85, hold_r_ohm=5e3, pump_low_v=0.25, pump_high_v=1.40,
+        window_low_v=0.50, window_high_v=1.20, window_hysteresis_v=0.015, window_delay_s=20e-9,
         vreg_v=1.5, ldo_start_s=2e-6, bias_start_s=1e-6, div_delay_s=0.6e-9,
         kvco_vreg_hz_per_v=-5e6,
     )

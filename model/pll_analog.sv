@@ -4,7 +4,8 @@ module pll_analog (
   input  logic       ldo_en, bias_en, hold,
   input  logic [3:0] band,
   input  logic [1:0] icp,
-  output logic       fb_clk
+  output logic       fb_clk,
+  output logic       vctrl_low, vctrl_high
 );
   real vctrl, phase_error_s;
   real vreg, i_pump, vreg_v;
@@ -33,6 +34,8 @@ module pll_analog (
                   .drive_0(drive_0), .drive_1(drive_1), .drive_2(drive_2), .out(tank));
 
   divider feedback (.clk(tank), .out(fb_clk));
+
+  window comparators (.vctrl(vctrl), .low(vctrl_low), .high(vctrl_high));
 
   initial begin
     vreg_v = model_params::value("vreg_v");
@@ -86,6 +89,10 @@ module pll_analog (
   task automatic slip();
     steady = 0;
     feedback.slip();
+  endtask
+
+  task automatic drift(input real ppm_per_us);
+    oscillator.drift_from_now(ppm_per_us);
   endtask
 
   // Start in lock conditions for a step response: supplies up, filter at vctrl0, the tank at frequency_hz,

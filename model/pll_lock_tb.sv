@@ -7,18 +7,20 @@ module pll_lock_tb;
 
   logic       ref_clk, rst_n, fb_clk;
   logic       ldo_en, bias_en, hold, lock, lol, cal_fail;
+  logic       vctrl_low, vctrl_high;
   logic [3:0] band;
   logic [1:0] icp;
   logic [7:0] reg_rdata;
   real        fref, release_time, lock_time;
   int         locked_cycles;
 
-  pll_ctrl control (.ref_clk(ref_clk), .rst_n(rst_n), .fb_clk(fb_clk), .reg_we(1'b0), .reg_addr(3'd0),
-                    .reg_wdata(8'd0), .reg_rdata(reg_rdata), .ldo_en(ldo_en), .bias_en(bias_en), .hold(hold),
-                    .band(band), .icp(icp), .lock(lock), .lol(lol), .cal_fail(cal_fail));
+  pll_ctrl control (.ref_clk(ref_clk), .rst_n(rst_n), .fb_clk(fb_clk), .vctrl_low(vctrl_low),
+                    .vctrl_high(vctrl_high), .reg_we(1'b0), .reg_addr(3'd0), .reg_wdata(8'd0),
+                    .reg_rdata(reg_rdata), .ldo_en(ldo_en), .bias_en(bias_en), .hold(hold), .band(band),
+                    .icp(icp), .lock(lock), .lol(lol), .cal_fail(cal_fail));
 
   pll_analog analog (.ref_clk(ref_clk), .ldo_en(ldo_en), .bias_en(bias_en), .hold(hold), .band(band),
-                     .icp(icp), .fb_clk(fb_clk));
+                     .icp(icp), .fb_clk(fb_clk), .vctrl_low(vctrl_low), .vctrl_high(vctrl_high));
 
   initial begin
     if (!$value$plusargs("fref=%f", fref))

@@ -1,7 +1,7 @@
 `timescale 1s/1fs
-// f = band_f[band] + kvco[band] (vctrl - 0.85 V) + pushing (vreg - vreg_v). The phase is the exact integral of f
-// over the control voltage segments of the filter, and each half cycle's edge is placed where the phase
-// reaches it.
+// f = band_f[band] (1 + drift) + kvco[band] (vctrl - 0.85 V) + pushing (vreg - vreg_v), where the temperature
+// drift grows linearly at drift_rate. The phase is the exact integral of f over the control voltage segments of
+// the filter, and each half cycle's edge is placed where the phase reaches it.
 module vco (
   input  logic       run,
   input  real        vreg,
@@ -18,6 +18,7 @@ module vco (
   real band_f [0:15];
   real band_kvco [0:15];
   real pushing, vreg_v, offset_hz;
+  real drift, drift_rate;
 
   // own copy of the control voltage since t0: vctrl(t0 + tau) = sum of start e^(-rate tau) + drive grow(rate, tau)
   real t0, phase0, next_level;
@@ -26,7 +27,7 @@ module vco (
   real drive [0:2];
   int  seen;
   logic running;
-  real f_band, gain;
+  real f_band, slope, gain;
 
   function automatic real grow(input real r, input real tau);
     real a;
@@ -58,8 +59,8 @@ module vco (
       level_at += start[k] * e + drive[k] * g;
       area += start[k] * g + drive[k] * grow_area(rate[k], tau, g);
     end
-    f_at = f_band + gain * (level_at - VCTRL_BAND_V);
-    phase_at = phase0 + (f_band - gain * VCTRL_BAND_V) * tau + gain * area;
+    f_at = f_band + slope * tau + gain * (level_at - VCTRL_BAND_V);
+    phase_at = phase0 + (f_band - gain * VCTRL_BAND_V) * tau + slope * tau * tau / 2.0 + gain * area;
   endfunction
 
   // Newton on the exact phase, from the present time; 0.01 fs is far below the time precision
@@ -86,6 +87,9 @@ module vco (
     pushing = model_params::value("kvco_vreg_hz_per_v");
     vreg_v = model_params::value("vreg_v");
     offset_hz = 0.0;
+    drift = 0.0;
+    drift_rate = 0.0;
+    slope = 0.0;
     t0 = 0.0;
     phase0 = 0.0;
     next_level = 0.5;
@@ -107,6 +111,7 @@ module vco (
       evaluate(tau);
       phase0 = phase_at;
     end
+    drift = drift + drift_rate * tau;
     for (int k = 0; k < 3; k++)
       start[k] = start[k] * $exp(-rate[k] * tau) + drive[k] * grow(rate[k], tau);
     t0 = now;
@@ -126,7 +131,8 @@ module vco (
     next_level = next_level - whole;
 
     if (!$isunknown(band)) begin
-      f_band = band_f[band] + offset_hz + pushing * (vreg - vreg_v);
+      f_band = band_f[band] * (1.0 + drift) + offset_hz + pushing * (vreg - vreg_v);
+      slope = band_f[band] * drift_rate;
       gain = band_kvco[band];
     end
     if (!running && run === 1'b1 && !$isunknown(band)) begin
@@ -158,6 +164,14 @@ module vco (
     phase0 = phase_cycles;
     next_level = $floor(2.0 * phase0 + 1.0) / 2.0;
     out = 1'b0;
+    restart();
+  endtask
+
+  // Temperature drift of every band from now on. A rate in ppm a microsecond is the same number as a relative
+  // rate a second.
+  task automatic drift_from_now(input real ppm_per_us);
+    restart();
+    drift_rate = ppm_per_us;
     restart();
   endtask
 

@@ -1,5 +1,6 @@
 module pll_ctrl (
   input  logic       ref_clk, rst_n, fb_clk,
+  input  logic       vctrl_low, vctrl_high,
   input  logic       reg_we,
   input  logic [2:0] reg_addr,
   input  logic [7:0] reg_wdata,
@@ -11,7 +12,7 @@ module pll_ctrl (
 );
 
   localparam logic [2:0] RESET = 3'd0, POWER_UP = 3'd1, SEARCH = 3'd2, CLOSE = 3'd3,
-                         ACQUIRE = 3'd4, LOCKED = 3'd5, FAIL = 3'd6;
+                         ACQUIRE = 3'd4, LOCKED = 3'd5, FAIL = 3'd6, TRACK = 3'd7;
 
   localparam logic [2:0] ADDR_CTRL = 3'd0, ADDR_BAND = 3'd1, ADDR_STATUS = 3'd2, ADDR_LOLCLR = 3'd3;
 
@@ -24,13 +25,20 @@ module pll_ctrl (
   localparam int LOCK_CYCLES = 512;
   localparam int ACQUIRE_CYCLES = 1024;
   localparam int RELOCK_GUARD_CYCLES = 4096;
+  localparam int STEP_GUARD_CYCLES = 4096;
+  // A step holds the loop only while vctrl's fast modes settle toward the hold value (10 ns at the slow
+  // corner), because C1 would take 140 to 270 cycles a time constant and the phase runs off meanwhile. The
+  // closed loop then takes out the rest, which lasts about three R C1 at the slow corner.
+  localparam int TRACK_HOLD_CYCLES = 16;
+  localparam int TRACK_SETTLE_CYCLES = 512;
+  localparam int TRACK_CYCLES = TRACK_HOLD_CYCLES + TRACK_SETTLE_CYCLES;
 
   localparam int COUNT_BITS = 10;
   localparam int TIMER_BITS = 11;
   localparam int GUARD_BITS = 13;
 
   localparam logic [3:0] RESET_BAND = 4'd8;
-  localparam logic [4:0] RESET_CTRL = 5'b01101;
+  localparam logic [5:0] RESET_CTRL = 6'b101101;
 
   // reset synchronisers
   logic [1:0] ref_reset_pipe;
@@ -106,16 +114,34 @@ module pll_ctrl (
   assign fb_step = fb_count - fb_count_last;
   assign slip = fb_step != 1;
 
+  // window comparator synchronisers
+  logic [1:0] low_pipe, high_pipe;
+  logic       below_window, above_window, outside_window;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      low_pipe  <= '0;
+      high_pipe <= '0;
+    end else begin
+      low_pipe  <= {low_pipe[0], vctrl_low};
+      high_pipe <= {high_pipe[0], vctrl_high};
+    end
+
+  assign below_window = low_pipe[1];
+  assign above_window = high_pipe[1];
+  assign outside_window = below_window || above_window;
+
   // registers
-  logic [4:0] ctrl;
+  logic [5:0] ctrl;
   logic [3:0] manual_band;
-  logic       enable, manual, relock;
+  logic       enable, manual, relock, track;
   logic       ctrl_write, enable_written, lol_clear;
 
   assign enable = ctrl[0];
   assign manual = ctrl[1];
   assign relock = ctrl[2];
   assign icp = ctrl[4:3];
+  assign track = ctrl[5];
 
   assign ctrl_write = reg_we && reg_addr == ADDR_CTRL;
   assign enable_written = reg_wdata[0];
@@ -126,7 +152,7 @@ module pll_ctrl (
       ctrl        <= RESET_CTRL;
       manual_band <= RESET_BAND;
     end else if (reg_we) begin
-      if (reg_addr == ADDR_CTRL) ctrl <= reg_wdata[4:0];
+      if (reg_addr == ADDR_CTRL) ctrl <= reg_wdata[5:0];
       if (reg_addr == ADDR_BAND) manual_band <= reg_wdata[3:0];
     end
 
@@ -140,7 +166,10 @@ module pll_ctrl (
   logic                  window_open, window_done, search_done, fifth_nearer;
   logic [9:0]            quiet_cycles;
   logic [GUARD_BITS-1:0] since_lock;
-  logic                  lost_before, locked_now, lost_now;
+  logic                  lost_before, acquired, lost_now;
+  logic [GUARD_BITS-1:0] since_step;
+  logic                  last_step_down, reversal;
+  logic                  step_down, step_up, step_wanted, step_blocked;
 
   function automatic logic [COUNT_BITS-1:0] distance(input logic [COUNT_BITS-1:0] count);
     return count > TARGET_COUNT ? count - TARGET_COUNT : TARGET_COUNT - count;
@@ -165,8 +194,22 @@ module pll_ctrl (
   assign chosen_code  = fifth_nearer ? band : counted_code;
   assign chosen_count = fifth_nearer ? window_count : counted_count;
 
-  assign locked_now = state == ACQUIRE && !slip && quiet_cycles == LOCK_CYCLES - 1;
-  assign lost_now = state == LOCKED && slip;
+  // vctrl near the top of the window means the band is too slow, so the code steps down
+  assign step_down = above_window && !below_window && band != 4'd0;
+  assign step_up = below_window && !above_window && band != 4'd15;
+
+  // A step back against the last one is refused for 4,096 cycles, because at low oscillator gain one band step
+  // can carry vctrl past the opposite threshold, and the bank would otherwise swap codes every 528 cycles.
+  assign reversal = since_step < STEP_GUARD_CYCLES && (last_step_down ? step_up : step_down);
+  assign step_wanted = track && !manual && (step_down || step_up) && !reversal;
+
+  // Tracking that wants a step and cannot take one drops lock. The loop has not slipped, so lol stays clear.
+  assign step_blocked = track && !manual && outside_window && !step_wanted;
+
+  assign acquired = state == ACQUIRE && !slip && quiet_cycles == LOCK_CYCLES - 1;
+
+  // a step keeps the detector armed, so a slip there is loss of lock too
+  assign lost_now = (state == LOCKED || state == TRACK) && slip;
 
   always_comb begin
     state_next = state;
@@ -175,13 +218,15 @@ module pll_ctrl (
       POWER_UP: if (timer == POWER_UP_CYCLES - 1) state_next = manual ? CLOSE : SEARCH;
       SEARCH:   if (search_done) state_next = distance(chosen_count) > COUNT_TOLERANCE ? FAIL : CLOSE;
       CLOSE:    state_next = ACQUIRE;
-      ACQUIRE:  if (locked_now) state_next = LOCKED;
+      ACQUIRE:  if (acquired) state_next = step_wanted ? TRACK : LOCKED;
                 else if (timer == ACQUIRE_CYCLES - 1) state_next = FAIL;
-      LOCKED:   if (lost_now) begin
+      LOCKED,
+      TRACK:    if (lost_now) begin
                   if (!relock) state_next = ACQUIRE;
                   else if (lost_before && since_lock < RELOCK_GUARD_CYCLES) state_next = FAIL;
                   else state_next = manual ? CLOSE : SEARCH;
-                end
+                end else if (state == LOCKED && step_wanted) state_next = TRACK;
+                else if (state == TRACK && timer == TRACK_CYCLES - 1) state_next = LOCKED;
       FAIL:     if (ctrl_write) state_next = POWER_UP;
       default:  state_next = RESET;
     endcase
@@ -196,6 +241,10 @@ module pll_ctrl (
       SEARCH:          if (state != SEARCH) band_next = 4'b1000;
                        else if (window_done) band_next = search_step == 3'd3 ? fifth_code : kept_code | trial_bit >> 1;
       FAIL:            if (state == SEARCH) band_next = chosen_code;
+      // The band moves on the edge that asserts hold. The hold pulls vctrl toward its hold value within a few
+      // nanoseconds and cancels most of the band's frequency step from the first cycle, which gave a smaller
+      // phase excursion in the model than a band change part-way through the hold.
+      TRACK:           if (state != TRACK) band_next = step_down ? band - 1'b1 : band + 1'b1;
       default:         if (manual) band_next = manual_band;
                        else if (state == SEARCH) band_next = chosen_code;
     endcase
@@ -227,6 +276,17 @@ module pll_ctrl (
       if (window_open) window_start <= fb_count;
     end
 
+  // step guard
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      since_step     <= STEP_GUARD_CYCLES;
+      last_step_down <= 1'b0;
+    end else if (state_next == TRACK && state != TRACK) begin
+      since_step     <= '0;
+      last_step_down <= step_down;
+    end else if (state_next != LOCKED && state_next != TRACK) since_step <= STEP_GUARD_CYCLES;
+    else if (since_step < STEP_GUARD_CYCLES) since_step <= since_step + 1'b1;
+
   // lock detector
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
@@ -237,7 +297,7 @@ module pll_ctrl (
     end else begin
       quiet_cycles <= state != ACQUIRE || slip ? '0 : quiet_cycles + 1'b1;
 
-      if (locked_now) since_lock <= '0;
+      if (acquired) since_lock <= '0;
       else if (since_lock < RELOCK_GUARD_CYCLES) since_lock <= since_lock + 1'b1;
 
       if (state_next == POWER_UP || state_next == RESET) lost_before <= 1'b0;
@@ -248,6 +308,10 @@ module pll_ctrl (
     end
 
   // outputs
+  logic limit, track_hold;
+
+  assign track_hold = state_next == TRACK && (state != TRACK || timer < TRACK_HOLD_CYCLES - 1);
+
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       ldo_en   <= 1'b0;
@@ -255,22 +319,24 @@ module pll_ctrl (
       hold     <= 1'b0;
       band     <= RESET_BAND;
       lock     <= 1'b0;
+      limit    <= 1'b0;
       cal_fail <= 1'b0;
     end else begin
       ldo_en   <= state_next != RESET;
       bias_en  <= state_next != RESET;
-      hold     <= state_next == POWER_UP || state_next == SEARCH || state_next == FAIL;
+      hold     <= state_next == POWER_UP || state_next == SEARCH || state_next == FAIL || track_hold;
       band     <= band_next;
-      lock     <= state_next == LOCKED;
+      lock     <= state_next == TRACK || state_next == LOCKED && !step_blocked;
+      limit    <= state_next == LOCKED && step_blocked;
       cal_fail <= state_next == FAIL;
     end
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) reg_rdata <= '0;
     else case (reg_addr)
-      ADDR_CTRL:   reg_rdata <= {3'b000, ctrl};
+      ADDR_CTRL:   reg_rdata <= {2'b00, ctrl};
       ADDR_BAND:   reg_rdata <= {4'b0000, band};
-      ADDR_STATUS: reg_rdata <= {2'b00, state, cal_fail, lol, lock};
+      ADDR_STATUS: reg_rdata <= {outside_window, limit, state, cal_fail, lol, lock};
       default:     reg_rdata <= '0;
     endcase
 

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -160,3 +161,29 @@ def test_design_margin_holds_over_the_control_node_capacitance(c3):
     params = dict(model_run.design_parameters(80e6), c3_f=c3)
     for gain in (45e6, 100e6, 220e6):
         assert noise.margin(params, gain)[1] >= 63
+
+
+# oscillator drift
+def drift_frequencies(params, workdir, band, rate):
+    text = model_run.run_model(CASES / "vco_drift_tb.sv", params, workdir, [f"+band={band}", f"+rate={rate}"])
+    times = [float(value) for value in re.findall(r"^edge (\S+)$", text, re.M)]
+    windows = [[time for time in times if time < 0.5e-6], [time for time in times if time > 0.5e-6]]
+    if min(len(window) for window in windows) < 10:
+        raise ModelError(f"drift run: {[len(window) for window in windows]} edges in its windows")
+    return [((window[0] + window[-1]) / 2, (len(window) - 1) / (window[-1] - window[0])) for window in windows]
+
+
+@pytest.mark.parametrize("rate", [2000.0, -2000.0])
+def test_drift_ramps_the_band_frequency_at_its_rate(tmp_path, rate):
+    params = model_run.design_parameters(80e6)
+    band_f, gain = params["band_f_hz"][8], params["band_kvco_hz_per_v"][8]
+    for time, frequency in drift_frequencies(params, tmp_path, 8, rate):
+        expected = band_f * (1 + rate * (time - 10e-9)) - 0.85 * gain
+        assert frequency == pytest.approx(expected, rel=2e-6)
+    (first_time, first), (second_time, second) = drift_frequencies(params, tmp_path / "again", 8, rate)
+    assert (second - first) / (second_time - first_time) == pytest.approx(band_f * rate, rel=1e-3)
+
+
+def test_drift_run_without_its_rate_fails(tmp_path):
+    with pytest.raises(ModelError):
+        model_run.run_model(CASES / "vco_drift_tb.sv", model_run.design_parameters(80e6), tmp_path, ["+band=8"])

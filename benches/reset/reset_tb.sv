@@ -5,6 +5,7 @@ module reset_tb;
   localparam real FB_PERIOD = 12.45;
 
   logic       ref_clk = 1'b0, fb_clk = 1'b0, rst_n = 1'b1;
+  logic       vctrl_low = 1'b0, vctrl_high = 1'b0;
   logic       reg_we = 1'b0;
   logic [2:0] reg_addr = 3'd0;
   logic [7:0] reg_wdata = 8'h00;
@@ -23,6 +24,14 @@ module reset_tb;
   initial begin
     #3.1;
     forever #(FB_PERIOD / 2) fb_clk = ~fb_clk;
+  end
+
+  // window comparators, off the reference grid and never both asserted
+  initial forever begin
+    #(211.3) vctrl_high = 1'b1;
+    #(97.1)  vctrl_high = 1'b0;
+    #(163.9) vctrl_low = 1'b1;
+    #(58.7)  vctrl_low = 1'b0;
   end
 
   // checks

@@ -15,8 +15,9 @@ divider edge therefore lands at its computed time, and the reset test of the log
 | `bias` | the currents are ready `bias_start_s` after `bias_en` |
 | `pfd_cp` | tri-state detector, reset `reset_delay_s` after both inputs are high; up and down currents `icp_a (1 ± icp_mismatch/2)`, scaled by the icp code to 1/2, 1, 3/2 or 2 times; no current while hold is asserted or the bias is off |
 | `lpf` | R and C1 in series, C2 across them at vcp, R3 to vctrl loaded by C3, with the hold path as a Norton source (`vctrl_hold_v`, `hold_r_ohm`) at vcp |
-| `vco` | f = band_f[band] + kvco[band] (vctrl - 0.85 V) + pushing (VREG - vreg_v); runs while VREG and the bias are up |
+| `vco` | f = band_f[band] (1 + drift) + kvco[band] (vctrl - 0.85 V) + pushing (VREG - vreg_v); runs while VREG and the bias are up; drift is zero until a bench sets its rate |
 | `divider` | fb rises `div_delay_s` after every 32nd rising tank edge; `slip()` stretches one period to 64 tank cycles, so fb slips by exactly one reference cycle |
+| `window` | vctrl_high is asserted above `window_high_v` and vctrl_low below `window_low_v`, each with `window_hysteresis_v` of hysteresis centred on its threshold; both follow vctrl after `window_delay_s` |
 
 The filter's state (the C1, vcp and vctrl voltages) is advanced exactly between input changes. Its state
 equations are solved once for each connection at vcp (pump, hold path, compliance clamp) in the modes of the
@@ -29,8 +30,20 @@ found exactly, one 100 ps window ahead, and vcp is then held there through 100 O
 Without this, a long pulse at a large phase error would lift vcp by several volts, which the transistor pump
 cannot do.
 
+Under hold the filter has two fast modes and one slow one. The fast modes, with time constants of 0.3 and 7.0 ns
+in the ff fit and 0.5 and 10.1 ns in the ss fit, take vcp and vctrl to the point that R and `hold_r_ohm` divide
+between C1's voltage and `vctrl_hold_v`, about 60 % of the way to the hold value. The slow mode is C1 charging
+through R and `hold_r_ohm`, 1.82 us in the ff fit and 3.35 us in the ss fit. When hold falls, vctrl returns to
+C1's voltage within a few R C2 and R3 C3. The 16-cycle hold of a drift step in pll_ctrl covers the fast modes only.
+
+The temperature drift scales every band's frequency by 1 + drift, where drift grows linearly in time at the rate
+set by `drift()`, in ppm a microsecond. The oscillator's phase takes the ramp in closed form, as a quadratic term
+within each segment. The window comparators see vctrl at every detector edge, which is far faster than vctrl
+moves under drift.
+
 `pll_analog` exposes `real vctrl` (sampled at every detector edge), `real phase_error_s` (fb less reference at
-the detector, once per reference cycle), the task `slip()` and the task `preset()` used by the step response.
+the detector, once per reference cycle), the comparator outputs `vctrl_low` and `vctrl_high`, the task `slip()`,
+the task `drift()` and the task `preset()` used by the step response.
 
 ## Assertions
 
@@ -55,6 +68,7 @@ The following are reported with `$error`, so that `benches/model_run.py` counts 
 | `kvco_vreg_hz_per_v` | code 5 swept again with VREG 50 mV higher |
 | `vreg_v`, `ldo_start_s`, `bias_start_s` | bandgap, bias and ldo into 155 Ohm, from the enable edge to 99 % of the final VREG and pump bias current |
 | `div_delay_s` | tankbuf, both div2, div8 and the fb level shifter from a 2.56 GHz tank source; the delay after the last rising tank crossing, which is the delay modulo one tank cycle |
+| `window_low_v`, `window_high_v`, `window_hysteresis_v`, `window_delay_s` | not measured, set to the design values 0.50 V, 1.20 V, 15 mV and 20 ns |
 
 The oscillator is supplied at the measured `vreg_v`, so the band table belongs to the regulated rail, and is run
 with the loop bench's 7.8 ps time step, because trapezoidal integration slows the tank by about (2 pi f h)²/12.
@@ -64,12 +78,15 @@ The block benches take about 4 minutes of CPU time at one corner, in two ngspice
 
 | Top | Use |
 |---|---|
-| `pll_lock_tb` | pll_ctrl from reset at `+fref`, with the register defaults, until lock has held 1,024 cycles or cal_fail is set; prints `lock_time_s`, `band`, `cal_fail` |
+| `pll_lock_tb` | pll_ctrl from reset at `+fref`, with the register defaults and the window comparators connected, until lock has held 1,024 cycles or cal_fail is set; prints `lock_time_s`, `band`, `cal_fail` |
 | `pll_step_tb` | the analog model alone, band fixed and hold low, started with the filter at `+vctrl0`, the tank at 32 fref + `+freq0` and the first fb edge `+phase0` after the first reference edge; prints one phase error a reference cycle |
 
 `benches/model_run.py` compiles `rtl/pll_ctrl.sv`, every file of `model/` and the named top, and fails on a
 compile error, an `$error` or `$fatal`, or a run that prints no `name = number` line. `design_parameters()` holds
-the design values, which serve the logic bench only, because it tests the logic and not the circuit.
+the design values, which serve the logic bench only, because it tests the logic and not the circuit. A few of
+its cases change the band table on top of them: to put a band on the target or just beyond the last one, to make
+the loop lock outside the window after the search, or to give bands 1.5 % apart at 50 MHz/V, where one band step
+carries vctrl across the whole window.
 
 ## Results
 
