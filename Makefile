@@ -22,6 +22,11 @@ test: setup all
 loop: setup all
 	$(PYTHON) benches/loop.py --corner tt
 
+# one drift-tracking band step on the whole transistor loop at tt, started in lock near vctrl's upper edge
+.PHONY: drift-step
+drift-step: setup all
+	$(PYTHON) benches/drift_step.py --corner tt
+
 # detector paths at every corner: supply sensitivities, the retiming flop's margins and the fb phase, outside signoff
 paths: setup all
 	@for corner in $(CORNERS); do $(PYTHON) benches/paths.py --corner $$corner || exit 1; done
@@ -57,6 +62,15 @@ JOBS ?= 1
 crossings: all
 	$(PYTHON) benches/crossings.py --jobs $(JOBS)
 
+# regulator figures at tt, ss and ff for the datasheet, outside signoff; table in doc/data, plot in doc/plots
+.PHONY: regulator-characterisation
+regulator-characterisation: all
+	$(PYTHON) benches/regulator_char.py --jobs $(JOBS)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r tools/plot-requirements.txt
+	$(PYTHON) tools/plot_regulator.py doc/plots/regulator_rejection.png \
+		$(foreach corner,$(CORNERS),$(corner)=build/run/regchar_$(corner)/rejection_curve.txt) \
+		--title "regulator rejection (make regulator-characterisation, schematic), dotted 0 mA, solid 12 mA"
+
 # plots from the last runs: loop at tt (make loop), osc at tt (signoff sim signoff/iglcgen.toml osc --corner tt)
 # and the drawn cells (make layout)
 plots:
@@ -69,6 +83,11 @@ plots:
 		--title "div2 as drawn (make layout, build/layout/div2.gds)"
 	$(PYTHON) tools/plot_layout.py build/layout/tankbuf.gds doc/plots/layout_tankbuf.png \
 		--title "tankbuf as drawn (make layout, build/layout/tankbuf.gds)"
+
+# datasheet from the last sign-off runs of both configurations and the regulator's characterisation
+.PHONY: datasheet
+datasheet: netlists synth
+	$(PYTHON) tools/datasheet.py
 
 signoff: all
 	signoff run signoff/iglcgen.toml
@@ -118,3 +137,8 @@ synth: build/synth/pll_ctrl.v
 build/synth/pll_ctrl.v: rtl/pll_ctrl.sv synth/pll_ctrl.tcl
 	@mkdir -p $(@D)
 	yosys -q -l $(@D)/pll_ctrl.log -c synth/pll_ctrl.tcl || (rm -f $@; false)
+
+# pll_ctrl through the PDK's stock OpenROAD flow in build/flow, with its violations and slack
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py

@@ -199,7 +199,8 @@ plan. Figures below are from the schematic; each names the run that made it.
      - The paths bench at every corner: fb and reference move by -1161 and -1157 ps/V of VREG at tt, -1522 and
        -1479 at ss, -835 and -857 at ff, differences of -4.3, -43.7 and 22.0 ps/V within the plan's 150. The
        oscillator still pushes -40, -76 and -37 MHz/V (``case_vco_pushing``,
-       ``doc/failures/vco-pushing.rst``), and ``supply_jitter`` is open at ss (5.27 ps).
+       ``doc/failures/vco-pushing.rst``). ``supply_jitter`` is met at every corner (1.72, 1.69 and 2.77 ps in
+       the supply bench at tt, ss and ff) since the pump's quiet level of finding 19.
    * - 13
      - The slow corner did not lock: the band count was made with an ideal source at vctrl 60 ns after a start,
        and the preset missed the lock value by 0.15 V.
@@ -228,8 +229,9 @@ plan. Figures below are from the schematic; each names the run that made it.
        margin over 0, 2, 6 and 12 mA of 49.5, 49.6 and 50.8 degrees at tt, ss and ff, and VREG within 1 % 114,
        129 and 86 ns after the oscillator starts (lowest point 1.460 V at tt). The compensation now feeds VREG
        into the output cascode's source (``doc/failures/ldo-gate-dominant-margin.rst``); the planted fault
-       ``fault_circuit`` cuts that capacitor to a tenth and must fail the margin row. The characterisation
-       over load and line waits (``regulator_characterisation``).
+       ``fault_circuit`` cuts that capacitor to a tenth and must fail the margin row. ``make
+       regulator-characterisation`` gives load and line regulation, dropout, noise and rejection at 0 and 12 mA
+       at every corner (``doc/regulator.rst``): 4.1, 8.7 and 2.7 mV from 0 to 12 mA at tt, ss and ff.
    * - 15
      - The loop bench took 40 minutes of CPU a corner and CI 54 minutes.
      - moderate
@@ -243,10 +245,12 @@ plan. Figures below are from the schematic; each names the run that made it.
      - The leaf schematics were grids of devices joined by labels, with no wire.
      - moderate
      - Leaves drawn with wires, devices placed by function.
-     - vco, lpf, pfd, cp, tankbuf, div2, div8, lvlshift, refrx and ldo are redrawn; ``tests/test_redraw.py``
-       compares each with its intended netlist by netgen (the references of vco, div8, refrx and ldo carry
-       their circuit changes, those of tankbuf and div2 drop the estimated wire loads). bandgap, bias, outbuf
-       and clkbuf are still grids (``schematics_readable``).
+     - Every leaf is drawn with wires: vco, lpf, pfd, cp, tankbuf, div2, div8, lvlshift, refrx, ldo, bandgap,
+       bias, outbuf and clkbuf redrawn, and the window comparator drawn so from the start.
+       ``tests/test_redraw.py`` compares each redrawn cell with its intended netlist by netgen (the references
+       of vco, div8, refrx, ldo and cp carry their circuit changes, those of tankbuf and div2 drop the
+       estimated wire loads, and those of bandgap, bias, outbuf and clkbuf are their netlists before the
+       redraw).
    * - 17
      - The detector's dynamic nodes and reset delay were measured at tt only.
      - minor
@@ -269,10 +273,13 @@ plan. Figures below are from the schematic; each names the run that made it.
      - The supply budget's shares added up to 3.8 ps, not 2 ps.
      - serious
      - Shares re-derived: pushing 5 MHz/V, VREG difference 150 ps/V, VDD difference 15 ps/V, pump 0.2 ps.
-     - The supply bench prints each term at its worst tone and gain: at ss pushing 3.07 ps (1 MHz, 50 MHz/V),
-       VREG path 0.03 ps, VDD path 0.05 ps and pump 2.13 ps (5 MHz), 5.27 ps in all. The pump's term is ten
-       times its share, because ripple enters through the pump's own VDD pin
-       (``doc/failures/supply-pump-coupling.rst``); ``iglcgen:spec:supply_jitter`` stays open.
+     - The supply bench prints each term at its worst tone and gain. At ss the pump's term was 2.13 ps, ten times
+       its share, because ripple entered through the n-wells of its switches and its hold inverter on VDD. They
+       now sit on a quiet level inside the pump, 500 kOhm from VDD with 10.9 pF, and the term is 0.14 ps
+       (``doc/failures/supply-pump-coupling.rst``). At ss pushing 1.48 ps, VREG path 0.03 ps, VDD path 0.04 ps
+       and pump 0.14 ps give 1.69 ps; the worst corner is ff at 2.77 ps, against 4 ps. The pushing term moves
+       between runs of the same circuit by up to 1.6 ps, because the bench's one 1 MHz period also takes the
+       oscillator's settling drift (``case_supply_pushing_repeatability``).
    * - 20
      - The hold path only gives 0.85 V, so it can neither preset the loop nor sweep the oscillator bench.
      - serious
@@ -297,3 +304,71 @@ plan. Figures below are from the schematic; each names the run that made it.
      - A third run of the whole transistor loop for the comparison.
      - Not needed: the loop bench is one transistor run of 1.1 us from the 0.5 ns start at every corner, and
        the model is compared with that run.
+
+Review of drift tracking
+------------------------
+
+Drift tracking changed the architecture after the first loop, so its plan (the window comparator, the TRACK
+sequence and the gating of lock) was reviewed the same way, from the specification, the plan and the drift
+tracking's own figures. The oscillator's gain is positive (frequency rises with vctrl in the osc bench at every
+code and corner), which the step's direction assumes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 23
+     - One count in 256 is 0.39 %, so with bands up to 1.5 % apart the search can keep a band 1.1 % off at the
+       hold voltage, and the loop locks at vctrl up to 1.26 V or down to 0.43 V, outside the comparators'
+       window. With tracking off, a lock gated by the comparators then stays low on a locked loop.
+     - serious
+     - The comparators gate lock only where tracking is on and no step can be taken. With track clear or a
+       manual band, lock is the phase lock alone, and STATUS bit 7 shows that vctrl is outside the window.
+       With track set, a lock outside the window takes its step at once.
+     - Logic bench cases ``acquire_outside``, ``track_off`` and the manual-band case.
+   * - 24
+     - With an oscillator gain of 50 MHz/V a 1.5 % step needs 0.79 V of vctrl, so a step from 1.20 V lands
+       below 0.50 V and the bank ping-pongs every 528 cycles with a 1.5 % kick.
+     - moderate
+     - A step opposite to the last one within 4,096 cycles is refused, with limit set and lock gated as at a band
+       end. The osc bench's least gain is 78 MHz/V (0.50 V for the widest step, landing at 0.70 V), so the
+       guard stays idle at the corners run so far and serves a lower gain.
+     - Logic bench case ``ping_pong``.
+   * - 25
+     - A capacitor in series at the comparator's input would block DC and let its gate float on leakage.
+     - none
+     - No change: the cell's 54 fF goes from the gate to VSS behind the 100 kOhm, a low-pass that keeps the
+       tank's second harmonic off the input pairs.
+     - ``cells/window.sch``; the window bench's ripple run leaves 0.47 mV of a 120 mV, 5.12 GHz ripple.
+   * - 26
+     - Ten mismatch samples move a threshold by 76 mV, beyond the 40 mV the step needs, mostly through VREG and
+       the bandgap.
+     - moderate
+     - None yet.
+     - ``case_window_threshold_mismatch``; the corners and the four crossings stay within 28.7 mV
+       (window bench, ``doc/crossings.rst``).
+   * - 27
+     - 16 cycles of hold move C1 by only some 50 mV, so vctrl snaps back at the release, and the hold also
+       switches the oscillator's tail-filter bypass twice a step.
+     - minor
+     - Kept: in the model a 16-cycle hold with the band changed as hold rises gave the least peak error
+       (0.94 ns against 1.04 ns without hold).
+     - The logic bench prints the step's largest phase error. ``make drift-step`` runs one step on the whole
+       transistor loop at tt, bypass included: 1.57 ns peak, no slip (``doc/drift-step.rst``); the model
+       understates it (``case_drift_step_model``).
+   * - 28
+     - At codes 0 and 15 lock is gated beyond 0.50 and 1.20 V, which narrows the range by some 0.3 % at each
+       end.
+     - minor
+     - No change: the range rows keep 3.7 % or more at the low end and 5.2 % or more at the high end.
+     - ``range_low`` and ``range_high`` (osc bench at every corner).
+   * - 29
+     - The transistor step runs at tt only, and the model takes the design thresholds, hysteresis and delay.
+     - minor
+     - None yet.
+     - ``case_drift_step_corners`` and ``case_window_model_fit``.

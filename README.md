@@ -14,8 +14,10 @@ corner with the regulator driving VREG. The first div2 and its input buffer tank
 (`layout/`) and every bench simulates them extracted. The fb edge is retimed by the first div2's 1.28 GHz output
 just before its shifter, and refrx carries a matched delay, so both detector inputs move together with VREG. The
 control logic pll_ctrl is synthesisable SystemVerilog, and a real-number model built around it is fitted to block
-runs at each corner. The OpenROAD flow, the drift tracking and the datasheet are not built yet; `signoff/pending`
-lists everything that is still open.
+runs at each corner. pll_ctrl goes through the kit's stock OpenROAD flow (`flow/`). Two comparators on vctrl at
+0.50 and 1.20 V let pll_ctrl step the bank by one code while locked as the oscillator drifts
+(Drift tracking below). `doc/datasheet.md` gives every row with its source and run, and the area, and
+`signoff/pending` lists everything that is still open.
 
 ## Block diagram
 
@@ -30,7 +32,7 @@ bandgap -> ldo reference and pump current     bias -> vco, ldo and pump currents
 
 | Rail | Level | Blocks |
 |---|---|---|
-| VDD | 1.8 V (1.71 to 1.89 V) | bandgap, bias, ldo, pfd, cp, output side of both lvlshift, 80 MHz clkbuf |
+| VDD | 1.8 V (1.71 to 1.89 V) | bandgap, bias, ldo, pfd, cp, output side of both lvlshift, 80 MHz clkbuf, window |
 | VREG | 1.5 V from the ldo | vco, tankbuf, both div2, div8, refrx, input side of both lvlshift, outbuf, 1.28 GHz clkbuf |
 
 ## Results
@@ -93,7 +95,7 @@ own tail mirror, put at 0.18 ps by a separate .noise run.
 | Detector reset delay | 138 to 145 ps | 182 to 190 ps | 107 to 114 ps | pfdcp |
 | Pump mismatch over the window | within 1.0 % | within 2.4 % | within 0.6 % | pfdcp |
 | Oscillator phase noise at 1 MHz (estimate) | -109.9 dBc/Hz | | | model (noise budget) |
-| pll_ctrl on sky130_fd_sc_hd | 725 cells, 7,532 um2, 166 flip-flops | | | `make synth` |
+| pll_ctrl on sky130_fd_sc_hd | 825 cells, 8,479 um2, 188 flip-flops | | | `make synth` |
 
 ![tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -111,11 +113,13 @@ make test     # installs what is missing and runs the tests of the project's own
 `make model` runs the block fits and the model at tt, `make loop-full` the 2.5 us transistor loop at every corner,
 `make blocks` the block decks at tt, `make paths` the detector-path bench at every corner, `make crossings` the
 block decks at the crossings of the corners, `make layout` the Magic scripts of the drawn cells, `make synth` the
-logic's synthesis, and `make signoff` the sign-off. `.ci/run` is what CI runs: the tests, the build,
+logic's synthesis, `make flow` the logic's OpenROAD flow, `make regulator-characterisation` the regulator's figures
+at every corner (`doc/regulator.rst`), `make drift-step` one drift-tracking step of the transistor loop at tt
+(`doc/drift-step.rst`), `make datasheet` the datasheet from the last sign-off runs, and `make signoff` the sign-off. `.ci/run` is what CI runs: the tests, the build,
 `signoff run` whole on `signoff/iglcgen.toml` and `signoff/div2.toml`, and the pending list.
 
 The project needs these tools, which the machine provides: ngspice, xschem, Magic, netgen, KLayout, Icarus
-Verilog, Yosys with read_slang, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only the last line
+Verilog, Yosys with read_slang, OpenROAD with its flow scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only the last line
 `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
 
@@ -131,8 +135,10 @@ list.
 | supply | bandgap, bias, ldo and the oscillator with its loads on transistors from VDD carrying eight 30 mV tones (1, 2, 3, 5, 10 and 20 MHz and both peaks of the loop's high-pass), the idle pump and filter by .ac, the detector paths from the paths bench's runs, through the model's loop transfer at 50 and 200 MHz/V | jitter_pp_ps and its four terms, rejection and oscillator deviation at each tone |
 | regulator | bandgap, bias and ldo at 12 mA with VDD 15 mV low, loop broken at the pass gate, then the oscillator's start | rejection_min_db, pm_min_deg, start_settle_ns, vreg_v, noise |
 | div2 | the drawn tankbuf driven by the tank's least swing at the corner through 132.5 Ohm a side, into the first div2 loaded by the second, the 1.28 GHz clkbuf and div8's retiming flop; bisection from 2 to 6 GHz | fmax_ghz |
-| logic | pll_ctrl around the model with the design values, ten cases | failures, cases, lock_time_us, fail_time_us |
+| logic | pll_ctrl around the model with the design values, nineteen cases, nine of them on drift tracking | failures, cases, lock_time_us, fail_time_us, step_phase_error_ps |
 | reset | pll_ctrl alone in Icarus, reset twice with every input driven | unknown_outputs |
+| flow | pll_ctrl through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`flow/run.sh`), timed at the slow and fast Liberty corners with a 5 % derate | violations, setup and hold slack at each corner |
+| window | bandgap, bias, ldo and the window comparator, vctrl swept slowly both ways through the filter's capacitance | switching points, threshold_error_max_mv, hysteresis_min_mv, delay, current |
 
 Benches share no results. The model and loop benches are one script, `benches/pll.py`, which fits the model to
 block runs made in its own run folder at the corner it is given. The div2 bench serves both configurations:
@@ -261,16 +267,21 @@ runs at 12 mA with VDD 15 mV below the corner's.
 
 | Supply bench, ps peak-to-peak | tt | ss | ff |
 |---|---|---|---|
-| pushing through the loop's high-pass | 1.94 | 3.07 | 2.19 |
+| pushing through the loop's high-pass | 1.56 | 1.48 | 2.66 |
 | VREG path difference | 0.002 | 0.032 | 0.007 |
 | VDD path difference | 0.028 | 0.045 | 0.016 |
-| pump's coupling from VDD | 1.88 | 2.13 | 1.37 |
-| supply_jitter (at most 4, stretch 2) | 3.84 | 5.27 | 3.58 |
+| pump's coupling from VDD | 0.13 | 0.14 | 0.09 |
+| supply_jitter (at most 4, stretch 2) | 1.72 | 1.69 | 2.77 |
 
-The oscillator still pushes -40, -76 and -37 MHz/V of VREG at tt, ss and ff, against the plan's 5 MHz/V: for
-4.5 mA its tail node sits near 1.13 V, which leaves the tail source 0.29 V at ss, and no tail within that
-headroom holds its current within 0.1 mA/V (`doc/failures/vco-pushing.rst`). At 1 to 2 MHz the oscillator's
-deviation under the ripple is larger than the ripple left on VREG explains, and the path is not found yet.
+These are `signoff sim signoff/iglcgen.toml supply --corner CORNER` on the present circuit (run folders
+`build/run/lead_i8_supply_CORNER`, schematic with tankbuf and div2 extracted). The pump's coupling from VDD was
+2.13 ps at ss until its switch wells, the gate of its cross switch and its hold inverter moved to a quiet level
+inside the pump, 500 kOhm from VDD with 10.9 pF (`doc/failures/supply-pump-coupling.rst`). The pushing term moves
+between runs of the same circuit (3.07, 2.07, 2.45 and 1.48 ps at ss), because its single 1 MHz period also takes
+the oscillator's own settling drift as ripple (`doc/failures/supply-drift-at-1mhz.rst`). The oscillator still
+pushes -40, -76 and -37 MHz/V of VREG at tt, ss and ff, against the plan's 5 MHz/V: for 4.5 mA its tail node
+sits near 1.13 V, which leaves the tail source 0.29 V at ss, and no tail within that headroom holds its current
+within 0.1 mA/V (`doc/failures/vco-pushing.rst`).
 
 ## Control logic
 
@@ -281,15 +292,133 @@ logic loop.
 
 | Address | Register | Bits |
 |---|---|---|
-| 0 | CTRL | {3'b0, icp[1:0], relock, manual, enable}, reset 8'h0D |
+| 0 | CTRL | {2'b0, track, icp[1:0], relock, manual, enable}, reset 8'h2D |
 | 1 | BAND | band for manual mode; reads the band in use |
-| 2 | STATUS, read only | {2'b0, state[2:0], cal_fail, lol, lock} |
+| 2 | STATUS, read only | {outside, limit, state[2:0], cal_fail, lol, lock} |
 | 3 | LOLCLR | writing bit 0 as 1 clears lol |
 
-The states are RESET 0, POWER_UP 1, SEARCH 2, CLOSE 3, ACQUIRE 4, LOCKED 5 and FAIL 6. Read data is registered,
-so it follows the address by one cycle. At code 15 the fifth window counts code 15 again, so the search always
-takes five windows. A write to CTRL leaves FAIL for POWER_UP when enable is set. Loss of lock with relock clear
-returns to ACQUIRE.
+| STATUS bit | Name | Set while |
+|---|---|---|
+| 0 | lock | in TRACK, and in LOCKED unless tracking wants a step that it cannot take |
+| 1 | lol | from the first slip in LOCKED or TRACK until LOLCLR is written |
+| 2 | cal_fail | in FAIL |
+| 5 to 3 | state | the sequencer's state |
+| 6 | limit | in LOCKED while tracking wants a step that it cannot take |
+| 7 | outside | a comparator is asserted, after its synchroniser |
+
+The states are RESET 0, POWER_UP 1, SEARCH 2, CLOSE 3, ACQUIRE 4, LOCKED 5, FAIL 6 and TRACK 7. Read data is
+registered, so it follows the address by one cycle. At code 15 the fifth window counts code 15 again, so the
+search always takes five windows. A write to CTRL leaves FAIL for POWER_UP when enable is set. Loss of lock with
+relock clear returns to ACQUIRE.
+
+### Drift tracking
+
+Two comparators watch vctrl against a window of 0.50 to 1.20 V, inside the 0.40 to 1.30 V control window, so
+that a band whose frequency drifts with temperature is replaced before the pump runs out of range. Their outputs are
+asynchronous to ref_in and pass through two synchroniser flops each.
+
+| Input | Asserted while |
+|---|---|
+| vctrl_low | vctrl is below 0.50 V |
+| vctrl_high | vctrl is above 1.20 V |
+
+In LOCKED, with track set and manual clear, an asserted comparator starts a step, and lock stays asserted through
+it. On one edge the sequencer enters TRACK, asserts hold and moves the band by one code toward the middle of the
+window. vctrl high means the band is too slow, so the code steps down, and vctrl low steps it up. Hold lasts 16
+cycles, which is long enough for vctrl's fast modes under hold (time constants of 7 to 10 ns at ff and ss) to
+settle about 60 % of the way from C1's voltage to the hold value. C1 itself follows through R and the hold path
+with a time constant of 142 reference cycles at ff and 274 at ss. Holding that long would leave the loop open while
+the phase runs off at the residual frequency error, so the loop closes again after the 16 cycles and takes out the
+rest with the new band. TRACK lasts another 512 cycles, about three times R x C1 at ss, before the sequencer
+returns to LOCKED and looks at the comparators again. A loop that locks outside the window after the search
+goes from ACQUIRE straight to TRACK, and lock rises on the edge that takes the step.
+
+| Step | Reference cycles |
+|---|---|
+| comparator edge to TRACK | 2 to 3 |
+| hold asserted, new band from its first edge | 16 |
+| loop closed, still in TRACK | 512 |
+| lock low | none |
+
+The slip detector stays armed through a step. A slip in TRACK clears lock, sets lol, counts toward the relock guard
+and leaves TRACK exactly as a slip in LOCKED does.
+
+The band changes on the edge that asserts hold. The hold path pulls vctrl toward the hold value within a few
+nanoseconds, which cancels most of the band's frequency step from the first cycle. Moving the band later leaves
+the old band running at the pulled vctrl first, and the phase runs off the other way. The table gives the largest
+phase error in a step for other holds, from the model with the hold changed in a copy of pll_ctrl, in the drift and
+drift_cooling cases in that order. The design column uses the logic bench's design values, and the ss and ff
+columns use the parameters fitted to the schematic's block runs in the model bench of the whole CI run (Real-number
+model, Results).
+
+| Hold (cycles) | Band change | Design | ss | ff |
+|---|---|---|---|---|
+| none | | 1.04, 1.06 ns | | |
+| 8 | first edge | 0.98, 1.00 ns | 0.99, 0.88 ns | 0.66, 0.63 ns |
+| 16 | first edge | 0.94, 0.96 ns | 0.94, 0.85 ns | 0.59, 0.56 ns |
+| 32 | first edge | 1.01, 1.03 ns | 0.85, 1.12 ns | 0.48, 1.20 ns |
+| 32 | cycle 16 | 1.77, 1.75 ns | | |
+| 32 | release | 3.62, 3.61 ns | | |
+| 64 | first edge | 1.57, 1.69 ns | | |
+| 128 | first edge | 1.86, 2.16 ns | | |
+| 512 | first edge | 17 to 19 slips | | |
+
+One band step moves vctrl by about 0.3 V at the design values. At the plan's lowest gain of 50 MHz/V and its
+widest band spacing of 1.5 %, a step moves it by 0.77 V, more than the 0.70 V window, so a step taken at 1.20 V
+lands below 0.50 V and the low comparator asks for the step back. A step opposite to the last one is therefore
+refused for 4,096 reference cycles after it. Steps in the same direction are not held back.
+
+Where tracking wants a step and none can be taken (code 0 with vctrl high, code 15 with vctrl low, or a step back
+within the guard), the comparators gate lock. The sequencer stays in LOCKED with limit (STATUS bit 6) set, and
+lock falls until vctrl is back inside the window or the guard runs out, when the step is taken. The loop has not
+slipped, so lol stays clear and the relock guard is not touched. Further drift takes vctrl to the pump's
+compliance, where the first slip is loss of lock as usual.
+
+With track clear or a manual band, lock is the phase lock alone and limit stays clear. The band search leaves
+the chosen band up to about 1.1 % off at the hold voltage, because one count in 256 is 0.39 % and bands may be
+1.5 % apart, so at a low gain the loop can lock anywhere from 0.43 to 1.26 V. That is inside the oscillator's 0.40
+to 1.30 V but outside the comparators' window, and the loop there is locked and in range. The outside bit
+(STATUS bit 7) is set while either synchronised comparator is asserted, whatever track and manual say, so software
+can still see it.
+
+The logic bench drives every band of the model with a temperature drift of 300 ppm a microsecond. That is far
+faster than any temperature change, so that vctrl walks from the middle of the window past an edge in 37 to 57 us
+of simulated time. It is still slow against the loop, which follows it with about 50 ps of phase error before a
+step. The ramp continues through each step. The largest phase error is taken while TRACK lasts, against a slip at
+half a reference period, where the falling-edge sample of the fb count moves by one. The figures below come from
+the model with the design values (`signoff sim signoff/iglcgen.toml logic`).
+
+| Case | Drift (ppm/us) | Band | vctrl at the step | vctrl at release | Largest phase error | Slips | Lock low |
+|---|---|---|---|---|---|---|---|
+| drift | -300 | 8 to 7 | 1.207 V | 0.980 V | 943 ps, 0.075 of a period | 0 | never |
+| drift_cooling | +300 | 8 to 9 | 0.492 V | 0.720 V | 956 ps, 0.076 of a period | 0 | never |
+
+After each drift case a slip forced in LOCKED clears lock and sets lol. The step_slip case forces a slip 8 cycles
+into the hold of a step, and it clears lock, sets lol and restarts the search.
+
+In the cases below vctrl leaves the window where no step is taken. The ramp stops 1,024 cycles after a
+comparator asserts and then runs backwards until vctrl is inside again. STATUS is read with the ramp stopped.
+
+| Case | Drift (ppm/us) | Band | Outside after | vctrl with the ramp stopped | STATUS | Lock low | Inside after the ramp reverses |
+|---|---|---|---|---|---|---|---|
+| limit_code_0 | -300 | stays at 0 | 1,700 cycles | 1.212 V | outside, limit | 1,273 cycles | 248 cycles |
+| limit_code_15 | +300 | stays at 15 | 1,674 cycles | 0.488 V | outside, limit | 1,270 cycles | 244 cycles |
+| track_off | -300 | stays at 8 | 3,002 cycles | 1.212 V | outside, lock | never | 246 cycles |
+| manual_outside | -300 | manual 8 | 3,002 cycles | 1.212 V | outside, lock | never | 246 cycles |
+
+The acquire_outside case gives band 8 a gain of 50 MHz/V and puts it 0.75 % slow at the hold voltage, with band 7
+1.2 % fast, so the search picks band 8 and the loop locks at 1.236 V. The sequencer goes from ACQUIRE to TRACK
+with lock rising on the same edge, hold is released at 0.995 V, and band 7 settles at 0.543 V. The largest phase
+error in the step is 4,094 ps, 0.33 of a reference period, with no slip and lock never low. The excursion is four
+times that of a drift step, because vctrl must cross most of the window while hold only takes it 60 % of the way
+to the hold value.
+
+The ping_pong case uses bands 1.5 % apart at 50 MHz/V with band 8 on the target, and the -300 ppm/us ramp stops
+when the first step is taken. That step, at 1.206 V, leaves vctrl at 0.439 V, below the window. The step back is
+refused and STATUS reads outside, limit and LOCKED with lock low for 3,569 cycles, until the guard runs out and
+the step is taken 4,097 cycles after the first. Band 8 then sits at 1.216 V, above the window again, and the next
+step down waits for the guard in turn. The bank swaps once in about 4,100 cycles instead of every 528, with no
+slip in the run.
 
 ## Model
 
