@@ -40,39 +40,42 @@ bandgap -> ldo reference and pump current     bias -> vco, ldo and pump currents
 Every figure below is from the schematic with tankbuf and both div2 extracted from their layouts, or from the
 model fitted to such block runs, as the Source column says.
 
-The last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, on commit 966d2ce) passed 338 tests,
-ended `SIGNOFF PASS` on `signoff/div2.toml` (DRC, LVS, `div2_fmax` and the layout fault) and `SIGNOFF OPEN` on
-`signoff/iglcgen.toml`, open only on rows listed in `signoff/pending`, with its three faults caught. Other runs
-shared the machine, so the supply bench passed its 20 minutes at every corner and gave no figure; its figures
-below are from the run before (commit d35ad30), as their cells say. The other figures are the 966d2ce run's logs
-(`build/signoff/iglcgen/spec/BENCH/CORNER/command.log`), except where a cell names another run.
+The last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, on commit 19715ae) passed 486 tests
+in 69 minutes on a machine shared with other runs, ended `SIGNOFF PASS` on `signoff/div2.toml` (DRC, LVS,
+`div2_fmax` and the layout fault) and `SIGNOFF OPEN` on `signoff/iglcgen.toml`, open only on rows listed in
+`signoff/pending`, with its three faults caught, and wrote `doc/datasheet.md`. The figures below are that run's
+logs (`build/signoff/iglcgen/spec/BENCH/CORNER/command.log`).
 
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
 | lock_typical, lock_corners | at least 40 cycles | 73 | 74 | 71 | loop (1.1 us) | schematic, drawn cells extracted | met |
-| model_agreement | at most 20 % | 10.1 % | 12.4 % | 7.7 % | loop | schematic against model | met |
+| model_agreement | at most 20 % | 10.2 % | 12.6 % | 7.7 % | loop | schematic against model | met |
 | power | at most 36 mW at tt | 19.4 mW | | | loop | schematic, drawn cells extracted | met |
 | range_low | cover_low at most 2.502 GHz | 2.329 | 2.235 | 2.408 | osc | schematic, drawn cells extracted | met |
 | range_high | cover_high at least 2.618 GHz | 2.834 | 2.754 | 2.891 | osc | schematic, drawn cells extracted | met |
 | band_overlap | above 0 MHz | 53.3 | 47.3 | 55.6 | osc | schematic, drawn cells extracted | met |
-| static_phase | within 30 ps, 3 sigma of 20 samples at tt | -25.7 ps (0.45 V) | | | pfdcp | schematic | met |
-| static_phase_corners | within 30 ps, no mismatch | -8.8 to 2.8 ps | -22.6 to 9.3 ps | -3.1 to -0.3 ps | pfdcp | schematic | met |
+| static_phase | within 30 ps, 3 sigma of 20 samples at tt | -27.5 to 15.6 ps | | | pfdcp | schematic | met |
+| static_phase_corners | within 30 ps, no mismatch | -8.7 to 2.8 ps | -22.6 to 9.0 ps | -3.0 to -0.2 ps | pfdcp | schematic | met |
 | reference_spur | at most -45 dBc at ss | | -73.4 dBc | | spur | schematic, drawn cells extracted | met |
-| supply_jitter | at most 4 ps (stretch 2) | 3.84 ps, run on d35ad30 | 5.27 ps, run on d35ad30 | 3.58 ps, run on d35ad30 | supply | schematic, drawn cells extracted, through the model's loop transfer | open at ss, stretch missed |
+| supply_jitter | at most 4 ps (stretch 2) | 1.72 ps | 1.69 ps | 2.77 ps | supply | schematic, drawn cells extracted, through the model's loop transfer | met, stretch missed at ff |
 | phase_margin | at least 55 degrees | 70.2 | 70.0 | 70.7 | model | model | met |
 | lock_time | at most 50 us | 29.4 us | 28.8 us | 30.1 us | model | model | met |
 | integrated_jitter | at most 1.5 ps rms at tt (stretch 1.1) | 0.98 ps | | | model (noise budget) | estimate from schematic device noise | met, stretch met |
 | div2_fmax | at least 3.0 GHz | 4.31 GHz | 3.38 GHz | 5.50 GHz | div2 | extracted layout | met |
-| logic_bench, logic_cases | 0 failures, at least 5 cases | 0 of 10 | | | logic | model with the design values | met |
+| logic_bench, logic_cases | 0 failures, at least 5 cases | 0 of 19 | | | logic | model with the design values | met |
 | reset_unknowns | 0 | 0 | | | reset | RTL in Icarus | met |
+| flow_violations | 0 | 0 | | | flow | the flow's routed layout | met |
+| setup_slack_slow, hold_slack_slow | at least 0 | 2.520, 0.289 ns | | | flow | the flow's extracted layout, slow Liberty (100 C, 1.60 V) | met |
+| setup_slack_fast, hold_slack_fast | at least 0 | 5.359, 0.141 ns | | | flow | the flow's extracted layout, fast Liberty (-40 C, 1.95 V) | met |
 | regulator_phase_margin (own row) | at least 45 degrees | 49.5 | 49.8 | 50.7 | regulator | schematic | met |
 | regulator_start (own row) | at most 1000 ns | 106 ns | 98 ns | 88 ns | regulator | schematic | met |
 | regulator_rejection_tt, regulator_rejection (own rows) | at least 30 dB at tt, 20 dB at every corner | 19.3 dB | 16.5 dB | 21.2 dB | regulator | schematic | open |
-| flow rows | | not run | | | | not built | open |
+| window_threshold (own row) | at most 40 mV | 12.6 mV | 11.3 mV | 26.4 mV | window | schematic | met |
+| window_hysteresis (own row) | at least 10 mV | 18.0 mV | 18.0 mV | 17.4 mV | window | schematic | met |
 
 The static phase figures span the three control voltages (0.45, 0.85 and 1.25 V). The 3 sigma row is taken about
-the mean of 20 fixed-seed mismatch samples at each voltage, and its worst is -25.2 ps at 0.45 V (mean -9.2 ps,
-sigma 5.4 ps). The model rows come from the real-number model fitted in the same run to block measurements on
+the mean of 20 fixed-seed mismatch samples at each voltage, and its worst is -27.5 ps at 0.45 V (mean -9.0 ps,
+sigma 6.2 ps), against -25.7 ps in the run before the pump's quiet level was added. The model rows come from the real-number model fitted in the same run to block measurements on
 the schematic (`model/README.md`). The integrated jitter is an estimate from .noise of the blocks at the
 oscillator's bias points and the oscillator's impulse sensitivity from 24 charge kicks in one transient, never
 from a noiseless transient. It is taken at the lowest loop gain over the codes, and its shares at tt are bias
@@ -175,6 +178,9 @@ sources, set to what the sequencer would drive after its search.
 
 | Corner | Run | C1 | Band | lock_cycles | model_error_pct | power_mw | CPU |
 |---|---|---|---|---|---|---|---|
+| tt | 1.1 us, CI run on 19715ae, drawn cells extracted, fb retimed, window on vctrl | 200 pF | 7 | 73 | 10.23 | 19.43 | 2,167 s |
+| ss | 1.1 us, CI run on 19715ae, drawn cells extracted, fb retimed, window on vctrl | 200 pF | 2 | 74 | 12.61 | 18.69 | 1,880 s |
+| ff | 1.1 us, CI run on 19715ae, drawn cells extracted, fb retimed, window on vctrl | 200 pF | 12 | 71 | 7.67 | 20.65 | 2,144 s |
 | tt | 1.1 us, CI run on 966d2ce, drawn cells extracted, fb retimed | 200 pF | 7 | 73 | 10.11 | 19.41 | 1,726 s |
 | ss | 1.1 us, CI run on 966d2ce, drawn cells extracted, fb retimed | 200 pF | 2 | 74 | 12.39 | 18.68 | 1,607 s |
 | ff | 1.1 us, CI run on 966d2ce, drawn cells extracted, fb retimed | 200 pF | 12 | 71 | 7.72 | 20.62 | 1,851 s |
@@ -191,12 +197,15 @@ sources, set to what the sequencer would drive after its search.
 | tt | 2.5 us, `make loop-full` commands | 100 pF | 7 | 187, final error 1.8 ps | 7.96 | 18.49 | 2,238 s |
 | ss | 2.5 us, `make loop-full` commands | 100 pF | 2 | 191, final error 24.7 ps | 9.65 | 17.73 | 1,921 s |
 
-The first three rows are from the present circuit; the rest were made before tankbuf and div2 were drawn and the fb
+The first three rows are from the present circuit, the next three from it before the window comparator and the
+pump's quiet level were added, and the rest were made before tankbuf and div2 were drawn and the fb
 edge retimed.
 
 The 1.1 us runs outside CI ran side by side, three at a time, with the model bench or other runs beside them; the
 same runs with C1 at 100 pF took 1,571 s at tt and 1,543 s at ss, so the CPU time moves by a third with the
-machine's load. In CI every corner stayed under 30 minutes of CPU. At ff with C1 at 100 pF the 0.5 ns step
+machine's load. In the CI run on 966d2ce the corners took 1,607 to 1,851 s of CPU, and in the run on 19715ae,
+which shared the machine with other simulations for its first half, 1,880 to 2,167 s, over the 30 minutes that
+the plan gives a corner. At ff with C1 at 100 pF the 0.5 ns step
 undershot to -72 ps and crossed back inside 50 ps only after 770 ns. C1 at 200 pF halves the filter zero against
 the crossover and leaves an undershoot of -41 ps (`doc/failures/loop-ff-undershoot.rst`). `make loop-full` ran once
 with C1 at 200 pF, the three corners side by side; the 2.5 us runs with C1 at 100 pF were made earlier with its
