@@ -10,7 +10,7 @@ fb edge at least 1.5 ns plus the reference delay after the start, placed the ref
 edge. The detector saw the first fb edge alone and pumped down for a whole reference period.
 
 Starting the reference behind the first fb edge instead (a -0.5 ns step) gave a clean start but a final error
-of 53 ps and a model difference of 22.4 % at ss (``build/run/lead_loop3_ss``), because the step's overshoot adds
+of 53 ps and a model difference of 22.4 % at ss (a loop bench run at ss), because the step's overshoot adds
 to the slow positive drift of the ss loop (``case_loop_static_phase_ss``).
 
 The loop decks now start ``retimed`` low by initial condition, so the first fb edge comes a divide cycle after

@@ -282,8 +282,8 @@ runs at 12 mA with VDD 15 mV below the corner's.
 | pump's coupling from VDD | 0.13 | 0.14 | 0.09 |
 | supply_jitter (at most 4, stretch 2) | 1.72 | 1.69 | 2.77 |
 
-These are `signoff sim signoff/iglcgen.toml supply --corner CORNER` on the present circuit (run folders
-`build/run/lead_i8_supply_CORNER`, schematic with tankbuf and div2 extracted). The pump's coupling from VDD was
+These are `signoff sim signoff/iglcgen.toml supply --corner CORNER` on the present circuit (schematic with
+tankbuf and div2 extracted), the same figures as the CI run's. The pump's coupling from VDD was
 2.13 ps at ss until its switch wells, the gate of its cross switch and its hold inverter moved to a quiet level
 inside the pump, 500 kOhm from VDD with 10.9 pF (`doc/failures/supply-pump-coupling.rst`). The pushing term moves
 between runs of the same circuit (3.07, 2.07, 2.45 and 1.48 ps at ss), because its single 1 MHz period also takes
