@@ -161,10 +161,12 @@ band switches' bias from the code, without which the operating point at ff has n
 alone at the operating point leaves the regulator's amplifier railed. Two gain counts and one settled count
 of 256 tank cycles are then made with the pump idle and the filter's capacitors preset by initial condition, and
 the preset is taken from them. An idle start-up run measures how far the oscillator's start lifts vctrl and vcp,
-and the loop run presets them that much lower. Every deck starts div8's first retiming flop low, so that the
-first fb edge comes a divide cycle after the start and the dividers' state is pinned at the operating point, and the reference edge starts 0.5 ns ahead of it (the
-reference path takes 0.73 to 1.14 ns over the corners; `doc/failures/loop-retimed-first-edge.rst`). The loop
-runs 1.1 us with every block on transistors and tankbuf and both div2 extracted. `lock_cycles` counts the reference cycles at the end of the
+and the loop run presets them that much lower. Every deck starts div8 at a count of zero, each flop's output,
+slave and master latch pinned at the operating point, so that the first fb edge comes about 10 ns after the start
+and whole reference periods follow (`doc/failures/loop-divider-pinned-start.rst`), and the reference edge starts
+0.5 ns ahead of it (the reference path takes 0.73 to 1.14 ns over the corners;
+`doc/failures/loop-retimed-first-edge.rst`). The loop runs 1.1 us with every block on transistors and tankbuf and
+both div2 extracted. `lock_cycles` counts the reference cycles at the end of the
 run whose fb edge lies within 50 ps of the reference edge, and `power_mw` is the mean power from VDD over the last
 500 ns.
 
