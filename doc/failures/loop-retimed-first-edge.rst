@@ -19,6 +19,9 @@ the start (13.2 ns at ss, 5.5 ns at tt and 9.5 ns at ff in the start decks), and
 still starts the reference behind the first fb edge where the reference path cannot lead it, and fails where
 it cannot come within 1 ns of it.
 
+Pinning ``retimed`` alone left the other flops of div8 free, and the tt loop then started with a half-length
+fb cycle. Every flop of div8 is now pinned (``loop-divider-pinned-start.rst``).
+
 Regulator presets
 -----------------
 
