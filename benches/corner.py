@@ -8,13 +8,14 @@ CORNERS = {
     "tt": dict(process="tt", rescap="typical", vdd=1.8, temp=27, vreg=1.5, fref=80e6),
     "ss": dict(process="ss", rescap="high", vdd=1.71, temp=125, vreg=1.425, fref=81.8e6),
     "ff": dict(process="ff", rescap="low", vdd=1.89, temp=-40, vreg=1.575, fref=78.2e6),
+    "sc": dict(process="ss", rescap="low", vdd=1.71, temp=-40, vreg=1.425, fref=78.2e6),
+    "fh": dict(process="ff", rescap="high", vdd=1.71, temp=125, vreg=1.575, fref=81.8e6),
 }
 
-# run once outside CI, never by signoff. vreg follows VDD's 5 % and fref follows the passives, because the
-# MIM bank sets the tank, so each crossing asks the oscillator for the end of the range it reaches least easily
+# passives against transistors, run once outside CI and never by signoff. vreg follows VDD's 5 % and fref
+# follows the passives, because the MIM bank sets the tank, so each crossing asks the oscillator for the end of
+# the range it reaches least easily
 CROSSINGS = {
-    "ss_cold": dict(process="ss", rescap="high", vdd=1.71, temp=-40, vreg=1.425, fref=81.8e6),
-    "ff_hot": dict(process="ff", rescap="low", vdd=1.71, temp=125, vreg=1.425, fref=78.2e6),
     "ss_rc_low": dict(process="ss", rescap="low", vdd=1.71, temp=125, vreg=1.425, fref=78.2e6),
     "ff_rc_high": dict(process="ff", rescap="high", vdd=1.89, temp=-40, vreg=1.575, fref=81.8e6),
 }

@@ -17,7 +17,7 @@ import regulator  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from spice import Corner, SimulationError, figures, need  # noqa: E402
 
-CORNERS = ("tt", "ss", "ff")
+CORNERS = ("tt", "ss", "ff", "sc", "fh")
 LOADS_MA = (0, 12)
 FULL_LOAD_MA = LOADS_MA[-1]
 SPOT_NOISE_HZ = {"100khz": 100e3, "1mhz": 1e6}

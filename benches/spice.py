@@ -86,7 +86,7 @@ def cell_netlists(root=ROOT):
 def corner_from_arguments(description, argv=None, extra=None):
     """Parse --corner and --workdir; with no --corner the bench runs inside signoff."""
     parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("--corner", help="run outside signoff at this corner (tt, ss, ff) or crossing (ss_cold, ff_hot, ss_rc_low, ff_rc_high)")
+    parser.add_argument("--corner", help="run outside signoff at this corner (tt, ss, ff, sc, fh) or crossing (ss_rc_low, ff_rc_high)")
     parser.add_argument("--workdir", help="run folder outside signoff (default build/run/BENCH_CORNER)")
     if extra:
         extra(parser)

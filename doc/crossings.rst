@@ -1,12 +1,15 @@
 Crossings of the corners
 ========================
 
-The CI corners move process, supply, temperature and passives together. The slow corner is ss at 1.71 V and
-125 C with high passives, and the fast corner is ff at 1.89 V and -40 C with low passives, so effects that
-cancel between transistors and passives or between transistors and temperature stay hidden there. The
-crossings pull these apart into the other combinations that the specification's ranges allow. Every block
-testbench of ``benches/blocks`` is run once at each crossing, outside CI, and its figures are judged against the
-block requirements of the plan.
+The sign-off corners move process, supply, temperature and passives together. ss pairs slow transistors with
+125 C and high passives, ff pairs fast transistors with -40 C and low passives, sc takes slow transistors to
+-40 C with low passives, and fh takes fast transistors to 125 C with high passives, both at 1.71 V. Every process
+corner therefore meets both ends of the temperature range, and every pairing of transistors and passives is met
+at one end. Each corner pairs high passives with heat and low passives with cold, where the bias block's beta
+multiplier sees its dependences on temperature and on resistance cancel. The crossings pair them the other way
+at the ss and ff corners' own supply and temperature, so those dependences add. Every block testbench of
+``benches/blocks`` is run once at each crossing, outside CI, and its figures are judged against the block
+requirements of the plan.
 
 Crossings
 ---------
@@ -21,20 +24,6 @@ Crossings
      - Passives
      - vreg
      - fref
-   * - ss_cold
-     - ss
-     - 1.71 V
-     - -40 C
-     - high
-     - 1.425 V
-     - 81.8 MHz
-   * - ff_hot
-     - ff
-     - 1.71 V
-     - 125 C
-     - low
-     - 1.425 V
-     - 78.2 MHz
    * - ss_rc_low
      - ss
      - 1.71 V
@@ -50,31 +39,59 @@ Crossings
      - 1.575 V
      - 81.8 MHz
 
-ss_cold gives slow transistors the highest thresholds of the range, which takes the most headroom from
-self-biased and stacked stages and the most overdrive from start-up and pull-down devices. ff_hot gives fast
-transistors the highest leakage and the lowest mobility, at the lowest supply. Each keeps the passives of its
-CI corner, so only temperature and, for ff_hot, supply change. ss_rc_low and ff_rc_high swap the passives of
-the CI corners, which sets the RC delays, the res_high_po currents and the MIM bank against transistors of the
-opposite speed, at the CI corner's own supply and temperature.
+ss_rc_low and ff_rc_high swap the passives of the ss and ff corners, which sets the RC delays, the res_high_po
+currents and the MIM bank against transistors of the opposite speed, at the corner's own supply and temperature.
 
-A testbench that feeds VREG from a source takes the corner's ``vreg``. The plan's Supplies section gives
+A testbench that feeds VREG from a source takes the crossing's ``vreg``. The plan's Supplies section gives
 1.5 V at 1.8 V, 1.425 V at 1.71 V and 1.575 V at 1.89 V, which follow the supply's 5 %, so each crossing takes
-the vreg of its VDD. The
-reference frequency follows the passives. The MIM bank and the varactors set the tank, so high passives pull the
-oscillator down and low passives pull it up, and each crossing asks for the end of the reference range that the
-oscillator reaches least easily (81.8 MHz with high passives, 78.2 MHz with low), as the CI corners do. The
-crossings are defined in ``benches/corner.py`` beside the CI corners, whose headers they leave unchanged, and
-signoff never runs them.
+the vreg of its VDD. The reference frequency follows the passives. The MIM bank and the varactors set the tank,
+so high passives pull the oscillator down and low passives pull it up, and each crossing asks for the end of
+the reference range that the oscillator reaches least easily (81.8 MHz with high passives, 78.2 MHz with low),
+as the sign-off corners do. The crossings are defined in ``benches/corner.py`` beside the sign-off corners,
+whose headers they leave unchanged, and signoff never runs them.
+
+The slow-cold and fast-hot crossings of the first run below (ss_cold and ff_hot) are covered by the sign-off
+corners sc and fh, so they were removed from ``benches/corner.py``. Their definitions differ from those corners
+in the passives and, for ff_hot, in vreg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Former crossing
+     - Transistors
+     - VDD
+     - Temperature
+     - Passives
+     - vreg
+     - fref
+     - Now covered by
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - -40 C
+     - high
+     - 1.425 V
+     - 81.8 MHz
+     - sc (low passives, 78.2 MHz)
+   * - ff_hot
+     - ff
+     - 1.71 V
+     - 125 C
+     - low
+     - 1.425 V
+     - 78.2 MHz
+     - fh (high passives, vreg 1.575 V, 81.8 MHz)
 
 Running
 -------
 
 ``make crossings`` runs ``benches/crossings.py`` on the netlists that ``make all`` builds. Each deck of
 ``benches/blocks`` is run once at each crossing, and once at tt for reference, with its include of the typical
-header swapped for the crossing's own (``build/crossings/CROSSING/corner.spice``). Every run has its own folder
-``build/crossings/CROSSING/DECK`` and one ngspice thread. ``JOBS=3`` runs three at once. The figures of every run
-are printed, and one table with the list of misses is written to ``build/crossings/table.rst``. The target
-exits non-zero when a run failed or a figure missed.
+header swapped for the crossing's own (``build/crossings/CROSSING/corner.spice``). A sign-off corner can be
+named in place of the crossings (``python3 benches/crossings.py sc fh``) to run the block decks there. Every run
+has its own folder ``build/crossings/CROSSING/DECK`` and one ngspice thread. ``JOBS=3`` runs three at once. The
+figures of every run are printed, and one table with the list of misses is written to
+``build/crossings/table.rst``. The target exits non-zero when a run failed or a figure missed.
 
 A run fails when ngspice exits with an error, stalls its time step, or fails a measurement. After a failed
 measurement ngspice goes on with a stale or missing value, so only figures that the log prints wholly before
@@ -140,7 +157,8 @@ the settled VREG or below it at some crossings, so it is not judged.
 Figures
 -------
 
-The figures below come from ``make crossings JOBS=3`` started at 03:10 UTC on 2026-12-21 on commit 4d4caf6,
+The figures below are kept as the record of the first run, made with four crossings before sc and fh became
+sign-off corners. They come from ``make crossings JOBS=3`` started at 03:10 UTC on 2026-12-21 on commit 4d4caf6,
 whose only uncommitted changes were the crossings in ``benches/corner.py`` and the make target. Every figure is
 from the schematic netlists. The tt column is the same testbench at the typical corner, for reference. A figure
 in parentheses was printed after a failed measurement of its run and is not judged, and "failed" marks a figure
@@ -439,7 +457,7 @@ What the testbenches leave out
 
 The vco testbench feeds an ideal 50 uA to the oscillator's bias input and samples four codes, so it shows
 neither the bias block's spread nor the overlap of every pair of adjacent codes. The osc bench covers all
-sixteen codes with the real bias at the CI corners only. The pfdcp testbench takes an ideal 0.75 V for the
+sixteen codes with the real bias at the sign-off corners only. The pfdcp testbench takes an ideal 0.75 V for the
 bandgap and ideal 20 uA sinks. The ldo testbench's rejection is taken at the crossing's own supply, not in the
 ripple's trough. The bandgap and bias testbenches measure start-up to fixed levels (0.7425 V and 47.5 uA), so
 a crossing whose settled value lies below them fails the start-up measurement although the block starts.

@@ -32,11 +32,11 @@ def test_a_crossing_gets_its_own_header_and_an_unknown_corner_fails(tmp_path, mo
     monkeypatch.setenv("PDK_ROOT", "/kit")
     monkeypatch.setattr(spice, "cell_netlists", lambda: [])
     with pytest.raises(spice.SimulationError, match="not built"):
-        spice.Corner.outside_signoff("ss_cold", tmp_path)
-    header = (tmp_path / "ss_cold.spice").read_text()
-    assert ".temp -40" in header and "/kit/sky130A/libs.tech/combined/corners/ss.spice" in header
+        spice.Corner.outside_signoff("ss_rc_low", tmp_path)
+    header = (tmp_path / "ss_rc_low.spice").read_text()
+    assert "/kit/sky130A/libs.tech/combined/corners/ss.spice" in header and "res_low__cap_low.spice" in header
     with pytest.raises(spice.SimulationError, match="no corner or crossing named warm"):
         spice.Corner.outside_signoff("warm", tmp_path)
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(spice.SimulationError, match="PDK_ROOT"):
-        spice.Corner.outside_signoff("ff_hot", tmp_path / "other")
+        spice.Corner.outside_signoff("ff_rc_high", tmp_path / "other")

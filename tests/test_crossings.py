@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -6,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import crossings  # noqa: E402
+from corner import CORNERS, CROSSINGS  # noqa: E402
 from crossings import CrossingError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "crossings"
@@ -81,9 +83,9 @@ def test_verdict_at_both_ends(value, expected):
 def test_misses_name_the_run_and_the_figure():
     low = crossings.read_run("bandgap", CASES / "bandgap.log")
     high = dict(low, figures=dict(low["figures"], vbg_1v89=0.7673))
-    found = crossings.misses({("tt", "bandgap"): low, ("ss_cold", "bandgap"): high})
+    found = crossings.misses({("tt", "bandgap"): low, ("ss_rc_low", "bandgap"): high})
     assert len(found) == 1
-    assert found[0].startswith("ss_cold bandgap: vbg_1v89 = 0.7673")
+    assert found[0].startswith("ss_rc_low bandgap: vbg_1v89 = 0.7673")
 
 
 # runs that must fail
@@ -132,9 +134,9 @@ def test_only_figures_ahead_of_a_failed_measurement_are_trusted():
 def test_a_trusted_miss_of_a_failed_run_is_still_listed():
     run = crossings.read_run("bandgap", CASES / "bandgap.log")
     run = dict(run, failed="measurement failed, t_startup", figures=dict(run["figures"], vbg_1v71=0.70))
-    found = crossings.misses({("ff_hot", "bandgap"): run})
-    assert found[0] == "ff_hot bandgap: failed, measurement failed, t_startup"
-    assert found[1].startswith("ff_hot bandgap: vbg_1v71 = 0.7")
+    found = crossings.misses({("ff_rc_high", "bandgap"): run})
+    assert found[0] == "ff_rc_high bandgap: failed, measurement failed, t_startup"
+    assert found[1].startswith("ff_rc_high bandgap: vbg_1v71 = 0.7")
 
 
 def test_search_errors_above_fmax_are_noted():
@@ -172,3 +174,33 @@ def test_deck_without_one_corner_include_fails(text, tmp_path):
 def test_every_block_deck_has_its_corner_include(tmp_path):
     for deck in sorted(crossings.DECKS.glob("*.sp")):
         crossings.crossing_deck(deck.read_text(), tmp_path / "corner.spice", crossings.DECKS)
+
+
+# corners and crossings
+def signoff_corners(name):
+    data = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+    limits = tomllib.loads((ROOT / data["include"]).read_text())
+    found = {}
+    for entry in limits.get("corner", []) + data.get("corner", []):
+        assert entry.get("res", "typical") == entry.get("cap", "typical")
+        found[entry["name"]] = dict(process=entry["process"], rescap=entry.get("res", "typical"), vdd=entry["vdd"],
+                                    temp=entry["temp"], vreg=entry["params"]["vreg"], fref=entry["params"]["fref"])
+    return found
+
+
+@pytest.mark.parametrize("name", ["iglcgen", "div2"])
+def test_corners_match_the_signoff_configuration(name):
+    assert signoff_corners(name) == CORNERS
+
+
+def test_slow_cold_and_fast_hot_are_corners():
+    assert CORNERS["sc"] == dict(process="ss", rescap="low", vdd=1.71, temp=-40, vreg=1.425, fref=78.2e6)
+    assert CORNERS["fh"] == dict(process="ff", rescap="high", vdd=1.71, temp=125, vreg=1.575, fref=81.8e6)
+
+
+def test_crossings_set_passives_against_transistors():
+    assert set(CROSSINGS) == {"ss_rc_low", "ff_rc_high"}
+    for crossing in CROSSINGS.values():
+        assert crossing["rescap"] == {"ss": "low", "ff": "high"}[crossing["process"]]
+        same = [name for name, corner in CORNERS.items() if corner == crossing]
+        assert not same

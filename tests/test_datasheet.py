@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import shutil
 import sys
@@ -39,22 +40,24 @@ def copy_run(tmp_path):
 
 def test_known_table(tmp_path):
     rows = table_rows(datasheet.render("{{specification}}", sources(tmp_path)))
-    assert rows["range_low"][0][1:] == ["at most 2.502 GHz", "2.33", "2.236", "2.409", "schematic, tankbuf extracted",
-                                        "osc (iglcgen)", "met"]
-    assert rows["static_phase"][0][2:5] == ["-25.21 to 13.12 (3 sigma, 20 samples)", "not required", "not required"]
-    assert rows["power"][0][2:5] == ["18.49", "not required", "not required"]
-    assert rows["power"][0][5] == "schematic"
-    assert rows["div2_fmax"][0][2:] == ["4.312", "3.375", "5.5", "extracted layout", "div2 (div2)", "met"]
+    assert rows["range_low"][0][1:] == ["at most 2.502 GHz", "2.33", "2.236", "2.409", "2.351", "2.284",
+                                        "schematic, tankbuf extracted", "osc (iglcgen)", "met"]
+    assert rows["static_phase"][0][2:7] == ["-25.21 to 13.12 (3 sigma, 20 samples)", *["not required"] * 4]
+    assert rows["power"][0][2:7] == ["18.49", *["not required"] * 4]
+    assert rows["power"][0][7] == "schematic"
+    assert rows["phase_margin"][0][2:7] == ["70.12", "69.93", "70.73", "71.2", "no figure"]
+    assert rows["div2_fmax"][0][2:] == ["4.312", "3.375", "5.5", "3.812", "4.938", "extracted layout", "div2 (div2)",
+                                        "met"]
 
 
 def test_met_missed_and_pending_rows_differ(tmp_path):
     text = datasheet.render("{{specification}}\n\n{{own_rows}}\n\n{{open_rows}}", sources(tmp_path))
     rows = table_rows(text)
     assert rows["range_low"][0][-1] == "met"
-    assert rows["supply_jitter"][0][2:5] == ["3.84", "5.27", "3.58"]
-    assert rows["supply_jitter"][0][7] == "missed, pending"
+    assert rows["supply_jitter"][0][2:7] == ["3.84", "5.27", "3.58", "4.12", "3.02"]
+    assert rows["supply_jitter"][0][9] == "missed, pending"
     assert rows["supply_jitter_stretch"][0][-1] == "stretch, missed"
-    assert rows["flow_violations"][0][2:5] == ["pending", "not required", "not required"]
+    assert rows["flow_violations"][0][2:7] == ["pending", *["not required"] * 4]
     assert rows["flow_violations"][0][-1] == "pending"
     assert ["`flow_violations`", "pending", "the flow is not written yet"] in rows["flow_violations"]
     assert ["`supply_jitter`", "missed, pending", "the pump couples VDD ripple into vctrl at ss"] in \
@@ -63,7 +66,7 @@ def test_met_missed_and_pending_rows_differ(tmp_path):
 
 def test_row_missing_from_the_run_is_not_run_with_its_reason(tmp_path):
     rows = table_rows(datasheet.render("{{own_rows}}\n\n{{open_rows}}", sources(tmp_path)))
-    assert rows["regulator_start"][0][2:5] == ["not run", "not run", "not run"]
+    assert rows["regulator_start"][0][2:7] == ["not run"] * 5
     assert ["`regulator_start`", "not run", "the regulator bench is new"] in rows["regulator_start"]
 
 
@@ -112,6 +115,23 @@ def test_unknown_corner_fails(tmp_path):
     values.write_text(values.read_text().replace("power,tt", "power,sf"))
     with pytest.raises(DatasheetError, match="unknown corner"):
         datasheet.render("{{specification}}", sources(tmp_path, folder))
+
+
+@pytest.mark.parametrize("name", ["iglcgen.toml", "div2.toml"])
+def test_configuration_without_the_five_corners_fails(tmp_path, name):
+    folder = tmp_path / "signoff"
+    shutil.copytree(CASES / "signoff", folder)
+    text = (folder / name).read_text()
+    (folder / name).write_text(text[:text.index('[[corner]]\nname = "fh"')])
+    configs = (folder / "iglcgen.toml", folder / "div2.toml")
+    with pytest.raises(DatasheetError, match="names the corners tt, ss, ff, sc, and the datasheet"):
+        datasheet.render("{{specification}}", dataclasses.replace(sources(tmp_path), configs=configs))
+
+
+def test_corner_table_gives_the_passives(tmp_path):
+    rows = datasheet.render("{{corners}}", sources(tmp_path)).splitlines()[2:]
+    assert rows[3] == "| sc | ss | 1.71 V | -40 C | low | 1.425 V | 78.2 MHz |"
+    assert rows[4] == "| fh | ff | 1.71 V | 125 C | high | 1.575 V | 81.8 MHz |"
 
 
 def test_unknown_placeholder_fails(tmp_path):
@@ -174,13 +194,22 @@ def test_block_figures_from_the_logs(tmp_path, monkeypatch):
         ("Lock count at tt", "loop", "cycles", ("tt",), datasheet.one("lock_cycles")),
         ("Regulator start", "regulator", "ns", datasheet.CORNERS, datasheet.one("start_settle_ns"))))
     rows = datasheet.render("{{blocks}}", sources(tmp_path)).splitlines()[2:]
-    assert rows[0] == "| Final phase error | ps | -7.099 | 23.9 | -21.98 | schematic | loop |"
-    assert rows[1] == "| Lock count at tt | cycles | 74 | not measured | not measured | schematic | loop |"
-    assert rows[2].startswith("| Regulator start | ns | bench not run | bench not run | bench not run |")
+    assert rows[0] == "| Final phase error | ps | -7.099 | 23.9 | -21.98 | 31.44 | -12.6 | schematic | loop |"
+    assert rows[1] == ("| Lock count at tt | cycles | 74 | not measured | not measured | not measured | not measured "
+                       "| schematic | loop |")
+    assert rows[2].startswith("| Regulator start | ns |" + " bench not run |" * 5)
+
+
+def test_block_figure_missing_where_the_bench_gave_no_value(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "BLOCK_FIGURES", (
         ("Power", "loop", "mW", datasheet.CORNERS, datasheet.one("power_mw")),))
-    with pytest.raises(DatasheetError, match="loop at ff has no figure power_mw"):
-        datasheet.render("{{blocks}}", sources(tmp_path))
+    rows = datasheet.render("{{blocks}}", sources(tmp_path)).splitlines()[2:]
+    assert rows[0] == "| Power | mW | 18.49 | 17.71 | no figure | no figure | no figure | schematic | loop |"
+    folder = copy_run(tmp_path)
+    log = folder / "iglcgen" / "spec" / "loop" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("power_mw = 18.4874\n", ""))
+    with pytest.raises(DatasheetError, match="loop at tt has no figure power_mw"):
+        datasheet.render("{{blocks}}", sources(tmp_path, folder))
 
 
 # area
@@ -233,9 +262,10 @@ def test_synthesis_area(tmp_path):
 
 def test_regulator_table():
     rows = [line for line in datasheet.regulator_table(CASES / "regulator.csv").splitlines()[2:]]
-    assert rows[0] == ("| Least rejection from 1 to 20 MHz at 12 mA | dB | 31.5 | 21.25 | 33 | schematic "
+    assert rows[0] == ("| Least rejection from 1 to 20 MHz at 12 mA | dB | 31.5 | 21.25 | 33 | 19.6 | 27.05 "
+                       "| schematic | rejection.sp |")
+    assert rows[1] == ("| Rejection at 5 MHz, 12 mA | dB | 35.2 | not run | not run | not run | not run | schematic "
                        "| rejection.sp |")
-    assert rows[1] == "| Rejection at 5 MHz, 12 mA | dB | 35.2 | not run | not run | schematic | rejection.sp |"
     assert rows[2].startswith("| Quiescent current at 0 mA | uA | 412 |")
 
 

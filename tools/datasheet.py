@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "ss", "ff")
+CORNERS = ("tt", "ss", "ff", "sc", "fh")
 FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 PLACEHOLDER = re.compile(r"\{\{([a-z_]+)(?::([A-Za-z0-9_]+))?\}\}")
 IMAGE = re.compile(r"!\[[^\]]*\]\(([^)\s]+)\)")
@@ -152,6 +152,11 @@ def read_config(path):
     corners = {entry["name"]: entry for entry in limits.get("corner", []) + data.get("corner", [])}
     if not corners:
         raise DatasheetError(f"{path} names no corner")
+
+    # every column must be a corner of the run, or rows without their own corners would read as not required
+    if sorted(corners) != sorted(CORNERS):
+        raise DatasheetError(f"{path} names the corners {', '.join(corners)}, and the datasheet gives "
+                             f"{', '.join(CORNERS)}")
     rows = [make_row(entry, True, list(corners)) for entry in limits.get("spec", [])]
     rows += [make_row(entry, False, list(corners)) for entry in data.get("spec", [])]
     layouts = {cell["name"]: cell["layout"] for cell in data.get("cell", []) if cell.get("layout")}
@@ -324,6 +329,10 @@ def bench_ran(run, config, bench):
     return any(run.values.get(row.name) for row in config.rows if row.bench == bench)
 
 
+def bench_judged_at(run, config, bench, corner):
+    return any(at == corner for row in config.rows if row.bench == bench for at, *_ in run.values.get(row.name, []))
+
+
 def command_figures(run, bench, corner):
     return read_figures(run.folder / "spec" / bench / corner / "command.log")
 
@@ -375,7 +384,9 @@ BLOCK_FIGURES = (
     ("Supply jitter from the detector paths' VREG difference", "supply", "ps", CORNERS, one("vreg_path_ps")),
     ("Supply jitter from the detector paths' VDD difference", "supply", "ps", CORNERS, one("vdd_path_ps")),
     ("Supply jitter from the pump's coupling to VDD", "supply", "ps", CORNERS, one("pump_ps")),
-    ("Final phase error of the transistor loop", "loop", "ps", CORNERS, one("final_error_ps")),
+    ("Final phase error of the settling run, oscillator and dividers behavioural", "loop", "ps", CORNERS,
+     one("final_error_ps")),
+    ("Phase error at the end of the 0.5 us transistor step run", "loop", "ps", CORNERS, one("step_final_error_ps")),
     ("Power from VDD in the transistor loop", "loop", "mW", CORNERS, one("power_mw")),
 )
 
@@ -397,10 +408,17 @@ def block_table(run, config):
                 cells.append("not measured")
             elif not ran:
                 cells.append("bench not run")
-            elif bench in DECK_BENCHES:
-                cells.append(reader(deck_figures(run, bench, corner), f"{bench} at {corner}"))
             else:
-                cells.append(reader(command_figures(run, bench, corner), f"{bench} at {corner}"))
+                # a bench that failed at a corner leaves its rows without a value there, so only then is a
+                # missing log or figure shown rather than raised
+                try:
+                    figures = deck_figures(run, bench, corner) if bench in DECK_BENCHES \
+                        else command_figures(run, bench, corner)
+                    cells.append(reader(figures, f"{bench} at {corner}"))
+                except DatasheetError:
+                    if bench_judged_at(run, config, bench, corner):
+                        raise
+                    cells.append("no figure")
         rows.append([label, unit, *cells, source if ran else "no figure", bench])
     return table(["Figure", "Unit", *CORNERS, "Source", "Bench"], rows)
 

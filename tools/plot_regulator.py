@@ -13,7 +13,7 @@ from measure import MeasureError  # noqa: E402
 from regulator_char import read_curve  # noqa: E402
 
 BAND_HZ = (1e6, 20e6)
-COLOURS = {"tt": "tab:green", "ss": "tab:blue", "ff": "tab:red"}
+COLOURS = {"tt": "tab:green", "ss": "tab:blue", "ff": "tab:red", "sc": "tab:purple", "fh": "tab:orange"}
 STYLES = {0: ":", 12: "-"}
 
 

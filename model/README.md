@@ -94,17 +94,24 @@ Figures of the model bench in the whole CI run (`signoff run signoff/iglcgen.tom
 `build/signoff/iglcgen/spec/model/CORNER`), from the real-number model fitted to block runs on the schematic at
 the same corner, with C1 at 200 pF.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| pm_min_deg (limit at least 55) | 70.1 | 69.9 | 70.7 |
-| lock_time_us (limit at most 50) | 29.4 | 29.0 | 30.1 |
-| band after the search | 7 | 2 | 12 |
-| icp_ua, icp_mismatch_pct | 390.7, 3.7 | 321.4, 8.4 | 469.6, -1.3 |
-| icp_r_v | 2.93 | 2.87 | 2.95 |
-| c1_pf, c3_pf | 200.0, 1.45 | 224.4, 1.43 | 176.9, 1.45 |
-| kvco_mhz_per_v, codes 0 and 15 | 146, 106 | 137, 100 | 149, 106 |
-| vctrl_hold_v | 0.842 | 0.800 | 0.888 |
-| CPU time of the block runs | 265 s | 249 s | 260 s |
+| Figure | tt | ss | ff | sc | fh |
+|---|---|---|---|---|---|
+| pm_min_deg (limit at least 55) | 70.1 | 69.9 | 70.7 | none | 71.2 |
+| lock_time_us (limit at most 50) | 29.4 | 29.0 | 30.1 | none | 28.9 |
+| band after the search | 7 | 2 | 12 | none | 1 |
+| icp_ua, icp_mismatch_pct | 390.7, 3.7 | 321.4, 8.4 | 469.6, -1.3 | none | 318.2, 7.8 |
+| icp_r_v | 2.93 | 2.87 | 2.95 | none | 2.91 |
+| c1_pf, c3_pf | 200.0, 1.45 | 224.4, 1.43 | 176.9, 1.45 | none | 224.4, 1.25 |
+| kvco_mhz_per_v, codes 0 and 15 | 146, 106 | 137, 100 | 149, 106 | none | 134, 91 |
+| vctrl_hold_v | 0.842 | 0.800 | 0.888 | none | 0.805 |
+| CPU time of the block runs | 265 s | 249 s | 260 s | none | 375 s |
+
+The sc and fh columns are not from the CI run. They come from `signoff sim signoff/iglcgen.toml model --corner sc`
+and `--corner fh`, run on commit 5b9b6fe with the two corners added to the configuration (schematic, tankbuf and
+div2 extracted). The fh run also carried a bandgap schematic changed after that commit. At sc the bench stops at
+its divider block run, after 200 s of CPU time, because no fb edge reaches the detector. From the run's drive of
+0.5 V peak a side at 2.5 GHz, tankbuf's output swings only from -0.06 to 0.41 V at VREG 1.425 V, so it never crosses
+VREG/2 and the first div2 never toggles. The model therefore has no parameters at sc.
 
 The noise budget of `benches/noise.py` runs at tt only, where the integrated jitter row is judged, because its
 noise runs take over 20 minutes of CPU time at ff. In the CI run it gives jitter_rms_ps = 0.96 at tt, of which
