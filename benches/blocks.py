@@ -22,6 +22,8 @@ PUSHING_STEP_V = 0.05
 SWEEP_FROM_V, SWEEP_TO_V = 0.74, 0.96
 SWEEP_START_NS, SWEEP_STOP_NS = 80.0, 240.0
 WINDOW_CYCLES = 32
+# the loop bench's sweep for C3 alone keeps the slope but stops once six windows are in
+CONTROL_SWEEP_NS = (80.0, 160.0)
 # the loop bench's step, since trapezoidal integration slows the tank by (2 pi f h)^2 / 12
 OSC_STEP_PS = 7.8
 
@@ -298,14 +300,16 @@ def fit_hold(i_first, v_first, i_second, v_second):
 
 
 # oscillator: vctrl swept through the filter, whose input is driven through a kit resistor
-def osc_deck(corner, code, vreg, filter_fit, vreg_offset=0.0):
-    slope = (SWEEP_TO_V - SWEEP_FROM_V) / ((SWEEP_STOP_NS - SWEEP_START_NS) * 1e-9)
-    start = SWEEP_FROM_V - slope * SWEEP_START_NS * 1e-9
+def osc_deck(corner, code, vreg, filter_fit, vreg_offset=0.0,
+             sweep=(SWEEP_FROM_V, SWEEP_TO_V, SWEEP_START_NS, SWEEP_STOP_NS)):
+    from_v, to_v, start_ns, stop_ns = sweep
+    slope = (to_v - from_v) / ((stop_ns - start_ns) * 1e-9)
+    start = from_v - slope * start_ns * 1e-9
     current = filter_fit["c1_f"] * slope
     node = start
     zero = start - filter_fit["r_ohm"] * current
     source = start + filter_fit["r_ohm"] * current
-    stop = SWEEP_STOP_NS * 1e-9
+    stop = stop_ns * 1e-9
     bits = code_bits(code, corner.vdd)
     return deck(corner, f"oscillator sweep, code {code}", f"""
 vdd vdd 0 {corner.vdd}
@@ -541,6 +545,31 @@ def measure(corner, checks=None):
         checks.update(swept=swept, c3_by_code=dict(zip(SWEPT_CODES, capacitances)),
                       law_residual=law["law_residual"], pushed_f_hz=pushed["f_hz"])
     return params
+
+
+def measure_pump_filter(corner):
+    """Pump current, its mismatch, the reset delay and the filter, the parameters of the loop bench's step
+    response that the loop bench does not count itself."""
+    workdir = Path(corner.workdir) / "blocks"
+    workdir.mkdir(parents=True, exist_ok=True)
+    logs = run_decks(dict(lpf=lpf_deck(corner), pump=pump_deck(corner)), workdir)
+    params = fit_filter(read_columns(workdir / "lpf" / "lpf_ac.txt", 6))
+    found = figures(logs["pump"])
+    charges = need(found, [f"q_{cycle}" for cycle in range(len(PUMP_SKEWS_NS))], "pump deck")
+    params.update({key: value for key, value in fit_pump(charges).items() if key in ("icp_a", "icp_mismatch")})
+    params["reset_delay_s"], = need(found, ["reset_delay_s"], "pump deck")
+    return params
+
+
+def measure_control_capacitance(corner, code, vctrl, vreg, filter_fit):
+    """Control-node capacitance of one band, from a short sweep through the filter centred on vctrl."""
+    workdir = Path(corner.workdir) / "blocks"
+    half = (SWEEP_TO_V - SWEEP_FROM_V) / 2 * (CONTROL_SWEEP_NS[1] - CONTROL_SWEEP_NS[0]) / (SWEEP_STOP_NS - SWEEP_START_NS)
+    sweep = (vctrl - half, vctrl + half, *CONTROL_SWEEP_NS)
+    name = f"osc_c3_code{code}"
+    run_decks({name: osc_deck(corner, code, vreg, filter_fit, sweep=sweep)}, workdir)
+    rows = read_columns(workdir / name / "osc_sweep.txt", 6)
+    return fit_sweep(sweep_windows(rows, CONTROL_SWEEP_NS[0] * 1e-9), centre=vctrl)["c3_f"]
 
 
 def main(argv=None):

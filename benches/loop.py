@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""The closed loop on transistors: band choice, preset, the loop run, lock count, power and the model comparison."""
+"""The closed loop: band choice and preset by count, the settling, in-lock and step runs or one whole transistor run,
+lock count, power and the model comparison."""
+import math
 import re
 import resource
 import sys
@@ -20,12 +22,20 @@ BEHAVIOURAL_OSC = ROOT / "benches" / "behavioural" / "pll_osc.spice"
 
 N_DIV = 32
 BANDS = 16
-RUN_NS = 1100
 MAX_STEP_PS = 7.8
 START_ERROR_NS = 0.5
 LOCK_WINDOW_PS = 50
-POWER_WINDOW_NS = 500
+POWER_WINDOW_NS = 400
+SETTLE_NS = 1500
+STEP_NS = 500
+IN_LOCK_CYCLES = 10
+# the pump's charge resolves a fraction of a picosecond; a smaller spread of the phase error shows no sign
+LEAST_SPREAD_PS = 1.0
+# the behavioural oscillator has no tank to integrate, so its settling run takes a longer step
+BEHAVIOURAL_STEP_PS = 50
 STARTUP_NS = 45
+# the first fb edge comes about 10 ns after the start
+FIRST_EDGE_NS = 30
 LIFT_WINDOW_NS = (1.0, 4.0)
 LIFT_WINDOW = tuple(t * 1e-9 for t in LIFT_WINDOW_NS)
 REF_EDGE_PS = 200
@@ -41,13 +51,18 @@ GAIN_SPAN_V = 0.1
 KICK_V = 0.05
 PRESET_HOLD_V = 0.1
 
-# the first count warms the regulator up, the others start from where it left off, the gain counts after
-# the oscillator's start has died down, and the settled count for the preset spans whole fb cycles, so the
-# dividers' own supply ripple averages out
-WARM_COUNT = dict(start_ns=300, cycles=64)
-SEARCH_COUNT = dict(start_ns=40, cycles=64)
-GAIN_COUNT = dict(start_ns=100, cycles=64)
+# the search counts are short, since they only rank the bands, and each count leaves the regulator and bandgap
+# warmer for the next. The gain counts start once the oscillator's frequency is within 0.01 % and span whole
+# fb cycles, so that the dividers' own supply ripple averages out
+SEARCH_COUNT = dict(start_ns=30, cycles=32)
+GAIN_COUNT = dict(start_ns=60, cycles=64)
+# the regulator takes 100 to 150 ns to settle after the oscillator starts, which leaves the gain counts up to
+# 0.1 % off at ss, ff and sc, so the preset is counted once more, late and over whole fb cycles
 SETTLED_COUNT = dict(start_ns=150, cycles=256)
+DESIGN_BAND_STEP = 0.0115
+# the regulator and bandgap start into a resistor that draws the core's VREG current of the first design
+CORE_VREG_A = 8.6e-3
+WARM_US = 10
 
 # nodes on the regulator's and bandgap's large capacitors, preset from the count before, with the pass gate:
 # VREG held alone at the operating point leaves the amplifier railed, and VREG then jumps toward VDD at the
@@ -77,6 +92,34 @@ def search_band(frequency_of, target):
             code = trial
     candidates = [c for c in (code, code + 1) if c < BANDS]
     return min(candidates, key=lambda c: (abs(count(c) - target), c)), counted
+
+
+def bracket_band(frequency_of, target):
+    """The two neighbouring bands that bracket the target and the nearer of them, as the sequencer's search ends.
+    The first guess follows the design's band step from the middle code, and each count that misses moves the
+    pair by one code. The bands fall in frequency with the code."""
+    counted = {}
+
+    def count(code):
+        if code not in counted:
+            counted[code] = frequency_of(code)
+        return counted[code]
+
+    middle = BANDS // 2
+    guess = middle + math.log(target / count(middle)) / math.log(1 - DESIGN_BAND_STEP)
+    low = min(max(math.floor(guess), 0), BANDS - 2)
+    while True:
+        if count(low) <= target:
+            if low == 0:
+                return 0, counted
+            low -= 1
+        elif count(low + 1) > target:
+            if low + 1 == BANDS - 1:
+                return BANDS - 1, counted
+            low += 1
+        else:
+            break
+    return min((low, low + 1), key=lambda c: (abs(count(c) - target), c)), counted
 
 
 def gain_between(low, high):
@@ -153,12 +196,11 @@ def divider_state_nodes(text):
 class Bench:
     """One corner's loop bench: its netlists, its decks and their ngspice runs."""
 
-    def __init__(self, corner, behavioural=(), fallback=False):
+    def __init__(self, corner, behavioural=(), fit=None):
         self.corner = corner
         self.workdir = Path(corner.workdir)
         self.behavioural = list(behavioural)
-        self.fallback = fallback
-        self.fit = None
+        self.fit = fit
         self.tank_cm = None
         self.cells = self.cell_text()
 
@@ -190,8 +232,12 @@ class Bench:
         return (f".ic v(xpll.xpfd.yu)={self.vdd} v(xpll.xpfd.yd)={self.vdd} "
                 f"v(xpll.xpfd.xu)=0 v(xpll.xpfd.xd)=0")
 
-    def top_text(self, idle):
+    def top_text(self, idle, probe=False):
         top = TOP.read_text()
+        if probe:
+            top, found = re.subn(r"^(xcp .*) vcp cp$", r"\1 vcp_pump cp\nvpump vcp_pump vcp 0", top, flags=re.M)
+            if found != 1:
+                raise SimulationError(f"{TOP}: no single pump instance to probe")
         if idle:
             # the detector's fb input is held low, so the pump stays idle while fb runs into its other loads
             top, found = re.subn(r"^(xpfd \S+ \S+ \S+ )fb_pfd ", r"\1vss ", top, flags=re.M)
@@ -199,14 +245,15 @@ class Bench:
                 raise SimulationError(f"{TOP}: no single detector instance to idle")
         if self.fit:
             top = re.sub(r"^\.subckt pll_osc .*?^\.ends[^\n]*\n", "", top, flags=re.S | re.M)
-            fband, kvco, vfit = self.fit
-            top, found = re.subn(r"^(xosc .* pll_osc)$", rf"\1 fband={fband:.6e} kvco={kvco:.6e} vfit={vfit:.4f}",
-                                 top, flags=re.M)
+            fband, kvco, vfit, *loads = self.fit
+            fitted = f"fband={fband:.6e} kvco={kvco:.6e} vfit={vfit:.4f} fnominal={N_DIV * self.corner.fref:.6e}"
+            fitted += "".join(f" c3={c3:.4e}" for c3 in loads)
+            top, found = re.subn(r"^(xosc .* pll_osc)$", rf"\1 {fitted}", top, flags=re.M)
             if found != 1:
                 raise SimulationError(f"{TOP}: no single oscillator instance to replace")
         return top
 
-    def includes(self, idle=False):
+    def includes(self, idle=False, probe=False):
         cells = self.workdir / "cells.spice"
         cells.write_text(self.cells)
         lines = [f".include {self.corner.header}", f".include {cells}"]
@@ -219,8 +266,8 @@ class Bench:
             lines.append(f".include {behavioural}")
         if self.fit:
             lines.append(f".include {BEHAVIOURAL_OSC}")
-        top = self.workdir / ("top_idle.spice" if idle else "top.spice")
-        top.write_text(self.top_text(idle))
+        top = self.workdir / ("top_idle.spice" if idle else "top_probe.spice" if probe else "top.spice")
+        top.write_text(self.top_text(idle, probe))
         lines.append(f".include {top}")
         lines.append(NUMERICS)
         return "\n".join(lines)
@@ -252,12 +299,12 @@ class Bench:
                      f"v({OSCILLATOR}.xdiv8.{master})={vreg:.4f}"]
         return ".ic " + " ".join(pins)
 
-    def circuit(self, code, hold, idle, reference, presets):
+    def circuit(self, code, hold, idle, reference, presets, probe=False):
         """The whole analog core with its loads, the band, pump code and enables from sources."""
         vdd = self.vdd
         bands = "".join(f"vband{i} band{i} 0 {bit * vdd}\n" for i, bit in enumerate(band_bits(code)))
         preset = " ".join(f"v({node})={value:.5f}" for node, value in presets.items())
-        return f"""{self.includes(idle)}
+        return f"""{self.includes(idle, probe)}
 vvdd vdd 0 {vdd}
 {reference}
 rref_src ref_src ref_in {REF_SOURCE_OHM}
@@ -352,8 +399,42 @@ class Count:
         return found["f_osc"], found["vctrl_mean"], found["vreg_mean"]
 
 
+def warm_state(bench):
+    """Capacitor voltages of the regulator and bandgap after they start into a resistor that draws the core's
+    VREG current, so that the first count starts them near where the core's own load will hold them."""
+    nodes = bench.settled_nodes()
+    if not nodes:
+        return {}
+    local = {node: node.replace("xpll.", "") for node in nodes}
+    readings = "".join(f"meas tran node_{index} find v({local[node]}) at={WARM_US}u\n"
+                       f"echo \"node_{index} = $&node_{index}\"\n" for index, node in enumerate(nodes))
+    vdd = bench.vdd
+    text = bench.run("warm.sp", f"""regulator and bandgap warm-up
+{bench.includes()}
+vvdd vdd 0 {vdd}
+ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd})
+ren en_drive en 1k
+xbandgap vdd 0 en vbg bandgap
+xbias vdd 0 en ib_vco ib_ldo ib_cp bias
+xldo vdd 0 en vbg ib_ldo vreg ldo
+{blocks.stand_in("ib_vco", "vreg")}
+{blocks.stand_in("ib_cp", "vdd")}
+rload vreg 0 {bench.corner.vreg / CORE_VREG_A:.2f}
+.control
+set num_threads=1
+tran 2n {WARM_US}u
+{readings}.endc
+.end
+""")
+    found = figures(text)
+    missing = [node for index, node in enumerate(nodes) if f"node_{index}" not in found]
+    if missing:
+        raise SimulationError(f"{bench.workdir / 'warm.sp'}: no reading of {', '.join(missing)}")
+    return {node: found[f"node_{index}"] for index, node in enumerate(nodes)}
+
+
 # the whole loop
-def loop_deck(bench, code, presets, ref_delay, stop_ns, table, idle=False):
+def loop_deck(bench, code, presets, ref_delay, stop_ns, table, idle=False, probe=False):
     period = 1 / bench.corner.fref
     edge = REF_EDGE_PS * 1e-12
     if ref_delay is None:
@@ -361,24 +442,27 @@ def loop_deck(bench, code, presets, ref_delay, stop_ns, table, idle=False):
     else:
         reference = (f"vref_src ref_src 0 pulse(0 {bench.vdd} {ref_delay:.6e} {edge:.3e} {edge:.3e} "
                      f"{period / 2 - edge:.6e} {period:.6e})")
+    columns = "v(ref_pfd) v(fb_pfd) i(vvdd) v(vctrl) v(vreg) v(xpll.vcp)" + (" ipump" if probe else "")
+    step = BEHAVIOURAL_STEP_PS if bench.fit else MAX_STEP_PS
     return f"""closed loop
-{bench.circuit(code, False, idle, reference, presets)}
+{bench.circuit(code, False, idle, reference, presets, probe)}
 .control
 set num_threads=1
-tran 2p {stop_ns}n 0 {MAX_STEP_PS}p
+tran 2p {stop_ns}n 0 {step}p
 set wr_singlescale
 set wr_vecnames
-wrdata {table} v(ref_pfd) v(fb_pfd) i(vvdd) v(vctrl) v(vreg) v(xpll.vcp)
+{"let ipump = i(v.xpll.vpump)" if probe else ""}
+wrdata {table} {columns}
 .endc
 .end
 """
 
 
-def run_loop(bench, code, presets, ref_delay, stop_ns, tag, idle=False):
+def run_loop(bench, code, presets, ref_delay, stop_ns, tag, idle=False, probe=False):
     table = bench.workdir / f"loop_{tag}.txt"
-    bench.run(f"loop_{tag}.sp", loop_deck(bench, code, presets, ref_delay, stop_ns, table.name, idle))
-    data = measure.read_table(table, ["time", "v(ref_pfd)", "v(fb_pfd)", "i(vvdd)", "v(vctrl)", "v(vreg)",
-                                      "v(xpll.vcp)"])
+    bench.run(f"loop_{tag}.sp", loop_deck(bench, code, presets, ref_delay, stop_ns, table.name, idle, probe))
+    columns = ["time", "v(ref_pfd)", "v(fb_pfd)", "i(vvdd)", "v(vctrl)", "v(vreg)", "v(xpll.vcp)"]
+    data = measure.read_table(table, columns + (["ipump"] if probe else []))
     threshold = bench.vdd / 2
     return data, measure.rising_edges(data["time"], data["v(ref_pfd)"], threshold), \
         measure.rising_edges(data["time"], data["v(fb_pfd)"], threshold)
@@ -413,23 +497,23 @@ echo "ref_delay = $&ref_delay"
     return found["ref_delay"]
 
 
-def reference_source_delay(fb_edges, ref_delay):
+def reference_source_delay(fb_edges, ref_delay, start_error_ns=START_ERROR_NS):
     """Delay of the reference source that puts its edge at the detector the start error ahead of the first fb
     edge, or behind it where the dividers' first edge comes sooner than the reference path can lead it. An fb
     edge with no reference edge near it would start the run with a down pulse of a whole reference period."""
     if not fb_edges:
         raise MeasureError("no feedback edge in the start run")
-    for error in (START_ERROR_NS, -START_ERROR_NS):
+    for error in (start_error_ns, -start_error_ns):
         delay = fb_edges[0] - error * 1e-9 - ref_delay - REF_EDGE_PS * 1e-12 / 2
         if delay >= SOURCE_START_NS * 1e-9:
             return delay
 
     # the reference as early as it can be, while the step stays within twice the start error
     lag = SOURCE_START_NS * 1e-9 + ref_delay + REF_EDGE_PS * 1e-12 / 2 - fb_edges[0]
-    if lag <= 2 * START_ERROR_NS * 1e-9:
+    if lag <= 2 * start_error_ns * 1e-9:
         return SOURCE_START_NS * 1e-9
     raise MeasureError(f"the first feedback edge, at {fb_edges[0] * 1e9:.2f} ns, comes before the reference path "
-                       f"({ref_delay * 1e9:.2f} ns) can reach the detector within {2 * START_ERROR_NS} ns of it")
+                       f"({ref_delay * 1e9:.2f} ns) can reach the detector within {2 * start_error_ns} ns of it")
 
 
 def cpu_seconds():
@@ -441,45 +525,55 @@ def cpu_seconds():
 
 
 def choose_band(counter, target, report):
-    """Band search through the hold path, then a gain from two short counts near the expected lock value."""
+    """Band search through the hold path, then the gain and the preset from two counts either side of the
+    expected lock value, with the pump idle and the filter preset."""
     held = {}
 
     def frequency_of(code):
-        timing = WARM_COUNT if not held else SEARCH_COUNT
-        held[code] = counter(code, None, f"band{code}", **timing)
+        held[code] = counter(code, None, f"band{code}", **SEARCH_COUNT)
         return held[code][0]
 
-    code, _ = search_band(frequency_of, target)
+    code, _ = bracket_band(frequency_of, target)
     f_hold, v_hold = held[code][0], held[code][1]
     guess = min(max(v_hold + (target - f_hold) / DESIGN_GAIN, VCTRL_LOW + GAIN_SPAN_V / 2),
                 VCTRL_HIGH - GAIN_SPAN_V / 2)
     points = []
-    # the gain is taken against the presets, because the oscillator's start lifts vctrl for tens of
-    # nanoseconds, alike in both counts
+    supplies = []
     for side, vctrl in (("low", guess - GAIN_SPAN_V / 2), ("high", guess + GAIN_SPAN_V / 2)):
-        f_osc, _, _ = counter(code, vctrl, f"band{code}_{side}", **GAIN_COUNT)
-        points.append((vctrl, f_osc))
+        f_osc, v_mean, vreg_mean = counter(code, vctrl, f"band{code}_{side}", **GAIN_COUNT)
+        points.append((v_mean, f_osc))
+        supplies.append(vreg_mean)
     gain = gain_between(*points)
     nearer = min(points, key=lambda point: abs(point[1] - target))
-    report.update(band=code, vctrl_hold_v=v_hold, band_hold_ghz=f_hold / 1e9, kvco_mhz_per_v=gain / 1e6)
-    return code, gain, preset_vctrl(nearer, gain, target)
+    estimate = preset_vctrl(nearer, gain, target)
+
+    f_osc, v_mean, vreg = counter(code, estimate, f"band{code}_settled", **SETTLED_COUNT)
+    nearer = (v_mean, f_osc)
+    vctrl = preset_vctrl(nearer, gain, target)
+    report.update(band=code, bands_counted=len(held), vctrl_hold_v=v_hold, band_hold_ghz=f_hold / 1e9,
+                  kvco_mhz_per_v=gain / 1e6, vctrl_counted_v=nearer[0], band_counted_ghz=nearer[1] / 1e9,
+                  vreg_counted_v=vreg, vctrl_preset_v=vctrl)
+    return code, gain, vctrl, nearer, vreg
 
 
-def fit_blocks(corner):
-    """The block fits of this corner that the comparison needs, one ngspice run at a time."""
-    blocks.WORKERS = 1
-    return blocks.measure(corner)
-
-
-def model_error(corner, params, code, gain, settled, vctrl, freq0, errors):
-    """The model's step response from the run's own start against the run's, and the largest difference in
-    percent of the step. The pump and filter come from the block fits of this corner, the band's gain from
-    the loop bench's counts."""
-    f_settled, v_settled = settled
-    params = dict(params, band_kvco_hz_per_v=list(params["band_kvco_hz_per_v"]),
-                  band_f_hz=list(params["band_f_hz"]))
+def loop_parameters(corner, fitted, code, gain, point, vreg):
+    """Model parameters for the step response. The pump, filter and C3 are fitted in this run, and the band's
+    frequency and gain come from the counts. The step response starts with the supplies up and hold low, so the
+    regulator, bias, hold and divider entries keep their design values, which it never reads."""
+    params = model_run.design_parameters(corner.fref)
+    params.update(fitted)
+    f_counted, v_counted = point[1], point[0]
+    params["band_kvco_hz_per_v"] = list(params["band_kvco_hz_per_v"])
+    params["band_f_hz"] = list(params["band_f_hz"])
     params["band_kvco_hz_per_v"][code] = gain
-    params["band_f_hz"][code] = f_settled + gain * (BAND_VCTRL_V - v_settled)
+    params["band_f_hz"][code] = f_counted + gain * (BAND_VCTRL_V - v_counted)
+    params["vreg_v"] = vreg
+    return params
+
+
+def model_error(corner, params, code, vctrl, freq0, errors):
+    """The model's step response from the run's own start against the run's, and the largest difference in
+    percent of the step."""
     start = errors[0][0]
     transistor = [(time - start, error) for time, error in errors]
     model = model_run.step_response(params, Path(corner.workdir) / "model_step", code, vctrl, errors[0][1], freq0,
@@ -487,82 +581,167 @@ def model_error(corner, params, code, gain, settled, vctrl, freq0, errors):
     return measure.model_error_pct(transistor, model, errors[0][1])
 
 
-def bench(corner, stop_ns=RUN_NS, behavioural=(), fallback=False, model=True):
-    """Every figure of the loop bench at one corner, by name. The block fits for the comparison run beside
-    the transistor decks, since they need nothing from them."""
-    with ThreadPoolExecutor(max_workers=1) as fitting:
-        fit = fitting.submit(fit_blocks, corner) if model and not fallback else None
-        return transistor_loop(corner, stop_ns, behavioural, fallback, fit)
+def lifted_presets(bench, code, presets, report):
+    """The oscillator's start moves charge from the varactor wells into vctrl and vcp, which would lift them by
+    tens of millivolts for the first 50 ns. A first idle start measures that lift, and the presets of vctrl
+    and vcp take it off, so that the runs start as from a running oscillator."""
+    vctrl = presets["vctrl"]
+    lifted, _, _ = run_loop(bench, code, presets, None, LIFT_WINDOW_NS[1], "lift", idle=True)
+    lift_vctrl = measure.mean_over(lifted["time"], lifted["v(vctrl)"], *LIFT_WINDOW) - vctrl
+    lift_vcp = measure.mean_over(lifted["time"], lifted["v(xpll.vcp)"], *LIFT_WINDOW) - vctrl
+    report.update(start_lift_vctrl_mv=lift_vctrl * 1e3, start_lift_vcp_mv=lift_vcp * 1e3)
+    return {**presets, "vctrl": vctrl - lift_vctrl, "xpll.vcp": vctrl - lift_vcp}
 
 
-def transistor_loop(corner, stop_ns, behavioural, fallback, fit):
+def first_feedback_edge(bench, code, presets, tag):
+    """The first rising fb edge of the loop's own deck with the reference held, since the dividers' state at the
+    operating point differs from deck to deck. The pump acts only after that edge. fb may start high, so the
+    deck runs a fixed time."""
+    _, _, fb_edges = run_loop(bench, code, presets, None, FIRST_EDGE_NS, tag)
+    if not fb_edges:
+        raise MeasureError(f"no fb edge within {FIRST_EDGE_NS} ns of the start ({bench.workdir / f'loop_{tag}.sp'})")
+    return fb_edges[0]
+
+
+def step_run(bench, code, presets, fb_first, ref_delay, stop_ns, tag, report, prefix):
+    """The loop from the reference the start error ahead of the first fb edge: phase errors, lock count and
+    the state at the end."""
+    fref = bench.corner.fref
+    source_delay = reference_source_delay([fb_first], ref_delay)
+    data, ref_edges, fb_edges = run_loop(bench, code, presets, source_delay, stop_ns, tag)
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    stop = data["time"][-1]
+    last_cycle = (ref_edges[-1] - 1 / fref, ref_edges[-1])
+    report.update({f"{prefix}run_ns": stop * 1e9, f"{prefix}start_error_ps": errors[0][1] * 1e12,
+                   f"{prefix}final_error_ps": errors[-1][1] * 1e12,
+                   f"{prefix}lock_cycles": measure.lock_cycles(ref_edges, fb_edges, LOCK_WINDOW_PS * 1e-12),
+                   f"{prefix}vctrl_final_v": measure.mean_over(data["time"], data["v(vctrl)"], *last_cycle)})
+    return data, errors
+
+
+def in_lock_run(bench, code, presets, fb_first, ref_delay, report):
+    """Ten reference cycles on transistors from lock: the reference edge on the first fb edge and vctrl at its
+    lock value. Fails unless every reference edge has one fb edge and the pump's charge follows the phase
+    error with a positive slope. Returns the oscillator's frequency error over its first fb cycles."""
+    fref = bench.corner.fref
+    period = 1 / fref
+    source_delay = reference_source_delay([fb_first], ref_delay, 0.0)
+    stop_ns = (fb_first + IN_LOCK_CYCLES * period) * 1e9
+    data, ref_edges, fb_edges = run_loop(bench, code, presets, source_delay, stop_ns, "in_lock", probe=True)
+    ref_edges = ref_edges[:IN_LOCK_CYCLES]
+    if len(ref_edges) != IN_LOCK_CYCLES:
+        raise MeasureError(f"in-lock run: {len(ref_edges)} reference edges, {IN_LOCK_CYCLES} expected")
+    count = measure.cycle_count(ref_edges, fb_edges, period)
+    report.update(in_lock_ref_edges=count["ref"], in_lock_fb_edges=count["fb"],
+                  in_lock_worst_error_ps=count["worst_error"] * 1e12)
+    if count["slipped"]:
+        raise MeasureError(f"in-lock run: {count['fb']} fb edges against {count['ref']} reference edges, worst "
+                           f"phase error {count['worst_error'] * 1e12:.1f} ps: the loop slipped")
+    errors = [error for _, error in measure.phase_errors(ref_edges, fb_edges)]
+    charges = measure.cycle_charges(data["time"], data["ipump"], ref_edges, period)
+    slope = measure.correction_gain(errors, charges, LEAST_SPREAD_PS * 1e-12)
+    report.update(in_lock_error_span_ps=(max(errors) - min(errors)) * 1e12, in_lock_pump_gain_ua=slope * 1e6)
+    if slope <= 0:
+        raise MeasureError(f"in-lock run: the pump's charge falls with the phase error ({slope * 1e6:.1f} uA), "
+                           f"so the loop corrects with the wrong sign")
+    return start_frequency_error(fb_edges[:3], fref)
+
+
+def bench(corner, stop_ns=None, behavioural=(), model=True):
+    """Every figure of the loop bench at one corner, by name: the two-run form, or with stop_ns one whole
+    transistor run of that length. The fits for the comparison run beside the counts, one deck at a time."""
     cpu_start = cpu_seconds()
-    print(f"loop bench at {corner.name}: counts, start-up and loop runs of the schematic in {corner.workdir}, "
-          f"model_error_pct against the real-number model started from the loop run's first cycle")
-    loop = Bench(corner, behavioural, fallback)
+    blocks.WORKERS = 1
+    with ThreadPoolExecutor(max_workers=1) as fitting:
+        pump_filter = fitting.submit(blocks.measure_pump_filter, corner) if model else None
+        report = loop_runs(corner, stop_ns, behavioural, fitting, pump_filter)
+    report["loop_cpu_s"] = cpu_seconds() - cpu_start
+    return report
+
+
+def loop_runs(corner, stop_ns, behavioural, fitting, pump_filter):
+    whole = stop_ns is not None
+    print(f"loop bench at {corner.name} in {corner.workdir}: "
+          + (f"counts, then one {stop_ns:g} ns run of the whole loop on transistors (schematic)" if whole else
+             "counts, a settling run with the behavioural oscillator and dividers, ten cycles on transistors "
+             f"from lock and {STEP_NS} ns of the whole loop on transistors (schematic)"))
+    loop = Bench(corner, behavioural)
     fref = corner.fref
     target = N_DIV * fref
     report = {}
 
+    # each phase's CPU time holds the fits' runs that end in it
+    mark = cpu_seconds()
+
+    def phase(name):
+        nonlocal mark
+        report[f"{name}_cpu_s"] = cpu_seconds() - mark
+        mark = cpu_seconds()
+
     counter = Count(loop)
-    code, gain, estimate = choose_band(counter, target, report)
-    f_settled, v_settled, vreg_settled = counter(code, estimate, f"band{code}_settled", **SETTLED_COUNT)
+    counter.state = warm_state(loop)
+    code, gain, vctrl, point, vreg = choose_band(counter, target, report)
     state = counter.state
-    vctrl = preset_vctrl((v_settled, f_settled), gain, target)
-    report.update(band_settled_ghz=f_settled / 1e9, vctrl_settled_v=v_settled, vreg_settled_v=vreg_settled,
-                  vctrl_preset_v=vctrl, preset_nodes=len(state))
-
-    # the fallback settles on the oscillator and dividers fitted by the counts just made
-    if fallback:
-        loop.fit = (f_settled, gain, v_settled)
-        report["behavioural_oscillator"] = 1
+    report["preset_nodes"] = len(state)
+    capacitance = None
+    if pump_filter is not None:
+        capacitance = fitting.submit(lambda: blocks.measure_control_capacitance(corner, code, vctrl, vreg,
+                                                                                pump_filter.result()))
     presets = {**state, **filter_preset(vctrl)}
-
-    # the oscillator's start moves charge from the varactor wells into vctrl and vcp, which would lift
-    # them by tens of millivolts for the first 50 ns; a first idle start measures that lift and the
-    # presets of vctrl and vcp take it off, so that the loop run starts as from a running oscillator
-    lifted, _, _ = run_loop(loop, code, presets, None, LIFT_WINDOW_NS[1], "lift", idle=True)
-    lift_vctrl = measure.mean_over(lifted["time"], lifted["v(vctrl)"], *LIFT_WINDOW) - vctrl
-    lift_vcp = measure.mean_over(lifted["time"], lifted["v(xpll.vcp)"], *LIFT_WINDOW) - vctrl
-    presets.update({"vctrl": vctrl - lift_vctrl, "xpll.vcp": vctrl - lift_vcp})
-    report.update(start_lift_vctrl_mv=lift_vctrl * 1e3, start_lift_vcp_mv=lift_vcp * 1e3)
-
-    # the loop's own deck with the reference held gives the first fb edge, since the dividers' state at the
-    # operating point differs from deck to deck, and the deck with the pump idle gives the oscillator's
-    # frequency as the loop run starts it
     ref_delay = reference_path_delay(loop)
-    _, _, fb_edges_start = run_loop(loop, code, presets, None, STARTUP_NS, "start")
-    _, _, fb_edges_idle = run_loop(loop, code, presets, None, STARTUP_NS, "idle", idle=True)
-    freq0 = start_frequency_error(fb_edges_idle, fref)
-    report["start_frequency_error_ppm"] = freq0 / target * 1e6
-    source_delay = reference_source_delay(fb_edges_start, ref_delay)
+    phase("counts")
 
-    data, ref_edges, fb_edges = run_loop(loop, code, presets, source_delay, stop_ns, "run")
-    errors = measure.phase_errors(ref_edges, fb_edges)
+    if not whole:
+        loads = [capacitance.result()] if capacitance is not None else []
+        settling = Bench(corner, behavioural, fit=(point[1], gain, point[0], *loads))
+        settle_first = first_feedback_edge(settling, code, presets, "settle_start")
+        step_run(settling, code, presets, settle_first, ref_delay, SETTLE_NS, "settle", report, "settle_")
+        report["lock_cycles"] = report.pop("settle_lock_cycles")
+        report["final_error_ps"] = report.pop("settle_final_error_ps")
+        print(f"settling run: {SETTLE_NS} ns, oscillator and dividers behavioural and fitted to the counts, every other "
+              f"block on transistors; gives lock_cycles and final_error_ps")
+        phase("settling")
+
+    presets = lifted_presets(loop, code, presets, report)
+    fb_first = first_feedback_edge(loop, code, presets, "start")
+    if whole:
+        _, _, fb_edges_idle = run_loop(loop, code, presets, None, STARTUP_NS, "idle", idle=True)
+        freq0 = start_frequency_error(fb_edges_idle, fref)
+        run_ns, prefix = stop_ns, ""
+    else:
+        freq0 = in_lock_run(loop, code, presets, fb_first, ref_delay, report)
+        print(f"in-lock run: {IN_LOCK_CYCLES} reference cycles on transistors from lock; gives the count and the "
+              f"sign of the correction (in_lock_*)")
+        phase("in_lock")
+        run_ns, prefix = fb_first * 1e9 + STEP_NS, "step_"
+    report["start_frequency_error_ppm"] = freq0 / target * 1e6
+
+    data, errors = step_run(loop, code, presets, fb_first, ref_delay, run_ns, "run", report, prefix)
     stop = data["time"][-1]
-    report["run_ns"] = stop * 1e9
-    report["start_error_ps"] = errors[0][1] * 1e12
-    report["final_error_ps"] = errors[-1][1] * 1e12
-    report["lock_cycles"] = measure.lock_cycles(ref_edges, fb_edges, LOCK_WINDOW_PS * 1e-12)
-    if not loop.fit:
-        current = [-i for i in data["i(vvdd)"]]
-        report["power_mw"] = measure.average_power(data["time"], current, corner.vdd,
-                                                   stop - POWER_WINDOW_NS * 1e-9, stop) * 1e3
-    last_cycle = (ref_edges[-1] - 1 / fref, ref_edges[-1])
-    report["vreg_v"] = measure.mean_over(data["time"], data["v(vreg)"], *last_cycle)
-    report["vctrl_final_v"] = measure.mean_over(data["time"], data["v(vctrl)"], *last_cycle)
-    if fit is not None:
-        report["model_error_pct"] = model_error(corner, fit.result(), code, gain, (f_settled, v_settled), vctrl,
-                                                freq0, errors)
-    report["loop_cpu_s"] = cpu_seconds() - cpu_start
+    current = [-i for i in data["i(vvdd)"]]
+    report["power_mw"] = measure.average_power(data["time"], current, corner.vdd, stop - POWER_WINDOW_NS * 1e-9,
+                                               stop) * 1e3
+    report["vreg_v"] = measure.mean_over(data["time"], data["v(vreg)"], stop - 1 / fref, stop)
+    print(f"{'loop' if whole else 'step'} run: {run_ns - fb_first * 1e9:.0f} ns of the whole loop on transistors "
+          f"from the {START_ERROR_NS} ns start; gives "
+          + ("lock_cycles, " if whole else "") + "power_mw and the transistor side of model_error_pct")
+    phase("loop" if whole else "step")
+
+    if pump_filter is not None:
+        fitted = dict(pump_filter.result(), c3_f=capacitance.result())
+        report.update(icp_ua=fitted["icp_a"] * 1e6, icp_mismatch_pct=fitted["icp_mismatch"] * 100,
+                      reset_delay_ps=fitted["reset_delay_s"] * 1e12, r_kohm=fitted["r_ohm"] / 1e3,
+                      c1_pf=fitted["c1_f"] * 1e12, c3_pf=fitted["c3_f"] * 1e12)
+        params = loop_parameters(corner, fitted, code, gain, point, vreg)
+        report["model_error_pct"] = model_error(corner, params, code, vctrl, freq0, errors)
     return report
 
 
 def main(argv=None):
     def options(parser):
         parser.add_argument("--behavioural", default="", help="comma-separated cells replaced by behavioural ones")
-        parser.add_argument("--fallback", action="store_true", help="behavioural oscillator and dividers")
-        parser.add_argument("--stop-ns", type=float, default=RUN_NS)
+        parser.add_argument("--stop-ns", type=float,
+                            help="one whole transistor run of this length in place of the two-run form")
         parser.add_argument("--no-model", action="store_true", help="leave out the comparison with the model")
 
     try:
@@ -571,7 +750,7 @@ def main(argv=None):
         sys.exit(f"loop.py: {error}")
     behavioural = [name for name in args.behavioural.split(",") if name]
     try:
-        report = bench(corner, args.stop_ns, behavioural, args.fallback, not args.no_model)
+        report = bench(corner, args.stop_ns, behavioural, not args.no_model)
     except (SimulationError, MeasureError, blocks.FitError, model_run.ModelError) as error:
         print(f"loop.py: {error}", file=sys.stderr)
         return 1

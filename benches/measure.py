@@ -149,3 +149,55 @@ def mean_over(time, signal, start, stop):
         raise MeasureError(f"averaging window {start:.3g} to {stop:.3g} s lies outside the run")
     area = sum(0.5 * (v0 + v1) * (t1 - t0) for t0, t1, v0, v1 in window_segments(time, signal, start, stop))
     return area / (stop - start)
+
+
+def cycle_charges(time, current, ref_edges, period):
+    """Charge of a current in each reference cycle, from a quarter period before its edge to three quarters after."""
+    if len(time) != len(current):
+        raise MeasureError("time and current differ in length")
+    if period <= 0:
+        raise MeasureError("period is not positive")
+    charges = []
+    for edge in ref_edges:
+        start, stop = edge - period / 4, edge + 3 * period / 4
+        if time[0] > start or time[-1] < stop:
+            raise MeasureError(f"cycle at {edge * 1e9:.2f} ns lies outside the run")
+        charges.append(sum(0.5 * (i0 + i1) * (t1 - t0) for t0, t1, i0, i1 in window_segments(time, current, start, stop)))
+    if not all(math.isfinite(charge) for charge in charges):
+        raise MeasureError("a cycle's charge is not a number")
+    return charges
+
+
+def cycle_count(ref_edges, fb_edges, period):
+    """Reference and fb edges from half a period before the first reference edge to half a period after the last,
+    and the largest phase error. The loop has slipped if the counts differ or an error passes a quarter period."""
+    if len(ref_edges) < 2:
+        raise MeasureError(f"{len(ref_edges)} reference edges, at least 2 needed")
+    start, stop = ref_edges[0] - period / 2, ref_edges[-1] + period / 2
+    fb_inside = [edge for edge in fb_edges if start <= edge < stop]
+    errors = [error for _, error in phase_errors(ref_edges, fb_edges)] if fb_edges else []
+    worst = max((abs(error) for error in errors), default=math.inf)
+    return dict(ref=len(ref_edges), fb=len(fb_inside), worst_error=worst,
+                slipped=len(fb_inside) != len(ref_edges) or worst > period / 4)
+
+
+def correction_gain(errors, charges, least_spread):
+    """Least-squares slope of the pump's charge per cycle against that cycle's phase error (fb less reference),
+    in amperes. A correcting loop pumps up while fb is late, so the slope is positive; a spread of errors
+    below least_spread shows no sign."""
+    if len(errors) != len(charges):
+        raise MeasureError(f"{len(errors)} phase errors against {len(charges)} charges")
+    if len(errors) < 3:
+        raise MeasureError("fewer than three cycles")
+    values = list(errors) + list(charges)
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("a phase error or charge is not a number")
+    spread = max(errors) - min(errors)
+    if spread < least_spread:
+        raise MeasureError(f"phase errors span {spread * 1e12:.2f} ps, under the {least_spread * 1e12:.2f} ps that "
+                           f"shows the sign of the correction")
+    mean_error = sum(errors) / len(errors)
+    mean_charge = sum(charges) / len(charges)
+    covariance = sum((e - mean_error) * (q - mean_charge) for e, q in zip(errors, charges))
+    variance = sum((e - mean_error) ** 2 for e in errors)
+    return covariance / variance

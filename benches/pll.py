@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench (block runs, fit, real-number model) and loop bench (the transistor loop)."""
+"""Model bench (block runs, fit, real-number model) and loop bench (the closed loop and its comparison with the model)."""
 import resource
 import sys
 from pathlib import Path

@@ -138,8 +138,7 @@ def test_the_bench_refuses_to_run_without_signoff_or_a_corner(monkeypatch):
 
 
 def test_fallback_swaps_in_the_fitted_oscillator(tmp_path):
-    bench = loop.Bench(corner(tmp_path), fallback=True)
-    bench.fit = (2.55e9, 1.2e8, 0.91)
+    bench = loop.Bench(corner(tmp_path), fit=(2.55e9, 1.2e8, 0.91))
     includes = bench.includes()
     top = (tmp_path / "top.spice").read_text()
     assert ".subckt pll_osc" not in top
@@ -268,3 +267,115 @@ def test_every_deck_starts_div8_at_zero(tmp_path):
     assert pins in deck and "v(xpll.xosc.xdiv8.f5_mb)=1.5000" in deck
     count = loop.count_deck(bench, 5, None, 40, 32, {"vreg": 1.49})
     assert "v(xpll.xosc.xdiv8.f5_s)=1.4900" in count and "xdiv8.retimed)=0" in count
+
+
+def test_bracket_finds_the_band_nearest_the_target_for_any_step():
+    for step in (0.009, 0.0115, 0.015):
+        table = bands(step=step)
+        for target in (2.35e9, 2.502e9, 2.56e9, 2.618e9, 2.70e9):
+            code, _ = loop.bracket_band(table.__getitem__, target)
+            assert code == min(table, key=lambda c: (abs(table[c] - target), c))
+            assert code == loop.search_band(table.__getitem__, target)[0]
+
+
+def test_bracket_takes_the_lower_band_when_it_is_nearer_or_tied():
+    table = {code: 3.0e9 - code * 0.04e9 for code in range(16)}
+    assert loop.bracket_band(table.__getitem__, 2.79e9)[0] == 5
+    assert loop.bracket_band(table.__getitem__, 2.77e9)[0] == 6
+    assert loop.bracket_band(table.__getitem__, 2.78e9)[0] == 5
+
+
+def test_bracket_reaches_both_ends():
+    table = bands()
+    assert loop.bracket_band(table.__getitem__, 3.5e9)[0] == 0
+    assert loop.bracket_band(table.__getitem__, 1.5e9)[0] == 15
+
+
+def test_bracket_counts_fewer_bands_than_the_binary_search():
+    for step in (0.011, 0.0115, 0.015):
+        for target in (2.502e9, 2.56e9, 2.618e9):
+            counted = []
+            table = bands(step=step)
+
+            def frequency_of(code):
+                counted.append(code)
+                return table[code]
+
+            loop.bracket_band(frequency_of, target)
+            assert len(counted) <= 4 and len(set(counted)) == len(counted)
+            assert len(counted) <= len(loop.search_band(table.__getitem__, target)[1])
+
+
+def in_lock_table(path, fb_first, period, errors, pump_ua):
+    """A loop run's table with the reference edge on fb_first and fb edges at the given phase errors; the pump
+    drives pump_ua for each cycle's error, from the reference edge, with 0.1 ps edges."""
+    edge = 25e-12
+    ref_edges = [fb_first + k * period for k in range(len(errors) + 1)]
+    fb_edges = [t + error for t, error in zip(ref_edges, errors + [0.0])]
+    stop = fb_first + len(errors) * period
+    times = {round(k * 5e-12, 15) for k in range(int(stop / 5e-12) + 2)}
+    for ref, error in zip(ref_edges, errors):
+        times |= {ref - 0.1e-12, ref, ref + abs(error), ref + abs(error) + 0.1e-12}
+
+    def level(t, edges):
+        near = min(edges, key=lambda e: abs(t - e))
+        return 1.8 * min(max((t - near) / (2 * edge) + 0.5, 0.0), 1.0) if t < near + period / 2 else 0.0
+
+    rows = ["time v(ref_pfd) v(fb_pfd) i(vvdd) v(vctrl) v(vreg) v(xpll.vcp) ipump"]
+    for t in sorted(times):
+        current = 0.0
+        for ref, error in zip(ref_edges, errors):
+            if error and ref <= t <= ref + abs(error):
+                current = pump_ua * 1e-6 * (1 if error > 0 else -1)
+        rows.append(f"{t:.12e} {level(t, ref_edges):.4f} {level(t, fb_edges):.4f} -0.0107 0.85 1.5 0.85 "
+                    f"{current:.6e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def in_lock_bench(tmp_path, monkeypatch, table_writer):
+    bench = loop.Bench(corner(tmp_path))
+
+    def run(deck, text):
+        table_writer(tmp_path / "loop_in_lock.txt")
+        return ""
+
+    monkeypatch.setattr(bench, "run", run)
+    monkeypatch.setattr(loop, "reference_source_delay", lambda edges, delay, error=0.5: edges[0] - delay)
+    return bench
+
+
+def test_in_lock_run_shows_the_count_and_the_pump_gain(tmp_path, monkeypatch):
+    period = 12.5e-9
+    errors = [0.0, 3e-12, 6e-12, 8e-12, 10e-12, 11e-12, 12e-12, 12.5e-12, 13e-12, 13e-12]
+    bench = in_lock_bench(tmp_path, monkeypatch, lambda path: in_lock_table(path, 10e-9, period, errors, 400))
+    report = {}
+    loop.in_lock_run(bench, 5, {}, 10e-9, 1e-9, report)
+    assert (report["in_lock_ref_edges"], report["in_lock_fb_edges"]) == (10, 10)
+    assert report["in_lock_pump_gain_ua"] == pytest.approx(400, rel=0.03)
+    assert report["in_lock_error_span_ps"] == pytest.approx(13, abs=0.2)
+
+
+def test_in_lock_run_with_the_pump_reversed_fails(tmp_path, monkeypatch):
+    period = 12.5e-9
+    errors = [0.0, 3e-12, 6e-12, 8e-12, 10e-12, 11e-12, 12e-12, 12.5e-12, 13e-12, 13e-12]
+    bench = in_lock_bench(tmp_path, monkeypatch, lambda path: in_lock_table(path, 10e-9, period, errors, -400))
+    with pytest.raises(MeasureError, match="wrong sign"):
+        loop.in_lock_run(bench, 5, {}, 10e-9, 1e-9, {})
+
+
+def test_in_lock_run_with_a_slip_fails(tmp_path, monkeypatch):
+    period = 12.5e-9
+    errors = [k * 0.4e-9 for k in range(10)]
+    bench = in_lock_bench(tmp_path, monkeypatch, lambda path: in_lock_table(path, 10e-9, period, errors, 400))
+    with pytest.raises(MeasureError, match="slipped"):
+        loop.in_lock_run(bench, 5, {}, 10e-9, 1e-9, {})
+
+
+def test_in_lock_run_without_a_table_or_with_a_cut_one_fails(tmp_path, monkeypatch):
+    bench = in_lock_bench(tmp_path, monkeypatch, lambda path: None)
+    with pytest.raises(MeasureError, match="cannot be read"):
+        loop.in_lock_run(bench, 5, {}, 10e-9, 1e-9, {})
+    cut = Path(__file__).resolve().parent / "cases" / "loop" / "in_lock_cut_row.txt"
+    bench = in_lock_bench(tmp_path, monkeypatch, lambda path: path.write_text(cut.read_text()))
+    with pytest.raises(MeasureError, match="fields"):
+        loop.in_lock_run(bench, 5, {}, 10e-9, 1e-9, {})

@@ -176,3 +176,76 @@ def test_mean_over_a_window_of_a_ramp_and_a_step():
         measure.mean_over(time, [0.0] * 4, 2e-9, 4e-9)
     with pytest.raises(MeasureError):
         measure.mean_over(time, [0.0] * 4, 2e-9, 2e-9)
+
+
+def pulse_train(edges, widths, amplitude, step=1e-12, stop=None):
+    """A current of the given amplitude from each edge for its width (negative widths give negative pulses)."""
+    stop = stop if stop is not None else edges[-1] + 12.5e-9
+    time, current = [], []
+    t = 0.0
+    while t <= stop:
+        value = 0.0
+        for edge, width in zip(edges, widths):
+            if edge <= t < edge + abs(width):
+                value = math.copysign(amplitude, width)
+        time.append(t)
+        current.append(value)
+        t += step
+    return time, current
+
+
+def test_cycle_charges_of_known_pulses():
+    period = 12.5e-9
+    edges = [5e-9 + k * period for k in range(4)]
+    widths = [100e-12, -50e-12, 0.0, 200e-12]
+    time, current = pulse_train(edges, widths, 400e-6)
+    charges = measure.cycle_charges(time, current, edges, period)
+    for charge, width in zip(charges, widths):
+        assert charge == pytest.approx(400e-6 * width, abs=0.5e-15)
+
+
+def test_cycle_charges_refuse_a_cycle_outside_the_run():
+    time, current = [0.0, 10e-9], [0.0, 0.0]
+    with pytest.raises(MeasureError):
+        measure.cycle_charges(time, current, [9e-9], 12.5e-9)
+
+
+def test_cycle_count_of_a_locked_loop():
+    period = 12.5e-9
+    ref = [5e-9 + k * period for k in range(10)]
+    fb = [t + 20e-12 for t in ref] + [ref[-1] + period]
+    count = measure.cycle_count(ref, fb, period)
+    assert (count["ref"], count["fb"], count["slipped"]) == (10, 10, False)
+    assert count["worst_error"] == pytest.approx(20e-12)
+
+
+def test_cycle_count_sees_an_extra_edge_and_a_slip():
+    period = 12.5e-9
+    ref = [5e-9 + k * period for k in range(10)]
+    extra = sorted(ref + [ref[4] + period / 2 + 1e-9])
+    assert measure.cycle_count(ref, extra, period)["slipped"]
+    drifting = [t + k * 0.5e-9 for k, t in enumerate(ref)]
+    assert measure.cycle_count(ref, drifting, period)["slipped"]
+    assert measure.cycle_count(ref, [], period)["slipped"]
+
+
+def test_correction_gain_of_a_known_pump_in_any_order():
+    errors = [3e-12, -2e-12, 8e-12, 1e-12, 5e-12]
+    charges = [400e-6 * e + 1e-15 for e in errors]
+    assert measure.correction_gain(errors, charges, 1e-12) == pytest.approx(400e-6)
+    order = [4, 2, 0, 3, 1]
+    assert measure.correction_gain([errors[i] for i in order], [charges[i] for i in order],
+                                   1e-12) == pytest.approx(400e-6)
+    assert measure.correction_gain(errors, [-q for q in charges], 1e-12) == pytest.approx(-400e-6)
+    assert measure.correction_gain(errors, [2 * q for q in charges], 1e-12) == pytest.approx(800e-6)
+
+
+def test_correction_gain_refuses_what_shows_no_sign():
+    with pytest.raises(MeasureError, match="span"):
+        measure.correction_gain([1e-12, 1.2e-12, 1.1e-12], [1e-15, 2e-15, 3e-15], 1e-12)
+    with pytest.raises(MeasureError):
+        measure.correction_gain([1e-12, 5e-12], [1e-15, 2e-15], 1e-12)
+    with pytest.raises(MeasureError):
+        measure.correction_gain([1e-12, 5e-12, 9e-12], [1e-15, 2e-15], 1e-12)
+    with pytest.raises(MeasureError):
+        measure.correction_gain([1e-12, 5e-12, math.nan], [1e-15, 2e-15, 3e-15], 1e-12)
