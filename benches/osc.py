@@ -139,6 +139,8 @@ set wr_vecnames
 """]
     vectors = " ".join(COLUMNS[1:])
     for code, vctrl, table in points:
+        if table == settle_table:
+            continue
         lines.append(f"alterparam code={code}\nalterparam vc={vctrl:.3f}\nreset\n"
                      f"tran 2p {STOP_NS}n {COUNT_START_NS - 2}n {MAX_STEP_PS}p\nwrdata {table} {vectors}\n")
     lines.append(f"alterparam code={SETTLE_CODE}\nalterparam vc={VCTRL_SEARCH:.3f}\nreset\n"
@@ -160,7 +162,10 @@ def read_point(path, start_ns=COUNT_START_NS):
 
 def run(corner):
     workdir = Path(corner.workdir)
-    points = [(code, vctrl, f"band{code}_{round(vctrl * 1000)}mv.txt")
+
+    # the settle run starts as this point's run does, so its first count serves as the point
+    points = [(code, vctrl, "settle.txt" if (code, vctrl) == (SETTLE_CODE, VCTRL_SEARCH)
+               else f"band{code}_{round(vctrl * 1000)}mv.txt")
               for code in range(BANDS) for vctrl in VCTRL_POINTS]
     deck = workdir / "osc.sp"
     deck.write_text(bench_deck(corner, points, "settle.txt"))

@@ -231,16 +231,19 @@ cctrl_fb fb_ctrl 0 {CONTROL_FF}f"""
         data = self.run(name, self.circuit(vreg, vdd, self.tank()), FB_COLUMNS, PATH_STOP_NS, uic=True)
         return detector_edges(data, vdd / 2, self.corner.vdd / 2, TIMED_FROM_NS * 1e-9)
 
-    def sensitivities(self):
+    def sensitivities(self, nominal=True):
+        """Delay slopes against both rails. The run at the nominal rails adds only the reference delay."""
         corner = self.corner
         points = {"nominal": (corner.vreg, corner.vdd),
                   "vreg_low": (corner.vreg - SUPPLY_STEP_V, corner.vdd),
                   "vreg_high": (corner.vreg + SUPPLY_STEP_V, corner.vdd),
                   "vdd_low": (corner.vreg, corner.vdd - SUPPLY_STEP_V),
                   "vdd_high": (corner.vreg, corner.vdd + SUPPLY_STEP_V)}
+        if not nominal:
+            del points["nominal"]
         found = {name: self.delays(f"supply_{name}", *point) for name, point in points.items()}
         period = 1 / self.f_tank
-        report = {"ref_delay_ps": 1e12 * found["nominal"][1]}
+        report = {"ref_delay_ps": 1e12 * found["nominal"][1]} if nominal else {}
         for rail in ("vreg", "vdd"):
             fb_low, ref_low = found[f"{rail}_low"]
             fb_high, ref_high = found[f"{rail}_high"]

@@ -9,6 +9,11 @@ detector and pump static phase, reset delay and pump mismatch at one vctrl
 .csparam vdd_level={vdd}
 .option rshunt=1e12
 
+* tight tolerances let the step control resolve the switch charge at the pump's edges, so the
+* step limit can be 20 ps. the charge then stays within 0.06 fC of a 1 ps run and smooth in the
+* skew, where a 50 ps limit scattered it by 0.1 fC
+.option reltol=1e-4 trtol=1
+
 * supplies and static controls
 vvdd vdd 0 {vdd}
 vvreg vreg 0 {vreg}
@@ -65,11 +70,12 @@ xheld held 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
 .control
 set num_threads=1
 
-* net charge of the third reference cycle at a trial skew. the chord through -20 and +20 ps
-* gives the slope, and each later trial steps to that line's zero until the step is under
-* 0.25 ps, about the numerical noise of the charge. a secant through two close trials would
-* read that noise as slope. a slope far from the pump's up current means a broken run, and
-* then no figure is printed
+* net charge of the third reference cycle at a trial skew. the first trial sits at zero skew
+* and steps along the test pump's up current, at least 5 ps, and each later trial steps along
+* the secant through the last two trials until the step is under 0.25 ps, about the numerical
+* noise of the charge. trials less than 5 ps apart keep the slope they had, because their
+* secant would read that noise as slope. a secant far from the up current means a broken run,
+* and then no figure is printed
 let window_start = first + 1.75*period
 let window_stop = window_start + period
 let stop = window_stop + 0.2n
@@ -79,7 +85,7 @@ set stop = "$&stop"
 let threshold = vdd_level/2
 set threshold = "$&threshold"
 
-let skew = -20e-12
+let skew = 0
 let skew_last = 0
 let charge_last = 0
 let trial = 0
@@ -89,7 +95,7 @@ while trial < 5
   if converged = 0 & broken = 0
     alterparam skew = $&skew
     reset
-    tran 2p $stop 0 5p
+    tran 2p $stop 0 20p
     meas tran charge_run integ i(vsense) from=$from to=$to
     meas tran vctrl_run avg v(vctrl) from=$from to=$to
     meas tran up_rise_run when v(up)=$threshold rise=1 from=$from
@@ -118,19 +124,28 @@ while trial < 5
     end
     destroy all
 
-    unlet skew_next
     if trial = 0
-      let skew_next = skew + 40e-12
-    end
-    if trial = 1
       unlet slope
-      let slope = (charge - charge_last)/(skew - skew_last)
-      if slope < 0.5*up_current | slope > 1.5*up_current
-        let broken = 1
+      let slope = up_current
+    end
+    if trial > 0
+      if abs(skew - skew_last) >= 5e-12
+        let slope = (charge - charge_last)/(skew - skew_last)
+        if slope < 0.5*up_current | slope > 1.5*up_current
+          let broken = 1
+        end
+      end
+    end
+    unlet skew_next
+    let skew_next = skew - charge/slope
+    if trial = 0 & abs(skew_next - skew) < 5e-12
+      if skew_next < skew
+        let skew_next = skew - 5e-12
+      else
+        let skew_next = skew + 5e-12
       end
     end
     if trial > 0 & broken = 0
-      let skew_next = skew - charge/slope
       if abs(skew_next - skew) < 0.25e-12
         let converged = 1
       end

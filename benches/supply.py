@@ -433,7 +433,7 @@ def measure_paths(corner):
         paths = None
     if paths is not None:
         try:
-            return paths.Paths(corner).sensitivities()
+            return paths.Paths(corner).sensitivities(nominal=False)
         except (SimulationError, MeasureError):
             raise
         except Exception as error:

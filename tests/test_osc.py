@@ -177,3 +177,23 @@ def test_read_point_of_a_garbled_table_fails():
 def test_read_point_of_a_missing_table_fails(tmp_path):
     with pytest.raises(MeasureError):
         osc.read_point(tmp_path / "none.txt")
+
+
+# deck
+class Corner:
+    name = "tt"
+
+    @staticmethod
+    def includes(top=True):
+        return "* includes"
+
+
+def test_settle_run_stands_in_for_its_own_point():
+    points = [(code, vctrl, "settle.txt" if (code, vctrl) == (osc.SETTLE_CODE, osc.VCTRL_SEARCH)
+               else f"band{code}_{vctrl}.txt")
+              for code in range(osc.BANDS) for vctrl in osc.VCTRL_POINTS]
+    deck = osc.bench_deck(Corner, points, "settle.txt")
+    assert deck.count(f"tran 2p {osc.STOP_NS}n ") == len(points) - 1
+    assert deck.count("wrdata settle.txt ") == 1
+    assert deck.count(f"tran 2p {osc.SETTLED_NS + osc.STOP_NS - osc.COUNT_START_NS}n ") == 1
+    assert "wrdata band0_0.4.txt " in deck

@@ -89,3 +89,26 @@ def test_garbled_and_missing_tables_fail():
         paths.read_table(CASES / "detector_garbled.txt", paths.FB_COLUMNS)
     with pytest.raises(MeasureError):
         paths.read_table(CASES / "no_such_table.txt", paths.FB_COLUMNS)
+
+
+def test_supply_points_alone_leave_out_the_nominal_run(monkeypatch, tmp_path):
+    class Corner:
+        name, workdir, vdd, vreg, fref = "tt", tmp_path, 1.8, 1.5, 80e6
+
+    runs = []
+
+    def delays(self, name, vreg, vdd):
+        runs.append(name)
+        fb = 1e-9 - 100e-12 * (vreg - 1.5) - 10e-12 * (vdd - 1.8)
+        return fb, 0.9e-9 - 40e-12 * (vreg - 1.5)
+
+    monkeypatch.setattr(paths.Paths, "delays", delays)
+    report = paths.Paths(Corner).sensitivities(nominal=False)
+    assert "supply_nominal" not in runs and len(runs) == 4
+    assert "ref_delay_ps" not in report
+    assert report["fb_vreg_ps_per_v"] == pytest.approx(-100)
+    assert report["vreg_difference_ps_per_v"] == pytest.approx(-60)
+    assert report["vdd_difference_ps_per_v"] == pytest.approx(-10)
+    runs.clear()
+    assert paths.Paths(Corner).sensitivities()["ref_delay_ps"] == pytest.approx(900)
+    assert runs[0] == "supply_nominal"

@@ -1,0 +1,251 @@
+CI time
+=======
+
+CI runs every bench at the five sign-off corners (tt, ss, ff, sc and fh). The plan holds the benches' CPU time,
+summed over every corner, to 180 minutes, and the whole CI run to 40 minutes on 8 cores (architecture, Budgets).
+The loop bench is given 12 minutes a corner of that, which leaves 120 minutes, 24 minutes a corner, for every
+other bench. This page gives the CPU time of those other benches and the changes that were tried to cut it.
+
+Measurement
+-----------
+
+Each bench was run by its own script outside signoff, through the bench's signoff variables, on one set of
+netlists: the cell netlists and corner headers built from commit 5b9b6fe (schematic, tankbuf and div2
+extracted), copied aside so that later rebuilds did not reach the runs. The pfdcp deck was run with the same
+header, cells and vctrl parameter that signoff gives it, and a mismatch sample with the kit's mismatch switch on
+and seed 1. CPU time is the user and system time of every ngspice run of a bench, as the operating system
+accounts it. Python's own time is under 2 % of it and is left out, except in the model bench, whose figure
+includes its Icarus run and Python's own time.
+
+The machine ran 12 to 16 simulations of other work on its 8 cores through every run below but the osc bench's,
+during which the load fell to about 3. Under that load the same 70 ns point of the osc bench took 14.4 s of CPU at
+one time and 22 to 25 s at another, so a figure on this page can be up to 1.7 times what a quiet machine gives. Two
+runs are compared only where they ran close together, and a difference under about 15 % is not told apart from the
+load.
+
+Benches
+-------
+
+A run is one simulation of the bench at one corner. The pfdcp deck runs once for each control voltage (0.45,
+0.85 and 1.25 V), and at tt 20 mismatch samples more at each. The spur row is judged at ss only, and the noise
+budget of the model bench runs at tt only. The div2 bench runs in both sign-off configurations. The CPU at five
+corners is the measured corner's figure for each corner that the bench runs at, so it carries the load above.
+
+=========== ===================== ======== ============ ============ ===================
+Bench       Runs a corner         Corner   CPU before   CPU after    Five corners after
+=========== ===================== ======== ============ ============ ===================
+osc         1                     tt       812 s        797 s        66 min
+pfdcp       3, and 60 more at tt  tt, ss   104 s a run  46 s a run   75 runs, 57 min
+spur        1, at ss only         ss       711 s        711 s        12 min
+supply      1                     tt       1,124 s      1,108 s      90 min
+supply                            ss       1,069 s      1,045 s
+model       1                     tt       784 s        784 s        37 min
+regulator   1                     tt       278 s        278 s        23 min
+window      1                     tt       68 s         68 s         6 min
+div2        2                     tt       50 s         50 s         8 min
+all                                                                  300 min
+=========== ===================== ======== ============ ============ ===================
+
+The osc bench's figure before the change is its run after it with one 70 ns point added, 14.4 s under a similar
+load. The pfdcp figures are the mean of five runs each way (0.45, 0.85 and 1.25 V at tt, 0.45 V at ss and one
+mismatch sample at tt and 0.45 V). The model bench's figure at tt includes 427 s of noise budget, so each other
+corner is taken as 357 s, and the supply bench's five corners take the mean of tt and ss. Before and after differ
+only where a change below touches the bench. The benches other than the loop took about 375 minutes at five corners
+on this machine before the changes and take about 300 minutes after them, against the 120 minutes that the plan
+leaves them. On a quiet machine that would be about 180 to 300 minutes.
+
+The supply bench spends 941 s of its 1,124 s at tt in one transient, 3 us of the oscillator with its loads at a
+7.8 ps step under eight ripple tones in turn. The osc bench starts the oscillator 48 times and counts it after
+60 ns each time. The pfdcp bench's 60 mismatch runs at tt take most of its time. The regulator bench spends
+270 s of its 278 s in the 800 ns start of the oscillator, and the model bench 323 s in its block fits and 427 s
+in the noise budget at tt, 340 s of that in the 24 charge kicks.
+
+Changes
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Bench
+     - CPU
+     - Figures
+   * - trials at a 20 ps step limit with tighter tolerances, search from zero skew along the test pump's up
+       current, then the secant
+     - pfdcp
+     - 104 to 46 s a run
+     - static phase within 0.13 ps, reset delay within 0.05 ps, pump mismatch within 0.011 (in %)
+   * - settle run taken as the point of band 8 at 0.85 V, which it repeated
+     - osc
+     - one of 49 starts, 14 to 24 s
+     - none (2.534628 GHz, 1.0901 V and 120.5 mV both ways)
+   * - detector paths' run at the nominal rails left out, since no supply figure uses it
+     - supply
+     - 16 s at tt, 24 s at ss
+     - none, but ref_delay_ps is no longer printed by supply
+
+The pfdcp deck's trial transients ran with a 5 ps step limit, because the default tolerances do not resolve the
+switch charge at the pump's edges (``doc/failures/pfdcp-time-step.rst``). With ``reltol=1e-4`` and
+``trtol=1`` the step control resolves them itself, and a 20 ps limit gives the charge of a cycle within 0.06 fC
+of a 1 ps run at tt and ss, and smooth in the skew. A 50 ps limit scattered it by 0.1 fC from one skew to the
+next (0.3 ps of static phase at ss) and moved the test pump's pair current by 0.4 uA at 1.25 V, so 20 ps was
+kept. The search now starts at zero skew, takes its first step along the test pump's up current (at least
+5 ps, so that the secant can be checked against that current), and steps along the secant of the last two
+trials from then on. It took three trials in each of the five runs below, where the chord through -20 and
++20 ps took three or four.
+The deck is tested on stand-in cells with a known zero (``tests/test_pfdcp.py``).
+
+========================== ================ ================ ======== ======= ======= =======
+Run                        Static phase     Static phase     Trials   Trials  CPU     CPU
+                           before (ps)      after (ps)       before   after   before  after
+========================== ================ ================ ======== ======= ======= =======
+tt, 0.45 V                 -8.62            -8.67            4        3       87 s    50 s
+tt, 0.85 V                 2.82             2.95             3        3       71 s    50 s
+tt, 1.25 V                 0.05             -0.01            4        3       117 s   44 s
+ss, 0.45 V                 -22.49           -22.43           3        3       101 s   43 s
+tt, 0.45 V, seed 1         -7.02            -7.07            4        3       144 s   40 s
+========================== ================ ================ ======== ======= ======= =======
+
+At ss and 0.45 V a single trial at -22.35 ps with a 1 ps step limit puts the zero at -22.51 ps.
+
+Changes tried and not kept
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Bench
+     - Result
+   * - KLU (``.option klu``) in the transients
+     - osc, supply, noise budget
+     - the same figures within 0.05 %, and no saving. Device evaluation takes 73 % of an osc point's analysis and
+       the matrix factor 12 %, and KLU's factor took 5.8 s against 4.9 s of 42 s. The supply bench took 1,140 s at
+       tt with KLU and without the nominal paths run, against 1,124 s
+   * - 50 ps step limit in every pfdcp trial
+     - pfdcp
+     - a third fewer steps than 20 ps, but the charge scattered by 0.1 fC between skews and the test pump's pair
+       current moved by 0.4 uA at 1.25 V
+   * - first pfdcp step along the up current without the 5 ps check
+     - pfdcp
+     - on the stand-in cells a pump whose charge does not follow the skew read 0.05 ps, where the chord had
+       printed no figure, so the check step was kept
+   * - pfdcp charge from the second cycle
+     - pfdcp
+     - 0.25 fC (0.7 ps) from the third cycle at 0.45 V, so the third cycle is not settled earlier
+   * - osc count from 30 ns
+     - osc
+     - band 8 at 0.85 V reads 2.53584 GHz from 30 ns against 2.53463 GHz from 60 ns, 0.05 % apart
+   * - regulator start run cut to 500 ns
+     - regulator
+     - the 800 ns run's table cut at 500 ns reads start_settle_ns 103 ns against 114 ns, because VREG still rises
+       0.5 mV from 600 to 800 ns
+
+The largest remaining share is the oscillator's own transients: the supply bench's 3 us under the tones, the
+osc bench's 49 starts, the regulator bench's start and the spur bench's counts and lock runs. The supply bench's
+tones in one run together, rather than in turn, would take 1 to 2 us in place of 3 us. The eight tones of 15 mV
+then reach 64 mV at their peak with the best of 300 random sets of phases, which at ss takes VDD far below the
+1.695 V trough that the regulator is designed for, and smaller tones would leave the oscillator's settling
+drift a larger share of each reading (``doc/failures/supply-drift-at-1mhz.rst``). That was not run.
+
+Loop bench
+----------
+
+The loop bench (``benches/pll.py loop``) runs in the two-run form of the architecture. Counts on the whole core
+choose the band and the vctrl preset. A settling run of 1,500 ns with the behavioural oscillator and dividers
+(``benches/behavioural/pll_osc.spice``), fitted to those counts and loaded with the fitted C3, and every other
+block on transistors gives ``lock_cycles`` and ``final_error_ps``. Ten reference cycles on transistors, started
+with vctrl at the preset and the reference edge on the first fb edge, must show one fb edge for every reference
+edge and a pump charge that rises with the phase error. Then 0.5 us of the whole transistor loop from the 0.5 ns
+start gives ``power_mw`` and the transistor side of ``model_error_pct``. The 1.1 us and 2.5 us whole transistor
+runs are the make targets ``loop-long`` and ``loop-full``.
+
+The figures below come from ``python3 benches/pll.py loop --corner CORNER`` on the cell netlists of the working
+tree as each run began (schematic, tankbuf and div2 extracted), copied aside for every deck of the run. The fh
+run began after one device of the vco had gone from m=90 to m=100. The machine ran 12
+to 16 other simulations through every run, as for the benches above. CPU time is each ngspice run's user and
+system time as the operating system accounts it. The runs before the settling run ran once for each corner, and
+each later session reused their decks and logs where the deck text was unchanged. The settling run of 1,500 ns
+was run at tt alone, and the other corners' settling runs were 1,000 ns long.
+
+==================================================== ========= ========= =========
+Run (CPU)                                            tt        sc        fh
+==================================================== ========= ========= =========
+regulator warm-up and reference path                 8 s       9 s       8 s
+band counts through the hold path (bands counted)    270 s (3) 376 s (4) 248 s (3)
+gain counts with the filter preset                   307 s     297 s     276 s
+pump and filter fits, C3 sweep at the band           68 s      67 s      75 s
+settling run and its start deck                      136 s     115 s     111 s
+lift and start decks                                 61 s      70 s      60 s
+in-lock run                                          180 s     162 s     143 s
+step run                                             629 s     650 s     650 s
+all                                                  1,659 s   1,746 s   1,571 s
+==================================================== ========= ========= =========
+
+The settling run at tt is the 1,500 ns run. At sc and fh the 1,000 ns runs are given, and 1,500 ns would add
+about half of that. The step run takes 1.2 to 1.3 s of CPU a simulated nanosecond under this load. With the
+factor of up to 1.7 that the load puts on a figure, the bench would take about 950 to 1,050 s a corner on a
+quiet machine, over the 720 s that the plan gives it. The whole-core counts and the step run take three
+quarters of it.
+
+======================================== ========= ========= =========
+Figure                                   tt        sc        fh
+======================================== ========= ========= =========
+band (CI run on 19715ae at tt: 7)        7         14        0
+lock_cycles, settling run                73        27        67
+settling run length                      1,500 ns  1,000 ns  1,000 ns
+in-lock run, reference and fb edges      10, 10    10, 10    10, 10
+in-lock run, pump charge slope           599 uA    390 uA    256 uA
+start frequency error, in-lock run       107 ppm   847 ppm   -370 ppm
+step run, start error                    505 ps    659 ps    450 ps
+model_error_pct, step run                10.9      24.3      8.6
+power_mw, step run                       20.7      18.8      21.9
+======================================== ========= ========= =========
+
+The lock count at sc is the 1,000 ns run's, in which the settling run left 50 ps last at cycle 51 of 78.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Before
+     - After
+   * - band search
+     - binary search from the MSB, four or five counts
+     - the pair of bands that brackets the target, guessed from code 8 with the design's band step of 1.15 %
+       and moved by one code per miss, then the nearer of the two: three counts at tt and fh, four at sc.
+       The same band as the binary search on any monotonic table (``tests/test_loop.py``), band 7 at tt
+   * - first count
+     - 300 ns start, so that the regulator warms up
+     - a 10 us run of bandgap, bias and regulator alone into 174 Ohm at tt (the core's 8.6 mA of VREG
+       current), 4 s, whose capacitor voltages start the first count. VREG in the first count read 1.494 V
+       with it and 1.467 V without it
+   * - search counts
+     - 40 ns start and 64 cycles
+     - 30 ns start and 32 cycles
+   * - gain and preset counts
+     - two gain counts (100 ns start, 64 cycles) and a settled count (150 ns start, 256 cycles)
+     - two gain counts (60 ns start, 64 cycles) either side of the expected value, and the preset along their
+       gain from the nearer one. The in-lock runs started 107, 847 and -370 ppm off frequency at tt, sc and fh,
+       2.2, 23 and 7.4 mV of vctrl
+   * - start decks
+     - a 45 ns start deck with the reference held and a 45 ns idle deck for the start frequency
+     - one 30 ns start deck for the first fb edge, and the start frequency from the in-lock run
+   * - block fits
+     - ldo, filter, pump, hold, divider and five oscillator sweeps of 240 ns (about 260 s)
+     - filter, pump and one 160 ns sweep for C3 at the chosen band and preset (67 to 75 s). The step response
+       never reads the regulator, bias, hold, divider or pushing entries, which keep their design values
+   * - transistor loop
+     - 1.1 us
+     - ten in-lock cycles and 0.5 us from the 0.5 ns start, with the settling run on the behavioural oscillator
+
+The gain counts from 60 ns leave the preset further off than the settled count did, 23 mV at sc against the
+12 mV that the architecture allows. The settled count would add 275 ns of the whole core a corner. The in-lock
+run at sc started with the fb edge 158 ps behind the reference edge, because its first fb edge was taken from an
+idle deck. The bench now takes it from the loop's own deck again (``doc/failures/loop-start-cold-divider.rst``).
+
+The behavioural oscillator settles the step differently from the tank. At tt the transistor step run falls
+from 505 ps to -7 ps in 30 cycles without overshoot, and the settling run undershoots to -68 ps at cycle 35
+before it comes back within 50 ps. At sc it undershoots to -148 ps, where the transistor loop reaches -35 ps at
+0.5 us, still falling. The settling run therefore needs 1,500 ns. At tt it then holds 73 cycles, as the 1.1 us
+transistor run of CI did.
