@@ -12,12 +12,12 @@ T {2.5 um stack settles} 40 -260 0 0 0.2 0.2 {}
 T {in half a 5 GHz cycle} 40 -245 0 0 0.2 0.2 {}
 T {unclocked pull-down,} 40 50 0 0 0.2 0.2 {}
 T {light load on q_n} 40 65 0 0 0.2 0.2 {}
-T {precharge has} 300 -200 0 0 0.2 0.2 {}
-T {half a cycle} 300 -185 0 0 0.2 0.2 {}
+T {2.5 um precharges in} 300 -200 0 0 0.2 0.2 {}
+T {half a cycle at ss, -40 C} 300 -185 0 0 0.2 0.2 {}
 T {2 um lvt stack discharges} 300 140 0 0 0.2 0.2 {}
 T {second in half a cycle} 300 155 0 0 0.2 0.2 {}
-T {3 um, q_n rises in} 560 -200 0 0 0.2 0.2 {}
-T {time above 3.6 GHz} 560 -185 0 0 0.2 0.2 {}
+T {4.2 um, q_n rises in} 560 -200 0 0 0.2 0.2 {}
+T {time at ss, -40 C} 560 -185 0 0 0.2 0.2 {}
 T {one stage to fall} 560 140 0 0 0.2 0.2 {}
 T {skewed to the rising} 820 -200 0 0 0.2 0.2 {}
 T {edge for duty, light} 820 -185 0 0 0.2 0.2 {}
@@ -106,7 +106,7 @@ C {lab_wire.sym} 20 -155 1 0 {name=l2 lab=stack1}
 C {lab_pin.sym} 20 70 0 0 {name=l3 lab=vss}
 C {lab_wire.sym} 300 -300 0 0 {name=l4 lab=q_n}
 C {lab_wire.sym} 100 -50 0 0 {name=l5 lab=first}
-C {sky130_fd_pr/pfet3_01v8.sym} 260 -110 0 0 {name=MP3 W=1.5 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 260 -110 0 0 {name=MP3 W=2.5 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 260 10 0 0 {name=MN2 W=2 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 280 -170 0 0 {name=l6 lab=vreg}
 C {lab_wire.sym} 280 55 1 0 {name=l7 lab=stack2}
 C {lab_pin.sym} 280 160 0 0 {name=l8 lab=vss}
 C {lab_wire.sym} 360 -50 0 0 {name=l9 lab=second}
-C {sky130_fd_pr/pfet3_01v8.sym} 520 -110 0 0 {name=MP4 W=3 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 520 -110 0 0 {name=MP4 W=4.2 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 520 10 0 0 {name=MN4 W=1.5 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

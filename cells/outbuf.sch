@@ -6,10 +6,12 @@ S {}
 E {}
 T {ac coupling, light load} -480 -40 0 0 0.2 0.2 {}
 T {self bias, 150 kohm} -175 42 0 0 0.2 0.2 {}
-T {first stage, small} 30 -56 0 0 0.2 0.2 {}
-T {first stage, small} 30 104 0 0 0.2 0.2 {}
+T {first stage, 7/4 um} 30 -56 0 0 0.2 0.2 {}
+T {lvt: standard pair is} 30 104 0 0 0.2 0.2 {}
+T {off at mid-rail cold} 30 119 0 0 0.2 0.2 {}
 T {taper of 2.5} 330 -56 0 0 0.2 0.2 {}
-T {taper of 2.5} 330 104 0 0 0.2 0.2 {}
+T {10.8 um nfet centres} 330 104 0 0 0.2 0.2 {}
+T {the duty at ss, 125 C} 330 119 0 0 0.2 0.2 {}
 T {drives 150 fF} 630 -56 0 0 0.2 0.2 {}
 T {drives 150 fF} 630 104 0 0 0.2 0.2 {}
 T {wire load} -245 100 0 0 0.2 0.2 {}
@@ -18,10 +20,12 @@ T {wire load} 465 100 0 0 0.2 0.2 {}
 T {wire load} 775 100 0 0 0.2 0.2 {}
 T {ac coupling, light load} -480 520 0 0 0.2 0.2 {}
 T {self bias, 150 kohm} -175 602 0 0 0.2 0.2 {}
-T {first stage, small} 30 504 0 0 0.2 0.2 {}
-T {first stage, small} 30 664 0 0 0.2 0.2 {}
+T {first stage, 7/4 um} 30 504 0 0 0.2 0.2 {}
+T {lvt: standard pair is} 30 664 0 0 0.2 0.2 {}
+T {off at mid-rail cold} 30 679 0 0 0.2 0.2 {}
 T {taper of 2.5} 330 504 0 0 0.2 0.2 {}
-T {taper of 2.5} 330 664 0 0 0.2 0.2 {}
+T {10.8 um nfet centres} 330 664 0 0 0.2 0.2 {}
+T {the duty at ss, 125 C} 330 679 0 0 0.2 0.2 {}
 T {drives 150 fF} 630 504 0 0 0.2 0.2 {}
 T {drives 150 fF} 630 664 0 0 0.2 0.2 {}
 T {wire load} -245 660 0 0 0.2 0.2 {}
@@ -142,17 +146,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -360 0 3 1 {name=C1 model=cap_mim_m3_1 W=7 L=7
 C {lab_wire.sym} -310 0 0 0 {name=l1 lab=xp}
 C {sky130_fd_pr/res_xhigh_po.sym} -80 0 0 0 {name=R1 W=0.35 L=20 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} -120 0 0 0 {name=l2 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 0 -80 0 0 {name=M1 W=8.0 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 0 -80 0 0 {name=M1 W=7.0 L=0.35 body=vreg nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 80 0 0 {name=M2 W=4.0 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 80 0 0 {name=M2 W=4.0 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8.sym} 300 -80 0 0 {name=M3 W=20.0 L=0.15 body=vreg nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 300 -80 0 0 {name=M3 W=18.0 L=0.35 body=vreg nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8.sym} 300 80 0 0 {name=M4 W=10.0 L=0.15 body=vss nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 300 80 0 0 {name=M4 W=10.8 L=0.15 body=vss nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8.sym} 600 -80 0 0 {name=M5 W=48.0 L=0.15 body=vreg nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 600 -80 0 0 {name=M5 W=42.0 L=0.35 body=vreg nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 80 0 0 {name=M6 W=24.0 L=0.15 body=vss nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 600 80 0 0 {name=M6 W=24.0 L=0.15 body=vss nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_wire.sym} 60 0 0 0 {name=l3 lab=yp}
 C {lab_wire.sym} 360 0 0 0 {name=l4 lab=zp}
@@ -164,17 +168,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -360 560 3 1 {name=C2 model=cap_mim_m3_1 W=7 L
 C {lab_wire.sym} -310 560 0 0 {name=l5 lab=xn}
 C {sky130_fd_pr/res_xhigh_po.sym} -80 560 0 0 {name=R2 W=0.35 L=20 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} -120 560 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 0 480 0 0 {name=M7 W=8.0 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 0 480 0 0 {name=M7 W=7.0 L=0.35 body=vreg nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 640 0 0 {name=M8 W=4.0 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 640 0 0 {name=M8 W=4.0 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8.sym} 300 480 0 0 {name=M9 W=20.0 L=0.15 body=vreg nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 300 480 0 0 {name=M9 W=18.0 L=0.35 body=vreg nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8.sym} 300 640 0 0 {name=M10 W=10.0 L=0.15 body=vss nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 300 640 0 0 {name=M10 W=10.8 L=0.15 body=vss nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8.sym} 600 480 0 0 {name=M11 W=48.0 L=0.15 body=vreg nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 600 480 0 0 {name=M11 W=42.0 L=0.35 body=vreg nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 640 0 0 {name=M12 W=24.0 L=0.15 body=vss nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 600 640 0 0 {name=M12 W=24.0 L=0.15 body=vss nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_wire.sym} 60 560 0 0 {name=l7 lab=yn}
 C {lab_wire.sym} 360 560 0 0 {name=l8 lab=zn}

@@ -11,11 +11,14 @@ T {65 fF, bottom plate} -40 -10 0 0 0.2 0.2 {}
 T {on the tank} -40 5 0 0 0.2 0.2 {}
 T {37 kohm, high-pass} 250 150 0 0 0.2 0.2 {}
 T {near 65 MHz} 250 165 0 0 0.2 0.2 {}
-T {lvt pull-down gives gain} 240 -178 0 0 0.2 0.2 {}
-T {at 1.5 V, fanout of one} 240 -163 0 0 0.2 0.2 {}
-T {squares up the edge} 500 -178 0 0 0.2 0.2 {}
+T {lvt pair: a standard pfet} 240 -193 0 0 0.2 0.2 {}
+T {is off at mid-rail at ss, -40 C} 240 -178 0 0 0.2 0.2 {}
+T {6/4 um gives gain at 3 GHz} 240 -163 0 0 0.2 0.2 {}
+T {squares up the edge,} 500 -193 0 0 0.2 0.2 {}
+T {7 um pfet centres the} 500 -178 0 0 0.2 0.2 {}
+T {clock's duty at ss, -40 C} 500 -163 0 0 0.2 0.2 {}
 T {drives the div2 clock} 760 -178 0 0 0.2 0.2 {}
-T {gates, 1.5x the stage} 760 -163 0 0 0.2 0.2 {}
+T {gates, 8/6 um} 760 -163 0 0 0.2 0.2 {}
 T {dummy: loads the other tank side like the real input} -40 240 0 0 0.3 0.3 {}
 T {same as C1 to M2N,} 680 390 0 0 0.2 0.2 {}
 T {output left open} 680 405 0 0 0.2 0.2 {}
@@ -95,23 +98,23 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -40 1 0 {name=C1 model=cap_mim_m3_1 W=5.5 L=
 C {lab_wire.sym} 80 -40 0 0 {name=l1 lab=gate}
 C {sky130_fd_pr/res_high_po.sym} 200 140 3 0 {name=R1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 180 0 0 {name=l2 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 200 -100 0 0 {name=M1P W=4 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 200 -100 0 0 {name=M1P W=6 L=0.35 body=vreg nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 20 0 0 {name=M1N W=2 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 20 0 0 {name=M1N W=4 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 -160 0 0 {name=l3 lab=vreg}
 C {lab_pin.sym} 220 80 0 0 {name=l4 lab=vss}
 C {lab_wire.sym} 370 -40 0 0 {name=l5 lab=stage1}
-C {sky130_fd_pr/pfet3_01v8.sym} 460 -100 0 0 {name=M2P W=4 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 460 -100 0 0 {name=M2P W=7 L=0.35 body=vreg nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 460 20 0 0 {name=M2N W=2 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 460 20 0 0 {name=M2N W=4 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 480 -160 0 0 {name=l6 lab=vreg}
 C {lab_pin.sym} 480 80 0 0 {name=l7 lab=vss}
 C {lab_wire.sym} 600 -40 0 0 {name=l8 lab=stage2}
-C {sky130_fd_pr/pfet3_01v8.sym} 720 -100 0 0 {name=M3P W=6 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 720 -100 0 0 {name=M3P W=8 L=0.35 body=vreg nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 720 20 0 0 {name=M3N W=3 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 720 20 0 0 {name=M3N W=6 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 740 -160 0 0 {name=l9 lab=vreg}
 C {lab_pin.sym} 740 80 0 0 {name=l10 lab=vss}
@@ -119,16 +122,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 420 1 0 {name=CD1 model=cap_mim_m3_1 W=5.5 L
 C {lab_wire.sym} 80 420 0 0 {name=l11 lab=gate_dummy}
 C {sky130_fd_pr/res_high_po.sym} 200 600 3 0 {name=RD1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 640 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 200 360 0 0 {name=MD1P W=4 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 200 360 0 0 {name=MD1P W=6 L=0.35 body=vreg nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 480 0 0 {name=MD1N W=2 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 480 0 0 {name=MD1N W=4 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 300 0 0 {name=l13 lab=vreg}
 C {lab_pin.sym} 220 540 0 0 {name=l14 lab=vss}
 C {lab_wire.sym} 370 420 0 0 {name=l15 lab=stage1_dummy}
-C {sky130_fd_pr/pfet3_01v8.sym} 460 360 0 0 {name=MD2P W=4 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 460 360 0 0 {name=MD2P W=7 L=0.35 body=vreg nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 460 480 0 0 {name=MD2N W=2 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 460 480 0 0 {name=MD2N W=4 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 480 300 0 0 {name=l16 lab=vreg}
 C {lab_pin.sym} 480 540 0 0 {name=l17 lab=vss}

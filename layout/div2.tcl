@@ -60,11 +60,11 @@ pdev xmp1 2.5 A
 pdev xmp2 2.5 B
 ndev xmn1 0.6 B
 # second stage: clk over first and clk
-pdev xmp3 1.5 D
+pdev xmp3 2.5 D
 ndev xmn3 2 C
 ndev xmn2 2 D
 # third stage: second over clk and second
-pdev xmp4 3 F
+pdev xmp4 4.2 F
 ndev xmn5 1.5 E
 ndev xmn4 1.5 F
 # output buffer
@@ -106,8 +106,8 @@ proc to_vss {c w} {
     rect m1 [expr {$col($c)-0.335}] [expr {$vss_hi-0.1}] [expr {$col($c)-0.105}] [expr {-0.15-$w}]
 }
 to_vreg A 2.5
-to_vreg D 1.5
-to_vreg F 3
+to_vreg D 2.5
+to_vreg F 4.2
 to_vreg G 1.1
 to_vreg H 4.2
 to_vss B 0.6
@@ -179,13 +179,13 @@ track 4 [expr {$col(B)+0.02}] [expr {$col(D)+0.2}]
 ngate D 4
 
 # second
-output D 1 1.5 2
+output D 1 2.5 2
 track 1 [expr {$col(D)+0.02}] [expr {$col(F)+0.2}]
 ngate E 1
 pgate F 1
 
 # q_n, fed back to the first stage and on to the buffer
-output F 3 3 1.5
+output F 3 4.2 1.5
 track 3 [expr {$col(A)-0.2}] [expr {$col(G)+0.2}]
 pgate A 3
 ngate B 3

@@ -48,13 +48,15 @@ proc device {name type params x y {orient 0}} {
 }
 
 # inverter rows as in div2: nfet gate pads start at y 0, pfet gate pads end at ypad
+# the 0.35 um lvt pfets need 1.3 um columns, and their contacts sit 0.32 um either side of the gate
 set ypad 2.3
-array set col {D 18.3 E 19.4 A 21.2 B 22.3 C 23.4}
-set right 24.3
+array set col {D 18.3 E 19.6 A 21.6 B 22.9 C 24.2}
+set right 25.1
+set pcontact 0.32
 
 proc pdev {name w c} {
     global ypad col
-    device $name sky130_fd_pr__pfet_01v8 [list w $w l 0.15 nf 1 m 1 guard 0 topc 0 botc 1] \
+    device $name sky130_fd_pr__pfet_01v8_lvt [list w $w l 0.35 nf 1 m 1 guard 0 topc 0 botc 1] \
         $col($c) [expr {$ypad+0.025+$w/2.0}]
 }
 proc ndev {name w c} {
@@ -64,9 +66,9 @@ proc ndev {name w c} {
 }
 
 # rails and taps
-set vreg_lo [expr {$ypad+0.205+6.0+0.25}]
+set vreg_lo [expr {$ypad+0.205+8.0+0.25}]
 set vreg_hi [expr {$vreg_lo+0.6}]
-set vss_hi [expr {-0.16-3.0-0.25}]
+set vss_hi [expr {-0.16-6.0-0.25}]
 set vss_lo [expr {$vss_hi-0.6}]
 set vreg_mid [expr {($vreg_lo+$vreg_hi)/2.0}]
 set vss_mid [expr {($vss_lo+$vss_hi)/2.0}]
@@ -115,26 +117,26 @@ jumper $xres_dummy 3 $ybar_top
 jumper $xres_dummy 4 $ybar_bottom
 
 # inverters: first, second, output; dummy first and second
-pdev xm1p 4 A
-ndev xm1n 2 A
-pdev xm2p 4 B
-ndev xm2n 2 B
-pdev xm3p 6 C
-ndev xm3n 3 C
-pdev xmd1p 4 D
-ndev xmd1n 2 D
-pdev xmd2p 4 E
-ndev xmd2n 2 E
+pdev xm1p 6 A
+ndev xm1n 4 A
+pdev xm2p 7 B
+ndev xm2n 4 B
+pdev xm3p 8 C
+ndev xm3n 6 C
+pdev xmd1p 6 D
+ndev xmd1n 4 D
+pdev xmd2p 7 E
+ndev xmd2n 4 E
 
 proc to_vreg {c w} {
-    global col ypad vreg_lo
-    rect m1 [expr {$col($c)-0.335}] [expr {$ypad+0.2+$w}] [expr {$col($c)-0.105}] [expr {$vreg_lo+0.1}]
+    global col ypad vreg_lo pcontact
+    rect m1 [expr {$col($c)-$pcontact-0.115}] [expr {$ypad+0.2+$w}] [expr {$col($c)-$pcontact+0.115}] [expr {$vreg_lo+0.1}]
 }
 proc to_vss {c w} {
     global col vss_hi
     rect m1 [expr {$col($c)-0.335}] [expr {$vss_hi-0.1}] [expr {$col($c)-0.105}] [expr {-0.15-$w}]
 }
-foreach {c wp wn} {A 4 2 B 4 2 C 6 3 D 4 2 E 4 2} {
+foreach {c wp wn} {A 6 4 B 7 4 C 8 6 D 6 4 E 7 4} {
     to_vreg $c $wp
     to_vss $c $wn
 }
@@ -154,12 +156,14 @@ proc gates {c k} {
     via1 $x $track($k)
 }
 proc output {c k wp wn} {
-    global col ypad track
+    global col ypad track pcontact
     set x [expr {$col($c)+0.22}]
+    set xp [expr {$col($c)+$pcontact}]
     set yp [expr {$ypad+0.205+0.35}]
     set yn [expr {-0.16-0.35}]
-    foreach y [list $yp $yn] { stack $x $y m3 }
-    rect m3 [expr {$x-0.19}] [expr {$yn-0.19}] [expr {$x+0.19}] [expr {$yp+0.19}]
+    stack $xp $yp m3
+    stack $x $yn m3
+    rect m3 [expr {$x-0.19}] [expr {$yn-0.19}] [expr {$xp+0.19}] [expr {$yp+0.19}]
     if {$k > 0} { via2 $x $track($k) }
 }
 
@@ -187,7 +191,7 @@ stack $x $ybar_bottom m3
 rect m3 [expr {$x-0.19}] [expr {$ybar_bottom-0.19}] [expr {$x+0.19}] [expr {$track(1)+0.19}]
 via2 $x $track(1)
 track 1 [expr {$x-0.2}] [expr {$col(B)+0.2}]
-output A 1 4 2
+output A 1 6 4
 gates B 1
 
 # stage1_dummy
@@ -196,15 +200,15 @@ stack $x $ybar_top m3
 rect m3 [expr {$x-0.19}] [expr {$track(2)-0.19}] [expr {$x+0.19}] [expr {$ybar_top+0.19}]
 via2 $x $track(2)
 track 2 [expr {$x-0.2}] [expr {$col(E)+0.2}]
-output D 2 4 2
+output D 2 6 4
 gates E 2
 
 # stage2, stage2_dummy and out
-output B 2 4 2
+output B 2 7 4
 track 2 [expr {$col(B)+0.02}] [expr {$col(C)+0.2}]
 gates C 2
-output E 0 4 2
-output C 0 6 3
+output E 0 7 4
+output C 0 8 6
 set xout [expr {$col(C)+0.22}]
 rect m3 [expr {$xout-0.19}] [expr {$track(1)-0.19}] $right [expr {$track(1)+0.19}]
 
