@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {weak start-up pull-up} -1170 -56 0 0 0.2 0.2 {}
-T {clears start-up when running} -1170 104 0 0 0.2 0.2 {}
+T {lvt, clears start-up at ss cold} -1170 104 0 0 0.2 0.2 {}
 T {disable switch} -970 -146 0 0 0.2 0.2 {}
 T {start-up kick, small} -970 24 0 0 0.2 0.2 {}
 T {no kick while disabled} -970 194 0 0 0.2 0.2 {}
@@ -172,7 +172,7 @@ N 1060 400 1260 400 {lab=vss}
 N 1260 400 1420 400 {lab=vss}
 C {sky130_fd_pr/pfet3_01v8.sym} -1200 -80 0 0 {name=M11 W=0.5 L=8 body=vdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8.sym} -1200 80 0 0 {name=M12 W=1 L=1 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -1200 80 0 0 {name=M12 W=1 L=1 body=vss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -1260 -80 0 0 {name=l1 lab=vss}
 C {lab_pin.sym} -1260 80 0 0 {name=l2 lab=vbg}
