@@ -73,7 +73,7 @@ T {unity fold mirror} -930 282 0 0 0.2 0.2 {}
 T {nmos pair, upper range} -650 282 0 0 0.2 0.2 {}
 T {nmos pair, upper range} -350 282 0 1 0.2 0.2 {}
 T {replica pair tails} -490 402 0 0 0.2 0.2 {}
-T {20 ua pmos pair tail} -490 582 0 0 0.2 0.2 {}
+T {20 ua pmos pair tail, from vbp} -490 582 0 0 0.2 0.2 {}
 T {unity fold mirror} -1150 702 0 1 0.2 0.2 {}
 T {unity fold mirror} -930 702 0 0 0.2 0.2 {}
 T {pmos pair, lower range} -650 702 0 0 0.2 0.2 {}
@@ -98,6 +98,11 @@ T {500 kohm, leakage only} 1815 90 0 0 0.2 0.2 {}
 T {11 pf, 30 khz corner} 1815 258 0 0 0.2 0.2 {}
 T {switch wells, the parked switch's gate and holdb run from here,} 1680 -30 0 0 0.2 0.2 {}
 T {because from vdd their junctions and gates put the ripple on vcp} 1680 -12 0 0 0.2 0.2 {}
+T {replica tail bias} -1460 260 0 0 0.3 0.3 {}
+T {from vbp, not ib: tails from ib follow the bias block's spread} -1460 290 0 0 0.2 0.2 {}
+T {and their offset moved the sink by 5 % at twice the current} -1460 308 0 0 0.2 0.2 {}
+T {10 ua from vbp} -1340 382 0 0 0.2 0.2 {}
+T {tail diode} -1340 502 0 0 0.2 0.2 {}
 N -1740 -290 -1740 -270 {lab=vdd}
 N -1740 -210 -1740 -180 {lab=icp0b}
 N -1740 -180 -1740 -150 {lab=icp0b}
@@ -404,14 +409,14 @@ N -660 320 -500 320 {lab=tailn}
 N -500 320 -340 320 {lab=tailn}
 N -340 320 -340 290 {lab=tailn}
 N -500 320 -500 350 {lab=tailn}
-N -580 380 -540 380 {lab=nbias}
+N -580 380 -540 380 {lab=nrep}
 N -500 410 -500 440 {lab=vss}
 N -300 260 -180 260 {lab=vrep}
 N -180 260 -180 440 {lab=vrep}
 N -180 440 -180 680 {lab=vrep}
 N -180 680 -300 680 {lab=vrep}
 N -500 500 -500 530 {lab=vdd}
-N -580 560 -540 560 {lab=ib}
+N -580 560 -540 560 {lab=vbp}
 N -500 590 -500 620 {lab=tailp}
 N -660 620 -500 620 {lab=tailp}
 N -500 620 -340 620 {lab=tailp}
@@ -450,6 +455,15 @@ N 1800 90 1800 160 {lab=quiet}
 N 1800 160 1800 190 {lab=quiet}
 N 1800 160 1920 160 {lab=quiet}
 N 1800 250 1800 280 {lab=vss}
+N -1360 340 -1360 370 {lab=vdd}
+N -1420 400 -1400 400 {lab=vbp}
+N -1360 430 -1360 460 {lab=nrep}
+N -1360 460 -1360 490 {lab=nrep}
+N -1400 520 -1420 520 {lab=nrep}
+N -1420 520 -1420 460 {lab=nrep}
+N -1420 460 -1360 460 {lab=nrep}
+N -1360 460 -1280 460 {lab=nrep}
+N -1360 550 -1360 580 {lab=vss}
 C {iopin.sym} -1900 -800 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1900 -760 0 1 {name=p2 lab=vss}
 C {ipin.sym} 340 260 0 0 {name=p3 lab=up}
@@ -485,6 +499,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 C {sky130_fd_pr/nfet3_01v8.sym} -520 380 0 0 {name=Mb4 W=4 L=1 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -520 560 0 0 {name=Mb5 W=8 L=1 body=vdd nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -1380 400 0 0 {name=Mb6 W=4 L=1 body=vdd nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet3_01v8.sym} -1380 520 0 0 {name=Mb7 W=2 L=1 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -640 -500 0 0 {name=Ma1 W=4 L=1 body=vss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -686,10 +704,10 @@ C {lab_pin.sym} -1140 200 0 0 {name=l72 lab=vbn}
 C {lab_pin.sym} -1140 320 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} -940 320 0 0 {name=l74 lab=vss}
 C {lab_pin.sym} -760 470 0 0 {name=l75 lab=vcp}
-C {lab_pin.sym} -580 380 0 0 {name=l76 lab=nbias}
+C {lab_pin.sym} -580 380 0 0 {name=l76 lab=nrep}
 C {lab_pin.sym} -500 440 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} -500 500 0 0 {name=l78 lab=vdd}
-C {lab_pin.sym} -580 560 0 0 {name=l79 lab=ib}
+C {lab_pin.sym} -580 560 0 0 {name=l79 lab=vbp}
 C {lab_pin.sym} -1140 740 0 0 {name=l80 lab=vbn}
 C {lab_pin.sym} -1140 620 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} -940 620 0 0 {name=l82 lab=vdd}
@@ -730,3 +748,7 @@ C {lab_pin.sym} 1800 0 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 1780 60 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1800 280 0 0 {name=l116 lab=vss}
 C {lab_pin.sym} 1920 160 0 1 {name=l117 lab=quiet}
+C {lab_pin.sym} -1360 340 0 0 {name=l118 lab=vdd}
+C {lab_pin.sym} -1420 400 0 0 {name=l119 lab=vbp}
+C {lab_pin.sym} -1360 580 0 0 {name=l120 lab=vss}
+C {lab_wire.sym} -1300 460 0 0 {name=l121 lab=nrep}
