@@ -39,8 +39,8 @@ C {lab_wire.sym} 560 -460 0 0 {name=l2 lab=tgate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -620 2 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 200 -650 200 -800 {lab=vreg}
 N 200 -590 200 -460 {lab=tgate}
-T {R1 76 kOhm on 73 pF of gates,
-a 28 kHz corner against the bias noise} -260 -440 0 0 0.2 0.2 {}
+T {R1 76 kOhm on 80 pF of gates,
+a 26 kHz corner against the bias noise} -260 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -60 -540 0 0 {name=M23 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N -40 -570 -40 -640 {lab=ib}
@@ -88,7 +88,7 @@ T {wire load} 610 220 0 0 0.2 0.2 {}
 T {C7 holds vbias while
 the gates recharge} 400 30 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -720 0 0 {name=M2 W=80 L=2 nf=4 mult=90 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -720 0 0 {name=M2 W=80 L=2 nf=4 mult=100 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 680 -720 640 -720 {lab=tgate}
 N 640 -720 640 -460 {lab=tgate}
@@ -98,7 +98,8 @@ N 750 -720 750 -800 {lab=vreg}
 N 720 -690 720 -640 {lab=tail}
 N 720 -640 1320 -640 {lab=tail}
 C {lab_wire.sym} 880 -640 0 0 {name=l4 lab=tail}
-T {tail source, 90 units for 4.5 mA;
+T {tail source, 100 units for 5.0 mA,
+the least that keeps 0.8 V at fh;
 L 2 um for output resistance} 770 -770 0 0 0.2 0.2 {}
 C {capa.sym} 800 -580 0 0 {name=Cw3 m=1 value=10f}
 N 800 -610 800 -640 {lab=tail}

@@ -1,4 +1,4 @@
-* xschem netlist of the vco schematic before its redraw, with the varactor gate bias change applied (M9 and M10 mult 1 to 8, C7 10 x 10 to 30 x 30 um, R4 and R5 L 5 to 1.5 um) and the tail gate's switched filter (R1 L 10 to 75 um, M23 across it, port hold)
+* xschem netlist of the vco schematic before its redraw, with the varactor gate bias change applied (M9 and M10 mult 1 to 8, C7 10 x 10 to 30 x 30 um, R4 and R5 L 5 to 1.5 um) and the tail gate's switched filter (R1 L 10 to 75 um, M23 across it, port hold), and M2 mult 90 to 100
 .subckt vco vreg vss vctrl b0 b1 b2 b3 ib hold outp outn
 *.PININFO vreg:B vss:B vctrl:I b0:I b1:I b2:I b3:I ib:B hold:I outp:O outn:O
 XM1 ib ib vreg vreg sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
@@ -8,7 +8,7 @@ XM23 ib hold tgate vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2)
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XC1 tgate vreg sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 XM2 tail tgate vreg vreg sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=90 m=90
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=100 m=100
 XM3 outp outn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.35 W=400 nf=20 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XM4 outn outp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.35 W=400 nf=20 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
