@@ -6,10 +6,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BLOCK_DECKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
-CORNERS := tt ss ff
+CORNERS := tt ss ff sc fh
 HEADERS := $(CORNERS:%=build/corner/%.spice)
 
-.PHONY: all netlists corners setup test loop loop-full model blocks plots signoff clean paths
+.PHONY: all netlists corners setup test loop loop-long loop-full model blocks plots signoff clean paths
 all: netlists corners
 
 setup:
@@ -18,7 +18,7 @@ setup:
 test: setup all
 	$(PYTHON) -m pytest tests
 
-# the closed loop on transistors at the typical corner, outside signoff
+# the loop bench's two-run form at the typical corner, outside signoff
 loop: setup all
 	$(PYTHON) benches/loop.py --corner tt
 
@@ -31,16 +31,29 @@ drift-step: setup all
 paths: setup all
 	@for corner in $(CORNERS); do $(PYTHON) benches/paths.py --corner $$corner || exit 1; done
 
-# the whole 2.5 us transistor loop at every corner, one run each, side by side
+# the whole transistor loop for 1.1 us (loop-long) or 2.5 us (loop-full) at every corner, side by side
+WHOLE_LOOP = \
+	@mkdir -p build/run; \
+	for corner in $(CORNERS); do \
+		( $(PYTHON) benches/loop.py --corner $$corner --stop-ns $(1) --workdir build/run/$(2)_$$corner \
+			> build/run/$(2)_$$corner.txt 2>&1; echo $$? > build/run/$(2)_$$corner.rc ) & \
+	done; wait; \
+	for corner in $(CORNERS); do echo "== $$corner, exit $$(cat build/run/$(2)_$$corner.rc)"; \
+		cat build/run/$(2)_$$corner.txt; done; \
+	for corner in $(CORNERS); do [ "$$(cat build/run/$(2)_$$corner.rc)" = 0 ] || exit 1; done
+
+loop-long: setup all
+	$(call WHOLE_LOOP,1100,loop_long)
+
 loop-full: setup all
-	@mkdir -p build/run
-	@for corner in $(CORNERS); do \
-		( $(PYTHON) benches/loop.py --corner $$corner --stop-ns 2500 --workdir build/run/loop_full_$$corner \
-			> build/run/loop_full_$$corner.txt 2>&1; echo $$? > build/run/loop_full_$$corner.rc ) & \
-	done; wait
-	@for corner in $(CORNERS); do echo "== $$corner, exit $$(cat build/run/loop_full_$$corner.rc)"; \
-		cat build/run/loop_full_$$corner.txt; done
-	@for corner in $(CORNERS); do [ "$$(cat build/run/loop_full_$$corner.rc)" = 0 ] || exit 1; done
+	$(call WHOLE_LOOP,2500,loop_full)
+
+# drift of vctrl's branches and the pump's slow nodes over a 2.5 us loop at ss; a short loop run writes the
+# deck, which loop_drift.py runs again with a zero-volt source in every branch on vcp and vctrl
+.PHONY: loop-drift
+loop-drift: setup all
+	$(PYTHON) benches/loop.py --corner ss --stop-ns 500 --no-model --workdir build/run/loop_drift_ss
+	$(PYTHON) benches/loop_drift.py build/run/loop_drift_ss/loop_run.sp --stop-ns 2500
 
 # block runs, the model fitted to them and its figures at the typical corner, outside signoff
 model: setup all
@@ -62,7 +75,7 @@ JOBS ?= 1
 crossings: all
 	$(PYTHON) benches/crossings.py --jobs $(JOBS)
 
-# regulator figures at tt, ss and ff for the datasheet, outside signoff; table in doc/data, plot in doc/plots
+# regulator figures at every corner for the datasheet, outside signoff; table in doc/data, plot in doc/plots
 .PHONY: regulator-characterisation
 regulator-characterisation: all
 	$(PYTHON) benches/regulator_char.py --jobs $(JOBS)
