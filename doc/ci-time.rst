@@ -239,8 +239,13 @@ The lock count at sc is the 1,000 ns run's, in which the settling run left 50 ps
      - 1.1 us
      - ten in-lock cycles and 0.5 us from the 0.5 ns start, with the settling run on the behavioural oscillator
 
-The gain counts from 60 ns leave the preset further off than the settled count did, 23 mV at sc against the
-12 mV that the architecture allows. The settled count would add 275 ns of the whole core a corner. The in-lock
+The settled count (150 ns start, 256 cycles at the estimated preset) was then restored, because the
+in-lock runs had started 107, 847 and -370 ppm off frequency. With it the in-lock runs of
+``signoff sim signoff/iglcgen.toml loop`` at all five corners side by side still started 67, 675, 1,210 and
+-360 ppm off at tt, ss, sc and fh, so the offset comes from the in-lock run itself, whose loop corrects from its
+first cycle, and not from the counts. Those runs took 2,338, 2,202, 2,448 and 2,313 s at tt, ss, sc and fh with
+12 to 16 simulations on the machine, and the ff run passed its 45-minute allowance. The counts took 967 to
+1,119 s of it and the step run 755 to 788 s. The in-lock
 run at sc started with the fb edge 158 ps behind the reference edge, because its first fb edge was taken from an
 idle deck. The bench now takes it from the loop's own deck again (``doc/failures/loop-start-cold-divider.rst``).
 

@@ -63,8 +63,8 @@ First review
      - A fifth window counts whichever of c and c+1 was not counted and keeps the nearer. Each band tunes
        at least 1.5 % either side of its 0.85 V frequency.
      - pll_ctrl's search and the logic bench's cases at both ends of the reference range, at codes 0 and 15,
-       and with the target beyond the last band (FAIL with cal_fail, never lock). The loop bench picks its band
-       by the same search (``tests/test_loop.py``). The osc bench prints each band's tuning either side of
+       and with the target beyond the last band (FAIL with cal_fail, never lock). The loop bench counts the two
+       bands either side of the target, starting from code 8 (``tests/test_loop.py``). The osc bench prints each band's tuning either side of
        0.85 V: least 1.50 % at tt, 1.36 % at ss and 1.32 % at ff, short of the plan's 1.5 % at ss and ff
        (``doc/failures/vco-band-tuning.rst``). Earlier, ``benches/blocks/vco.sp`` gave -1.9/+2.1 % at code 0 and
        -1.5/+1.6 % at code 15 (tt).
@@ -302,8 +302,10 @@ plan. Figures below are from the schematic; each names the run that made it.
      - The two-run form gives no transistor step response.
      - serious
      - A third run of the whole transistor loop for the comparison.
-     - Not needed: the loop bench is one transistor run of 1.1 us from the 0.5 ns start at every corner, and
-       the model is compared with that run.
+     - The loop bench in CI is in the two-run form with the third run: a settling run on the behavioural
+       oscillator and dividers, ten transistor cycles started in lock, and 0.5 us of the whole transistor loop
+       from the 0.5 ns start, with which the model is compared (finding 40). The 1.1 and 2.5 us transistor
+       runs are ``make loop-long`` and ``make loop-full``.
 
 Review of drift tracking
 ------------------------
@@ -372,3 +374,113 @@ code and corner), which the step's direction assumes.
      - minor
      - None yet.
      - ``case_drift_step_corners`` and ``case_window_model_fit``.
+
+Review of the finished specification
+------------------------------------
+
+Once every binding row was met at tt, ss and ff, the design was read again as a whole: the leaf netlists of the
+oscillator and the pump, the lock transients, the phase noise by source, the datasheet and the pending list, with
+the oscillator and the loop run at ss and -40 C outside CI and a SoC-style testbench around the model. The
+findings below are those that a case could show. Findings 32, 33, 34, 36, 37, 38 and 39 change blocks or the
+model that are not rebuilt yet, and their rows name the entries in ``signoff/pending`` that hold them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 30
+     - Sign-off ran three points of the specification's -40 to 125 C. At ss and -40 C outbuf never crossed
+       VREG/2, the bandgap's start-up branch stayed on at 1.89 V and the first div2 divided only to 2.56 GHz;
+       at ss with low passives the bias block's current took the static phase to 50.2 ps; the regulator
+       rejected 16.3 dB cold.
+     - serious
+     - Two more sign-off corners, sc (ss, 1.71 V, -40 C, low passives, 78.2 MHz) and fh (ff, 1.71 V, 125 C,
+       high passives, 81.8 MHz), in both configurations. outbuf and tankbuf on low-threshold devices, div2's
+       precharge and output pull-ups wider (``doc/failures/outbuf-dead-cold.rst``, ``tankbuf-slow-cold.rst``,
+       ``div2-slow-cold.rst``). The bandgap's start-up pull-down on a low-threshold device
+       (``doc/failures/bandgap-startup-ss-cold.rst``). The pump's replica amplifier biased from the bandgap
+       current rather than the bias block (``doc/failures/cp-bias-spread.rst``). The oscillator's tail at
+       5.0 mA for 0.8 V at fh (``doc/failures/vco-amplitude-fh.rst``).
+     - Every row at five corners in CI. Row ``bandgap_start`` at 1.71 and 1.89 V at every corner (worst -1.15 %
+       at ff, 1.89 V; +2.49 % at sc and 1.89 V before the mend). ``div2_fmax`` 3.38 GHz at sc on the extracted
+       cells (``benches/div2.py --corner sc``). ``benches/blocks/outbuf.sp``: outbuf swings -0.03 to 1.49 V with
+       48.9 to 49.9 % duty at sc. The pump at ss with low passives: -2.84 % and 11.9 ps at 1.25 V (pfdcp deck,
+       schematic). Still open at sc: ``static_phase_corners`` (no zero of the pump charge at 1.25 V) and
+       ``supply_jitter``; the regulator's rejection cold (``regulator_rejection``,
+       ``crossing_regulator_rejection_cold``); the oscillator's tail still mirrors the bias block
+       (``crossing_vco_bias_spread``).
+   * - 31
+     - The transistor loop at ss ended 41.6 ps off after 2.5 us and still rising, as if 0.5 uA left vctrl.
+     - serious
+     - The pump's slow nodes, the hold switch and the window comparator's input were probed over 2.5 us with the
+       oscillator and dividers behavioural: none moves and the loop ends at -0.04 ps. The transistor oscillator at
+       fixed vctrl still slows by about 125 ppm/us 300 ns after its start, which the loop follows by charging
+       C1 and runs about 18 ps late. Its source in the oscillator and dividers is not found yet.
+     - ``make loop-drift`` (``benches/loop_drift.py``) prints each branch's current into vcp and vctrl and the
+       slow nodes' drift; ``doc/failures/loop-ss-drift.rst``; ``case_loop_static_phase_ss``. The loop's own step
+       tail decays with R x C1, about 9.5 ps over the last microsecond of 2.5 us at ss, so ``make loop-full``
+       cannot show less than 2 ps of drift there.
+   * - 32
+     - Pushing (-40, -76 and -37 MHz/V) and the bias block's share of the jitter (0.84 of 0.98 ps) share a cause:
+       at 4.5 mA the core is voltage-limited and its tail follows VREG and the bias current.
+     - serious
+     - The least core current that keeps 0.8 V with a cascoded tail, the tank's parallel resistance raised;
+       own rows for pushing and amplitude at every corner; jitter 0.6 ps at tt.
+     - Not built yet (``case_vco_pushing``). The tail was raised to 5.0 mA for 0.8 V at fh, which moved the
+       block deck's pushing to -41.3, -64.9, -35.0 and -18.8 MHz/V at tt, ss, ff and fh.
+   * - 33
+     - The IP is estimated at 1.20 mm2, 0.93 of it the regulator's 1 nF of MIM.
+     - moderate
+     - The same capacitance as thin-oxide MOS; area budget 0.45 mm2, regulator 0.15 mm2.
+     - Not built yet (``plan_area``).
+   * - 34
+     - The model is not yet a view an SoC can use: 1.9 simulated us per CPU second, no top with the IP's pins,
+       Icarus only, no parameter file, a stopped reference held as lock and reported as a model error.
+     - serious
+     - One top with the IP's pins and all three clocks, Icarus and Verilator, parameter files per corner, edges
+       placed from the reference period in lock, input faults through ref_lost and lol.
+     - Not built yet (``plan_soc_view``, ``plan_reference_loss``).
+   * - 35
+     - CI took 58 to 76 minutes on 8 cores at three corners, about 200 minutes of bench CPU.
+     - serious
+     - At most 180 minutes of bench CPU at five corners and under 40 minutes on 8 cores.
+     - ``doc/ci-time.rst`` gives each bench's CPU and the changes tried. The pfdcp deck's trials take 46 s
+       instead of 104 s. The budget is not met yet (``case_ci_time``): the benches other than the loop take about
+       300 minutes at five corners on a loaded machine, and the loop bench about 25 minutes a corner.
+   * - 36
+     - A lost reference is seen only when it returns, after the pump has moved the oscillator by 3 to 15 MHz.
+     - serious
+     - A pulse guard that freezes the pump in LOCKED and TRACK, and ref_lost from the fb domain.
+     - Not built yet (``plan_reference_loss``).
+   * - 37
+     - HOLDOVER always returned to ACQUIRE on the band in use, also after a loss during SEARCH or FAIL.
+     - serious
+     - HOLDOVER returns to ACQUIRE only from LOCKED or TRACK, to FAIL from FAIL and to POWER_UP otherwise.
+     - Not built yet (``plan_reference_loss``).
+   * - 38
+     - A 3.0 mA cascoded core gives about 0.7 V at ss, and a regulator with 300 pF rejects about 7 dB at 20 MHz.
+     - serious
+     - Amplitude from the tank's parallel resistance; the regulator keeps its capacitance in the densest form.
+     - Not built yet (``case_vco_pushing``, ``regulator_rejection``, ``plan_area``).
+   * - 39
+     - Fast lock could not reach 15 us with the 512-cycle lock count.
+     - serious
+     - POWER_UP and the lock count at 128 cycles in fast mode, the pump at most 800 uA where the margin stays
+       45 degrees.
+     - Not built yet (``plan_fast_lock``).
+   * - 40
+     - The 1.1 us transistor loop alone is 134 to 181 minutes of CPU at five corners.
+     - serious
+     - CI's loop bench in the two-run form: a settling run on the behavioural oscillator and dividers fitted to
+       the bench's counts, ten transistor cycles started in lock, and 0.5 us of the whole transistor loop from
+       the 0.5 ns start for the model comparison; the 1.1 and 2.5 us runs as make targets.
+     - ``lock_typical`` and ``lock_corners`` from the settling run: 69, 104, 72 and 107 cycles at tt, ss, sc and fh
+       (``signoff sim signoff/iglcgen.toml loop``); the in-lock run shows ten fb edges for ten reference edges
+       and a positive pump gain at every corner run. ``model_agreement`` against the step run: 8.6 and 7.3 % at
+       tt and fh, 21.0 and 25.5 % at ss and sc (pending). The bench takes 2,200 to 2,450 s of CPU a corner on a
+       loaded machine against the plan's 12 minutes (``case_ci_time``, ``doc/ci-time.rst``).

@@ -113,9 +113,10 @@ make loop     # installs what is missing, builds the netlists and the logic, and
 make test     # installs what is missing and runs the tests of the project's own code
 ```
 
-`make model` runs the block fits and the model at tt, `make loop-full` the 2.5 us transistor loop at every corner,
+`make model` runs the block fits and the model at tt, `make loop-long` and `make loop-full` the 1.1 and 2.5 us
+whole transistor loop at every corner, `make loop-drift` the 2.5 us loop at ss with every branch on vctrl probed,
 `make blocks` the block decks at tt, `make paths` the detector-path bench at every corner, `make crossings` the
-block decks at the crossings of the corners, `make layout` the Magic scripts of the drawn cells, `make synth` the
+block decks where the passives cross the transistors (ss_rc_low, ff_rc_high), `make layout` the Magic scripts of the drawn cells, `make synth` the
 logic's synthesis, `make flow` the logic's OpenROAD flow, `make regulator-characterisation` the regulator's figures
 at every corner (`doc/regulator.rst`), `make drift-step` one drift-tracking step of the transistor loop at tt
 (`doc/drift-step.rst`), `make datasheet` the datasheet from the last sign-off runs, and `make signoff` the sign-off. `.ci/run` is what CI runs: the tests, the build,
@@ -134,7 +135,7 @@ list.
 | pfdcp | lvlshift, pfd and cp with the real bandgap and bias into the filter preset to vctrl; the fb offset where the net charge per cycle is zero | static_phase_ps, reset_delay_ps, pump_mismatch_pct |
 | spur | band search and gain counts, then pfd, cp and lpf loaded by the oscillating vco at the lock offset; Fourier sum of vctrl over whole cycles | spur_dbc, spur_2fref_dbc |
 | model | block fits (`benches/blocks.py`), the model from reset (`benches/model_run.py`), the loop transfer and the noise budget (`benches/noise.py`, at tt) | pm_min_deg, lock_time_us, jitter_rms_ps and the fitted parameters |
-| loop | the whole core on transistors and its comparison with the model | lock_cycles, model_error_pct, power_mw, loop_cpu_s |
+| loop | counts on the whole core, a settling run with the oscillator and dividers behavioural, ten transistor cycles from lock and 0.5 us of the whole transistor loop, and its comparison with the model | lock_cycles, model_error_pct, power_mw, loop_cpu_s |
 | supply | bandgap, bias, ldo and the oscillator with its loads on transistors from VDD carrying eight 30 mV tones (1, 2, 3, 5, 10 and 20 MHz and both peaks of the loop's high-pass), the idle pump and filter by .ac, the detector paths from the paths bench's runs, through the model's loop transfer at 50 and 200 MHz/V | jitter_pp_ps and its four terms, rejection and oscillator deviation at each tone |
 | regulator | bandgap, bias and ldo at 12 mA with VDD 15 mV low, loop broken at the pass gate, then the oscillator's start | rejection_min_db, pm_min_deg, start_settle_ns, vreg_v, noise |
 | div2 | the drawn tankbuf driven by the tank's least swing at the corner through 132.5 Ohm a side, into the first div2 loaded by the second, the 1.28 GHz clkbuf and div8's retiming flop; bisection from 2 to 6 GHz | fmax_ghz |
@@ -142,6 +143,7 @@ list.
 | reset | pll_ctrl alone in Icarus, reset twice with every input driven | unknown_outputs |
 | flow | pll_ctrl through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`flow/run.sh`), timed at the slow and fast Liberty corners with a 5 % derate | violations, setup and hold slack at each corner |
 | window | bandgap, bias, ldo and the window comparator, vctrl swept slowly both ways through the filter's capacitance | switching points, threshold_error_max_mv, hysteresis_min_mv, delay, current |
+| bandgap_start | the bandgap alone, VDD and enable ramped together from zero in 10 us, read at 40 us, at 1.71 and 1.89 V | vbg_error_pct, start_up_current_na, start_us |
 
 Benches share no results. The model and loop benches are one script, `benches/pll.py`, which fits the model to
 block runs made in its own run folder at the corner it is given. The div2 bench serves both configurations:
@@ -151,71 +153,63 @@ bench; the supply bench uses its sensitivity runs.
 
 ## Loop bench
 
-The loop bench counts the band the way the sequencer will: the whole core on transistors (bandgap, bias and
-regulator driving the oscillator), vctrl held through the pump's hold path and the filter, a binary search from
-the MSB with the fifth window, every count at the loop run's time step of 7.8 ps because trapezoidal integration
-runs the tank slow by about (2 pi f h)^2 / 12. Each count starts the regulator and bandgap from the voltages that
-the count before it left on their large capacitors, as they stay powered through the search. Every deck guesses the
-band switches' bias from the code, without which the operating point at ff has no solution
-(`doc/failures/loop-ff-operating-point.rst`), and the regulator's pass gate is preset with VREG, because VREG held
-alone at the operating point leaves the regulator's amplifier railed. Two gain counts and one settled count
-of 256 tank cycles are then made with the pump idle and the filter's capacitors preset by initial condition, and
-the preset is taken from them. An idle start-up run measures how far the oscillator's start lifts vctrl and vcp,
-and the loop run presets them that much lower. Every deck starts div8 at a count of zero, each flop's output,
-slave and master latch pinned at the operating point, so that the first fb edge comes about 10 ns after the start
-and whole reference periods follow (`doc/failures/loop-divider-pinned-start.rst`), and the reference edge starts
-0.5 ns ahead of it (the reference path takes 0.73 to 1.14 ns over the corners;
-`doc/failures/loop-retimed-first-edge.rst`). The loop runs 1.1 us with every block on transistors and tankbuf and
-both div2 extracted. `lock_cycles` counts the reference cycles at the end of the
-run whose fb edge lies within 50 ps of the reference edge, and `power_mw` is the mean power from VDD over the last
-500 ns.
+The loop bench closes the whole core on transistors (bandgap, bias and regulator driving the oscillator, tankbuf
+and both div2 extracted) and runs in the two-run form of the specification, because a transistor run long enough
+to settle takes about 30 minutes of CPU a corner. pll_ctrl does not run in it: its outputs (band, hold, icp,
+ldo_en and bias_en) are held by sources, set to what the sequencer drives after its search.
 
-`model_error_pct` is the largest difference between the transistor run's phase error per reference cycle and the
-model's, as a share of the 0.5 ns step. The model is started from the run's own first phase error and the
-frequency error of its first cycles, with the gain and band frequency from the bench's own counts and the pump and
-filter from block fits in the same run, made beside the transistor decks.
+The band and the preset are counted on the whole core at the loop run's time step of 7.8 ps, because
+trapezoidal integration runs the tank slow by about (2 pi f h)^2 / 12. Bandgap, bias and regulator first start
+alone into a resistor that draws the core's VREG current, which gives the first count its starting state, and
+each count then starts the regulator and bandgap from the voltages that the count before it left on their large
+capacitors. The two bands either side of the target are counted through the pump's hold path (32 tank cycles
+from 30 ns), starting from code 8 and the design's band step. Two counts with the pump idle and the filter preset
+0.1 V apart (64 cycles from 60 ns) give the gain, and a last count at the estimate (256 cycles from 150 ns, after
+the regulator has settled) gives the preset. Every deck guesses the band switches' bias from the code
+(`doc/failures/loop-ff-operating-point.rst`), presets the regulator's pass gate with VREG, and starts div8 at a
+count of zero with each flop's output, slave and master latch pinned (`doc/failures/loop-divider-pinned-start.rst`).
+An idle start measures how far the oscillator's start lifts vctrl and vcp, and the runs preset them that much
+lower.
 
-pll_ctrl does not run in the transistor loop: its outputs (band, hold, icp, ldo_en and bias_en) are held by
-sources, set to what the sequencer would drive after its search.
+| Run | Circuit | Length | Figures |
+|---|---|---|---|
+| settling run | oscillator and dividers behavioural (`benches/behavioural/pll_osc.spice`), fitted to the counts, every other block on transistors | 1.5 us from the 0.5 ns start | `lock_cycles`, `final_error_ps` |
+| in-lock run | every block on transistors, the reference edge on the first fb edge | ten reference cycles | `in_lock_ref_edges`, `in_lock_fb_edges`, `in_lock_pump_gain_ua`, the start frequency error |
+| step run | every block on transistors | 0.5 us from the 0.5 ns start | `power_mw`, `model_error_pct`, `step_final_error_ps` |
 
-| Corner | Run | C1 | Band | lock_cycles | model_error_pct | power_mw | CPU |
+`lock_cycles` counts the reference cycles at the end of the settling run whose fb edge lies within 50 ps of the
+reference edge. The in-lock run fails the bench unless it has one fb edge for every reference edge and a pump
+charge per cycle that rises with the phase error. `power_mw` is the mean power from VDD over the last 400 ns of
+the step run. `model_error_pct` is the largest difference between the step run's phase error per reference cycle
+and the model's, as a share of the 0.5 ns step. The model is started from the step run's first phase error and
+the in-lock run's frequency error, with the band's gain and frequency from the counts and the pump, filter and C3
+fitted in the same run (`blocks.measure_pump_filter`, `blocks.measure_control_capacitance`). `make loop-long`
+(1.1 us) and `make loop-full` (2.5 us) run the whole transistor loop from the same start at every corner, side by
+side, outside CI.
+
+| Corner | Band | lock_cycles (settling run) | In-lock run: edges, pump gain | Start frequency error | model_error_pct (step run) | power_mw | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 1.1 us, CI run on 19715ae, drawn cells extracted, fb retimed, window on vctrl | 200 pF | 7 | 73 | 10.23 | 19.43 | 2,167 s |
-| ss | 1.1 us, CI run on 19715ae, drawn cells extracted, fb retimed, window on vctrl | 200 pF | 2 | 74 | 12.61 | 18.69 | 1,880 s |
-| ff | 1.1 us, CI run on 19715ae, drawn cells extracted, fb retimed, window on vctrl | 200 pF | 12 | 71 | 7.67 | 20.65 | 2,144 s |
-| tt | 1.1 us, CI run on 966d2ce, drawn cells extracted, fb retimed | 200 pF | 7 | 73 | 10.11 | 19.41 | 1,726 s |
-| ss | 1.1 us, CI run on 966d2ce, drawn cells extracted, fb retimed | 200 pF | 2 | 74 | 12.39 | 18.68 | 1,607 s |
-| ff | 1.1 us, CI run on 966d2ce, drawn cells extracted, fb retimed | 200 pF | 12 | 71 | 7.72 | 20.62 | 1,851 s |
-| tt | 1.1 us, earlier CI run, schematic cells, fb not retimed | 200 pF | 7 | 74 | 6.66 | 18.49 | 1,771 s |
-| ss | 1.1 us, earlier CI run, schematic cells, fb not retimed | 200 pF | 2 | 75 | 9.78 | 17.71 | 1,635 s |
-| ff | 1.1 us, earlier CI run, schematic cells, fb not retimed | 200 pF | 12 | 70 | 6.04 | 19.68 | 1,781 s |
-| tt | 1.1 us, `benches/loop.py --corner tt` | 200 pF | 7 | 74 | 6.82 | 18.49 | 2,195 s |
-| ss | 1.1 us, `benches/loop.py --corner ss` | 200 pF | 2 | 75 | 9.84 | 17.71 | 2,049 s |
-| ff | 1.1 us, `benches/loop.py --corner ff` | 200 pF | 12 | 70 | 6.14 | 19.69 | 2,298 s |
-| ff | 1.1 us, `benches/loop.py --corner ff` | 100 pF | 12 | 26 | 6.42 | 19.69 | 1,694 s |
-| tt | 2.5 us, `make loop-full` | 200 pF | 7 | 186, final error 5.8 ps | 6.82 | 18.50 | 1,913 s |
-| ss | 2.5 us, `make loop-full` | 200 pF | 2 | 189, final error 41.6 ps | 12.24 | 17.75 | 1,832 s |
-| ff | 2.5 us, `make loop-full` | 200 pF | 12 | 180, final error -5.7 ps | 6.14 | 19.69 | 2,029 s |
-| tt | 2.5 us, `make loop-full` commands | 100 pF | 7 | 187, final error 1.8 ps | 7.96 | 18.49 | 2,238 s |
-| ss | 2.5 us, `make loop-full` commands | 100 pF | 2 | 191, final error 24.7 ps | 9.65 | 17.73 | 1,921 s |
+| tt | 6 | 69 | 10 and 10, 429 uA | 67 ppm | 8.62 | 21.58 | 2,338 s |
+| ss | 2 | 104 | 10 and 10, 398 uA | 675 ppm | 20.98 | 20.17 | 2,202 s |
+| ff | | | | | | | stopped at 45 minutes |
+| sc | 14 | 72 | 10 and 10, 463 uA | 1,210 ppm | 25.51 | 19.58 | 2,448 s |
+| fh | 0 | 107 | 10 and 10, 243 uA | -360 ppm | 7.31 | 21.80 | 2,313 s |
 
-The first three rows are from the present circuit, the next three from it before the window comparator and the
-pump's quiet level were added, and the rest were made before tankbuf and div2 were drawn and the fb
-edge retimed.
+These are `signoff sim signoff/iglcgen.toml loop` at all five corners side by side (schematic with tankbuf and
+div2 extracted), on a machine that carried 12 to 16 simulations on its 8 cores, so the CPU figures are about 1.7
+times a quiet machine's. The ff run passed its 45-minute allowance in its step run. `benches/pll.py loop --corner
+ff` before the settled count was restored gave band 11, 76 cycles, 9.52 % and 23.29 mW in 1,693 s. The model
+misses the step run by more than 20 % at ss and sc (`signoff/pending`): the in-lock run, whose first fb periods
+give the model its start frequency, begins 675 and 1,210 ppm off with the pump already correcting, while the
+counts place the preset within 0.02 %. The 1.1 us transistor run of the CI run on 19715ae met 12.6 % at ss.
 
-The 1.1 us runs outside CI ran side by side, three at a time, with the model bench or other runs beside them; the
-same runs with C1 at 100 pF took 1,571 s at tt and 1,543 s at ss, so the CPU time moves by a third with the
-machine's load. In the CI run on 966d2ce the corners took 1,607 to 1,851 s of CPU, and in the run on 19715ae,
-which shared the machine with other simulations for its first half, 1,880 to 2,167 s, over the 30 minutes that
-the plan gives a corner. At ff with C1 at 100 pF the 0.5 ns step
-undershot to -72 ps and crossed back inside 50 ps only after 770 ns. C1 at 200 pF halves the filter zero against
-the crossover and leaves an undershoot of -41 ps (`doc/failures/loop-ff-undershoot.rst`). `make loop-full` ran once
-with C1 at 200 pF, the three corners side by side; the 2.5 us runs with C1 at 100 pF were made earlier with its
-exact arguments, one corner after the other. At ss the phase error does not settle to the pfdcp bench's static
-phase (9.3 ps at 0.85 V): after the step it rises slowly, to 24.7 ps at 2.5 us with C1 at 100 pF and to 41.6 ps
-with 200 pF, still rising, as if about 0.5 uA left vctrl. Its source is not found; the vco alone draws 7 nA from
-vctrl at its operating point at ss, and the pending list carries it (`case_loop_static_phase_ss`). The model, which
-has no such current, differs from the 2.5 us run at ss by 12.2 %.
+At ss the phase error of the whole transistor loop does not settle to the pfdcp bench's static phase. The 2.5 us
+run ended 41.6 ps off and still rising. With the oscillator and dividers behavioural the pump, hold path and
+window comparator show no drift, and the transistor oscillator at fixed vctrl still slows by about 125 ppm/us
+300 ns after its start at ss, which the loop follows by charging C1 (`doc/failures/loop-ss-drift.rst`,
+`make loop-drift`).
+
+The lock transient below is the 1.1 us whole transistor run at tt of the loop bench before the two-run form (commit 8f0fc2d), before the cells were drawn.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
