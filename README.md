@@ -46,6 +46,16 @@ in 69 minutes on a machine shared with other runs, ended `SIGNOFF PASS` on `sign
 `signoff/pending`, with its three faults caught, and wrote `doc/datasheet.md`. The figures below are that run's
 logs (`build/signoff/iglcgen/spec/BENCH/CORNER/command.log`).
 
+Sign-off now runs every row at five corners: tt, ss and ff as before, sc (ss, 1.71 V, -40 C, low passives, vreg
+1.425 V, 78.2 MHz) and fh (ff, 1.71 V, 125 C, high passives, vreg 1.575 V, 81.8 MHz). The table below is still
+the three-corner run on 19715ae, made before outbuf, tankbuf, div2, the bandgap's start-up, the pump's replica
+bias and the oscillator's tail were changed for sc and fh, and before the loop bench took the two-run form. The
+figures of single runs made since, at the five corners, are in Loop bench, `doc/ci-time.rst`, the failure notes
+named in `doc/design_review.rst` (findings 30 and 31) and the pending list. Among them: `bandgap_start` within
+-1.15 to -0.11 % at every corner and supply, `div2_fmax` 3.375 GHz at sc and 5.81 GHz at fh
+(`benches/div2.py`), the static phase at 3 sigma -19.8 ps at tt (`signoff sim signoff/iglcgen.toml pfdcp
+--corner tt`), and `supply_jitter` 6.26 ps at sc and 1.30 ps at fh (`benches/supply.py`).
+
 | Row | Limit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
 | lock_typical, lock_corners | at least 40 cycles | 73 | 74 | 71 | loop (1.1 us) | schematic, drawn cells extracted | met |
