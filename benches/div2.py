@@ -10,10 +10,9 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from spice import ROOT, SimulationError, corner_from_arguments, print_figures, run_ngspice  # noqa: E402
 
-# least differential peak, rounded down to 10 mV, schematic with the 5.0 mA tail: the osc bench's
-# amplitude_min_v at fh (0.827 V), and the osc deck at code 15 and 0.40 V and code 0 and 1.30 V elsewhere,
-# where the least amplitude falls
-TANK_PEAK_V = {"tt": 1.06, "ss": 0.96, "ff": 1.12, "sc": 1.19, "fh": 0.82}
+# least differential peak over the sixteen codes, rounded down to 10 mV, schematic with the 5.0 mA tail; osc
+# bench's amplitude_min_v at each corner (1.0615, 0.9599, 1.1237, 1.1923, 0.8258 V)
+TANK_PEAK_V = {"tt": 1.06, "ss": 0.95, "ff": 1.12, "sc": 1.19, "fh": 0.82}
 # the coil's loaded 265 Ohm, split between the two sides
 SOURCE_OHM = 132.5
 LOAD_FF = 150
