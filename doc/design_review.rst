@@ -479,8 +479,8 @@ model that are not rebuilt yet, and their rows name the entries in ``signoff/pen
      - CI's loop bench in the two-run form: a settling run on the behavioural oscillator and dividers fitted to
        the bench's counts, ten transistor cycles started in lock, and 0.5 us of the whole transistor loop from
        the 0.5 ns start for the model comparison; the 1.1 and 2.5 us runs as make targets.
-     - ``lock_typical`` and ``lock_corners`` from the settling run: 69, 104, 72 and 107 cycles at tt, ss, sc and fh
-       (``signoff sim signoff/iglcgen.toml loop``); the in-lock run shows ten fb edges for ten reference edges
+     - ``lock_typical`` and ``lock_corners`` from the settling run: 69, 104, 74, 72 and 107 cycles at tt, ss, ff, sc and fh
+       (whole CI run on 9431581); the in-lock run shows ten fb edges for ten reference edges
        and a positive pump gain at every corner run. ``model_agreement`` against the step run: 8.6 and 7.3 % at
-       tt and fh, 21.0 and 25.5 % at ss and sc (pending). The bench takes 2,200 to 2,450 s of CPU a corner on a
-       loaded machine against the plan's 12 minutes (``case_ci_time``, ``doc/ci-time.rst``).
+       tt and fh, 21.0 and 25.5 % at ss and sc (pending). The bench took 2,130 to 2,675 s of CPU a corner in the
+       whole CI run on 9431581 against the plan's 12 minutes (``case_ci_time``, ``doc/ci-time.rst``).

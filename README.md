@@ -199,16 +199,15 @@ side, outside CI.
 
 | Corner | Band | lock_cycles (settling run) | In-lock run: edges, pump gain | Start frequency error | model_error_pct (step run) | power_mw | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 6 | 69 | 10 and 10, 429 uA | 67 ppm | 8.62 | 21.58 | 2,338 s |
-| ss | 2 | 104 | 10 and 10, 398 uA | 675 ppm | 20.98 | 20.17 | 2,202 s |
-| ff | | | | | | | stopped at 45 minutes |
-| sc | 14 | 72 | 10 and 10, 463 uA | 1,210 ppm | 25.51 | 19.58 | 2,448 s |
-| fh | 0 | 107 | 10 and 10, 243 uA | -360 ppm | 7.31 | 21.80 | 2,313 s |
+| tt | 6 | 69 | 10 and 10, 429 uA | 67 ppm | 8.62 | 21.58 | 2,298 s |
+| ss | 2 | 104 | 10 and 10, 398 uA | 675 ppm | 20.98 | 20.17 | 2,130 s |
+| ff | 11 | 74 | 10 and 10, 334 uA | -463 ppm | 9.86 | 23.23 | 2,675 s |
+| sc | 14 | 72 | 10 and 10, 463 uA | 1,210 ppm | 25.51 | 19.58 | 2,364 s |
+| fh | 0 | 107 | 10 and 10, 243 uA | -360 ppm | 7.31 | 21.80 | 2,272 s |
 
-These are `signoff sim signoff/iglcgen.toml loop` at all five corners side by side (schematic with tankbuf and
-div2 extracted), on a machine that carried 12 to 16 simulations on its 8 cores, so the CPU figures are about 1.7
-times a quiet machine's. The ff run passed its 45-minute allowance in its step run. `benches/pll.py loop --corner
-ff` before the settled count was restored gave band 11, 76 cycles, 9.52 % and 23.29 mW in 1,693 s. The model
+These are the loop benches of the whole CI run in a fresh clone on commit 9431581 (schematic with tankbuf and div2
+extracted). An earlier `signoff sim signoff/iglcgen.toml loop` at the five corners gave the same figures at tt, ss,
+sc and fh. The ff bench ended 47 minutes after it started, so its allowance is now 60 minutes. The model
 misses the step run by more than 20 % at ss and sc (`signoff/pending`): the in-lock run, whose first fb periods
 give the model its start frequency, begins 675 and 1,210 ppm off with the pump already correcting, while the
 counts place the preset within 0.02 %. The 1.1 us transistor run of the CI run on 19715ae met 12.6 % at ss.
