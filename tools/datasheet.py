@@ -275,6 +275,9 @@ def row_status(row, run, pending):
         return "not run", reason
     if item.get("status") == "pass":
         return "met", ""
+    # a run that did not finish under a pending row leaves the row open, not measured
+    if item.get("status") == "error" and item.get("pending"):
+        return "not measured, pending", item["pending"]
     if item.get("status") != "fail":
         raise DatasheetError(f"{run.name}: row {row.name} has status {item.get('status')}")
     reason = item.get("pending") or reason
