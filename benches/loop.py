@@ -538,11 +538,9 @@ def choose_band(counter, target, report):
     guess = min(max(v_hold + (target - f_hold) / DESIGN_GAIN, VCTRL_LOW + GAIN_SPAN_V / 2),
                 VCTRL_HIGH - GAIN_SPAN_V / 2)
     points = []
-    supplies = []
     for side, vctrl in (("low", guess - GAIN_SPAN_V / 2), ("high", guess + GAIN_SPAN_V / 2)):
-        f_osc, v_mean, vreg_mean = counter(code, vctrl, f"band{code}_{side}", **GAIN_COUNT)
+        f_osc, v_mean, _ = counter(code, vctrl, f"band{code}_{side}", **GAIN_COUNT)
         points.append((v_mean, f_osc))
-        supplies.append(vreg_mean)
     gain = gain_between(*points)
     nearer = min(points, key=lambda point: abs(point[1] - target))
     estimate = preset_vctrl(nearer, gain, target)
