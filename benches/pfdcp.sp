@@ -67,15 +67,20 @@ xheld held 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
 
 .ic v(vcp)={vctrl} v(vctrl)={vctrl} v(held)={vctrl}
 
+* the detector's dynamic nodes start high, as after a reset. left to the operating point they sit
+* where leakage puts them, which at -40 c held both pump switches on and the replica node near 0.3 v
+.ic v(xpfd.yu)={vdd} v(xpfd.yd)={vdd}
+
 .control
 set num_threads=1
 
 * net charge of the third reference cycle at a trial skew. the first trial sits at zero skew
 * and steps along the test pump's up current, at least 5 ps, and each later trial steps along
-* the secant through the last two trials until the step is under 0.25 ps, about the numerical
-* noise of the charge. trials less than 5 ps apart keep the slope they had, because their
-* secant would read that noise as slope. a secant far from the up current means a broken run,
-* and then no figure is printed
+* the secant through the last two trials. the secant's zero is taken once the product of its
+* distances from those two trials is under 20 ps^2: the charge's curvature then puts it within
+* 0.06 ps of the zero, and two trials usually do. trials less than 5 ps apart keep the slope
+* they had, because their secant would read the charge's numerical noise as slope. a secant far
+* from the up current means a broken run, and then no figure is printed
 let window_start = first + 1.75*period
 let window_stop = window_start + period
 let stop = window_stop + 0.2n
@@ -146,7 +151,7 @@ while trial < 5
       end
     end
     if trial > 0 & broken = 0
-      if abs(skew_next - skew) < 0.25e-12
+      if abs((skew_next - skew)*(skew_next - skew_last)) < 20e-24
         let converged = 1
       end
     end
@@ -157,10 +162,32 @@ while trial < 5
   let trial = trial + 1
 end
 
+* reset delay at the zero. it moves by 0.1 to 0.3 ps for each ps of skew, and a line through the
+* last two trials missed it by up to 0.16 ps, so unless the last trial lies within 0.15 ps of the
+* zero it is read in a short run there, whose second cycle matches the third within 0.01 ps
 if converged = 1
   let static_phase = skew_next*1e12
   echo "static_phase_ps = $&static_phase"
-else
+end
+if converged = 1 & abs(skew_next - skew_last) > 0.15e-12
+  let delay_start = first + 0.75*period
+  let delay_stop = first + period + 1n
+  set delay_from = "$&delay_start"
+  set delay_stop = "$&delay_stop"
+  alterparam skew = $&skew_next
+  reset
+  tran 2p $delay_stop 0 20p
+  meas tran up_rise_run when v(up)=$threshold rise=1 from=$delay_from
+  meas tran dn_rise_run when v(dn)=$threshold rise=1 from=$delay_from
+  meas tran up_fall_run when v(up)=$threshold fall=1 from=$delay_from
+  meas tran dn_fall_run when v(dn)=$threshold fall=1 from=$delay_from
+  set run = $curplot
+  setplot const
+  unlet reset_delay
+  let reset_delay = min({$run}.up_fall_run, {$run}.dn_fall_run) - max({$run}.up_rise_run, {$run}.dn_rise_run)
+  destroy all
+end
+if converged = 0
   echo "pfdcp: no zero of the pump charge found"
 end
 let reset_delay_ps = reset_delay*1e12

@@ -26,11 +26,19 @@ def run_deck(folder, zero_ps, gain=1.0, up_ua=400, down_ua=400, cell=STAND_IN):
 def test_static_phase_is_the_zero_of_the_charge(tmp_path, zero_ps):
     _, found = run_deck(tmp_path, zero_ps)
     assert found["static_phase_ps"] == pytest.approx(zero_ps, abs=0.05)
+    # the stand-in's 200 ps up and dn pulses overlap for 200 ps less the skew
+    assert found["reset_delay_ps"] == pytest.approx(200 - abs(zero_ps), abs=0.05)
 
 
 def test_a_charge_slope_below_the_up_current_still_finds_the_zero(tmp_path):
     _, found = run_deck(tmp_path, -9.0, gain=0.7)
     assert found["static_phase_ps"] == pytest.approx(-9.0, abs=0.05)
+
+
+def test_the_reset_delay_is_read_at_the_zero(tmp_path):
+    _, found = run_deck(tmp_path, -9.0, gain=0.9)
+    assert found["static_phase_ps"] == pytest.approx(-9.0, abs=0.05)
+    assert found["reset_delay_ps"] == pytest.approx(191.0, abs=0.05)
 
 
 @pytest.mark.parametrize("up_ua, down_ua, mismatch", [(400, 396, 1.005), (396, 400, -1.005)])
@@ -49,4 +57,12 @@ def test_a_pump_whose_charge_ignores_the_skew_gives_no_static_phase(tmp_path):
 
 def test_a_missing_cell_prints_no_static_phase(tmp_path):
     _, found = run_deck(tmp_path, 0.0, cell=tmp_path / "none.spice")
+    assert "static_phase_ps" not in found
+
+
+def test_a_detector_without_its_dynamic_nodes_prints_no_static_phase(tmp_path):
+    cell = tmp_path / "no_dynamic_nodes.spice"
+    cell.write_text("".join(line for line in STAND_IN.read_text().splitlines(keepends=True)
+                            if not line.startswith(("ryu", "ryd"))))
+    _, found = run_deck(tmp_path, 0.0, cell=cell)
     assert "static_phase_ps" not in found

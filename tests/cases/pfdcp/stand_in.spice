@@ -15,12 +15,19 @@ bout out vss v=v(in)
 .ends
 
 * the pump's current follows upb and dnb, so this upb sets the main pump's charge in a cycle to
-* gain x up_ua x (skew - zero_ps), while up and dn carry the clocks for the reset delay's edges
+* gain x up_ua x (skew - zero_ps), while up and dn are 200 ps pulses from each clock's rising
+* edge for the reset delay's edges
 .subckt pfd vdd vss ref fb up upb dn dnb
-bup up vss v=v(ref)
-bdn dn vss v=v(fb)
+tref ref vss ref_late vss z0=1k td=200p
+rref ref_late vss 1k
+tfb fb vss fb_late vss z0=1k td=200p
+rfb fb_late vss 1k
+bup up vss v=v(ref)*({vdd} - v(ref_late))/{vdd}
+bdn dn vss v=v(fb)*({vdd} - v(fb_late))/{vdd}
 bupb upb vss v={vdd*(1 - gain*(skew - zero_ps*1e-12)/period)}
 vdnb dnb vss {vdd}
+ryu yu vss 1meg
+ryd yd vss 1meg
 .ends
 
 .subckt cp vdd vss up upb dn dnb vbg ib icp0 icp1 hold out
