@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Detector paths: the fb and reference edges' delay against VREG and VDD, the retiming flop's margins and the
-fb edge's phase against the 1.28 GHz clock after reset and after a band change."""
+"""Detector paths: the fb and reference edges' delay against VREG and VDD, the counter's slack before f4, the
+last flop's margins and the fb edge's phase against the 1.28 GHz clock after reset and after a band change."""
 import math
+import resource
 import sys
 from pathlib import Path
 
@@ -47,6 +48,7 @@ BISECTIONS = 7
 PUSHOUT_SHARE = 0.1
 
 FB_COLUMNS = ["time", "v(ref_src)", "v(ref_pfd)", "v(clk_half)", "v(clk_quarter)", "v(fb_pfd)"]
+RIPPLE_COLUMNS = ["time", "v(clk_quarter)", "v(xdiv8.eighth)"]
 
 
 class PathError(Exception):
@@ -69,6 +71,17 @@ def wrapped(value, period):
     if not period > 0:
         raise PathError("period must be positive")
     return value - period * math.floor(value / period + 0.5)
+
+
+def unwrapped_shift(edges, period):
+    """Shift of an edge over a run of supply points, from the edge times of each point's own run.
+
+    The tank is the same in every run but the dividers start from their own states, so two runs' edges differ
+    by the delay change and whole tank periods. Each step is taken within half a period and the steps are
+    summed, which holds while the delay changes by less than half a period from one point to the next."""
+    if len(edges) < 2:
+        raise PathError("fewer than two supply points")
+    return sum(wrapped(later - earlier, period) for earlier, later in zip(edges, edges[1:]))
 
 
 def phase_against(edge, clock_edges, period):
@@ -103,6 +116,21 @@ def detector_edges(data, threshold, source_threshold, start):
     if not sources:
         raise PathError("no reference source edge before the detector's")
     return fb, ref_out - sources[-1]
+
+
+def ripple_slack(time, data, clock, level, start):
+    """Least time from an edge of the ripple counter's last output to the next 640 MHz edge, at which f4
+    samples it."""
+    edges = rising_edges(time, data, level) + rising_edges(time, [-v for v in data], -level)
+    clock_edges = rising_edges(time, clock, level)
+    slacks = []
+    for edge in (t for t in edges if t >= start):
+        later = [t for t in clock_edges if t > edge]
+        if later:
+            slacks.append(later[0] - edge)
+    if not slacks:
+        raise PathError(f"no counter edge with a 640 MHz edge after it from {start * 1e9:.2f} ns")
+    return min(slacks)
 
 
 def skew_timing(data, level, start, period):
@@ -227,28 +255,42 @@ cctrl_ref ref_ctrl 0 {CONTROL_FF}f
 cctrl_fb fb_ctrl 0 {CONTROL_FF}f"""
 
     def delays(self, name, vreg, vdd):
-        """fb edge time modulo the tank period, and the reference delay from its source to the detector."""
-        data = self.run(name, self.circuit(vreg, vdd, self.tank()), FB_COLUMNS, PATH_STOP_NS, uic=True)
+        """The first timed fb edge, and the reference delay from its source to the detector."""
+        columns = FB_COLUMNS + RIPPLE_COLUMNS[2:]
+        data = self.run(name, self.circuit(vreg, vdd, self.tank()), columns, PATH_STOP_NS, uic=True)
         return detector_edges(data, vdd / 2, self.corner.vdd / 2, TIMED_FROM_NS * 1e-9)
 
-    def sensitivities(self, nominal=True):
-        """Delay slopes against both rails. The run at the nominal rails adds only the reference delay."""
+    def supply_points(self):
+        """VREG and VDD of each supply run, the nominal one first."""
         corner = self.corner
-        points = {"nominal": (corner.vreg, corner.vdd),
-                  "vreg_low": (corner.vreg - SUPPLY_STEP_V, corner.vdd),
-                  "vreg_high": (corner.vreg + SUPPLY_STEP_V, corner.vdd),
-                  "vdd_low": (corner.vreg, corner.vdd - SUPPLY_STEP_V),
-                  "vdd_high": (corner.vreg, corner.vdd + SUPPLY_STEP_V)}
-        if not nominal:
-            del points["nominal"]
+        return {"nominal": (corner.vreg, corner.vdd),
+                "vreg_low": (corner.vreg - SUPPLY_STEP_V, corner.vdd),
+                "vreg_high": (corner.vreg + SUPPLY_STEP_V, corner.vdd),
+                "vdd_low": (corner.vreg, corner.vdd - SUPPLY_STEP_V),
+                "vdd_high": (corner.vreg, corner.vdd + SUPPLY_STEP_V)}
+
+    def ripple_slacks(self):
+        """The counter's least slack before f4 over the supply runs, which sensitivities must have made."""
+        slacks = []
+        for name, (vreg, _) in self.supply_points().items():
+            try:
+                data = read_table(self.workdir / f"supply_{name}.txt", RIPPLE_COLUMNS)
+            except MeasureError as error:
+                raise PathError(str(error)) from None
+            slacks.append(ripple_slack(data["time"], data["v(xdiv8.eighth)"], data["v(clk_quarter)"], vreg / 2,
+                                       TIMED_FROM_NS * 1e-9))
+        return min(slacks)
+
+    def sensitivities(self, nominal=True):
+        """Delay slopes against both rails, and the reference delay at the nominal rails if asked."""
+        points = self.supply_points()
         found = {name: self.delays(f"supply_{name}", *point) for name, point in points.items()}
         period = 1 / self.f_tank
         report = {"ref_delay_ps": 1e12 * found["nominal"][1]} if nominal else {}
         for rail in ("vreg", "vdd"):
             fb_low, ref_low = found[f"{rail}_low"]
             fb_high, ref_high = found[f"{rail}_high"]
-            # the tank is the same in both runs, so the fb edges differ by the delay change and whole periods
-            fb_shift = wrapped(fb_high - fb_low, period)
+            fb_shift = unwrapped_shift([fb_low, found["nominal"][0], fb_high], period)
             report[f"fb_{rail}_ps_per_v"] = 1e12 * sensitivity(0.0, fb_shift, SUPPLY_STEP_V)
             report[f"ref_{rail}_ps_per_v"] = 1e12 * sensitivity(ref_low, ref_high, SUPPLY_STEP_V)
             report[f"{rail}_difference_ps_per_v"] = report[f"fb_{rail}_ps_per_v"] - report[f"ref_{rail}_ps_per_v"]
@@ -336,6 +378,7 @@ cpfd fb_pfd 0 {CONTROL_FF}f
 
     def measure(self):
         report = self.sensitivities()
+        report["ripple_slack_ps"] = 1e12 * self.ripple_slacks()
         phases, clock, quarter = self.reset_phases()
         after = self.band_phases()
         period = 2 / self.f_tank
@@ -366,6 +409,8 @@ def main(argv=None):
     except (SimulationError, MeasureError, PathError) as error:
         print(f"paths.py: {error}", file=sys.stderr)
         return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report["cpu_s"] = usage.ru_utime + usage.ru_stime
     print_figures(report)
     return 0
 

@@ -73,9 +73,9 @@ C {lab_pin.sym} 370 160 0 0 {name=l7 lab=vss}
 N 370 60 430 60 {lab=d1}
 N 430 60 580 60 {lab=d1}
 N 430 60 430 260 {lab=d1}
-C {sky130_fd_pr/pfet3_01v8.sym} 450 260 0 0 {name=Ml1p W=5.2 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 450 260 0 0 {name=Ml1p W=5.0 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8.sym} 450 380 0 0 {name=Ml1n W=2.6 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 450 380 0 0 {name=Ml1n W=2.5 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 470 230 470 210 {lab=vreg}
 C {lab_pin.sym} 470 210 0 0 {name=l8 lab=vreg}
@@ -105,9 +105,9 @@ C {lab_pin.sym} 670 160 0 0 {name=l13 lab=vss}
 N 670 60 730 60 {lab=d2}
 N 730 60 880 60 {lab=d2}
 N 730 60 730 260 {lab=d2}
-C {sky130_fd_pr/pfet3_01v8.sym} 750 260 0 0 {name=Ml2p W=5.2 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 750 260 0 0 {name=Ml2p W=5.0 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8.sym} 750 380 0 0 {name=Ml2n W=2.6 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 750 380 0 0 {name=Ml2n W=2.5 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 770 230 770 210 {lab=vreg}
 C {lab_pin.sym} 770 210 0 0 {name=l14 lab=vreg}
@@ -137,9 +137,9 @@ C {lab_pin.sym} 970 160 0 0 {name=l19 lab=vss}
 N 970 60 1030 60 {lab=d3}
 N 1030 60 1180 60 {lab=d3}
 N 1030 60 1030 260 {lab=d3}
-C {sky130_fd_pr/pfet3_01v8.sym} 1050 260 0 0 {name=Ml3p W=5.2 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 1050 260 0 0 {name=Ml3p W=5.0 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8.sym} 1050 380 0 0 {name=Ml3n W=2.6 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 1050 380 0 0 {name=Ml3n W=2.5 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 1070 230 1070 210 {lab=vreg}
 C {lab_pin.sym} 1070 210 0 0 {name=l20 lab=vreg}
@@ -169,9 +169,9 @@ C {lab_pin.sym} 1270 160 0 0 {name=l25 lab=vss}
 N 1270 60 1330 60 {lab=d4}
 N 1330 60 1480 60 {lab=d4}
 N 1330 60 1330 260 {lab=d4}
-C {sky130_fd_pr/pfet3_01v8.sym} 1350 260 0 0 {name=Ml4p W=5.2 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 1350 260 0 0 {name=Ml4p W=5.0 L=0.15 body=vreg nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8.sym} 1350 380 0 0 {name=Ml4n W=2.6 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 1350 380 0 0 {name=Ml4n W=2.5 L=0.15 body=vss nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 1370 230 1370 210 {lab=vreg}
 C {lab_pin.sym} 1370 210 0 0 {name=l26 lab=vreg}

@@ -91,24 +91,76 @@ def test_garbled_and_missing_tables_fail():
         paths.read_table(CASES / "no_such_table.txt", paths.FB_COLUMNS)
 
 
-def test_supply_points_alone_leave_out_the_nominal_run(monkeypatch, tmp_path):
-    class Corner:
-        name, workdir, vdd, vreg, fref = "tt", tmp_path, 1.8, 1.5, 80e6
+def test_unwrapped_shift_sums_steps_within_half_a_period():
+    tank = 399.6e-12
+    edges = [5 * tank + 130e-12, 2 * tank, 7 * tank - 120e-12]
+    assert paths.unwrapped_shift(edges, tank) == pytest.approx(-250e-12)
+    assert paths.unwrapped_shift(edges[::-1], tank) == pytest.approx(250e-12)
+    assert paths.wrapped(edges[2] - edges[0], tank) == pytest.approx(149.6e-12)
+    with pytest.raises(paths.PathError):
+        paths.unwrapped_shift([1e-9], tank)
 
+
+def test_supply_points_chain_through_the_nominal_run(monkeypatch, tmp_path):
+    class Corner:
+        name, workdir, vdd, vreg, fref = "sc", tmp_path, 1.71, 1.425, 78.2e6
+
+    tank = 1 / (paths.N_DIV * Corner.fref)
     runs = []
 
+    # each run starts its dividers in another state, so its fb edge lands whole tank periods away
     def delays(self, name, vreg, vdd):
         runs.append(name)
-        fb = 1e-9 - 100e-12 * (vreg - 1.5) - 10e-12 * (vdd - 1.8)
-        return fb, 0.9e-9 - 40e-12 * (vreg - 1.5)
+        fb = 1e-9 - 2800e-12 * (vreg - 1.425) - 20e-12 * (vdd - 1.71) + len(runs) * 3 * tank
+        return fb, 0.9e-9 - 2700e-12 * (vreg - 1.425)
 
     monkeypatch.setattr(paths.Paths, "delays", delays)
     report = paths.Paths(Corner).sensitivities(nominal=False)
-    assert "supply_nominal" not in runs and len(runs) == 4
+    assert runs[0] == "supply_nominal" and len(runs) == 5
     assert "ref_delay_ps" not in report
-    assert report["fb_vreg_ps_per_v"] == pytest.approx(-100)
-    assert report["vreg_difference_ps_per_v"] == pytest.approx(-60)
-    assert report["vdd_difference_ps_per_v"] == pytest.approx(-10)
+    assert report["fb_vreg_ps_per_v"] == pytest.approx(-2800)
+    assert report["vreg_difference_ps_per_v"] == pytest.approx(-100)
+    assert report["fb_vdd_ps_per_v"] == pytest.approx(-20)
     runs.clear()
     assert paths.Paths(Corner).sensitivities()["ref_delay_ps"] == pytest.approx(900)
-    assert runs[0] == "supply_nominal"
+
+
+def levels(time, rises, falls, high=1.5):
+    """A signal that rises at each time in rises and falls at each in falls, between grid points."""
+    changes = sorted([(t, high) for t in rises] + [(t, 0.0) for t in falls])
+    start = 0.0 if not changes or changes[0][1] == high else high
+    values = []
+    for t in time:
+        value = start
+        for when, level in changes:
+            if when <= t:
+                value = level
+        values.append(value)
+    return values
+
+
+def test_ripple_slack_takes_the_least_over_both_data_edges():
+    time = [i * 0.01e-9 + 0.005e-9 for i in range(1000)]
+    clock = levels(time, [1e-9, 3e-9, 5e-9, 7e-9], [2e-9, 4e-9, 6e-9, 8e-9])
+    data = levels(time, [2.7e-9], [5.8e-9])
+    assert paths.ripple_slack(time, data, clock, 0.75, 0.5e-9) == pytest.approx(0.3e-9, abs=0.011e-9)
+    data = levels(time, [4.6e-9], [2.9e-9])
+    assert paths.ripple_slack(time, data, clock, 0.75, 0.5e-9) == pytest.approx(0.1e-9, abs=0.011e-9)
+    assert paths.ripple_slack(time, data, clock, 0.75, 3.5e-9) == pytest.approx(0.4e-9, abs=0.011e-9)
+
+
+def test_ripple_slack_needs_a_counter_edge_before_a_clock_edge():
+    time = [i * 0.01e-9 + 0.005e-9 for i in range(1000)]
+    clock = levels(time, [1e-9, 3e-9], [2e-9, 4e-9])
+    with pytest.raises(paths.PathError):
+        paths.ripple_slack(time, [0.0] * len(time), clock, 0.75, 0.5e-9)
+    with pytest.raises(paths.PathError):
+        paths.ripple_slack(time, levels(time, [5e-9], []), clock, 0.75, 0.5e-9)
+
+
+def test_ripple_slacks_fail_without_the_supply_runs(tmp_path):
+    class Corner:
+        name, workdir, vdd, vreg, fref = "tt", tmp_path, 1.8, 1.5, 80e6
+
+    with pytest.raises(paths.PathError):
+        paths.Paths(Corner).ripple_slacks()
