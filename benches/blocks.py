@@ -14,7 +14,7 @@ WORKERS = 2
 VCTRL_BAND_V = 0.85
 
 # oscillator sweeps: these codes are simulated, the rest follow the tank's capacitance law
-SWEPT_CODES = (0, 5, 10, 15)
+SWEPT_CODES = (0, 5, 15)
 PUSHING_CODE = 5
 PUSHING_STEP_V = 0.05
 # the sweep starts at once, from a preset filter, and is read from 80 ns on: the oscillator's frequency takes
@@ -45,6 +45,8 @@ SETTLED_SHARE = 0.99
 
 TANK_SOURCE_OHM = 132
 TANK_SWING_V = 0.5
+# the first fb edge after 10 ns keeps its place in the tank cycle to 0.001 ps at tt
+DIVIDER_SETTLE_NS = 10
 
 # the sweep drives the filter through a resistor drawn as the filter's R, so its value at the corner is known
 FILTER_R_WIDTH_UM, FILTER_R_LENGTH_UM = 1, 21.92
@@ -430,8 +432,9 @@ def fit_sweep(windows, centre=VCTRL_BAND_V):
 
 def band_law(swept):
     """Every band from a few. The frequency follows the tank's capacitance law, 1/f^2 linear in the code, since
-    the bank adds equal units; the gain is interpolated linearly in the code between the swept codes.
-    swept: {code: (f_hz, kvco_hz_per_v)}, with the first and last code among them."""
+    the bank adds equal units; the gain follows a power of the frequency between neighbouring swept codes, as
+    a varactor's share of the tank does. swept: {code: (f_hz, kvco_hz_per_v)}, with the first and last code
+    among them."""
     codes = sorted(swept)
     if len(codes) < 3 or codes[0] != 0 or codes[-1] != BANDS - 1:
         raise FitError(f"the band law needs three codes or more, 0 and {BANDS - 1} among them")
@@ -450,8 +453,8 @@ def band_law(swept):
             gains.append(swept[code][1])
             continue
         low, high = codes[upper - 1], codes[upper]
-        share = (code - low) / (high - low)
-        gains.append(swept[low][1] + share * (swept[high][1] - swept[low][1]))
+        share = math.log(frequencies[code] / swept[low][0]) / math.log(swept[high][0] / swept[low][0])
+        gains.append(swept[low][1] * (swept[high][1] / swept[low][1]) ** share)
     residual = max(abs(frequencies[code] / swept[code][0] - 1) for code in codes)
     return dict(band_f_hz=frequencies, band_kvco_hz_per_v=gains, law_residual=residual)
 
@@ -459,6 +462,7 @@ def band_law(swept):
 # dividers: tank to fb at the detector
 def divider_deck(corner):
     frequency = N_DIV * corner.fref
+    stop = DIVIDER_SETTLE_NS * 1e-9 + 1.2 / corner.fref
     return deck(corner, "dividers from the tank to the detector", f"""
 vsupply vreg 0 {corner.vreg}
 vdd vdd 0 {corner.vdd}
@@ -480,8 +484,8 @@ xpfd vdd 0 low fb_pfd up upb dn dnb pfd
 .control
 set num_threads=1
 let step = 1/(50*{frequency:.6e})
-tran $&step 40n 0 $&step
-meas tran fb_edge when v(fb_pfd)={corner.vdd / 2} rise=2 from=10n
+tran $&step {stop:.6e} 0 $&step
+meas tran fb_edge when v(fb_pfd)={corner.vdd / 2} rise=1 from={DIVIDER_SETTLE_NS}n
 echo "fb_edge_s = $&fb_edge"
 .endc
 """)

@@ -22,7 +22,7 @@ POINTS_PER_DECADE = 50
 
 SOURCES = ("oscillator", "pump_detector", "regulator", "bias", "filter", "dividers")
 
-KICKS = 24
+KICKS = 20
 KICK_SPACING_CYCLES = 18
 KICK_STEP = 7 / KICKS
 KICK_CHARGE = 20e-15
@@ -35,7 +35,7 @@ SETTLED_AMPLITUDE = 0.02
 # a small unequal start: the coil shorts the tank nodes at the operating point, and a large step throws the
 # tank and the buffer inputs beyond the rails
 START_V, START_STEP_V = 0.6, 0.04
-POINTS_PER_CYCLE = 200
+POINTS_PER_CYCLE = 100
 ISF_HARMONICS = 5
 BIAS_POINTS = 12
 FORCE_OHM = 1e-3

@@ -300,7 +300,7 @@ def main(argv=None):
         print(f"spur.py: {error}", file=sys.stderr)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    report["ngspice_cpu_s"] = usage.ru_utime + usage.ru_stime
+    report["cpu_s"] = usage.ru_utime + usage.ru_stime
     print_figures(report)
     return 0
 

@@ -118,12 +118,16 @@ def true_band(code):
     return 1 / math.sqrt(1 / 2.8e9 ** 2 + code * 0.02 / 2.8e9 ** 2)
 
 
+def true_gain(code):
+    return 150e6 * (true_band(code) / 2.8e9) ** 2.1
+
+
 def test_band_law_fills_every_code():
-    swept = {code: (true_band(code), 150e6 - 3e6 * code) for code in (15, 0, 10, 5)}
+    swept = {code: (true_band(code), true_gain(code)) for code in (15, 0, 5)}
     law = blocks.band_law(swept)
     for code in range(blocks.BANDS):
         assert law["band_f_hz"][code] == pytest.approx(true_band(code), rel=1e-9)
-        assert law["band_kvco_hz_per_v"][code] == pytest.approx(150e6 - 3e6 * code, rel=1e-9)
+        assert law["band_kvco_hz_per_v"][code] == pytest.approx(true_gain(code), rel=1e-9)
     assert law["band_f_hz"][0] > law["band_f_hz"][15]
     assert law["law_residual"] < 1e-9
 
