@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Oscillator bench: every band code across the control window, with its amplitude, vctrl ripple and settling."""
 import math
+import resource
 import sys
 from pathlib import Path
 
@@ -17,11 +18,17 @@ COUNT_CYCLES = 20
 STOP_NS = 70
 SETTLED_NS = 300
 SETTLE_CODE = 8
+STATE_CODES = (3, 12)
+WARM_COUNT_START_NS = 12
+WARM_STOP_NS = 22
+KICK_V = 0.04
 # trap reads an oscillator slightly slow: 4 ps gave 0.03 % below a 2 ps run
 MAX_STEP_PS = 5
 LOAD_FF = 150
 BIT_SOURCE_OHM = 1000
 COLUMNS = ["time", "v(tankp)", "v(tankn)", "v(vctrl)"]
+# the slow nodes of a start: the varactor gates and their bias, and the filter
+STATE_NODES = ["tankp", "tankn", "vctrl", "vcp", "xlpf.zero", "xvco.vgp", "xvco.vgn", "xvco.vbias"]
 
 
 # measurements
@@ -48,6 +55,19 @@ def harmonic_peak_to_peak(time, signal, frequency, start, stop):
     if math.isnan(amplitude):
         raise MeasureError("harmonic is not a number")
     return 2 * amplitude
+
+
+def start_state(time, nodes, kick=KICK_V):
+    """Every node at the last time the tank rises through kick, the state that a warm start takes up."""
+    difference = [p - n for p, n in zip(nodes["tankp"], nodes["tankn"])]
+    for i in range(len(time) - 1, 0, -1):
+        if difference[i - 1] < kick <= difference[i]:
+            share = (kick - difference[i - 1]) / (difference[i] - difference[i - 1])
+            state = {name: values[i - 1] + share * (values[i] - values[i - 1]) for name, values in nodes.items()}
+            if not all(math.isfinite(value) for value in state.values()):
+                raise MeasureError("a start node is not a number")
+            return state
+    raise MeasureError(f"the tank never rises through {kick * 1e3:.0f} mV")
 
 
 def check_ranges(ranges):
@@ -92,9 +112,11 @@ def tuning(f_low, f_centre, f_high, v_low=VCTRL_POINTS[0], v_high=VCTRL_POINTS[-
             (f_high - f_low) / (v_high - v_low))
 
 
-# deck
-def bench_deck(corner, points, settle_table):
-    lines = [f"oscillator bench at {corner.name}", corner.includes(top=False), f"""
+# decks
+def deck_head(corner, title, start):
+    return f"""{title} at {corner.name}
+{corner.includes(top=False)}
+
 .param code={SETTLE_CODE} vc={VCTRL_SEARCH}
 .param b0v={{vdd*(code-2*floor(code/2))}} b1v={{vdd*(floor(code/2)-2*floor(code/4))}}
 .param b2v={{vdd*(floor(code/4)-2*floor(code/8))}} b3v={{vdd*floor(code/8)}}
@@ -114,11 +136,10 @@ rb1 b1_src b1 {BIT_SOURCE_OHM}
 rb2 b2_src b2 {BIT_SOURCE_OHM}
 rb3 b3_src b3 {BIT_SOURCE_OHM}
 
-* filter driven at its input through a kit resistor, capacitors preset to the point
+* filter driven at its input through a kit resistor
 vcp_src cp_src 0 {{vc}}
 xrcp vcp cp_src 0 sky130_fd_pr__res_high_po W=1 L=30
 xlpf 0 vcp vctrl lpf
-.ic v(vcp)={{vc}} v(xlpf.zero)={{vc}} v(vctrl)={{vc}}
 
 * oscillator and its next stages, hold high as in the band search, whose counts this bench repeats
 vhold hold 0 {{vdd}}
@@ -128,16 +149,25 @@ cload_p clk2g56_p 0 {LOAD_FF}f
 cload_n clk2g56_n 0 {LOAD_FF}f
 xtankbuf vreg 0 tankp tankn clk_div tankbuf
 xdiv2 vreg 0 clk_div clk_half div2
-
-* a small unequal start: a large one throws the coil current far out and stalls the buffers
-.ic v(tankp)=0.62 v(tankn)=0.58
-
+{start}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-"""]
-    vectors = " ".join(COLUMNS[1:])
+"""
+
+
+def cold_deck(corner, points, settle_table):
+    """Starts from the operating point with the filter preset to the point: the settle run, and the codes whose
+    state starts the other points."""
+    start = """
+* filter capacitors preset to the point, and a small unequal start: a large one throws the coil current far
+* out and stalls the buffers
+.ic v(vcp)={vc} v(xlpf.zero)={vc} v(vctrl)={vc}
+.ic v(tankp)=0.62 v(tankn)=0.58
+"""
+    lines = [deck_head(corner, "oscillator bench, cold starts", start)]
+    vectors = " ".join(COLUMNS[1:] + [f"v({node})" for node in STATE_NODES if f"v({node})" not in COLUMNS])
     for code, vctrl, table in points:
         if table == settle_table:
             continue
@@ -148,6 +178,48 @@ set wr_vecnames
                  f"wrdata {settle_table} {vectors}\n")
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
+
+
+def state_parameter(node):
+    return "s_" + node.replace("xvco.", "").replace("xlpf.", "")
+
+
+def nearest_state(code, vctrl, states):
+    """The state of the cold run nearest in band code at the same control voltage, the lower code on a tie."""
+    codes = [source for source, at in states if at == vctrl]
+    if not codes:
+        raise MeasureError(f"no cold run at {vctrl:.3f} V to start from")
+    return states[min(codes, key=lambda source: (abs(source - code), source)), vctrl]
+
+
+def warm_deck(corner, points, states):
+    """Each point starts from the state of the nearest cold run as its tank rose through the kick. The gates'
+    and the filter's charge then starts near its settled level, which a cold start reaches only after about
+    60 ns."""
+    parameters = " ".join(f"{state_parameter(node)}=0" for node in STATE_NODES)
+    conditions = " ".join(f"v({node})={{{state_parameter(node)}}}" for node in STATE_NODES)
+    start = f"""
+* start state taken from a cold start
+.param {parameters}
+.ic {conditions}
+"""
+    lines = [deck_head(corner, "oscillator bench, warm starts", start)]
+    for code, vctrl, table in points:
+        alters = "".join(f"alterparam {state_parameter(node)}={value:.6f}\n"
+                         for node, value in nearest_state(code, vctrl, states).items())
+        lines.append(f"alterparam code={code}\nalterparam vc={vctrl:.3f}\n{alters}reset\n"
+                     f"tran 2p {WARM_STOP_NS}n {WARM_COUNT_START_NS - 2}n {MAX_STEP_PS}p\n"
+                     f"wrdata {table} {' '.join(COLUMNS[1:])}\n")
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def read_state(path, stop_ns=STOP_NS):
+    """The start state of a cold run, taken within its first STOP_NS so that the settle run gives it as the
+    shorter runs do."""
+    data = measure.read_table(path, ["time"] + [f"v({node})" for node in STATE_NODES])
+    rows = sum(1 for t in data["time"] if t <= stop_ns * 1e-9)
+    return start_state(data["time"][:rows], {node: data[f"v({node})"][:rows] for node in STATE_NODES})
 
 
 def read_point(path, start_ns=COUNT_START_NS):
@@ -162,19 +234,30 @@ def read_point(path, start_ns=COUNT_START_NS):
 
 def run(corner):
     workdir = Path(corner.workdir)
+    cpu_start = cpu_seconds()
 
     # the settle run starts as this point's run does, so its first count serves as the point
     points = [(code, vctrl, "settle.txt" if (code, vctrl) == (SETTLE_CODE, VCTRL_SEARCH)
                else f"band{code}_{round(vctrl * 1000)}mv.txt")
               for code in range(BANDS) for vctrl in VCTRL_POINTS]
-    deck = workdir / "osc.sp"
-    deck.write_text(bench_deck(corner, points, "settle.txt"))
+
+    # cold starts first, then every other point from the state of the nearest one
+    cold = [point for point in points if point[0] in STATE_CODES or point[2] == "settle.txt"]
+    warm = [point for point in points if point not in cold]
+    deck = workdir / "osc_cold.sp"
+    deck.write_text(cold_deck(corner, cold, "settle.txt"))
     run_ngspice(deck, deck.with_suffix(".log"))
+    states = {(code, vctrl): read_state(workdir / table) for code, vctrl, table in cold}
+    deck = workdir / "osc_warm.sp"
+    deck.write_text(warm_deck(corner, warm, states))
+    run_ngspice(deck, deck.with_suffix(".log"))
+    starts = {table: COUNT_START_NS for _, _, table in cold}
+    starts.update({table: WARM_COUNT_START_NS for _, _, table in warm})
 
     found = {}
     table = ["code vctrl_v f_ghz amplitude_v ripple_mv"]
     for code, vctrl, name in points:
-        found[code, vctrl] = read_point(workdir / name)
+        found[code, vctrl] = read_point(workdir / name, starts[name])
         frequency, amplitude, ripple = found[code, vctrl]
         table.append(f"{code} {vctrl:.3f} {frequency / 1e9:.6f} {amplitude:.4f} {ripple * 1e3:.2f}")
     (workdir / "tuning.txt").write_text("\n".join(table) + "\n")
@@ -209,7 +292,13 @@ def run(corner):
     report[f"f_start_{COUNT_START_NS}ns_ghz"] = early / 1e9
     report[f"f_start_{SETTLED_NS}ns_ghz"] = settled / 1e9
     report["start_error_pct"] = 100 * (early - settled) / settled
+    report["cpu_s"] = cpu_seconds() - cpu_start
     return report
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main(argv=None):

@@ -3,6 +3,7 @@
 import cmath
 import math
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -421,9 +422,15 @@ def steps(folder):
     return {"step_ring_max_pct": worst}
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(bench_corner):
     folder = Path(bench_corner.workdir)
     folder.mkdir(parents=True, exist_ok=True)
+    cpu_start = cpu_seconds()
     report = {}
     found = figures(run_deck(folder, "dc", dc_deck(bench_corner)))
     report.update(zip(["vreg_0ma_v", "vreg_12ma_v"], need(found, ["vreg_0ma_v", "vreg_12ma_v"], "dc run")))
@@ -436,6 +443,7 @@ def run(bench_corner):
     report.update(steps(folder))
     run_deck(folder, "start", start_deck(bench_corner, folder))
     report.update(start(folder))
+    report["cpu_s"] = cpu_seconds() - cpu_start
     return report
 
 

@@ -189,11 +189,76 @@ class Corner:
 
 
 def test_settle_run_stands_in_for_its_own_point():
-    points = [(code, vctrl, "settle.txt" if (code, vctrl) == (osc.SETTLE_CODE, osc.VCTRL_SEARCH)
-               else f"band{code}_{vctrl}.txt")
-              for code in range(osc.BANDS) for vctrl in osc.VCTRL_POINTS]
-    deck = osc.bench_deck(Corner, points, "settle.txt")
+    points = [(3, vctrl, f"band3_{vctrl}.txt") for vctrl in osc.VCTRL_POINTS] + [(8, 0.85, "settle.txt")]
+    deck = osc.cold_deck(Corner, points, "settle.txt")
     assert deck.count(f"tran 2p {osc.STOP_NS}n ") == len(points) - 1
     assert deck.count("wrdata settle.txt ") == 1
     assert deck.count(f"tran 2p {osc.SETTLED_NS + osc.STOP_NS - osc.COUNT_START_NS}n ") == 1
-    assert "wrdata band0_0.4.txt " in deck
+    assert "wrdata band3_0.4.txt " in deck
+    assert "v(xvco.vgp)" in deck.split("wrdata settle.txt")[1].splitlines()[0]
+
+
+def test_warm_points_take_the_state_of_their_own_control_voltage():
+    states = {(5, vctrl): {node: vctrl + index / 10 for index, node in enumerate(osc.STATE_NODES)}
+              for vctrl in (0.4, 1.3)}
+    deck = osc.warm_deck(Corner, [(3, 1.3, "high.txt"), (12, 0.4, "low.txt")], states)
+    high, low = deck.split("wrdata high.txt")
+    assert "alterparam code=3\n" in high and "alterparam code=12\n" in low
+    assert "alterparam s_vgp=1.800000\n" in high and "alterparam s_vgp=0.900000\n" in low
+    assert "alterparam s_zero=1.700000\n" in high
+    assert deck.count(f"tran 2p {osc.WARM_STOP_NS}n {osc.WARM_COUNT_START_NS - 2}n ") == 2
+    assert "v(xlpf.zero)={s_zero}" in deck
+    assert "v(tankp)=0.62" not in deck and "v(vcp)={vc}" not in deck
+
+
+# warm start state
+def test_nearest_state_by_code_at_the_same_control_voltage():
+    states = {(3, 0.4): "low3", (12, 0.4): "low12", (3, 0.85): "mid3", (8, 0.85): "mid8", (12, 0.85): "mid12"}
+    assert osc.nearest_state(0, 0.4, states) == "low3"
+    assert osc.nearest_state(9, 0.4, states) == "low12"
+    assert osc.nearest_state(7, 0.4, states) == "low3"
+    assert osc.nearest_state(10, 0.85, states) == "mid8"
+    assert osc.nearest_state(11, 0.85, states) == "mid12"
+    assert osc.nearest_state(6, 0.85, states) == "mid8"
+
+
+def test_nearest_state_of_a_control_voltage_without_a_cold_run_fails():
+    with pytest.raises(MeasureError):
+        osc.nearest_state(4, 1.3, {(3, 0.4): "low3"})
+
+
+def test_start_state_at_the_last_rise_through_the_kick():
+    time, signal = sine_run(2.5e9, 4e-9, phase=0.0)
+    nodes = {"tankp": [0.6 + v / 2 for v in signal], "tankn": [0.6 - v / 2 for v in signal],
+             "vgp": [1.0 + t * 1e6 for t in time]}
+    state = osc.start_state(time, nodes, kick=0.5)
+    rise = (9 + 1 / 12) / 2.5e9
+    assert state["tankp"] - state["tankn"] == pytest.approx(0.5, abs=1e-9)
+    assert state["vgp"] == pytest.approx(1.0 + rise * 1e6, abs=2e-12 * 1e6)
+
+
+def test_start_state_ignores_a_fall_through_the_kick():
+    time = [0.0, 1.0, 2.0, 3.0]
+    nodes = {"tankp": [1.0, 0.6, 0.5, 0.2], "tankn": [0.0, 0.0, 0.0, 0.0]}
+    with pytest.raises(MeasureError):
+        osc.start_state(time, nodes, kick=0.55)
+
+
+def test_start_state_of_a_table_without_state_nodes_fails():
+    with pytest.raises(MeasureError):
+        osc.read_state(CASES / "table_garbled.txt")
+
+
+def test_state_of_the_settle_run_is_taken_before_the_short_runs_stop(tmp_path):
+    frequency = 2.5e9
+    path = tmp_path / "settle.txt"
+    rows = ["time " + " ".join(f"v({node})" for node in osc.STATE_NODES)]
+    for i in range(int(20e-9 / 2e-12)):
+        t = 58e-9 + i * 2e-12
+        wave = 0.5 * math.sin(2 * math.pi * frequency * t)
+        gate = 1.0 + (t - 58e-9) * 1e7
+        rows.append(f"{t:.9e} {0.6 + wave:.9e} {0.6 - wave:.9e} " + " ".join(f"{gate:.9e}" for _ in range(6)))
+    path.write_text("\n".join(rows) + "\n")
+    state = osc.read_state(path)
+    assert state["xvco.vgp"] == pytest.approx(1.0 + (osc.STOP_NS - 58) * 1e-9 * 1e7, abs=0.005)
+    assert state["xvco.vgp"] < 1.0 + (osc.STOP_NS - 58) * 1e-9 * 1e7
