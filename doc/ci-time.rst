@@ -83,6 +83,30 @@ Changes
      - supply
      - 16 s at tt, 24 s at ss
      - none, but ref_delay_ps is no longer printed by supply
+   * - trials end once the product of the secant zero's distances from the last two trials is under 20 ps2,
+       and the reset delay is read in a 14.5 ns run at the zero unless the last trial lies within 0.15 ps of it
+     - pfdcp
+     - 39.4 to 27.5 s a run (five runs each way side by side, load 8 to 10)
+     - static phase within 0.037 ps, reset delay within 0.01 ps, pump mismatch unchanged, two trials in seven
+       of eight runs
+   * - 41 of the 49 points start from the state of the nearest cold run at the same vctrl (codes 3 and 12 and
+       the settle run start cold) and count 20 cycles from 12 ns of a 22 ns run
+     - osc
+     - 787 to 345 s at tt, 829 to 362 s at sc
+     - frequencies within 0.006 % at tt and +0.011 to +0.025 % at sc (cover_low 2.45395 to 2.45457 GHz),
+       amplitude -0.03 % at tt and -0.18 % at sc, ripple -0.3 % at tt. Each moves toward the settled value
+       and is smaller than the 60 ns count's own start error at sc (-0.045 %), so the figures are deterministic
+       but not equal, and the change was kept on that ground
+   * - three oscillator sweeps (codes 0, 5 and 15) in place of four, the other codes' gain a power of the
+       frequency between swept codes; the divider deck reads the first fb edge after 10 ns
+     - model
+     - block fits 304 to 216 s at tt (about 243 s at the same load)
+     - phase margin 70.834 to 70.837 degrees, lock time unchanged, gain at the unswept codes within 0.33 %,
+       C3 -0.03 %
+   * - 20 charge kicks in place of 24, at 100 points a cycle in place of 200
+     - model
+     - noise budget 418 to 198 s at tt
+     - jitter 1.0100 to 1.0097 ps, every term within 0.4 %, the impulse sensitivity's rms within 1 %
 
 The pfdcp deck's trial transients ran with a 5 ps step limit, because the default tolerances do not resolve the
 switch charge at the pump's edges (``doc/failures/pfdcp-time-step.rst``). With ``reltol=1e-4`` and
@@ -140,6 +164,50 @@ Changes tried and not kept
      - regulator
      - the 800 ns run's table cut at 500 ns reads start_settle_ns 103 ns against 114 ns, because VREG still rises
        0.5 mV from 600 to 800 ns
+   * - pfdcp charge from the second cycle, measured again after the start-state change
+     - pfdcp
+     - 0.25 fC off at tt and 0.45 V, 0.34 fC at sc and 1.25 V, because the up path's hold switch is barely on at
+       low vctrl and leaves charge that leaks into the filter for about 10 ns
+   * - test pump in the first pfdcp trial only
+     - pfdcp
+     - would save 35 % of each later trial, but a ``.if`` in a deck with the kit's models stops ngspice with
+       "Undefined parameter"
+   * - ``.option bypass=1`` in the pfdcp deck
+     - pfdcp
+     - one trial 12.1 against 15.2 s, but the charge moved 0.075 fC and the pair current 0.125 uA
+   * - 30 ps step limit in the pfdcp trials
+     - pfdcp
+     - pump mismatch moved 0.048 % at tt and 1.25 V
+   * - pfdcp trial restarted from another skew's node voltages
+     - pfdcp
+     - 0.115 fC off at 7.6 ps
+   * - one osc run a code stepping vctrl from 0.40 to 0.85 to 1.30 V
+     - osc
+     - the frequency still 0.03 % off 45 ns after a step, and vctrl 1.3 mV low
+   * - osc warm starts from code 8 alone
+     - osc
+     - codes 0 to 2 at 0.85 V read 0.012 to 0.015 % below the 60 ns count
+   * - osc warm state with the tail gate and ib_vco added
+     - osc
+     - every warm point at sc read 0.040 to 0.057 % below the cold count and the amplitude 0.30 to 0.36 % high
+   * - regulator start with a 40 ps step limit in place of 20 ps
+     - regulator
+     - 42,778 against 46,641 points, 266 against 253 s side by side; no saving told apart from the load
+   * - model bench's oscillator sweeps read over 60 ns in place of 160 ns
+     - model
+     - 35 % of the sweeps' CPU, but gain -0.5 to -0.75 %, C3 +2 to +2.6 % and pushing -2.1 to -2.9 %, the same
+       from 80 or 100 ns, so the sweep rate itself moves them
+   * - model bench's oscillator started warm (.ic on the slow nodes, a soft start or a current kick)
+     - model
+     - the bank and varactor-gate nodes leave their settled values in the first nanosecond of oscillation and
+       come back with about 30 ns, and a forced tank common mode disturbs the bias block
+   * - one spur trial run with both skews and band-search counts from 30 ns
+     - spur
+     - 629 to 598 s at ss, but the spur moved from -86.43 to -88.12 dBc with the lock offset (9.14 to 8.32 ps)
+   * - 8 ps step limit in the spur bench's ripple deck
+     - spur
+     - ripple deck 315 to 199 s, but the spur read -81.30 dBc
+
 
 The largest remaining share is the oscillator's own transients: the supply bench's 3 us under the tones, the
 osc bench's 49 starts, the regulator bench's start and the spur bench's counts and lock runs. The supply bench's

@@ -159,7 +159,7 @@ Second review
        bench that holds both paths at the highest and lowest loop gain, are the expected fix.
      - ``benches/blocks/pathdelay.sp`` (tt): the feedback path moves by -1310 ps/V and the reference path by
        -82 ps/V, a difference of 1228 ps/V, or 3.7 ps for 3 mV peak-to-peak on VREG. The retimed fb path and
-       the matched refrx now differ by -4.3, -43.7 and 22.0 ps/V at tt, ss and ff (paths bench; first review
+       the matched refrx now differ by -51.6 to 29.2 ps/V over the five corners (paths bench; first review
        finding 12).
    * - 3
      - The drawn divider would be judged in the configuration of kind models on its schematic, so no DRC, LVS or
@@ -196,10 +196,14 @@ plan. Figures below are from the schematic; each names the run that made it.
      - serious
      - fb retimed by the 1.28 GHz clock before its shifter, a matched delay in refrx, equal shifter loads;
        paths within 150 ps/V of VREG and 15 ps/V of VDD; pushing at most 5 MHz/V.
-     - The paths bench at every corner: fb and reference move by -1161 and -1157 ps/V of VREG at tt, -1522 and
-       -1479 at ss, -835 and -857 at ff, differences of -4.3, -43.7 and 22.0 ps/V within the plan's 150. The
+     - The paths bench at every corner (``python3 benches/paths.py --corner CORNER``, schematic): differences of
+       -51.6, -32.8, 6.1, 29.2 and -43.8 ps/V of VREG at tt, ss, ff, sc and fh within the plan's 150, f5's setup
+       margin at least 181 ps and the counter's slack before f4 at least 356 ps, both at sc. The 4405 ps/V once
+       read at sc was the bench folding the fb shift into a tank period (``doc/failures/paths-fb-shift-folded.rst``);
+       the real 409 ps/V came from the retiming slipping a cycle at sc (``paths-retiming-slip-sc.rst``,
+       ``refrx-cold-slope.rst``). The
        oscillator still pushes -40, -76 and -37 MHz/V (``case_vco_pushing``,
-       ``doc/failures/vco-pushing.rst``). ``supply_jitter`` is met at every corner (1.72, 1.69 and 2.77 ps in
+       ``doc/failures/vco-pushing.rst``). ``supply_jitter`` is met at tt, ss and ff (1.72, 1.69 and 2.77 ps in
        the supply bench at tt, ss and ff) since the pump's quiet level of finding 19.
    * - 13
      - The slow corner did not lock: the band count was made with an ideal source at vctrl 60 ns after a start,
@@ -410,8 +414,9 @@ model that are not rebuilt yet, and their rows name the entries in ``signoff/pen
        at ff, 1.89 V; +2.49 % at sc and 1.89 V before the mend). ``div2_fmax`` 3.38 GHz at sc on the extracted
        cells (``benches/div2.py --corner sc``). ``benches/blocks/outbuf.sp``: outbuf swings -0.03 to 1.49 V with
        48.9 to 49.9 % duty at sc. The pump at ss with low passives: -2.84 % and 11.9 ps at 1.25 V (pfdcp deck,
-       schematic). Still open at sc: ``static_phase_corners`` (no zero of the pump charge at 1.25 V) and
-       ``supply_jitter``; the regulator's rejection cold (``regulator_rejection``,
+       schematic). ``static_phase_corners`` at sc: the pfdcp deck started with both pump switches on at -40 C
+       and now starts the detector's dynamic nodes at VDD, -3.66 to 7.91 ps (``doc/failures/pfdcp-sc-high-vctrl.rst``,
+       ``signoff sim signoff/iglcgen.toml pfdcp --corner sc``). Still open at sc: ``supply_jitter``; the regulator's rejection cold (``regulator_rejection``,
        ``crossing_regulator_rejection_cold``); the oscillator's tail still mirrors the bias block
        (``crossing_vco_bias_spread``).
    * - 31

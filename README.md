@@ -87,7 +87,7 @@ The static phase figures span the three control voltages (0.45, 0.85 and 1.25 V)
 the mean of 20 fixed-seed mismatch samples at each voltage, and its worst is -27.5 ps at 0.45 V (mean -9.0 ps,
 sigma 6.2 ps), against -25.7 ps in the run before the pump's quiet level was added. The model rows come from the real-number model fitted in the same run to block measurements on
 the schematic (`model/README.md`). The integrated jitter is an estimate from .noise of the blocks at the
-oscillator's bias points and the oscillator's impulse sensitivity from 24 charge kicks in one transient, never
+oscillator's bias points and the oscillator's impulse sensitivity from 20 charge kicks in one transient, never
 from a noiseless transient. It is taken at the lowest loop gain over the codes, and its shares at tt are bias
 0.84, pump and detector 0.36, regulator 0.32, oscillator 0.17, filter 0.09 and dividers 0.01 ps. The oscillator's tail gate is
 filtered at 28 kHz while the loop is closed and the filter is bypassed while hold is asserted
@@ -254,19 +254,27 @@ against 3.2 fF, and reads 2.88 GHz at ss.
 ## Detector paths and supply
 
 The fb edge leaves div8 through two flops: f4 on div8's own 640 MHz clock, then f5 on the rising edge of the first
-div2's 1.28 GHz output, so the dividers' own delay never reaches the edge. refrx follows its input stage with four
-loaded inverters sized like div8's flop stages and drives its shifter with div8's output driver. Each shifter
-drives the pfd and one clkbuf, and the 80 MHz clkbuf and pll_ctrl hang behind the fb side's. The paths bench
-(`make paths`, schematic with tankbuf and div2 extracted) steps VREG and VDD by 50 mV either way with the reference
-source at the corner's nominal VDD.
+div2's 1.28 GHz output, so the dividers' own delay never reaches the edge. f5's clock passes two inverters first,
+which give it setup margin at sc, and the counter and f4 have wide clock buffers and slave stages, so the ripple
+reaches f4 at least 356 ps before its next edge. refrx follows its input stage with four loaded inverters sized
+like div8's flop stages and drives its shifter with div8's output driver. Each shifter drives the pfd and one
+clkbuf, and the 80 MHz clkbuf and pll_ctrl hang behind the fb side's. The paths bench (`make paths`, schematic
+with tankbuf and div2 extracted) steps VREG and VDD by 50 mV either way with the reference source at the corner's
+nominal VDD, and sums the fb edge's shift over both steps through the nominal run.
 
-| Paths bench | tt | ss | ff | Plan |
-|---|---|---|---|---|
-| fb and reference delay against VREG | -1161, -1157 ps/V | -1522, -1479 ps/V | -835, -857 ps/V | |
-| difference against VREG | -4.3 ps/V | -43.7 ps/V | 22.0 ps/V | at most 150 |
-| difference against VDD | -0.9 ps/V | -1.6 ps/V | -0.6 ps/V | at most 15 |
-| f5 setup and hold margin | 269, 494 ps | 84, 669 ps | 412, 375 ps | positive |
-| fb phase spread over starts and a 1.4 % step | 0.08 ps | 0.96 ps | 0.07 ps | |
+| Paths bench | tt | ss | ff | sc | fh | Plan |
+|---|---|---|---|---|---|---|
+| fb and reference delay against VREG, ps/V | -1183, -1132 | -1480, -1447 | -832, -838 | -2816, -2846 | -597, -553 | |
+| difference against VREG, ps/V | -51.6 | -32.8 | 6.1 | 29.2 | -43.8 | at most 150 |
+| difference against VDD, ps/V | -0.4 | -1.8 | -0.8 | -0.7 | -0.9 | at most 15 |
+| counter's slack before f4, ps | 794 | 512 | 1016 | 356 | 966 | positive |
+| f5 setup and hold margin, ps | 385, 391 | 245, 513 | 506, 293 | 181, 612 | 472, 287 | positive |
+| fb phase spread over starts and a 1.4 % step, ps | 0.11 | 0.13 | 0.06 | 0.64 | 0.06 | |
+
+These are `python3 benches/paths.py --corner CORNER` on the present cells. Before the counter and f4 were
+widened, the retiming slipped a whole cycle at sc when VREG fell 50 mV, which no slope shows
+(`doc/failures/paths-retiming-slip-sc.rst`), and the bench, which then folded the fb shift into one tank period,
+read that corner as 4405 ps/V (`doc/failures/paths-fb-shift-folded.rst`).
 
 The regulator feeds VREG into the output cascode's source through its compensation capacitor and filters both
 cascode gates (`doc/failures/ldo-gate-dominant-margin.rst`, `ldo-cascode-bias-ripple.rst`). The regulator bench
