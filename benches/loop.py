@@ -31,11 +31,16 @@ STEP_NS = 500
 IN_LOCK_CYCLES = 10
 # the pump's charge resolves a fraction of a picosecond; a smaller spread of the phase error shows no sign
 LEAST_SPREAD_PS = 1.0
+# the model starts at the frequency error that meets the step run's first two cycles; its response to that
+# error is linear, so a second model run shifted by 100 ppm gives the slope
+START_CYCLES = 2
+PROBE_PPM = 100
+LEAST_SHIFT_PS = 0.01
 # the behavioural oscillator has no tank to integrate, so its settling run takes a longer step
 BEHAVIOURAL_STEP_PS = 50
 STARTUP_NS = 45
-# the first fb edge comes about 10 ns after the start
-FIRST_EDGE_NS = 30
+# the first fb edge comes 9.5 to 10.1 ns after the start at every corner, on transistors or behavioural
+FIRST_EDGE_NS = 15
 LIFT_WINDOW_NS = (1.0, 4.0)
 LIFT_WINDOW = tuple(t * 1e-9 for t in LIFT_WINDOW_NS)
 REF_EDGE_PS = 200
@@ -51,18 +56,24 @@ GAIN_SPAN_V = 0.1
 KICK_V = 0.05
 PRESET_HOLD_V = 0.1
 
-# the search counts are short, since they only rank the bands, and each count leaves the regulator and bandgap
-# warmer for the next. The gain counts start once the oscillator's frequency is within 0.01 % and span whole
-# fb cycles, so that the dividers' own supply ripple averages out
-SEARCH_COUNT = dict(start_ns=30, cycles=32)
-GAIN_COUNT = dict(start_ns=60, cycles=64)
-# the regulator takes 100 to 150 ns to settle after the oscillator starts, which leaves the gain counts up to
-# 0.1 % off at ss, ff and sc, so the preset is counted once more, late and over whole fb cycles
-SETTLED_COUNT = dict(start_ns=150, cycles=256)
+# each count starts the regulator and bandgap from the voltages that the count before left. The search counts
+# only rank bands 1.15 % apart, so they may read 0.1 % high while vctrl's start lift decays. The gain counts span
+# whole fb cycles, so that the dividers' own supply ripple averages out, and what is left of the lift by 40 ns
+# moves both counts of a pair alike
+SEARCH_COUNT = dict(start_ns=15, cycles=16)
+GAIN_COUNT = dict(start_ns=40, cycles=64)
+# from a warm start the oscillator settles with a time constant near 20 ns (sc), so the preset is counted once
+# more from 100 ns over four fb cycles, within 5 ppm of a count from 150 ns over eight
+SETTLED_COUNT = dict(start_ns=100, cycles=128)
 DESIGN_BAND_STEP = 0.0115
+# the gain and settled counts run within a few tenths of a percent of the target, so their windows end sooner
+NEAR_SHARE = 0.97
 # the regulator and bandgap start into a resistor that draws the core's VREG current of the first design
 CORE_VREG_A = 8.6e-3
 WARM_US = 10
+
+# blocks that an idle count leaves out: without them the settled count at tt read 8 ppm lower in a third less time
+COUNT_LEAVES = ["xrefrx", "xshift_ref", "xshift_fb", "xbuf_ref", "xbuf_fb", "xclkbuf_80m", "xwindow"]
 
 # nodes on the regulator's and bandgap's large capacitors, preset from the count before, with the pass gate:
 # VREG held alone at the operating point leaves the amplifier railed, and VREG then jumps toward VDD at the
@@ -145,11 +156,19 @@ def band_bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def start_frequency_error(fb_edges, fref):
-    """Oscillator frequency less N fref, from the full fb periods after the first edge of a run."""
-    if len(fb_edges) < 3:
-        raise MeasureError(f"{len(fb_edges)} fb edges, at least 3 needed for the start frequency")
-    return N_DIV * measure.frequency(fb_edges[1:]) - N_DIV * fref
+def first_cycles_offset(transistor, unshifted, shifted, shift, cycles=START_CYCLES):
+    """Start frequency error that brings the model's phase errors onto the run's over the first cycles after
+    the start, from two model runs whose start frequencies differ by shift. Each response is one (time, error)
+    pair a reference cycle."""
+    if min(len(transistor), len(unshifted), len(shifted)) <= cycles:
+        raise MeasureError(f"fewer than {cycles + 1} cycles to place the start frequency")
+    slopes = [(moved - error) / shift for (_, error), (_, moved) in zip(unshifted[1:cycles + 1],
+                                                                         shifted[1:cycles + 1])]
+    misses = [measured - error for (_, measured), (_, error) in zip(transistor[1:cycles + 1],
+                                                                   unshifted[1:cycles + 1])]
+    if max(abs(slope * shift) for slope in slopes) < LEAST_SHIFT_PS * 1e-12:
+        raise MeasureError("the model's phase errors do not follow its start frequency")
+    return sum(slope * miss for slope, miss in zip(slopes, misses)) / sum(slope * slope for slope in slopes)
 
 
 # netlists
@@ -232,13 +251,23 @@ class Bench:
         return (f".ic v(xpll.xpfd.yu)={self.vdd} v(xpll.xpfd.yd)={self.vdd} "
                 f"v(xpll.xpfd.xu)=0 v(xpll.xpfd.xd)=0")
 
-    def top_text(self, idle, probe=False):
+    def top_text(self, idle, probe=False, counting=False):
         top = TOP.read_text()
+        if counting:
+            # an idle count needs only the oscillator, its supplies and the filter as the pump holds it, so the
+            # detector's outputs rest on sources and the blocks that only read fb, ref or vctrl are left out
+            top, found = re.subn(rf"^(?:{'|'.join(COUNT_LEAVES)}) .*\n", "", top, flags=re.M)
+            if found != len(COUNT_LEAVES):
+                raise SimulationError(f"{TOP}: {found} of the {len(COUNT_LEAVES)} instances a count leaves out")
+            rest = f"vup up vss 0\nvupb upb vss {self.vdd}\nvdn dn vss 0\nvdnb dnb vss {self.vdd}\n"
+            top, found = re.subn(r"^xpfd vdd vss \S+ \S+ up upb dn dnb pfd\n", rest, top, flags=re.M)
+            if found != 1:
+                raise SimulationError(f"{TOP}: no single detector instance to rest")
         if probe:
             top, found = re.subn(r"^(xcp .*) vcp cp$", r"\1 vcp_pump cp\nvpump vcp_pump vcp 0", top, flags=re.M)
             if found != 1:
                 raise SimulationError(f"{TOP}: no single pump instance to probe")
-        if idle:
+        if idle and not counting:
             # the detector's fb input is held low, so the pump stays idle while fb runs into its other loads
             top, found = re.subn(r"^(xpfd \S+ \S+ \S+ )fb_pfd ", r"\1vss ", top, flags=re.M)
             if found != 1:
@@ -253,7 +282,7 @@ class Bench:
                 raise SimulationError(f"{TOP}: no single oscillator instance to replace")
         return top
 
-    def includes(self, idle=False, probe=False):
+    def includes(self, idle=False, probe=False, counting=False):
         cells = self.workdir / "cells.spice"
         cells.write_text(self.cells)
         lines = [f".include {self.corner.header}", f".include {cells}"]
@@ -266,8 +295,9 @@ class Bench:
             lines.append(f".include {behavioural}")
         if self.fit:
             lines.append(f".include {BEHAVIOURAL_OSC}")
-        top = self.workdir / ("top_idle.spice" if idle else "top_probe.spice" if probe else "top.spice")
-        top.write_text(self.top_text(idle, probe))
+        name = "count" if counting else "idle" if idle else "probe" if probe else None
+        top = self.workdir / (f"top_{name}.spice" if name else "top.spice")
+        top.write_text(self.top_text(idle, probe, counting))
         lines.append(f".include {top}")
         lines.append(NUMERICS)
         return "\n".join(lines)
@@ -299,12 +329,12 @@ class Bench:
                      f"v({OSCILLATOR}.xdiv8.{master})={vreg:.4f}"]
         return ".ic " + " ".join(pins)
 
-    def circuit(self, code, hold, idle, reference, presets, probe=False):
+    def circuit(self, code, hold, idle, reference, presets, probe=False, counting=False):
         """The whole analog core with its loads, the band, pump code and enables from sources."""
         vdd = self.vdd
         bands = "".join(f"vband{i} band{i} 0 {bit * vdd}\n" for i, bit in enumerate(band_bits(code)))
         preset = " ".join(f"v({node})={value:.5f}" for node, value in presets.items())
-        return f"""{self.includes(idle, probe)}
+        return f"""{self.includes(idle, probe, counting)}
 vvdd vdd 0 {vdd}
 {reference}
 rref_src ref_src ref_in {REF_SOURCE_OHM}
@@ -324,7 +354,7 @@ cload_high vctrl_high 0 {CONTROL_LOAD_FF}f
 {".ic " + preset if preset else ""}
 {self.band_guess(code, presets.get("vreg", self.corner.vreg))}
 {self.feedback_start(presets.get("vreg", self.corner.vreg))}
-{self.detector_clear()}
+{"" if counting else self.detector_clear()}
 {self.kick()}
 .option klu"""
 
@@ -340,11 +370,12 @@ def filter_preset(vctrl):
 
 # frequency count on the whole core with the reference held: through the pump's hold path, or with the pump
 # idle and the filter preset; the time step is the loop run's, so both integrate the tank alike
-def count_deck(bench, code, vctrl, start_ns, cycles, state):
+def count_deck(bench, code, vctrl, start_ns, cycles, state, slowest=None):
     hold = vctrl is None
     presets = dict(state) if hold else {**state, **filter_preset(vctrl)}
     # bands run up to 15 % off the target, so the window leaves room for the slowest
-    stop_ns = start_ns + (cycles + 2) / (0.8 * N_DIV * bench.corner.fref) * 1e9
+    slowest = slowest or 0.8 * N_DIV * bench.corner.fref
+    stop_ns = start_ns + (cycles + 2) / slowest * 1e9
     window = (f"meas tran t_first when tank=0 rise=1 from={start_ns}n\n"
               f"meas tran t_last when tank=0 rise={cycles + 1} from={start_ns}n\n"
               f"let f_osc = {cycles}/(t_last-t_first)\n"
@@ -359,7 +390,7 @@ def count_deck(bench, code, vctrl, start_ns, cycles, state):
         window += (f"meas tran node_mean_{index} avg v({node}) from=t_first to=t_last\n"
                    f"echo \"node_mean_{index} = $&node_mean_{index}\"\n")
     return f"""oscillator count
-{bench.circuit(code, hold, not hold, "vref_src ref_src 0 0", presets)}
+{bench.circuit(code, hold, not hold, "vref_src ref_src 0 0", presets, counting=not hold)}
 .control
 set num_threads=1
 tran 2p {stop_ns:.1f}n 0 {MAX_STEP_PS}p
@@ -378,11 +409,12 @@ class Count:
         self.bench = bench
         self.state = {}
 
-    def __call__(self, code, vctrl, tag, start_ns, cycles):
-        """Frequency, mean vctrl and mean VREG of one band, held (vctrl None) or preset with the pump idle."""
+    def __call__(self, code, vctrl, tag, start_ns, cycles, slowest=None):
+        """Frequency, mean vctrl and mean VREG of one band, held (vctrl None) or preset with the pump idle.
+        The count's window ends where the cycles of a band at slowest (Hz) would."""
         bench = self.bench
         deck = f"count_{tag}.sp"
-        found = figures(bench.run(deck, count_deck(bench, code, vctrl, start_ns, cycles, self.state)))
+        found = figures(bench.run(deck, count_deck(bench, code, vctrl, start_ns, cycles, self.state, slowest)))
         for name in ("f_osc", "vctrl_mean", "vreg_mean", "tank_cm"):
             if name not in found:
                 raise SimulationError(f"{bench.workdir / deck}: no {name} measured")
@@ -537,15 +569,16 @@ def choose_band(counter, target, report):
     f_hold, v_hold = held[code][0], held[code][1]
     guess = min(max(v_hold + (target - f_hold) / DESIGN_GAIN, VCTRL_LOW + GAIN_SPAN_V / 2),
                 VCTRL_HIGH - GAIN_SPAN_V / 2)
+    slowest = NEAR_SHARE * target
     points = []
     for side, vctrl in (("low", guess - GAIN_SPAN_V / 2), ("high", guess + GAIN_SPAN_V / 2)):
-        f_osc, v_mean, _ = counter(code, vctrl, f"band{code}_{side}", **GAIN_COUNT)
+        f_osc, v_mean, _ = counter(code, vctrl, f"band{code}_{side}", slowest=slowest, **GAIN_COUNT)
         points.append((v_mean, f_osc))
     gain = gain_between(*points)
     nearer = min(points, key=lambda point: abs(point[1] - target))
     estimate = preset_vctrl(nearer, gain, target)
 
-    f_osc, v_mean, vreg = counter(code, estimate, f"band{code}_settled", **SETTLED_COUNT)
+    f_osc, v_mean, vreg = counter(code, estimate, f"band{code}_settled", slowest=slowest, **SETTLED_COUNT)
     nearer = (v_mean, f_osc)
     vctrl = preset_vctrl(nearer, gain, target)
     report.update(band=code, bands_counted=len(held), vctrl_hold_v=v_hold, band_hold_ghz=f_hold / 1e9,
@@ -567,6 +600,19 @@ def loop_parameters(corner, fitted, code, gain, point, vreg):
     params["band_f_hz"][code] = f_counted + gain * (BAND_VCTRL_V - v_counted)
     params["vreg_v"] = vreg
     return params
+
+
+def start_frequency(corner, params, code, vctrl, errors):
+    """The tank's frequency error at the start of the step run, as its first cycles show it. The pump corrects
+    from the first reference edge, so the fb periods alone overstate it, and the model's own response to a
+    start frequency error takes that correction off."""
+    start = errors[0][0]
+    transistor = [(time - start, error) for time, error in errors]
+    shift = PROBE_PPM * 1e-6 * N_DIV * corner.fref
+    unshifted, shifted = (model_run.step_response(params, Path(corner.workdir) / f"model_start_{index}", code, vctrl,
+                                                  errors[0][1], offset, START_CYCLES + 1)
+                          for index, offset in enumerate((0.0, shift)))
+    return first_cycles_offset(transistor, unshifted, shifted, shift)
 
 
 def model_error(corner, params, code, vctrl, freq0, errors):
@@ -620,7 +666,7 @@ def step_run(bench, code, presets, fb_first, ref_delay, stop_ns, tag, report, pr
 def in_lock_run(bench, code, presets, fb_first, ref_delay, report):
     """Ten reference cycles on transistors from lock: the reference edge on the first fb edge and vctrl at its
     lock value. Fails unless every reference edge has one fb edge and the pump's charge follows the phase
-    error with a positive slope. Returns the oscillator's frequency error over its first fb cycles."""
+    error with a positive slope."""
     fref = bench.corner.fref
     period = 1 / fref
     source_delay = reference_source_delay([fb_first], ref_delay, 0.0)
@@ -642,7 +688,6 @@ def in_lock_run(bench, code, presets, fb_first, ref_delay, report):
     if slope <= 0:
         raise MeasureError(f"in-lock run: the pump's charge falls with the phase error ({slope * 1e6:.1f} uA), "
                            f"so the loop corrects with the wrong sign")
-    return start_frequency_error(fb_edges[:3], fref)
 
 
 def bench(corner, stop_ns=None, behavioural=(), model=True):
@@ -653,7 +698,7 @@ def bench(corner, stop_ns=None, behavioural=(), model=True):
     with ThreadPoolExecutor(max_workers=1) as fitting:
         pump_filter = fitting.submit(blocks.measure_pump_filter, corner) if model else None
         report = loop_runs(corner, stop_ns, behavioural, fitting, pump_filter)
-    report["loop_cpu_s"] = cpu_seconds() - cpu_start
+    report["loop_cpu_s"] = report["cpu_s"] = cpu_seconds() - cpu_start
     return report
 
 
@@ -703,16 +748,13 @@ def loop_runs(corner, stop_ns, behavioural, fitting, pump_filter):
     presets = lifted_presets(loop, code, presets, report)
     fb_first = first_feedback_edge(loop, code, presets, "start")
     if whole:
-        _, _, fb_edges_idle = run_loop(loop, code, presets, None, STARTUP_NS, "idle", idle=True)
-        freq0 = start_frequency_error(fb_edges_idle, fref)
         run_ns, prefix = stop_ns, ""
     else:
-        freq0 = in_lock_run(loop, code, presets, fb_first, ref_delay, report)
+        in_lock_run(loop, code, presets, fb_first, ref_delay, report)
         print(f"in-lock run: {IN_LOCK_CYCLES} reference cycles on transistors from lock; gives the count and the "
               f"sign of the correction (in_lock_*)")
         phase("in_lock")
         run_ns, prefix = fb_first * 1e9 + STEP_NS, "step_"
-    report["start_frequency_error_ppm"] = freq0 / target * 1e6
 
     data, errors = step_run(loop, code, presets, fb_first, ref_delay, run_ns, "run", report, prefix)
     stop = data["time"][-1]
@@ -731,6 +773,8 @@ def loop_runs(corner, stop_ns, behavioural, fitting, pump_filter):
                       reset_delay_ps=fitted["reset_delay_s"] * 1e12, r_kohm=fitted["r_ohm"] / 1e3,
                       c1_pf=fitted["c1_f"] * 1e12, c3_pf=fitted["c3_f"] * 1e12)
         params = loop_parameters(corner, fitted, code, gain, point, vreg)
+        freq0 = start_frequency(corner, params, code, vctrl, errors)
+        report["start_frequency_error_ppm"] = freq0 / target * 1e6
         report["model_error_pct"] = model_error(corner, params, code, vctrl, freq0, errors)
     return report
 

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -73,14 +74,32 @@ def test_preset_refuses_a_falling_gain():
         loop.preset_vctrl((0.85, 2.56e9), -10e6, 2.57e9)
 
 
-def test_start_frequency_error_from_fb_periods():
-    fref = 81.8e6
-    fast = [2e-9 + 7e-9 * (k > 0) + k / (fref * 1.001) for k in range(4)]
-    assert loop.start_frequency_error(fast, fref) == pytest.approx(32 * fref * 0.001, rel=1e-6)
-    slow = [1e-9 + k / (fref * 0.999) for k in range(4)]
-    assert loop.start_frequency_error(slow, fref) == pytest.approx(-32 * fref * 0.001, rel=1e-6)
-    with pytest.raises(MeasureError):
-        loop.start_frequency_error(slow[:2], fref)
+def model_response(offset, cycles=4, step=500e-12, period=12.5e-9):
+    """A linear stand-in for the model: the phase error decays and a start frequency error adds a ramp."""
+    return [(k * period, step * 0.9 ** k - 5e-18 * offset * k) for k in range(cycles)]
+
+
+def test_start_frequency_meets_the_first_cycles():
+    measured = model_response(-1.2e6)
+    found = loop.first_cycles_offset(measured, model_response(0.0), model_response(256e3), 256e3)
+    assert found == pytest.approx(-1.2e6, rel=1e-6)
+    faster = model_response(+3e5)
+    assert loop.first_cycles_offset(faster, model_response(0.0), model_response(256e3), 256e3) == \
+        pytest.approx(3e5, rel=1e-6)
+
+
+def test_start_frequency_reads_only_the_first_cycles():
+    measured = model_response(-1.2e6)
+    measured[3] = (measured[3][0], measured[3][1] + 100e-12)
+    found = loop.first_cycles_offset(measured, model_response(0.0), model_response(256e3), 256e3)
+    assert found == pytest.approx(-1.2e6, rel=1e-6)
+
+
+def test_start_frequency_refuses_a_model_deaf_to_it_or_too_few_cycles():
+    with pytest.raises(MeasureError, match="do not follow"):
+        loop.first_cycles_offset(model_response(1e5), model_response(0.0), model_response(0.0), 256e3)
+    with pytest.raises(MeasureError, match="fewer than"):
+        loop.first_cycles_offset(model_response(1e5, 2), model_response(0.0), model_response(256e3), 256e3)
 
 
 def test_band_bias_nodes_follow_each_bit(tmp_path):
@@ -174,13 +193,31 @@ def test_count_deck_holds_or_presets_the_filter(tmp_path):
     assert "clk_div" not in held
     idle = loop.count_deck(bench, 5, 1.02, 40, 32, {})
     assert "vhold hold 0 0" in idle
-    assert "xpfd vdd vss ref_pfd vss up" in (tmp_path / "top_idle.spice").read_text()
+    counting_top = (tmp_path / "top_count.spice").read_text()
+    assert "xpfd" not in counting_top
+    assert "vup up vss 0\nvupb upb vss 1.8\nvdn dn vss 0\nvdnb dnb vss 1.8\n" in counting_top
+    assert "xpll.xpfd" not in idle and "xpll.xpfd" in held
     assert ".ic v(vctrl)=1.02000 v(xpll.vcp)=1.02000 v(xpll.xlpf.zero)=1.02000" in idle
     assert "v(xpll.xosc.xvco.s2a)=0.0000 v(xpll.xosc.xvco.s2b)=0.0000 v(xpll.xosc.xvco.s3a)=1.5000" in idle
     assert "meas tran node_mean_0 avg v(vreg)" in idle
     assert "meas tran node_mean_4 avg v(xpll.xbandgap.pg)" in idle
     assert "\nxvco " not in idle
     assert f"{loop.MAX_STEP_PS}p" in idle and "rise=33 from=40n" in idle
+
+
+def test_counting_top_keeps_the_oscillator_supplies_and_filter(tmp_path, monkeypatch):
+    bench = loop.Bench(corner(tmp_path))
+    counting = bench.top_text(True, counting=True)
+    for kept in ("xosc ", "xldo ", "xbandgap ", "xbias ", "xcp ", "xlpf ", "xtankbuf ", "xdiv8 "):
+        assert kept in counting
+    for left in loop.COUNT_LEAVES + ["xpfd"]:
+        assert f"\n{left} " not in counting
+    assert len(counting.splitlines()) == len(loop.TOP.read_text().splitlines()) - len(loop.COUNT_LEAVES) + 3
+    short = tmp_path / "short_top.spice"
+    short.write_text(re.sub(r"^xwindow .*\n", "", loop.TOP.read_text(), flags=re.M))
+    monkeypatch.setattr(loop, "TOP", short)
+    with pytest.raises(loop.SimulationError, match="leaves out"):
+        bench.top_text(True, counting=True)
 
 
 def test_kick_is_split_about_the_counted_common_mode(tmp_path):
