@@ -141,11 +141,11 @@ list.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| osc | bias, oscillator with outbuf and tankbuf into the first div2, all sixteen codes from 0.40 to 1.30 V, vctrl held by the filter preset by initial condition and driven through a res_high_po | cover_low_ghz, cover_high_ghz, overlap_min_mhz, each band's frequency, gain and tuning, amplitude, vctrl ripple, frequency 60 and 300 ns after a start |
+| osc | bias, oscillator with outbuf and tankbuf into the first div2, all sixteen codes from 0.40 to 1.30 V, vctrl held by the filter preset by initial condition and driven through a res_high_po. Codes 3 and 12 and the settle run start from the operating point and are counted from 60 ns, every other point from the state of the nearest of them at its control voltage, counted from 12 ns | cover_low_ghz, cover_high_ghz, overlap_min_mhz, each band's frequency, gain and tuning, amplitude, vctrl ripple, frequency 60 and 300 ns after a start |
 | pfdcp | lvlshift, pfd and cp with the real bandgap and bias into the filter preset to vctrl; the fb offset where the net charge per cycle is zero | static_phase_ps, reset_delay_ps, pump_mismatch_pct |
 | spur | band search and gain counts, then pfd, cp and lpf loaded by the oscillating vco at the lock offset; Fourier sum of vctrl over whole cycles | spur_dbc, spur_2fref_dbc |
 | model | block fits (`benches/blocks.py`), the model from reset (`benches/model_run.py`), the loop transfer and the noise budget (`benches/noise.py`, at tt) | pm_min_deg, lock_time_us, jitter_rms_ps and the fitted parameters |
-| loop | counts on the whole core, a settling run with the oscillator and dividers behavioural, ten transistor cycles from lock and 0.5 us of the whole transistor loop, and its comparison with the model | lock_cycles, model_error_pct, power_mw, loop_cpu_s |
+| loop | band counts on the whole core, gain and preset counts on the oscillator, its supplies, pump and filter, a settling run with the oscillator and dividers behavioural, ten transistor cycles from lock and 0.5 us of the whole transistor loop, and its comparison with the model | lock_cycles, model_error_pct, power_mw, loop_cpu_s (also printed as cpu_s) |
 | supply | bandgap, bias, ldo and the oscillator with its loads on transistors from VDD carrying eight 30 mV tones (1, 2, 3, 5, 10 and 20 MHz and both peaks of the loop's high-pass), the idle pump and filter by .ac, the detector paths from the paths bench's runs, through the model's loop transfer at 50 and 200 MHz/V | jitter_pp_ps and its four terms, rejection and oscillator deviation at each tone |
 | regulator | bandgap, bias and ldo at 12 mA with VDD 15 mV low, loop broken at the pass gate, then the oscillator's start | rejection_min_db, pm_min_deg, start_settle_ns, vreg_v, noise |
 | div2 | the drawn tankbuf driven by the tank's least swing at the corner through 132.5 Ohm a side, into the first div2 loaded by the second, the 1.28 GHz clkbuf and div8's retiming flop; bisection from 2 to 6 GHz | fmax_ghz |
@@ -172,10 +172,12 @@ The band and the preset are counted on the whole core at the loop run's time ste
 trapezoidal integration runs the tank slow by about (2 pi f h)^2 / 12. Bandgap, bias and regulator first start
 alone into a resistor that draws the core's VREG current, which gives the first count its starting state, and
 each count then starts the regulator and bandgap from the voltages that the count before it left on their large
-capacitors. The two bands either side of the target are counted through the pump's hold path (32 tank cycles
-from 30 ns), starting from code 8 and the design's band step. Two counts with the pump idle and the filter preset
-0.1 V apart (64 cycles from 60 ns) give the gain, and a last count at the estimate (256 cycles from 150 ns, after
-the regulator has settled) gives the preset. Every deck guesses the band switches' bias from the code
+capacitors. The two bands either side of the target are counted on the whole core through the pump's hold path
+(16 tank cycles from 15 ns), starting from code 8 and the design's band step. Two counts with the pump idle and
+the filter preset 0.1 V apart (64 cycles from 40 ns) give the gain, and a last count at the estimate (128 cycles
+from 100 ns, after the regulator has settled) gives the preset. These three run on the oscillator with its loads,
+its supplies, the pump and the filter alone, the detector held by sources at its resting levels, which reads
+8 ppm from the whole core. Every deck guesses the band switches' bias from the code
 (`doc/failures/loop-ff-operating-point.rst`), presets the regulator's pass gate with VREG, and starts div8 at a
 count of zero with each flop's output, slave and master latch pinned (`doc/failures/loop-divider-pinned-start.rst`).
 An idle start measures how far the oscillator's start lifts vctrl and vcp, and the runs preset them that much
@@ -184,7 +186,7 @@ lower.
 | Run | Circuit | Length | Figures |
 |---|---|---|---|
 | settling run | oscillator and dividers behavioural (`benches/behavioural/pll_osc.spice`), fitted to the counts, every other block on transistors | 1.5 us from the 0.5 ns start | `lock_cycles`, `final_error_ps` |
-| in-lock run | every block on transistors, the reference edge on the first fb edge | ten reference cycles | `in_lock_ref_edges`, `in_lock_fb_edges`, `in_lock_pump_gain_ua`, the start frequency error |
+| in-lock run | every block on transistors, the reference edge on the first fb edge | ten reference cycles | `in_lock_ref_edges`, `in_lock_fb_edges`, `in_lock_pump_gain_ua` |
 | step run | every block on transistors | 0.5 us from the 0.5 ns start | `power_mw`, `model_error_pct`, `step_final_error_ps` |
 
 `lock_cycles` counts the reference cycles at the end of the settling run whose fb edge lies within 50 ps of the
@@ -192,7 +194,8 @@ reference edge. The in-lock run fails the bench unless it has one fb edge for ev
 charge per cycle that rises with the phase error. `power_mw` is the mean power from VDD over the last 400 ns of
 the step run. `model_error_pct` is the largest difference between the step run's phase error per reference cycle
 and the model's, as a share of the 0.5 ns step. The model is started from the step run's first phase error and
-the in-lock run's frequency error, with the band's gain and frequency from the counts and the pump, filter and C3
+the frequency error that the step run's first two cycles show, fitted through two short model runs 100 ppm
+apart (`doc/failures/loop-model-start-frequency.rst`), with the band's gain and frequency from the counts and the pump, filter and C3
 fitted in the same run (`blocks.measure_pump_filter`, `blocks.measure_control_capacitance`). `make loop-long`
 (1.1 us) and `make loop-full` (2.5 us) run the whole transistor loop from the same start at every corner, side by
 side, outside CI.
