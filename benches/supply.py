@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Supply-induced jitter: a 30 mV peak-to-peak sine on VDD from 1 to 20 MHz, through the model's loop response.
 
-Bandgap, bias, ldo and the oscillator with its loads run on transistors under the ripple, the idle pump and
-filter's coupling from VDD to vctrl comes from an AC run on transistors, and the detector paths' supply
-sensitivities from quasi-static runs. The figure is a deterministic peak-to-peak deviation; no noise enters it.
+Bandgap, bias and ldo run on transistors under each ripple tone in turn at full amplitude. The oscillator with
+its loads then runs on transistors under all tones at once, VREG carrying the ripple that the regulator passed
+and the bias VDD's own ripple, once with the tones and once with their negatives. The idle pump and filter's coupling from VDD to vctrl comes from an AC run on
+transistors, and the detector paths' supply sensitivities from quasi-static runs. The figure is a deterministic
+peak-to-peak deviation; no noise enters it.
 """
 import bisect
+import cmath
 import math
 import resource
 import sys
@@ -17,6 +20,7 @@ import measure  # noqa: E402
 import model_run  # noqa: E402
 import noise  # noqa: E402
 import spur  # noqa: E402
+from loop import band_bias_nodes, band_bits  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from noise import BudgetError  # noqa: E402
 from spice import SimulationError, corner_from_arguments, figures, need, print_figures, run_ngspice  # noqa: E402
@@ -33,13 +37,12 @@ SEARCH_VCTRL = 0.85
 DESIGN_GAIN = 100e6
 VCTRL_LOW, VCTRL_HIGH = 0.40, 1.30
 MAX_STEP_PS = 7.8
+REGULATOR_STEP_PS = 500
 LOAD_FF = 150
-PRE_NS = 60
-CURRENT_WINDOW_NS = (45, 60)
-RELEASE_NS = (2, 10)
 HOLD_NS = (30, 31)
 SETTLE_NS = 40
 LEAD_NS = 50
+OSCILLATOR_LEAD_NS = 200
 FIT_HARMONICS = 3
 TAIL_NS = 2
 AC_POINTS_PER_DECADE = 40
@@ -109,25 +112,39 @@ def ripple_expression(dc, amplitude, segments):
     return f"{dc} + {amplitude}*(time < {segments[0][1]:.9e} ? 0 : {expression})"
 
 
-# measurement
-def tone(time, values, frequency, start, stop):
-    """Phasor (cosine + j sine amplitude) and mean of the component at frequency between start and stop.
+def tone_phases(count):
+    """Schroeder's phases, which keep the sum of equal sines near the least crest: 64 mV for the eight tones
+    of 15 mV, against 120 mV in phase."""
+    return [-math.pi * k * k / count for k in range(count)]
 
-    A least-squares fit of a straight line, the sine and its second and third harmonics, each sample weighted
-    by its share of the window, so an uneven time step and the oscillator's slow settling are not read as
-    ripple. The line alone would take up part of the harmonics and move the result with the window's phase."""
+
+def tones_expression(dc, parts):
+    """dc plus a sine for each (frequency, amplitude, phase), all from time zero, for a behavioural source."""
+    terms = "".join(f" + {amplitude:.6e}*sin({2 * math.pi * frequency:.9e}*time+{phase:.9f})"
+                    for frequency, amplitude, phase in parts)
+    return f"{dc:.6f}{terms}"
+
+
+def crest(parts, start, stop):
+    """Largest excursion of the sum of (frequency, amplitude, phase) sines between start and stop."""
+    points = 20 * max(1, round((stop - start) * max(f for f, _, _ in parts)))
+    return max(abs(sum(a * math.sin(2 * math.pi * f * (start + i * (stop - start) / points) + p)
+                       for f, a, p in parts)) for i in range(points + 1))
+
+
+# measurement
+def _fit_rows(time, values, frequencies, start, stop, harmonics):
     if len(time) != len(values):
         raise MeasureError("time and values differ in length")
-    if not (frequency > 0 and stop > start):
-        raise MeasureError(f"no window for {frequency} Hz from {start} to {stop} s")
+    if not (min(frequencies) > 0 and stop > start):
+        raise MeasureError(f"no window for {min(frequencies)} Hz from {start} to {stop} s")
     if len(time) < 2 or time[0] > start or time[-1] < stop:
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the data")
     first, last = bisect.bisect_left(time, start), bisect.bisect_right(time, stop)
-    cycles = (stop - start) * frequency
+    cycles = (stop - start) * max(frequencies)
     if last - first < 16 * max(1.0, cycles):
         raise MeasureError(f"{last - first} samples are too few for {cycles:.2f} cycles")
     middle, half = 0.5 * (start + stop), 0.5 * (stop - start)
-    omega = 2 * math.pi * frequency
     rows, targets = [], []
     for i in range(first, last):
         before = time[i - 1] if i > first else time[i]
@@ -137,16 +154,38 @@ def tone(time, values, frequency, start, stop):
         if not math.isfinite(values[i]):
             raise MeasureError(f"value {values[i]} at {time[i]:.4g} s is not a number")
         root = math.sqrt(0.5 * (after - before))
-        phase = omega * (time[i] - start)
         row = [root, root * (time[i] - middle) / half]
-        for harmonic in range(1, FIT_HARMONICS + 1):
-            row += [root * math.cos(harmonic * phase), root * math.sin(harmonic * phase)]
+        for frequency in frequencies:
+            phase = 2 * math.pi * frequency * (time[i] - start)
+            for harmonic in range(1, harmonics + 1):
+                row += [root * math.cos(harmonic * phase), root * math.sin(harmonic * phase)]
         rows.append(row)
         targets.append(root * values[i])
     try:
-        offset, _, cosine, sine, *_ = noise.least_squares(rows, targets)
+        return noise.least_squares(rows, targets)
     except BudgetError as error:
         raise MeasureError(str(error)) from None
+
+
+def tones(time, values, frequencies, start, stop):
+    """Phasor (cosine + j sine amplitude, phase at start) of each of several tones present together between
+    start and stop, and the mean, from one least-squares fit with a straight line for the drift.
+
+    Harmonics are left out of the fit, since among these tones they fall on other tones."""
+    if len(set(frequencies)) != len(frequencies) or not frequencies:
+        raise MeasureError("the tones must be distinct")
+    solution = _fit_rows(time, values, list(frequencies), start, stop, 1)
+    return ({f: complex(solution[2 + 2 * i], solution[3 + 2 * i]) for i, f in enumerate(frequencies)},
+            solution[0])
+
+
+def tone(time, values, frequency, start, stop):
+    """Phasor (cosine + j sine amplitude) and mean of the component at frequency between start and stop.
+
+    A least-squares fit of a straight line, the sine and its second and third harmonics, each sample weighted
+    by its share of the window, so an uneven time step and the oscillator's slow settling are not read as
+    ripple. The line alone would take up part of the harmonics and move the result with the window's phase."""
+    offset, _, cosine, sine, *_ = _fit_rows(time, values, [frequency], start, stop, FIT_HARMONICS)
     return complex(cosine, sine), offset
 
 
@@ -227,11 +266,60 @@ def terms(params, tones, paths, pump_gain, f_osc, ripple_v):
 
 
 # decks
-def supplies(corner, vdd_source):
-    return f"""{vdd_source}
+def start_state(corner, code, ic=True):
+    """Band switch nodes by nodeset (a closed switch at ground, an open one at VREG) and the tank buffer's output
+    low, as the loop bench starts the core. At ff and -40 C gmin stepping fails without them, and the count
+    deck's transient operating point did not finish."""
+    bits = band_bits(code)
+    guesses = " ".join(f"v(xvco.{node})={0 if bits[bit] else corner.vreg:.4f}"
+                       for node, bit in band_bias_nodes(Path(corner.cells).read_text()).items())
+    return f".nodeset {guesses}\n{'.ic' if ic else '.nodeset'} v(clk_div)=0"
+
+
+def count_deck(corner, code, vctrl):
+    """The band search's count deck, with the start state and the oscillator's mean current from VREG. The count
+    only places the lock point, so it runs at this bench's step limit, not the band search's 4 ps."""
+    deck = spur.count_deck(corner, code, vctrl)
+    stop = spur.SETTLE_NS + (spur.COUNT_CYCLES + 2) / 2.0e9 * 1e9
+    step = f" 0 {spur.MAX_STEP_PS}p\n"
+    measures = f"""meas tran vreg_current avg i(vvreg) from={spur.SETTLE_NS}n to={stop:.2f}n
+let vreg_load = -vreg_current
+echo "vreg_load_a = $&vreg_load"
+.endc"""
+    if (deck.count("\n.control") != 1 or deck.count(".endc") != 1 or "\nvvreg vreg 0 " not in deck
+            or deck.count(step) != 1):
+        raise SimulationError("the count deck is not laid out as expected")
+    deck = deck.replace(step, f" 0 {MAX_STEP_PS}p\n")
+    deck = deck.replace("\n.control", f"\n{start_state(corner, code)}\n\n.control")
+    return deck.replace(".endc", measures)
+
+
+def regulator_deck(corner, segments, load, table):
+    """Bandgap, bias and ldo under each tone in turn, VREG loaded by the running oscillator's mean current.
+    The oscillator's bias mirror is on VDD here, so that its current is not drawn from VREG twice."""
+    expression = ripple_expression(corner.vdd, RIPPLE_PP_V / 2, segments)
+    stop = segments[-1][3] + TAIL_NS * 1e-9
+    return f"""regulator under VDD ripple, load {load * 1e3:.3f} mA
+{corner.includes(top=False)}
+bvdd vdd_source 0 v={expression}
+vvdd vdd vdd_source 0
 ven en 0 {corner.vdd}
 xbandgap vdd 0 en vbg bandgap
-xbias vdd 0 en ib_vco ib_ldo ib_cp bias"""
+xbias vdd 0 en ib_vco ib_ldo ib_cp bias
+xldo vdd 0 en vbg ib_ldo vreg ldo
+xdcp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 m=1
+xdvco ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 m=1
+iload vreg 0 {load:.6e}
+
+.control
+set num_threads=1
+tran 10p {stop:.6e} 0 {REGULATOR_STEP_PS}p
+set wr_singlescale
+set wr_vecnames
+wrdata {table} v(vreg) v(vdd)
+.endc
+.end
+"""
 
 
 def held_oscillator(corner, code):
@@ -247,12 +335,16 @@ def held_oscillator(corner, code):
     return free.replace(line, held)
 
 
-def oscillator_circuit(corner, code, vctrl, vdd_source, start_load):
-    release = f"{RELEASE_NS[0]}n {start_load:.6e} {RELEASE_NS[1]}n 0"
-    return f"""{corner.includes(top=False)}
-{supplies(corner, vdd_source)}
-vvdd vdd vdd_source 0
-xldo vdd 0 en vbg ib_ldo vreg ldo
+def oscillator_deck(corner, code, vctrl, vreg, vdd_parts, vreg_parts, stop, table):
+    """The oscillator with its loads under every tone at once: VREG from a source that carries the regulator's
+    output ripple, and the bias on VDD with the ripple itself."""
+    return f"""oscillator under supply ripple, band {code}, vctrl held through the filter at {vctrl:.4f} V
+{corner.includes(top=False)}
+bvreg vreg 0 v={tones_expression(vreg, vreg_parts)}
+bvdd vdd 0 v={tones_expression(corner.vdd, vdd_parts)}
+ven en 0 {corner.vdd}
+xbias vdd 0 en ib_vco ib_ldo ib_cp bias
+xdldo ib_ldo ib_ldo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 m=1
 xdcp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 m=1
 
 * the filter is held from a quiet source through a kit resistor far above its own impedance
@@ -264,40 +356,10 @@ xlpf 0 vcp vctrl lpf
 * load no tank node, and they doubled the run time
 {held_oscillator(corner, code)}
 
-* the dividers and buffers are still at the operating point and draw some 4 mA more once the oscillator runs;
-* this load stands in for them until the oscillator starts, so the regulator does not spend a microsecond
-* recovering from the start
-iload vreg 0 pwl(0 {start_load:.6e} {release})
+{start_state(corner, code)}
 
-* a 0.1 V kick, because 0.3 V stalled the start deck at tt in its first femtoseconds (time step too small)
-.ic v(vcp)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(tankp)=0.8 v(tankn)=0.7"""
-
-
-def start_deck(corner, code, vctrl):
-    """The oscillator's start on a quiet VDD, for the extra VREG load that the running oscillator draws."""
-    return f"""oscillator start, band {code}
-{oscillator_circuit(corner, code, vctrl, f"vquiet vdd_source 0 {corner.vdd}", 0.0)}
-
-.control
-set num_threads=1
-tran 2p {PRE_NS}n 0 {MAX_STEP_PS}p
-meas tran idle_current find i(vvdd) at=0
-meas tran running_current avg i(vvdd) from={CURRENT_WINDOW_NS[0]}n to={CURRENT_WINDOW_NS[1]}n
-let start_load = idle_current - running_current
-echo "start_load_a = $&start_load"
-.endc
-.end
-"""
-
-
-def ripple_deck(corner, code, vctrl, segments, table, start_load):
-    """The oscillator under the ripple tones. The load that stands in for the still dividers at the operating
-    point is set from a separate start run: the same run after alterparam and reset at times failed its first
-    step in hsa mode."""
-    expression = ripple_expression(corner.vdd, RIPPLE_PP_V / 2, segments)
-    stop = segments[-1][3] + TAIL_NS * 1e-9
-    return f"""oscillator under VDD ripple, band {code}, vctrl held through the filter at {vctrl:.4f} V
-{oscillator_circuit(corner, code, vctrl, "bvdd vdd_source 0 v=" + expression, start_load)}
+* a 0.1 V kick, because 0.3 V stalled the start at tt in its first femtoseconds (time step too small)
+.ic v(vcp)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(tankp)=0.8 v(tankn)=0.7
 
 .control
 set num_threads=1
@@ -321,7 +383,10 @@ def pump_deck(corner, code, vctrl, frequencies):
     measures = "\n".join(lines)
     return f"""idle pump and filter coupling from VDD to vctrl, band {code}
 {corner.includes(top=False)}
-{supplies(corner, f"vvdd vdd 0 dc {corner.vdd} ac 1")}
+vvdd vdd 0 dc {corner.vdd} ac 1
+ven en 0 {corner.vdd}
+xbandgap vdd 0 en vbg bandgap
+xbias vdd 0 en ib_vco ib_ldo ib_cp bias
 vvreg vreg 0 {corner.vreg}
 xdldo ib_ldo ib_ldo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 m=1
 
@@ -330,6 +395,7 @@ vlow low 0 0
 xcp vdd 0 low vdd low vdd vbg ib_cp vdd low low vcp cp
 xlpf 0 vcp vctrl lpf
 {spur.oscillator(corner, code, hold=False)}
+{start_state(corner, code, ic=False)}
 
 * sets the idle filter's level without loading it
 rhold vcp hold_source {HOLD_OHM}
@@ -443,19 +509,29 @@ def measure_paths(corner):
     return path_sensitivities(figures(run_ngspice(deck)), PATH_STEP_V, 32 * corner.fref)
 
 
+def count(corner, code, vctrl):
+    """The oscillator's frequency and its mean current from VREG, by one count on a quiet VREG."""
+    deck = corner.workdir / f"count_band{code}.sp"
+    deck.write_text(count_deck(corner, code, vctrl))
+    frequency, load = need(figures(run_ngspice(deck)), ["f_osc", "vreg_load_a"], deck)
+    if not 0 < load < 50e-3:
+        raise MeasureError(f"{deck}: the oscillator draws {load * 1e3:.2f} mA from VREG")
+    return frequency, load
+
+
 def lock_point(corner, params, target):
     """The band nearest the target by one count and the design's band step, and vctrl along the design gain.
 
     A whole band search costs four or five counts; this bench needs a point near lock, not the sequencer's
     choice."""
-    counted = spur.count_frequency(corner, COUNT_BAND, SEARCH_VCTRL, f"band{COUNT_BAND}")
+    counted, load = count(corner, COUNT_BAND, SEARCH_VCTRL)
     bands = params["band_f_hz"]
     step = bands[1] / bands[0]
     code = COUNT_BAND + round(math.log(target / counted) / math.log(step))
     code = min(max(code, 0), len(bands) - 1)
     estimate = counted * step ** (code - COUNT_BAND)
     vctrl = SEARCH_VCTRL + (target - estimate) / DESIGN_GAIN
-    return code, counted, min(max(vctrl, VCTRL_LOW), VCTRL_HIGH)
+    return code, counted, min(max(vctrl, VCTRL_LOW), VCTRL_HIGH), load
 
 
 def pump_coupling(corner, code, vctrl, frequencies):
@@ -477,25 +553,76 @@ def signed_ratio(response, cause):
     return math.copysign(abs(ratio), ratio.real)
 
 
-def read_ripple(path, segments):
-    """Per tone: VDD and VREG ripple amplitudes, the oscillator's frequency deviation and vctrl's ripple."""
+def read_regulator(path, segments):
+    """Per tone in turn: the VDD and VREG phasors and VREG's mean."""
+    data = measure.read_table(path, ["time", "v(vreg)", "v(vdd)"])
+    result = {}
+    for frequency, _, start, stop in segments:
+        vdd, _ = tone(data["time"], data["v(vdd)"], frequency, start, stop)
+        vreg, vreg_mean = tone(data["time"], data["v(vreg)"], frequency, start, stop)
+        result[frequency] = dict(vdd=vdd, vreg=vreg, vreg_mean=vreg_mean)
+    return result
+
+
+def read_oscillator(path, frequencies, start, stop):
+    """Per tone, all present together: the VDD, VREG and vctrl phasors and the oscillator's frequency
+    deviation, and the oscillator's mean frequency."""
     data = measure.read_table(path, ["time", "tank", "v(vreg)", "v(vdd)", "v(vctrl)"])
     time = data["time"]
     try:
         crossings = noise.rising_crossings(time, data["tank"])
     except BudgetError as error:
         raise MeasureError(f"{path}: {error}") from None
-    middles, frequencies = period_deviation(crossings)
+    middles, periods = period_deviation(crossings)
+    vdd, _ = tones(time, data["v(vdd)"], frequencies, start, stop)
+    vreg, _ = tones(time, data["v(vreg)"], frequencies, start, stop)
+    vctrl, _ = tones(time, data["v(vctrl)"], frequencies, start, stop)
+    deviation, f_osc = tones(middles, periods, frequencies, start, stop)
+    return {f: dict(vdd=vdd[f], vreg=vreg[f], vctrl=vctrl[f], deviation=deviation[f]) for f in frequencies}, f_osc
+
+
+def oscillator_stimulus(frequencies, regulator, amplitude):
+    """Each tone's (frequency, amplitude, phase) on the bias VDD and on VREG, VREG's at the regulator's ratio to
+    VDD in amplitude and phase."""
+    vdd_parts, vreg_parts = [], []
+    for frequency, phase in zip(frequencies, tone_phases(len(frequencies))):
+        ratio = regulator[frequency]["vreg"] / regulator[frequency]["vdd"]
+        vdd_parts.append((frequency, amplitude, phase))
+        vreg_parts.append((frequency, amplitude * abs(ratio), phase - cmath.phase(ratio)))
+    return vdd_parts, vreg_parts
+
+
+def negated(parts):
+    return [(frequency, amplitude, phase + math.pi) for frequency, amplitude, phase in parts]
+
+
+def pair_difference(plus, minus):
+    """Half the difference of the runs under the tones and under their negatives: the oscillator's slow drift
+    after its start is the same in both and drops out, with any even-order response. Half the sum of the
+    deviations is kept as the drift's share."""
     result = {}
-    for frequency, _, start, stop in segments:
-        vdd, _ = tone(time, data["v(vdd)"], frequency, start, stop)
-        vreg, vreg_mean = tone(time, data["v(vreg)"], frequency, start, stop)
-        vctrl, _ = tone(time, data["v(vctrl)"], frequency, start, stop)
-        deviation, f_osc = tone(middles, frequencies, frequency, start, stop)
-        result[frequency] = dict(vdd=abs(vdd), vreg=abs(vreg), vreg_mean=vreg_mean, vctrl=abs(vctrl),
-                                 deviation=abs(deviation), f_osc=f_osc, pushing_vreg=signed_ratio(deviation, vreg),
-                                 pushing_vdd=signed_ratio(deviation, vdd))
+    for frequency in plus:
+        result[frequency] = {name: (plus[frequency][name] - minus[frequency][name]) / 2
+                             for name in ("vdd", "vreg", "vctrl", "deviation")}
+        result[frequency]["drift"] = (plus[frequency]["deviation"] + minus[frequency]["deviation"]) / 2
     return result
+
+
+def run_oscillator(corner, name, deck_text, wait=None):
+    """One oscillator run; with wait, only once that job is done, so the bench keeps to two runs at a time."""
+    if wait is not None:
+        wait.result()
+    deck = corner.workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    run_ngspice(deck)
+    return corner.workdir / f"{name}.txt"
+
+
+def check_ripple(name, phasors, amplitudes):
+    for frequency, phasor in phasors.items():
+        if abs(abs(phasor) - amplitudes[frequency]) > 0.02 * amplitudes[frequency]:
+            raise MeasureError(f"{name} ripple at {frequency / 1e6:.3g} MHz reads {abs(phasor) * 1e3:.4f} mV, "
+                               f"not {amplitudes[frequency] * 1e3:.4f} mV")
 
 
 def main(argv=None):
@@ -508,29 +635,39 @@ def main(argv=None):
         frequencies = sorted(set(TONES_HZ) | {f for f in peaks.values() if BAND_LOW_HZ <= f <= BAND_HIGH_HZ})
         segments = schedule(frequencies, SETTLE_NS * 1e-9, LEAD_NS * 1e-9)
         grid = sorted(set(noise.log_grid(BAND_LOW_HZ, BAND_HIGH_HZ, 20)) | set(frequencies))
+        window = (OSCILLATOR_LEAD_NS * 1e-9, OSCILLATOR_LEAD_NS * 1e-9 + 1 / min(frequencies))
 
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             path_job = pool.submit(measure_paths, corner)
-            code, f_counted, vctrl = lock_point(corner, params, f_osc)
+            code, f_counted, vctrl, load = lock_point(corner, params, f_osc)
             pump_job = pool.submit(pump_coupling, corner, code, vctrl, grid)
-            deck = corner.workdir / "start.sp"
-            deck.write_text(start_deck(corner, code, vctrl))
-            (start_load,) = need(figures(run_ngspice(deck)), ["start_load_a"], deck)
-            if not 0 <= start_load < 20e-3:
-                raise MeasureError(f"{deck}: the running oscillator draws {start_load * 1e3:.2f} mA more")
-            table = corner.workdir / "ripple.txt"
-            deck = corner.workdir / "ripple.sp"
-            deck.write_text(ripple_deck(corner, code, vctrl, segments, table.name, start_load))
-            run_ngspice(deck)
-            paths, pump_gain = path_job.result(), pump_job.result()
-        measured = read_ripple(table, segments)
 
-        for frequency, tone_figures in measured.items():
-            if abs(tone_figures["vdd"] - amplitude) > 0.02 * amplitude:
-                raise MeasureError(f"VDD ripple at {frequency / 1e6:.3g} MHz reads {tone_figures['vdd'] * 1e3:.3f} "
-                                   f"mV, not {amplitude * 1e3:.1f} mV")
-        tones = {f: (m["deviation"], m["vreg"]) for f, m in measured.items()}
-        result = terms(params, tones, paths, pump_gain, f_osc, amplitude)
+            table = corner.workdir / "regulator.txt"
+            deck = corner.workdir / "regulator.sp"
+            deck.write_text(regulator_deck(corner, segments, load, table.name))
+            run_ngspice(deck)
+            regulator = read_regulator(table, segments)
+            check_ripple("VDD", {f: m["vdd"] for f, m in regulator.items()}, dict.fromkeys(frequencies, amplitude))
+            vreg_mean = regulator[min(frequencies)]["vreg_mean"]
+
+            vdd_parts, vreg_parts = oscillator_stimulus(frequencies, regulator, amplitude)
+            stop = window[1] + TAIL_NS * 1e-9
+            minus_job = pool.submit(run_oscillator, corner, "oscillator_negated",
+                                    oscillator_deck(corner, code, vctrl, vreg_mean, negated(vdd_parts),
+                                                    negated(vreg_parts), stop, "oscillator_negated.txt"), path_job)
+            plus_table = run_oscillator(corner, "oscillator", oscillator_deck(
+                corner, code, vctrl, vreg_mean, vdd_parts, vreg_parts, stop, "oscillator.txt"))
+            minus_table = minus_job.result()
+            paths, pump_gain = path_job.result(), pump_job.result()
+        plus, f_running = read_oscillator(plus_table, frequencies, *window)
+        minus, _ = read_oscillator(minus_table, frequencies, *window)
+        measured = pair_difference(plus, minus)
+
+        check_ripple("bias VDD", {f: m["vdd"] for f, m in measured.items()}, dict.fromkeys(frequencies, amplitude))
+        check_ripple("VREG", {f: m["vreg"] for f, m in measured.items()},
+                     {f: abs(regulator[f]["vreg"]) for f in frequencies})
+        tone_terms = {f: (abs(m["deviation"]), abs(regulator[f]["vreg"])) for f, m in measured.items()}
+        result = terms(params, tone_terms, paths, pump_gain, f_osc, amplitude)
     except (SimulationError, MeasureError, BudgetError) as error:
         print(f"supply.py: {error}", file=sys.stderr)
         return 1
@@ -542,24 +679,27 @@ def main(argv=None):
         report[f"{name}_worst_mhz"] = frequency / 1e6
         report[f"{name}_worst_kvco_mhz_per_v"] = kvco / 1e6
     report.update({
-        "band": code, f"band{COUNT_BAND}_f_ghz": f_counted / 1e9, "vctrl_v": vctrl, "start_load_ma": start_load * 1e3,
+        "band": code, f"band{COUNT_BAND}_f_ghz": f_counted / 1e9, "vctrl_v": vctrl, "vreg_load_ma": load * 1e3,
+        "running_f_ghz": f_running / 1e9, "vreg_mean_v": vreg_mean,
+        "bias_vdd_crest_mv": 1e3 * crest(vdd_parts, *window),
         "kvco_low_mhz_per_v": KVCO_LOW / 1e6, "kvco_high_mhz_per_v": KVCO_HIGH / 1e6,
         "peaking_low_gain_mhz": peaks[KVCO_LOW] / 1e6, "peaking_high_gain_mhz": peaks[KVCO_HIGH] / 1e6,
     })
     for frequency in frequencies:
-        m = measured[frequency]
+        m, r = measured[frequency], regulator[frequency]
         name = label(frequency)
-        report[f"rejection_{name}_db"] = 20 * math.log10(m["vdd"] / m["vreg"])
-        report[f"vreg_ripple_{name}_mv_pp"] = 2e3 * m["vreg"]
-        report[f"vreg_mean_{name}_v"] = m["vreg_mean"]
-        report[f"deviation_{name}_khz"] = m["deviation"] / 1e3
-        report[f"pushing_vreg_{name}_mhz_per_v"] = m["pushing_vreg"] / 1e6
-        report[f"pushing_vdd_{name}_mhz_per_v"] = m["pushing_vdd"] / 1e6
-        report[f"vctrl_ripple_{name}_uv_pp"] = 2e6 * m["vctrl"]
+        report[f"rejection_{name}_db"] = 20 * math.log10(abs(r["vdd"]) / abs(r["vreg"]))
+        report[f"vreg_ripple_{name}_mv_pp"] = 2e3 * abs(r["vreg"])
+        report[f"vreg_mean_{name}_v"] = r["vreg_mean"]
+        report[f"deviation_{name}_khz"] = abs(m["deviation"]) / 1e3
+        report[f"drift_{name}_khz"] = abs(m["drift"]) / 1e3
+        report[f"pushing_vreg_{name}_mhz_per_v"] = signed_ratio(m["deviation"], m["vreg"]) / 1e6
+        report[f"pushing_vdd_{name}_mhz_per_v"] = signed_ratio(m["deviation"], m["vdd"]) / 1e6
+        report[f"vctrl_ripple_{name}_uv_pp"] = 2e6 * abs(m["vctrl"])
         report[f"vctrl_from_vdd_{name}_db"] = 20 * math.log10(pump_gain[frequency])
     report.update(paths)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    report["ngspice_cpu_s"] = usage.ru_utime + usage.ru_stime
+    report["cpu_s"] = usage.ru_utime + usage.ru_stime
     print_figures(report)
     return 0
 

@@ -107,6 +107,17 @@ Changes
      - model
      - noise budget 418 to 198 s at tt
      - jitter 1.0100 to 1.0097 ps, every term within 0.4 %, the impulse sensitivity's rms within 1 %
+   * - the oscillator under all eight tones at once, once with the tones and once with their negatives, 1.2 us
+       each, half the difference read over the 1 us from 200 ns on; VREG from a source carrying the ripple that
+       the regulator passes in its own run of the tones in turn at full amplitude (bandgap, bias and ldo, loaded
+       by the oscillator's mean VREG current), the bias on the rippled VDD; no start deck, the count at 7.8 ps
+     - supply
+     - 1,199 to 607 s at tt (load 9 before, 3.5 after), 1,096 s in CI to 602 s at ss, 716 s at ff, 1,145 s in CI
+       to 838 s at sc
+     - 2.48 to 2.30 ps at tt, 2.50 to 3.38 ps at ss, where the 1 MHz tone no longer loses part of its reading to
+       the oscillator's settling drift (``doc/failures/supply-drift-at-1mhz.rst``); rejection within 0.7 dB from
+       1 to 10 MHz except at the 2 MHz null, 2 dB lower at 20 MHz at tt, where the run before read the tone
+       during the regulator's recovery from its start
 
 The pfdcp deck's trial transients ran with a 5 ps step limit, because the default tolerances do not resolve the
 switch charge at the pump's edges (``doc/failures/pfdcp-time-step.rst``). With ``reltol=1e-4`` and
@@ -164,6 +175,19 @@ Changes tried and not kept
      - regulator
      - the 800 ns run's table cut at 500 ns reads start_settle_ns 103 ns against 114 ns, because VREG still rises
        0.5 mV from 600 to 800 ns
+   * - one oscillator run under all tones, no negated run
+     - supply
+     - 406 s at tt and 387 s at ss, but the 1 MHz tone still took the drift: 22.3 against the pair's 28.5 kHz at
+       ss, 45.1 against 34.8 kHz at sc
+   * - 15.6 ps step limit in the supply bench's oscillator run
+     - supply
+     - 169 against 306 s, but the mean frequency read 0.3 % lower and every deviation 5 to 20 % smaller at tt
+   * - supply bench's window from 100 ns
+     - supply
+     - vctrl was still settling after the tank's start, and the 1 MHz tone read 41.5 kHz at tt
+   * - the regulator's tone runs loaded by a resistor, or half resistor and half current sink
+     - supply
+     - rejection within 0.45 dB of the current sink at every tone, so the sink was kept
    * - pfdcp charge from the second cycle, measured again after the start-state change
      - pfdcp
      - 0.25 fC off at tt and 0.45 V, 0.34 fC at sc and 1.25 V, because the up path's hold switch is barely on at
@@ -322,3 +346,40 @@ from 505 ps to -7 ps in 30 cycles without overshoot, and the settling run unders
 before it comes back within 50 ps. At sc it undershoots to -148 ps, where the transistor loop reaches -35 ps at
 0.5 us, still falling. The settling run therefore needs 1,500 ns. At tt it then holds 73 cycles, as the 1.1 us
 transistor run of CI did.
+
+Shorter counts on a reduced top
+-------------------------------
+
+The counts were then cut again, each change measured side by side with the deck before it. The band-search
+counts run from 15 ns over 16 cycles and read 0.03 to 0.1 % high, which does not change the ranking of bands
+1.15 % apart (47 to 69 s of wall time a deck against 51 to 88 s). The gain counts start at 40 ns (kvco 115.0 to
+113.9 MHz/V at tt, 144 and 164 s to 103 and 89 s of wall time), and the settled count runs from 100 ns over
+128 cycles, within 5 ppm of the 150 ns count in a 260 ns probe deck at sc (456 to 235 s of wall time). Every
+count window ends at 0.97 of N reference periods in place of 0.8. The gain and settled counts run on the
+oscillator with its loads, its supplies, the pump and the filter, with refrx, both shifters, the clkbufs and the
+window comparator left out and the detector held by sources at its resting levels: 167.2 to 108.4 s of CPU for
+the settled count at tt, 8 ppm lower at the same vctrl, and a preset 0.17 mV away. The first-edge deck runs
+15 ns in place of 30 (the first fb edge comes at 9.5 to 10.1 ns at every corner).
+
+The model now starts at the frequency error that the step run's own first two cycles show, fitted through two
+short model runs 100 ppm apart, in place of the in-lock run's, whose loop already corrects
+(``doc/failures/loop-model-start-frequency.rst``). That adds three Icarus runs of about 0.5 s.
+
+======================== ============================ ============================ ============
+Run of the loop bench    counts, settling, in-lock,   model_error_pct              CPU
+                         step (s)
+======================== ============================ ============================ ============
+tt, before, load 9 to 10 801, 198, 181, 671           8.58                         1,852 s
+tt, after, load 3 to 4   298, 167, 154, 478           3.77                         1,099 s
+sc, after, load 3 to 4   337, 164, 162, 490           5.33                         1,154 s
+ss, after, load 4 to 7   417, 173, 198, 499           3.11                         1,287 s
+======================== ============================ ============================ ============
+
+These are ``python3 benches/loop.py --corner CORNER``, schematic with tankbuf and div2 extracted, each pair on
+the same cell netlists. The identical tt step run took 671 and 729 s at load 9 to 10 and 478 s at load 3.5, so
+the before and after totals also differ by the load. On the same step data as the whole CI run on 9431581 the
+new start frequency gives 4.70, 4.14, 8.69, 4.89 and 3.48 % at tt, ss, ff, sc and fh, and a start error of zero
+(the settled count's frequency) 7.67, 12.67, 6.61, 7.08 and 12.52 %. The bench stays over its 720 s: the step
+run alone takes about 480 s at light load, and the counts, settling and in-lock runs would have to fit in about
+240 s. A warm start of each count from the last one's whole state was not tried, because .ic cannot carry the
+tank inductor's current and presetting every node has failed the operating point at ff before.

@@ -54,6 +54,71 @@ def test_a_harmonic_is_not_read_as_the_tone():
     assert abs(phasor) == pytest.approx(1e-3, rel=2e-3)
 
 
+def test_tones_present_together_are_read_apart():
+    parts = [(1e6, 2e-3, 0.3), (4.65e6, 1e-3, -1.1), (5e6, 0.5e-3, 2.0), (20e6, 3e-3, 0.0)]
+    time, values = uneven_samples(lambda t: 1.5 - 4e5 * t + sum(a * math.sin(2 * math.pi * f * t + p)
+                                                                 for f, a, p in parts), 1.2e-6, step=50e-12)
+    phasors, mean = supply.tones(time, values, [f for f, _, _ in parts], 100e-9, 1.1e-6)
+    for frequency, size, phase in parts:
+        assert abs(phasors[frequency]) == pytest.approx(size, rel=2e-3)
+        # size * sin(w t + phase) reads size * (sin(phase) + j cos(phase)), phase counted from the window's start
+        expected = phase + 2 * math.pi * frequency * 100e-9
+        assert math.cos(math.atan2(phasors[frequency].real, phasors[frequency].imag) - expected) == pytest.approx(
+            1.0, abs=1e-5)
+    assert mean == pytest.approx(1.5 - 4e5 * 600e-9, abs=1e-5)
+
+
+def test_repeated_tones_fail():
+    time, values = uneven_samples(lambda t: 1.0, 1e-6, step=1e-9)
+    with pytest.raises(MeasureError):
+        supply.tones(time, values, [1e6, 1e6], 0.0, 1e-6)
+
+
+def test_stimulus_follows_the_regulator_in_size_and_phase():
+    # VREG at a tenth of VDD and 0.5 rad behind it at 2 MHz, in phase and at a hundredth at 20 MHz
+    def phasor(size, phase):
+        return complex(size * math.sin(phase), size * math.cos(phase))
+    regulator = {2e6: dict(vdd=phasor(0.015, 1.0), vreg=phasor(0.0015, 0.5)),
+                 20e6: dict(vdd=phasor(0.015, -0.2), vreg=phasor(0.00015, -0.2))}
+    vdd_parts, vreg_parts = supply.oscillator_stimulus([2e6, 20e6], regulator, 0.015)
+    assert [a for _, a, _ in vdd_parts] == [0.015, 0.015]
+    assert vreg_parts[0][1] == pytest.approx(0.0015) and vreg_parts[1][1] == pytest.approx(0.00015)
+    assert vreg_parts[0][2] - vdd_parts[0][2] == pytest.approx(-0.5)
+    assert vreg_parts[1][2] - vdd_parts[1][2] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_pair_keeps_the_response_and_drops_the_drift():
+    response, drift = complex(3e3, -4e3), complex(-1e3, 2e3)
+    plus = {1e6: dict(vdd=0.015j, vreg=1e-4 + 0j, vctrl=1e-5j, deviation=response + drift)}
+    minus = {1e6: dict(vdd=-0.015j, vreg=-1e-4 + 0j, vctrl=-1e-5j, deviation=-response + drift)}
+    pair = supply.pair_difference(plus, minus)[1e6]
+    assert pair["deviation"] == pytest.approx(response)
+    assert pair["drift"] == pytest.approx(drift)
+    assert (pair["vdd"], pair["vreg"]) == (pytest.approx(0.015j), pytest.approx(1e-4))
+    # swapped runs give the negative response, whose size is the same
+    assert abs(supply.pair_difference(minus, plus)[1e6]["deviation"]) == pytest.approx(abs(response))
+
+
+def test_negated_tones_are_half_a_period_on():
+    parts = [(1e6, 0.015, 0.3), (20e6, 0.001, -2.0)]
+    for (f, a, p), (g, b, q) in zip(parts, supply.negated(parts)):
+        assert (g, b) == (f, a)
+        assert math.sin(q) == pytest.approx(-math.sin(p)) and math.cos(q) == pytest.approx(-math.cos(p))
+
+
+def test_schroeder_phases_keep_the_crest_low():
+    frequencies = [1e6, 2e6, 3e6, 4.65e6, 5e6, 7.5e6, 10e6, 20e6]
+    parts = [(f, 0.015, p) for f, p in zip(frequencies, supply.tone_phases(len(frequencies)))]
+    assert supply.crest(parts, 0.0, 1.1e-6) < 0.070
+    assert supply.crest([(f, 0.015, math.pi / 2) for f in frequencies], 0.0, 1.1e-6) == pytest.approx(0.120)
+
+
+def test_tones_expression_sums_every_tone():
+    text = supply.tones_expression(1.5, [(1e6, 1e-3, 0.5), (2e6, 2e-3, -1.0)])
+    assert text.startswith("1.500000 + 1.000000e-03*sin(6.283185307e+06*time+0.500000000)")
+    assert "2.000000e-03*sin(1.256637061e+07*time+-1.000000000)" in text
+
+
 def test_period_deviation_of_a_modulated_tank():
     deviation, ripple = 80e3, 5e6
     time, tank = modulated_tank(deviation, ripple, 460e-9, phase=0.3)
@@ -211,22 +276,28 @@ def test_a_missing_path_figure_fails():
 
 # tables
 @pytest.mark.parametrize("name", ["ripple_garbled.txt", "ripple_cut.txt", "ripple_no_tank.txt", "absent.txt"])
-def test_a_bad_ripple_table_fails(name):
+def test_a_bad_oscillator_table_fails(name):
+    with pytest.raises(MeasureError):
+        supply.read_oscillator(CASES / name, [20e6, 40e6], 0.0, 50e-9)
+
+
+@pytest.mark.parametrize("name", ["ripple_garbled.txt", "ripple_cut.txt", "absent.txt"])
+def test_a_bad_regulator_table_fails(name):
     segments = supply.schedule([20e6], 0.0, 0.0)
     with pytest.raises(MeasureError):
-        supply.read_ripple(CASES / name, segments)
+        supply.read_regulator(CASES / name, segments)
 
 
 def test_band_and_vctrl_from_one_count(monkeypatch):
     params = model_run.design_parameters(80e6)
     step = params["band_f_hz"][1] / params["band_f_hz"][0]
     # band 8 counts two steps slow, so band 6 meets the target and vctrl stays at the count's 0.85 V
-    monkeypatch.setattr(supply.spur, "count_frequency", lambda corner, code, vctrl, tag: 2.56e9 * step ** 2)
-    code, counted, vctrl = supply.lock_point(None, params, 2.56e9)
-    assert (code, vctrl) == (6, pytest.approx(0.85, abs=1e-9))
+    monkeypatch.setattr(supply, "count", lambda corner, code, vctrl: (2.56e9 * step ** 2, 5e-3))
+    code, counted, vctrl, load = supply.lock_point(None, params, 2.56e9)
+    assert (code, vctrl, load) == (6, pytest.approx(0.85, abs=1e-9), 5e-3)
     # 0.4 of a step slow: band 8 stays and vctrl rises along the design gain
-    monkeypatch.setattr(supply.spur, "count_frequency", lambda corner, code, vctrl, tag: 2.56e9 * step ** 0.4)
-    code, counted, vctrl = supply.lock_point(None, params, 2.56e9)
+    monkeypatch.setattr(supply, "count", lambda corner, code, vctrl: (2.56e9 * step ** 0.4, 5e-3))
+    code, counted, vctrl, _ = supply.lock_point(None, params, 2.56e9)
     assert code == 8
     assert vctrl == pytest.approx(0.85 + (2.56e9 - 2.56e9 * step ** 0.4) / supply.DESIGN_GAIN, abs=1e-9)
     assert vctrl > 0.85
@@ -234,6 +305,40 @@ def test_band_and_vctrl_from_one_count(monkeypatch):
 
 class QuietCorner:
     vdd = 1.8
+    vreg = 1.5
+    cells = CASES / "vco_bands.spice"
+
+
+def test_start_state_opens_and_closes_the_band_switches():
+    # band 5: bits 0 and 2 closed, at ground; bits 1 and 3 open, at VREG
+    text = supply.start_state(QuietCorner(), 5)
+    nodeset, start = text.splitlines()
+    assert nodeset.startswith(".nodeset ")
+    guesses = dict(item.split("=") for item in nodeset.split()[1:])
+    assert guesses["v(xvco.s0a)"] == guesses["v(xvco.g0)"] == guesses["v(xvco.s2b)"] == "0.0000"
+    assert guesses["v(xvco.s1b)"] == guesses["v(xvco.g1)"] == guesses["v(xvco.s3a)"] == "1.5000"
+    assert start == ".ic v(clk_div)=0"
+    assert supply.start_state(QuietCorner(), 5, ic=False).splitlines()[1] == ".nodeset v(clk_div)=0"
+
+
+def test_a_vco_without_a_switch_for_every_bit_fails(tmp_path):
+    corner = QuietCorner()
+    corner.cells = tmp_path / "cells.spice"
+    corner.cells.write_text("\n".join(line for line in (CASES / "vco_bands.spice").read_text().splitlines()
+                                      if " b3 " not in line) + "\n")
+    with pytest.raises(SimulationError):
+        supply.start_state(corner, 5)
+
+
+def test_count_deck_takes_the_start_state_and_the_vreg_current(monkeypatch):
+    monkeypatch.setattr(supply.spur, "count_deck", lambda corner, code, vctrl: (
+        "count\nvvreg vreg 0 1.5\n.ic v(tankp)=0.9\n\n.control\ntran 2p 73n 0 4p\n.endc\n.end\n"))
+    text = supply.count_deck(QuietCorner(), 8, 0.85)
+    assert text.index(".nodeset") < text.index(".control") < text.index("avg i(vvreg)") < text.index(".endc")
+    assert f"tran 2p 73n 0 {supply.MAX_STEP_PS}p\n" in text
+    monkeypatch.setattr(supply.spur, "count_deck", lambda corner, code, vctrl: "count\n.control\n.endc\n")
+    with pytest.raises(SimulationError):
+        supply.count_deck(QuietCorner(), 8, 0.85)
 
 
 def test_hold_is_released_after_the_start():

@@ -22,6 +22,37 @@ the window). The fit takes out a straight line, but over a single period the ben
 shape with the sine, so part of it is read as ripple. A cubic term in the fit leaves the problem
 ill-conditioned and gives no better figure.
 
-This is not fixed. With the pump's quiet level the row is met at ss with any of the three readings (3.28 ps
+With the pump's quiet level the row is met at ss with any of the three readings (3.28 ps
 at most). Reading the 1 MHz tone against a second run with VDD held flat, which settles the same way, would
 remove the drift from the figure.
+
+With all tones at once
+----------------------
+
+The oscillator now runs under all eight tones together for 1.2 us, VREG from a source that carries the
+regulator's ripple, and every tone is read from one fit over the 1 us from 200 ns on. In a single run the 1 MHz
+reading still took part of the drift. In a window from 100 ns, vctrl was still settling after the tank's start
+(about 25 ns) and the 1 MHz tone read 41.5 kHz (-272 MHz/V) at tt, so the window starts at 200 ns. From there,
+at sc, the 1 MHz tone read 45.1 kHz, and a second run under the negated tones read 26.2 kHz. Half their
+difference is 34.8 kHz (-132 MHz/V from VREG, against -116 to -127 MHz/V at the other tones), and half their
+sum, 12.2 kHz, is the drift's share. Both runs are the testbench's oscillator deck at sc, band 13 and 0.874 V
+(schematic with tankbuf and div2 extracted).
+
+Fix
+---
+
+The testbench runs the oscillator twice, under the tones and under their negatives, and takes half the
+difference. The drift is the same in both runs and drops out, and it is printed per tone as ``drift_*_khz``.
+
+The 1 MHz tone then reads as follows (``python3 benches/supply.py --corner CORNER``, schematic with tankbuf and
+div2 extracted). The single run is the first of the pair on its own, read from the same window.
+
+======  ==============  ==============  ==============  ==============
+corner  single run      pair            drift           pushing term
+======  ==============  ==============  ==============  ==============
+tt      18.60 kHz       19.23 kHz       3.56 kHz        2.16 ps
+ss      22.30 kHz       28.46 kHz       7.46 kHz        3.12 ps
+======  ==============  ==============  ==============  ==============
+
+At ss the single run reads 6.2 kHz below the pair, so a single run can lose part of the tone to the drift as
+well as gain it.

@@ -146,7 +146,7 @@ list.
 | spur | band search and gain counts, then pfd, cp and lpf loaded by the oscillating vco at the lock offset; Fourier sum of vctrl over whole cycles | spur_dbc, spur_2fref_dbc |
 | model | block fits (`benches/blocks.py`), the model from reset (`benches/model_run.py`), the loop transfer and the noise budget (`benches/noise.py`, at tt) | pm_min_deg, lock_time_us, jitter_rms_ps and the fitted parameters |
 | loop | band counts on the whole core, gain and preset counts on the oscillator, its supplies, pump and filter, a settling run with the oscillator and dividers behavioural, ten transistor cycles from lock and 0.5 us of the whole transistor loop, and its comparison with the model | lock_cycles, model_error_pct, power_mw, loop_cpu_s (also printed as cpu_s) |
-| supply | bandgap, bias, ldo and the oscillator with its loads on transistors from VDD carrying eight 30 mV tones (1, 2, 3, 5, 10 and 20 MHz and both peaks of the loop's high-pass), the idle pump and filter by .ac, the detector paths from the paths bench's runs, through the model's loop transfer at 50 and 200 MHz/V | jitter_pp_ps and its four terms, rejection and oscillator deviation at each tone |
+| supply | bandgap, bias and ldo on transistors from VDD carrying each of eight 30 mV tones in turn (1, 2, 3, 5, 10 and 20 MHz and both peaks of the loop's high-pass), loaded by the oscillator's mean VREG current; the oscillator with its loads on transistors under all eight at once and under their negatives, VREG from a source carrying the regulator's output ripple and the bias on the rippled VDD; the idle pump and filter by .ac, the detector paths from the paths bench's runs, through the model's loop transfer at 50 and 200 MHz/V | jitter_pp_ps and its four terms, rejection, oscillator deviation and drift at each tone |
 | regulator | bandgap, bias and ldo at 12 mA with VDD 15 mV low, loop broken at the pass gate, then the oscillator's start | rejection_min_db, pm_min_deg, start_settle_ns, vreg_v, noise |
 | div2 | the drawn tankbuf driven by the tank's least swing at the corner through 132.5 Ohm a side, into the first div2 loaded by the second, the 1.28 GHz clkbuf and div8's retiming flop; bisection from 2 to 6 GHz | fmax_ghz |
 | logic | pll_ctrl around the model with the design values, nineteen cases, nine of them on drift tracking | failures, cases, lock_time_us, fail_time_us, step_phase_error_ps |
