@@ -149,8 +149,12 @@ Second review
      - ``benches/blocks/supplypath.sp`` (tt, .ac from VDD): vbg -59 dB at 1 MHz and -72 dB at 20 MHz, so the
        bandgap path does not hold for this design. vctrl with the pump idle is -46 dB at 1 MHz and -21 dB at
        20 MHz, which is about 0.8 ps peak-to-peak at 20 MHz before the loop. The supply bench
-       (``benches/supply.py``) now runs bandgap, bias, ldo, the oscillator with its loads and the idle pump and
-       filter on transistors from the rippled VDD; the pump's term is 1.37 to 2.13 ps over the corners.
+       (``benches/supply.py``) runs bandgap, bias, ldo, the oscillator with its loads and the idle pump and
+       filter on transistors from the rippled VDD, in two linked runs: bandgap, bias and ldo under each tone,
+       loaded by the oscillator's mean VREG current, then the oscillator under all tones at once with VREG
+       carrying the ripple that the regulator passed and its bias on the rippled VDD. The regulator therefore
+       does not see the oscillator's own current change at the tones. The pump's term was 1.37 to 2.13 ps over
+       the corners and is under 0.3 ps since its quiet level.
    * - 2
      - Supply-induced delay is not common to both detector inputs, because only the feedback path has the
        tank buffer and the dividers on VREG.
