@@ -383,3 +383,30 @@ new start frequency gives 4.70, 4.14, 8.69, 4.89 and 3.48 % at tt, ss, ff, sc an
 run alone takes about 480 s at light load, and the counts, settling and in-lock runs would have to fit in about
 240 s. A warm start of each count from the last one's whole state was not tried, because .ic cannot carry the
 tank inductor's current and presetting every node has failed the operating point at ff before.
+
+Whole CI run
+------------
+
+The whole ``bash .ci/run`` in a fresh clone with an empty HOME on commit eff5695 took 75 minutes on 8 cores. Its
+two sign-off runs took 74 minutes of wall time and 488 minutes of CPU, as ``.ci/run`` prints it: every process
+that the two runs waited for, the faults' reruns, the flow and the div2 configuration included. The spec check
+took 59 minutes and the faults 15. The command benches printed their own ngspice CPU (``cpu_s``) in that run, with
+eight to eleven simulations on the 8 cores:
+
+=========== ========= ========= ========= ========= ========= ===========
+Bench       tt        ss        ff        sc        fh        Five corners
+=========== ========= ========= ========= ========= ========= ===========
+osc         408 s     379 s     462 s     408 s     387 s     34 min
+spur                  854 s                                   14 min
+supply      858 s     827 s     912 s     867 s     858 s     72 min
+model       651 s     319 s     377 s     320 s     341 s     33 min
+loop        1,704 s   1,602 s   1,919 s   1,707 s   1,664 s   143 min
+regulator   323 s     271 s     398 s     322 s     260 s     26 min
+=========== ========= ========= ========= ========= ========= ===========
+
+These six take 323 minutes. The pfdcp, window, div2 and bandgap_start benches, the logic, reset and flow
+benches and the three faults make up most of the other 165 minutes; the deck benches print no CPU of their own.
+The loop bench started 26 minutes into the spec check, after the osc, pfdcp, spur, supply and model benches that
+come before it in row order, and the last loop bench ended 37 minutes after it started. The spur bench, run under
+the same load, took 854 s against 629 s alone, so the CI figures are about 1.35 to 1.6 times the figures of a
+quiet machine given above.

@@ -458,9 +458,12 @@ model that are not rebuilt yet, and their rows name the entries in ``signoff/pen
      - CI took 58 to 76 minutes on 8 cores at three corners, about 200 minutes of bench CPU.
      - serious
      - At most 180 minutes of bench CPU at five corners and under 40 minutes on 8 cores.
-     - ``doc/ci-time.rst`` gives each bench's CPU and the changes tried. The pfdcp deck's trials take 46 s
-       instead of 104 s. The budget is not met yet (``case_ci_time``): the benches other than the loop take about
-       300 minutes at five corners on a loaded machine, and the loop bench about 25 minutes a corner.
+     - ``doc/ci-time.rst`` gives each bench's CPU and the changes tried: pfdcp trials from 104 to about 28 s,
+       the osc bench's warm starts (787 to 345 s at tt), the supply bench's paired runs under all tones (1,100 to
+       1,200 s down to 600 to 840 s), the model bench's sweeps and kicks (749 to 439 s at tt), the loop bench's
+       shorter counts on a reduced top. The whole CI run on eff5695 took 75 minutes on 8 cores, and its two
+       sign-off runs 74 minutes of wall time and 488 minutes of CPU with every fault and the flow, against
+       91 minutes for the run on d2164eb. The budget is not met (``case_ci_time``).
    * - 36
      - A lost reference is seen only when it returns, after the pump has moved the oscillator by 3 to 15 MHz.
      - serious
@@ -488,8 +491,10 @@ model that are not rebuilt yet, and their rows name the entries in ``signoff/pen
      - CI's loop bench in the two-run form: a settling run on the behavioural oscillator and dividers fitted to
        the bench's counts, ten transistor cycles started in lock, and 0.5 us of the whole transistor loop from
        the 0.5 ns start for the model comparison; the 1.1 and 2.5 us runs as make targets.
-     - ``lock_typical`` and ``lock_corners`` from the settling run: 69, 104, 74, 72 and 107 cycles at tt, ss, ff, sc and fh
-       (whole CI run on 9431581); the in-lock run shows ten fb edges for ten reference edges
-       and a positive pump gain at every corner run. ``model_agreement`` against the step run: 8.6 and 7.3 % at
-       tt and fh, 21.0 and 25.5 % at ss and sc (pending). The bench took 2,130 to 2,675 s of CPU a corner in the
-       whole CI run on 9431581 against the plan's 12 minutes (``case_ci_time``, ``doc/ci-time.rst``).
+     - ``lock_typical`` and ``lock_corners`` from the settling run: 73, 105, 78, 70 and 108 cycles at tt, ss, ff,
+       sc and fh (whole CI run on eff5695); the in-lock run shows ten fb edges for ten reference edges and a
+       positive pump gain at every corner. ``model_agreement`` against the step run: 4.32, 3.25, 4.50, 5.07 and
+       3.11 %, with the model started at the frequency error of the step run's first two cycles
+       (``doc/failures/loop-model-start-frequency.rst``). The bench took 1,602 to 1,919 s of CPU a corner in that
+       run and 1,099 s at tt alone on a load of 3 to 4, against the plan's 12 minutes (``case_ci_time``,
+       ``doc/ci-time.rst``).

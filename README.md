@@ -40,75 +40,61 @@ bandgap -> ldo reference and pump current     bias -> vco, ldo and pump currents
 Every figure below is from the schematic with tankbuf and both div2 extracted from their layouts, or from the
 model fitted to such block runs, as the Source column says.
 
-The last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, on commit 19715ae) passed 486 tests
-in 69 minutes on a machine shared with other runs, ended `SIGNOFF PASS` on `signoff/div2.toml` (DRC, LVS,
-`div2_fmax` and the layout fault) and `SIGNOFF OPEN` on `signoff/iglcgen.toml`, open only on rows listed in
-`signoff/pending`, with its three faults caught, and wrote `doc/datasheet.md`. The figures below are that run's
-logs (`build/signoff/iglcgen/spec/BENCH/CORNER/command.log`).
+The last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, on commit eff5695) passed 566 tests,
+ended `SIGNOFF PASS` on `signoff/div2.toml` (DRC, LVS, `div2_fmax` and the layout fault) and `SIGNOFF OPEN` on
+`signoff/iglcgen.toml`, open only on rows listed in `signoff/pending`, with its three faults caught, and wrote
+`doc/datasheet.md`. It took 75 minutes on 8 cores; the two sign-off runs took 74 minutes of wall time and
+488 minutes of CPU, summed over every process that they waited for, as `.ci/run` prints it. The plan allows
+40 minutes and 180 minutes (`case_ci_time`, `doc/ci-time.rst`). The figures below are that run's
+(`build/signoff/iglcgen/spec/values.csv` and each bench's `command.log`), at the five sign-off corners: tt, ss
+and ff, sc (ss, 1.71 V, -40 C, low passives, vreg 1.425 V, 78.2 MHz) and fh (ff, 1.71 V, 125 C, high passives,
+vreg 1.575 V, 81.8 MHz).
 
-Sign-off now runs every row at five corners: tt, ss and ff as before, sc (ss, 1.71 V, -40 C, low passives, vreg
-1.425 V, 78.2 MHz) and fh (ff, 1.71 V, 125 C, high passives, vreg 1.575 V, 81.8 MHz). The table below is still
-the three-corner run on 19715ae, made before outbuf, tankbuf, div2, the bandgap's start-up, the pump's replica
-bias and the oscillator's tail were changed for sc and fh, and before the loop bench took the two-run form. The
-figures of single runs made since, at the five corners, are in Loop bench, `doc/ci-time.rst`, the failure notes
-named in `doc/design_review.rst` (findings 30 and 31) and the pending list. Among them: `bandgap_start` within
--1.15 to -0.11 % at every corner and supply, `div2_fmax` 3.375 GHz at sc and 5.81 GHz at fh
-(`benches/div2.py`), the static phase at 3 sigma -19.8 ps at tt (`signoff sim signoff/iglcgen.toml pfdcp
---corner tt`), and `supply_jitter` 6.26 ps at sc and 1.30 ps at fh (`benches/supply.py`).
+| Row | Limit | tt | ss | ff | sc | fh | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| lock_typical, lock_corners | at least 40 cycles | 73 | 105 | 78 | 70 | 108 | loop (settling run) | schematic, drawn cells extracted, oscillator and dividers behavioural | met |
+| model_agreement | at most 20 % | 4.32 % | 3.25 % | 4.50 % | 5.07 % | 3.11 % | loop (step run) | schematic against model | met |
+| power | at most 36 mW at tt | 21.64 mW | | | | | loop (step run) | schematic, drawn cells extracted | met |
+| range_low | cover_low at most 2.502 GHz | 2.314 | 2.225 | 2.388 | 2.455 | 2.191 | osc | schematic, drawn cells extracted | met |
+| range_high | cover_high at least 2.618 GHz | 2.811 | 2.741 | 2.859 | 2.974 | 2.676 | osc | schematic, drawn cells extracted | met |
+| band_overlap | above 0 MHz | 51.5 | 45.9 | 53.5 | 55.0 | 42.2 | osc | schematic, drawn cells extracted | met |
+| static_phase | within 30 ps, 3 sigma of 20 samples at tt | -19.7 to 9.2 ps | | | | | pfdcp | schematic | met |
+| static_phase_corners | within 30 ps, no mismatch | -8.5 to 2.9 ps | -17.8 to 8.5 ps | -3.0 to -0.3 ps | -3.7 to 7.9 ps | -4.5 to 10.8 ps | pfdcp | schematic | met |
+| reference_spur | at most -45 dBc at ss | | -85.4 dBc | | | | spur | schematic, drawn cells extracted | met |
+| supply_jitter | at most 4 ps (stretch 2) | 2.29 ps | 3.39 ps | 2.75 ps | 4.30 ps | 1.20 ps | supply | schematic, drawn cells extracted, through the model's loop transfer | open at sc, stretch met at fh only |
+| phase_margin | at least 55 degrees | 70.8 | 70.3 | 71.1 | 71.0 | 71.7 | model | model | met |
+| lock_time | at most 50 us | 29.4 us | 28.8 us | 30.1 us | 30.1 us | 28.8 us | model | model | met |
+| integrated_jitter | at most 1.5 ps rms at tt (stretch 1.1) | 1.01 ps | | | | | model (noise budget) | estimate from schematic device noise | met, stretch met |
+| div2_fmax | at least 3.0 GHz | 4.88 GHz | 3.56 GHz | 5.94 GHz | 3.38 GHz | 5.81 GHz | div2 | extracted layout | met |
+| logic_bench, logic_cases | 0 failures, at least 5 cases | 0 of 19 | | | | | logic | model with the design values | met |
+| reset_unknowns | 0 | 0 | | | | | reset | RTL in Icarus | met |
+| flow_violations | 0 | 0 | | | | | flow | the flow's routed layout | met |
+| setup_slack_slow, hold_slack_slow | at least 0 | 2.520, 0.289 ns | | | | | flow | the flow's extracted layout, slow Liberty (100 C, 1.60 V) | met |
+| setup_slack_fast, hold_slack_fast | at least 0 | 5.359, 0.141 ns | | | | | flow | the flow's extracted layout, fast Liberty (-40 C, 1.95 V) | met |
+| regulator_phase_margin (own row) | at least 45 degrees | 49.5 | 49.8 | 50.7 | 51.7 | 49.7 | regulator | schematic | met |
+| regulator_start (own row) | at most 1000 ns | 43.8 ns | 53.8 ns | 23.9 ns | 146.8 ns | 0 ns | regulator | schematic | met |
+| regulator_rejection_tt, regulator_rejection (own rows) | at least 30 dB at tt, 20 dB at every corner | 19.3 dB | 16.5 dB | 21.2 dB | 18.9 dB | 16.7 dB | regulator | schematic | open |
+| window_threshold (own row) | at most 40 mV | 12.6 mV | 11.3 mV | 26.4 mV | 26.2 mV | 15.7 mV | window | schematic | met |
+| window_hysteresis (own row) | at least 10 mV | 18.0 mV | 18.0 mV | 17.4 mV | 20.3 mV | 16.1 mV | window | schematic | met |
+| bandgap_start (own row) | within 2 % at 1.71 and 1.89 V | -0.17, -0.11 % | -0.42, -0.26 % | -1.14, -1.15 % | -1.00, -1.00 % | -0.75, -0.60 % | bandgap_start | schematic | met |
 
-| Row | Limit | tt | ss | ff | Bench | Source | Status |
-|---|---|---|---|---|---|---|---|
-| lock_typical, lock_corners | at least 40 cycles | 73 | 74 | 71 | loop (1.1 us) | schematic, drawn cells extracted | met |
-| model_agreement | at most 20 % | 10.2 % | 12.6 % | 7.7 % | loop | schematic against model | met |
-| power | at most 36 mW at tt | 19.4 mW | | | loop | schematic, drawn cells extracted | met |
-| range_low | cover_low at most 2.502 GHz | 2.329 | 2.235 | 2.408 | osc | schematic, drawn cells extracted | met |
-| range_high | cover_high at least 2.618 GHz | 2.834 | 2.754 | 2.891 | osc | schematic, drawn cells extracted | met |
-| band_overlap | above 0 MHz | 53.3 | 47.3 | 55.6 | osc | schematic, drawn cells extracted | met |
-| static_phase | within 30 ps, 3 sigma of 20 samples at tt | -27.5 to 15.6 ps | | | pfdcp | schematic | met |
-| static_phase_corners | within 30 ps, no mismatch | -8.7 to 2.8 ps | -22.6 to 9.0 ps | -3.0 to -0.2 ps | pfdcp | schematic | met |
-| reference_spur | at most -45 dBc at ss | | -73.4 dBc | | spur | schematic, drawn cells extracted | met |
-| supply_jitter | at most 4 ps (stretch 2) | 1.72 ps | 1.69 ps | 2.77 ps | supply | schematic, drawn cells extracted, through the model's loop transfer | met, stretch missed at ff |
-| phase_margin | at least 55 degrees | 70.2 | 70.0 | 70.7 | model | model | met |
-| lock_time | at most 50 us | 29.4 us | 28.8 us | 30.1 us | model | model | met |
-| integrated_jitter | at most 1.5 ps rms at tt (stretch 1.1) | 0.98 ps | | | model (noise budget) | estimate from schematic device noise | met, stretch met |
-| div2_fmax | at least 3.0 GHz | 4.31 GHz | 3.38 GHz | 5.50 GHz | div2 | extracted layout | met |
-| logic_bench, logic_cases | 0 failures, at least 5 cases | 0 of 19 | | | logic | model with the design values | met |
-| reset_unknowns | 0 | 0 | | | reset | RTL in Icarus | met |
-| flow_violations | 0 | 0 | | | flow | the flow's routed layout | met |
-| setup_slack_slow, hold_slack_slow | at least 0 | 2.520, 0.289 ns | | | flow | the flow's extracted layout, slow Liberty (100 C, 1.60 V) | met |
-| setup_slack_fast, hold_slack_fast | at least 0 | 5.359, 0.141 ns | | | flow | the flow's extracted layout, fast Liberty (-40 C, 1.95 V) | met |
-| regulator_phase_margin (own row) | at least 45 degrees | 49.5 | 49.8 | 50.7 | regulator | schematic | met |
-| regulator_start (own row) | at most 1000 ns | 106 ns | 98 ns | 88 ns | regulator | schematic | met |
-| regulator_rejection_tt, regulator_rejection (own rows) | at least 30 dB at tt, 20 dB at every corner | 19.3 dB | 16.5 dB | 21.2 dB | regulator | schematic | open |
-| window_threshold (own row) | at most 40 mV | 12.6 mV | 11.3 mV | 26.4 mV | window | schematic | met |
-| window_hysteresis (own row) | at least 10 mV | 18.0 mV | 18.0 mV | 17.4 mV | window | schematic | met |
+At fh VREG never leaves 1 % of its final value after the oscillator starts, so `regulator_start` reads 0 ns there.
+The regulator bench run outside signoff read 74.5 ns at tt on the same cells, against 43.8 ns here; the
+difference was not traced.
 
 The static phase figures span the three control voltages (0.45, 0.85 and 1.25 V). The 3 sigma row is taken about
-the mean of 20 fixed-seed mismatch samples at each voltage, and its worst is -27.5 ps at 0.45 V (mean -9.0 ps,
-sigma 6.2 ps), against -25.7 ps in the run before the pump's quiet level was added. The model rows come from the real-number model fitted in the same run to block measurements on
+the mean of 20 fixed-seed mismatch samples at each voltage, and its worst is -19.7 ps at 0.45 V. The model rows come from the real-number model fitted in the same run to block measurements on
 the schematic (`model/README.md`). The integrated jitter is an estimate from .noise of the blocks at the
 oscillator's bias points and the oscillator's impulse sensitivity from 20 charge kicks in one transient, never
 from a noiseless transient. It is taken at the lowest loop gain over the codes, and its shares at tt are bias
-0.84, pump and detector 0.36, regulator 0.32, oscillator 0.17, filter 0.09 and dividers 0.01 ps. The oscillator's tail gate is
+0.79, regulator 0.48, pump and detector 0.35, oscillator 0.17, filter 0.09 and dividers 0.01 ps. The oscillator's tail gate is
 filtered at 28 kHz while the loop is closed and the filter is bypassed while hold is asserted
 (`doc/failures/noise-bias-into-tail.rst`). The estimate leaves out the low-frequency noise of the oscillator's
 own tail mirror, put at 0.18 ps by a separate .noise run.
 
-| Block figure | tt | ss | ff | Run |
-|---|---|---|---|---|
-| Oscillator gain over the codes at 0.85 V | 84 to 126 MHz/V | 78 to 120 MHz/V | 85 to 126 MHz/V | osc |
-| Least tuning either side of 0.85 V (plan: 1.5 %) | 1.50 % | 1.36 % | 1.32 % | osc |
-| Oscillator differential amplitude, least over codes | 1.00 V | 0.90 V | 1.07 V | osc |
-| Frequency error of a count 60 ns after a start | 0.0004 % | 0.007 % | -0.005 % | osc |
-| vctrl ripple at twice the oscillator frequency | 160 mV | 134 mV | 178 mV | osc |
-| Pump current, Icp x R | 391 uA, 2.93 V | 321 uA, 2.87 V | 470 uA, 2.95 V | model |
-| Control-node capacitance C3 | 1.45 pF | 1.43 pF | 1.45 pF | model |
-| Filter C1 as fitted | 200 pF | 224 pF | 177 pF | model |
-| Hold path voltage (plan: 0.85 V) | 0.84 V | 0.80 V | 0.89 V | model |
-| Detector reset delay | 138 to 145 ps | 182 to 190 ps | 107 to 114 ps | pfdcp |
-| Pump mismatch over the window | within 1.0 % | within 2.4 % | within 0.6 % | pfdcp |
-| Oscillator phase noise at 1 MHz (estimate) | -109.9 dBc/Hz | | | model (noise budget) |
-| pll_ctrl on sky130_fd_sc_hd | 825 cells, 8,479 um2, 188 flip-flops | | | `make synth` |
+The block figures of the same run (oscillator gain, tuning and amplitude, pump current, fitted filter and C3, hold
+path, pushing, reset delay, pump mismatch and each supply term) are in `doc/datasheet.md`, Block figures, at the
+five corners. pll_ctrl maps to 825 cells of sky130_fd_sc_hd in 8,479 um2, 188 of them flip-flops (`make synth`).
 
 ![tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -200,20 +186,18 @@ fitted in the same run (`blocks.measure_pump_filter`, `blocks.measure_control_ca
 (1.1 us) and `make loop-full` (2.5 us) run the whole transistor loop from the same start at every corner, side by
 side, outside CI.
 
-| Corner | Band | lock_cycles (settling run) | In-lock run: edges, pump gain | Start frequency error | model_error_pct (step run) | power_mw | CPU |
+| Corner | Band | lock_cycles (settling run) | In-lock run: edges, pump gain | Start frequency error (step run) | model_error_pct (step run) | power_mw | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 6 | 69 | 10 and 10, 429 uA | 67 ppm | 8.62 | 21.58 | 2,298 s |
-| ss | 2 | 104 | 10 and 10, 398 uA | 675 ppm | 20.98 | 20.17 | 2,130 s |
-| ff | 11 | 74 | 10 and 10, 334 uA | -463 ppm | 9.86 | 23.23 | 2,675 s |
-| sc | 14 | 72 | 10 and 10, 463 uA | 1,210 ppm | 25.51 | 19.58 | 2,364 s |
-| fh | 0 | 107 | 10 and 10, 243 uA | -360 ppm | 7.31 | 21.80 | 2,272 s |
+| tt | 6 | 73 | 10 and 10, 350 uA | -471 ppm | 4.32 | 21.64 | 1,704 s |
+| ss | 2 | 105 | 10 and 10, 409 uA | -814 ppm | 3.25 | 20.23 | 1,602 s |
+| ff | 12 | 78 | 10 and 10, 361 uA | 32 ppm | 4.50 | 23.27 | 1,919 s |
+| sc | 14 | 70 | 10 and 10, 463 uA | -164 ppm | 5.07 | 19.64 | 1,707 s |
+| fh | 0 | 108 | 10 and 10, 245 uA | -665 ppm | 3.11 | 21.86 | 1,664 s |
 
-These are the loop benches of the whole CI run in a fresh clone on commit 9431581 (schematic with tankbuf and div2
-extracted). An earlier `signoff sim signoff/iglcgen.toml loop` at the five corners gave the same figures at tt, ss,
-sc and fh. The ff bench ended 47 minutes after it started, so its allowance is now 60 minutes. The model
-misses the step run by more than 20 % at ss and sc (`signoff/pending`): the in-lock run, whose first fb periods
-give the model its start frequency, begins 675 and 1,210 ppm off with the pump already correcting, while the
-counts place the preset within 0.02 %. The 1.1 us transistor run of the CI run on 19715ae met 12.6 % at ss.
+These are the loop benches of the whole CI run in a fresh clone on commit eff5695 (schematic with tankbuf and div2
+extracted), with eight to eleven simulations on the 8 cores. The counts took 408 to 552 s of each, the settling
+run 195 to 242 s, the in-lock run 238 to 314 s and the step run 750 to 810 s; run alone at a load of 3 to 4 the
+same bench takes 1,099 s at tt and 1,154 s at sc (`doc/ci-time.rst`), against the plan's 720 s.
 
 At ss the phase error of the whole transistor loop does not settle to the pfdcp bench's static phase. The 2.5 us
 run ended 41.6 ps off and still rising. With the oscillator and dividers behavioural the pump, hold path and
@@ -283,30 +267,33 @@ The regulator feeds VREG into the output cascode's source through its compensati
 cascode gates (`doc/failures/ldo-gate-dominant-margin.rst`, `ldo-cascode-bias-ripple.rst`). The regulator bench
 runs at 12 mA with VDD 15 mV below the corner's.
 
-| Regulator bench | tt | ss | ff | Row |
-|---|---|---|---|---|
-| rejection at 1, 2, 5, 10, 20 MHz | 40.5, 51.4, 32.5, 25.8, 19.3 dB | 35.7, 33.1, 26.9, 21.4, 16.5 dB | 39.7, 47.4, 34.4, 27.7, 21.2 dB | least 30 dB at tt, 20 dB at every corner: open |
-| least loop margin, 0 to 12 mA | 49.5 deg | 49.6 deg | 50.8 deg | at least 45: met |
-| VREG within 1 % after the oscillator starts | 114 ns | 129 ns | 86 ns | at most 1000 ns: met |
-| output noise at 100 kHz | 479 nV/rtHz | 565 nV/rtHz | 440 nV/rtHz | plan 500 |
+| Regulator bench | tt | ss | ff | sc | fh | Row |
+|---|---|---|---|---|---|---|
+| rejection at 1, 2, 5, 10, 20 MHz, dB | 40.5, 51.4, 32.5, 25.8, 19.3 | 35.5, 32.9, 26.8, 21.4, 16.5 | 39.9, 47.9, 34.4, 27.8, 21.2 | 33.7, 33.2, 28.9, 24.5, 18.9 | 34.1, 32.9, 27.3, 21.8, 16.7 | least 30 dB at tt, 20 dB at every corner: open |
+| least loop margin, 0 to 12 mA | 49.5 deg | 49.8 deg | 50.7 deg | 51.7 deg | 49.7 deg | at least 45: met |
+| VREG within 1 % after the oscillator starts | 43.8 ns | 53.8 ns | 23.9 ns | 146.8 ns | 0 ns | at most 1000 ns: met |
+| output noise at 100 kHz, nV/rtHz | 479 | 565 | 440 | 443 | 542 | plan 500 |
 
-| Supply bench, ps peak-to-peak | tt | ss | ff |
-|---|---|---|---|
-| pushing through the loop's high-pass | 1.56 | 1.48 | 2.66 |
-| VREG path difference | 0.002 | 0.032 | 0.007 |
-| VDD path difference | 0.028 | 0.045 | 0.016 |
-| pump's coupling from VDD | 0.13 | 0.14 | 0.09 |
-| supply_jitter (at most 4, stretch 2) | 1.72 | 1.69 | 2.77 |
+These are the regulator benches of the whole CI run on eff5695 (schematic).
 
-These are `signoff sim signoff/iglcgen.toml supply --corner CORNER` on the present circuit (schematic with
-tankbuf and div2 extracted), the same figures as the CI run's. The pump's coupling from VDD was
-2.13 ps at ss until its switch wells, the gate of its cross switch and its hold inverter moved to a quiet level
-inside the pump, 500 kOhm from VDD with 10.9 pF (`doc/failures/supply-pump-coupling.rst`). The pushing term moves
-between runs of the same circuit (3.07, 2.07, 2.45 and 1.48 ps at ss), because its single 1 MHz period also takes
-the oscillator's own settling drift as ripple (`doc/failures/supply-drift-at-1mhz.rst`). The oscillator still
-pushes -40, -76 and -37 MHz/V of VREG at tt, ss and ff, against the plan's 5 MHz/V: for 4.5 mA its tail node
-sits near 1.13 V, which leaves the tail source 0.29 V at ss, and no tail within that headroom holds its current
-within 0.1 mA/V (`doc/failures/vco-pushing.rst`).
+| Supply bench, ps peak-to-peak | tt | ss | ff | sc | fh |
+|---|---|---|---|---|---|
+| pushing through the loop's high-pass | 2.16 | 3.13 | 2.67 | 3.98 | 1.03 |
+| VREG path difference | 0.026 | 0.023 | 0.001 | 0.013 | 0.032 |
+| VDD path difference | 0.013 | 0.051 | 0.008 | 0.019 | 0.034 |
+| pump's coupling from VDD | 0.10 | 0.19 | 0.07 | 0.28 | 0.11 |
+| supply_jitter (at most 4, stretch 2) | 2.29 | 3.39 | 2.75 | 4.30 | 1.20 |
+
+These are the supply benches of the whole CI run on eff5695 (schematic with tankbuf and div2 extracted). The
+regulator runs each tone in turn, loaded by the oscillator's mean VREG current, and the oscillator then runs
+under all eight tones at once and again under their negatives, with VREG carrying the ripple that the regulator
+passed. Half the difference of the two oscillator runs is the tone's share, and half their sum the oscillator's
+own settling drift, which a single run had read as part of the 1 MHz tone (`doc/failures/supply-drift-at-1mhz.rst`).
+The pump's coupling from VDD was 2.13 ps at ss until its switch wells, the gate of its cross switch and its hold
+inverter moved to a quiet level inside the pump, 500 kOhm from VDD with 10.9 pF
+(`doc/failures/supply-pump-coupling.rst`). Pushing sets the figure at every corner and misses at sc: the
+oscillator pushes -52, -58, -65, -132 and -25 MHz/V of VREG at tt, ss, ff, sc and fh (model bench fits), against
+the plan's 5 MHz/V, because the tail source has little headroom (`case_vco_pushing`, `doc/failures/vco-pushing.rst`).
 
 ## Control logic
 

@@ -187,9 +187,13 @@ see a loop that is locked outside the window.
 | tt | tt | 1.8 V | 27 C | typical | 1.5 V | 80 MHz |
 | ss | ss | 1.71 V | 125 C | high | 1.425 V | 81.8 MHz |
 | ff | ff | 1.89 V | -40 C | low | 1.575 V | 78.2 MHz |
+| sc | ss | 1.71 V | -40 C | low | 1.425 V | 78.2 MHz |
+| fh | ff | 1.71 V | 125 C | high | 1.575 V | 81.8 MHz |
 
 The slow corner runs at the top of the reference range and the fast corner at the bottom, because there the
-oscillator has the least range to spare.
+oscillator has the least range to spare. sc and fh take slow transistors to -40 C and fast transistors to 125 C,
+both at the low supply. Their passives and reference frequency are those of the opposite speed's corner, and
+their VREG follows the transistors.
 
 ## Results
 
@@ -219,84 +223,88 @@ Open rows gives the reason for every row that is not met, as the pending list or
 
 ### Specification
 
-| Row | Limit | tt | ss | ff | Source | Run | Status |
-|---|---|---|---|---|---|---|---|
-| Output range, lowest frequency covered by overlapping bands (transistors) (`range_low`) | at most 2.502 GHz | 2.329 | 2.235 | 2.408 | schematic, tankbuf and div2 extracted | osc (iglcgen) | met |
-| Output range, highest frequency covered by overlapping bands (transistors) (`range_high`) | at least 2.618 GHz | 2.834 | 2.754 | 2.891 | schematic, tankbuf and div2 extracted | osc (iglcgen) | met |
-| Least overlap between adjacent bank codes (transistors) (`band_overlap`) | at least 0 MHz | 53.33 | 47.26 | 55.62 | schematic, tankbuf and div2 extracted | osc (iglcgen) | met |
-| Static phase error before any trim, under mismatch (transistors) (`static_phase`) | -30 to 30 ps | -27.47 to 15.63 (3 sigma, 20 samples) | not required | not required | schematic | pfdcp (iglcgen) | met |
-| Static phase error before any trim, without mismatch, at every corner (transistors) (`static_phase_corners`) | -30 to 30 ps | -8.677 to 2.802 | -22.57 to 9.005 | -3.009 to -0.2145 | schematic | pfdcp (iglcgen) | met |
-| Reference spur at the slow corner, using the oscillator's gain (transistors) (`reference_spur`) | at most -45 dBc | not required | -73.44 | not required | schematic, tankbuf and div2 extracted | spur (iglcgen) | met |
-| Jitter from 30 mV peak-to-peak supply ripple, 1 to 20 MHz (transistors through the model's loop response) (`supply_jitter`) | at most 4 ps | 1.725 | 1.694 | 2.771 | schematic, tankbuf and div2 extracted through the model's loop response | supply (iglcgen) | met |
-| Supply-induced jitter, stretch goal (`supply_jitter_stretch`) | at most 2 ps | 1.725 | 1.694 | 2.771 | schematic, tankbuf and div2 extracted through the model's loop response | supply (iglcgen) | stretch, missed |
-| Integrated jitter from 10 kHz to 40 MHz (model fed by block noise) (`integrated_jitter`) | at most 1.5 ps | 0.984 | not required | not required | model fitted to the schematic | model (iglcgen) | met |
-| Integrated jitter, stretch goal (`integrated_jitter_stretch`) | at most 1.1 ps | 0.984 | not required | not required | model fitted to the schematic | model (iglcgen) | stretch, met |
-| Phase margin, least over band codes, default pump current (model) (`phase_margin`) | at least 55 deg | 70.19 | 69.98 | 70.72 | model fitted to the schematic | model (iglcgen) | met |
-| Lock time from reset release, band search included (model) (`lock_time`) | at most 50 us | 29.44 | 28.79 | 30.12 | model fitted to the schematic | model (iglcgen) | met |
-| Closed loop on transistors reaches and holds lock at the typical corner (`lock_typical`) | at least 40 cycles | 73 | not required | not required | schematic, tankbuf and div2 extracted | loop (iglcgen) | met |
-| Closed loop on transistors reaches and holds lock at every corner (`lock_corners`) | at least 40 cycles | 73 | 74 | 71 | schematic, tankbuf and div2 extracted | loop (iglcgen) | met |
-| Largest difference between model and transistors in the phase-step response, as a share of the step (`model_agreement`) | at most 20 % | 10.23 | 12.61 | 7.667 | schematic, tankbuf and div2 extracted against the model | loop (iglcgen) | met |
-| Power at the typical corner, regulator included (transistors) (`power`) | at most 36 mW | 19.43 | not required | not required | schematic, tankbuf and div2 extracted | loop (iglcgen) | met |
-| Highest input frequency that the first divider and its input buffer divide correctly (`div2_fmax`) | at least 3 GHz | 4.312 | 3.375 | 5.5 | schematic, tankbuf and div2 extracted | div2 (iglcgen) | met |
-| Failures of the self-checking logic bench around the model (`logic_bench`) | at most 0 | 0 | not required | not required | model with the design values | logic (iglcgen) | met |
-| Cases run by the logic bench, the failed calibration among them (`logic_cases`) | at least 5 | 19 | not required | not required | model with the design values | logic (iglcgen) | met |
-| Outputs unknown after reset in the Icarus reset test (`reset_unknowns`) | at most 0 | 0 | not required | not required | RTL in Icarus | reset (iglcgen) | met |
-| Routing violations after the kit's OpenROAD flow (`flow_violations`) | at most 0 | 0 | not required | not required | gate-level netlist | flow (iglcgen) | met |
-| Setup slack at the slow corner with a 5 % derate (`setup_slack_slow`) | at least 0 ns | 2.52 | not required | not required | gate-level netlist | flow (iglcgen) | met |
-| Hold slack at the slow corner with a 5 % derate (`hold_slack_slow`) | at least 0 ns | 0.289 | not required | not required | gate-level netlist | flow (iglcgen) | met |
-| Setup slack at the fast corner with a 5 % derate (`setup_slack_fast`) | at least 0 ns | 5.359 | not required | not required | gate-level netlist | flow (iglcgen) | met |
-| Hold slack at the fast corner with a 5 % derate (`hold_slack_fast`) | at least 0 ns | 0.141 | not required | not required | gate-level netlist | flow (iglcgen) | met |
-| Highest input frequency that the drawn first divider and its input buffer divide correctly (extracted) (`div2_fmax`) | at least 3 GHz | 4.312 | 3.375 | 5.5 | extracted layout | div2 (div2) | met |
+| Row | Limit | tt | ss | ff | sc | fh | Source | Run | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Output range, lowest frequency covered by overlapping bands (transistors) (`range_low`) | at most 2.502 GHz | 2.314 | 2.225 | 2.388 | 2.455 | 2.191 | schematic, tankbuf and div2 extracted | osc (iglcgen) | met |
+| Output range, highest frequency covered by overlapping bands (transistors) (`range_high`) | at least 2.618 GHz | 2.811 | 2.741 | 2.859 | 2.974 | 2.676 | schematic, tankbuf and div2 extracted | osc (iglcgen) | met |
+| Least overlap between adjacent bank codes (transistors) (`band_overlap`) | at least 0 MHz | 51.54 | 45.93 | 53.52 | 55.04 | 42.17 | schematic, tankbuf and div2 extracted | osc (iglcgen) | met |
+| Static phase error before any trim, under mismatch (transistors) (`static_phase`) | -30 to 30 ps | -19.69 to 9.182 (3 sigma, 20 samples) | not required | not required | not required | not required | schematic | pfdcp (iglcgen) | met |
+| Static phase error before any trim, without mismatch, at every corner (transistors) (`static_phase_corners`) | -30 to 30 ps | -8.503 to 2.905 | -17.82 to 8.461 | -3.019 to -0.3452 | -3.656 to 7.911 | -4.481 to 10.77 | schematic | pfdcp (iglcgen) | met |
+| Reference spur at the slow corner, using the oscillator's gain (transistors) (`reference_spur`) | at most -45 dBc | not required | -85.4 | not required | not required | not required | schematic, tankbuf and div2 extracted | spur (iglcgen) | met |
+| Jitter from 30 mV peak-to-peak supply ripple, 1 to 20 MHz (transistors through the model's loop response) (`supply_jitter`) | at most 4 ps | 2.294 | 3.387 | 2.754 | 4.297 | 1.203 | schematic, tankbuf and div2 extracted through the model's loop response | supply (iglcgen) | missed, pending |
+| Supply-induced jitter, stretch goal (`supply_jitter_stretch`) | at most 2 ps | 2.294 | 3.387 | 2.754 | 4.297 | 1.203 | schematic, tankbuf and div2 extracted through the model's loop response | supply (iglcgen) | stretch, missed |
+| Integrated jitter from 10 kHz to 40 MHz (model fed by block noise) (`integrated_jitter`) | at most 1.5 ps | 1.009 | not required | not required | not required | not required | model fitted to the schematic | model (iglcgen) | met |
+| Integrated jitter, stretch goal (`integrated_jitter_stretch`) | at most 1.1 ps | 1.009 | not required | not required | not required | not required | model fitted to the schematic | model (iglcgen) | stretch, met |
+| Phase margin, least over band codes, default pump current (model) (`phase_margin`) | at least 55 deg | 70.82 | 70.31 | 71.14 | 70.99 | 71.69 | model fitted to the schematic | model (iglcgen) | met |
+| Lock time from reset release, band search included (model) (`lock_time`) | at most 50 us | 29.44 | 28.79 | 30.12 | 30.12 | 28.79 | model fitted to the schematic | model (iglcgen) | met |
+| Closed loop on transistors reaches and holds lock at the typical corner (`lock_typical`) | at least 40 cycles | 73 | not required | not required | not required | not required | schematic, tankbuf and div2 extracted | loop (iglcgen) | met |
+| Closed loop on transistors reaches and holds lock at every corner (`lock_corners`) | at least 40 cycles | 73 | 105 | 78 | 70 | 108 | schematic, tankbuf and div2 extracted | loop (iglcgen) | met |
+| Largest difference between model and transistors in the phase-step response, as a share of the step (`model_agreement`) | at most 20 % | 4.317 | 3.247 | 4.503 | 5.073 | 3.114 | schematic, tankbuf and div2 extracted against the model | loop (iglcgen) | met |
+| Power at the typical corner, regulator included (transistors) (`power`) | at most 36 mW | 21.64 | not required | not required | not required | not required | schematic, tankbuf and div2 extracted | loop (iglcgen) | met |
+| Highest input frequency that the first divider and its input buffer divide correctly (`div2_fmax`) | at least 3 GHz | 4.875 | 3.562 | 5.938 | 3.375 | 5.812 | schematic, tankbuf and div2 extracted | div2 (iglcgen) | met |
+| Failures of the self-checking logic bench around the model (`logic_bench`) | at most 0 | 0 | not required | not required | not required | not required | model with the design values | logic (iglcgen) | met |
+| Cases run by the logic bench, the failed calibration among them (`logic_cases`) | at least 5 | 19 | not required | not required | not required | not required | model with the design values | logic (iglcgen) | met |
+| Outputs unknown after reset in the Icarus reset test (`reset_unknowns`) | at most 0 | 0 | not required | not required | not required | not required | RTL in Icarus | reset (iglcgen) | met |
+| Routing violations after the kit's OpenROAD flow (`flow_violations`) | at most 0 | 0 | not required | not required | not required | not required | gate-level netlist | flow (iglcgen) | met |
+| Setup slack at the slow corner with a 5 % derate (`setup_slack_slow`) | at least 0 ns | 2.52 | not required | not required | not required | not required | gate-level netlist | flow (iglcgen) | met |
+| Hold slack at the slow corner with a 5 % derate (`hold_slack_slow`) | at least 0 ns | 0.289 | not required | not required | not required | not required | gate-level netlist | flow (iglcgen) | met |
+| Setup slack at the fast corner with a 5 % derate (`setup_slack_fast`) | at least 0 ns | 5.359 | not required | not required | not required | not required | gate-level netlist | flow (iglcgen) | met |
+| Hold slack at the fast corner with a 5 % derate (`hold_slack_fast`) | at least 0 ns | 0.141 | not required | not required | not required | not required | gate-level netlist | flow (iglcgen) | met |
+| Highest input frequency that the drawn first divider and its input buffer divide correctly (extracted) (`div2_fmax`) | at least 3 GHz | 4.875 | 3.562 | 5.938 | 3.375 | 5.812 | extracted layout | div2 (div2) | met |
 
 ### Design rows
 
 These rows are the project's own and hold the regulator to its share of the supply budget.
 
-| Row | Limit | tt | ss | ff | Source | Run | Status |
-|---|---|---|---|---|---|---|---|
-| Least rejection of VDD ripple at VREG from 1 to 20 MHz at 12 mA, VDD 15 mV below nominal (transistors) (`regulator_rejection_tt`) | at least 30 dB | 19.3 | not required | not required | schematic, tankbuf and div2 extracted | regulator (iglcgen) | missed, pending |
-| Least rejection of VDD ripple at VREG from 1 to 20 MHz at 12 mA in the ripple trough (transistors) (`regulator_rejection`) | at least 20 dB | 19.3 | 16.47 | 21.2 | schematic, tankbuf and div2 extracted | regulator (iglcgen) | missed, pending |
-| Least phase margin of the regulator's own loop at 0, 2, 6 and 12 mA, broken at the pass gate (transistors) (`regulator_phase_margin`) | at least 45 deg | 49.55 | 49.76 | 50.72 | schematic, tankbuf and div2 extracted | regulator (iglcgen) | met |
-| Time after the oscillator starts until VREG stays within 1 % of its final value (transistors) (`regulator_start`) | at most 1,000 ns | 106 | 97.75 | 87.6 | schematic, tankbuf and div2 extracted | regulator (iglcgen) | met |
-| Largest distance of a window comparator's switching point from 0.50 or 1.20 V, vctrl swept through the filter both ways, VREG from the regulator (transistors) (`window_threshold`) | at most 40 mV | 12.59 | 11.28 | 26.4 | schematic | window (iglcgen) | met |
-| Smaller hysteresis of the two window comparators on the same sweep (transistors) (`window_hysteresis`) | at least 10 mV | 18.01 | 18.03 | 17.41 | schematic | window (iglcgen) | met |
+| Row | Limit | tt | ss | ff | sc | fh | Source | Run | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Least rejection of VDD ripple at VREG from 1 to 20 MHz at 12 mA, VDD 15 mV below nominal (transistors) (`regulator_rejection_tt`) | at least 30 dB | 19.3 | not required | not required | not required | not required | schematic, tankbuf and div2 extracted | regulator (iglcgen) | missed, pending |
+| Least rejection of VDD ripple at VREG from 1 to 20 MHz at 12 mA in the ripple trough (transistors) (`regulator_rejection`) | at least 20 dB | 19.3 | 16.47 | 21.19 | 18.9 | 16.71 | schematic, tankbuf and div2 extracted | regulator (iglcgen) | missed, pending |
+| Least phase margin of the regulator's own loop at 0, 2, 6 and 12 mA, broken at the pass gate (transistors) (`regulator_phase_margin`) | at least 45 deg | 49.55 | 49.76 | 50.72 | 51.72 | 49.74 | schematic, tankbuf and div2 extracted | regulator (iglcgen) | met |
+| Time after the oscillator starts until VREG stays within 1 % of its final value (transistors) (`regulator_start`) | at most 1,000 ns | 43.81 | 53.78 | 23.9 | 146.8 | 0 | schematic, tankbuf and div2 extracted | regulator (iglcgen) | met |
+| Largest distance of a window comparator's switching point from 0.50 or 1.20 V, vctrl swept through the filter both ways, VREG from the regulator (transistors) (`window_threshold`) | at most 40 mV | 12.59 | 11.28 | 26.4 | 26.2 | 15.68 | schematic | window (iglcgen) | met |
+| Smaller hysteresis of the two window comparators on the same sweep (transistors) (`window_hysteresis`) | at least 10 mV | 18.01 | 18.03 | 17.41 | 20.29 | 16.15 | schematic | window (iglcgen) | met |
+| Error of vbg from 0.75 V at 40 us, after VDD and enable ramp together from zero in 10 us, at 1.71 and 1.89 V (transistors) (`bandgap_start`) | -2 to 2 % | -0.1661 to -0.1103 | -0.4214 to -0.2604 | -1.151 to -1.137 | -0.9998 to -0.9972 | -0.7549 to -0.6002 | schematic | bandgap_start (iglcgen) | met |
 
 ### Open rows
 
 | Row | Status | Reason |
 |---|---|---|
+| `supply_jitter` | missed, pending | 4.31 ps at sc against 4 ps (python3 benches/supply.py --corner sc, schematic with tankbuf and div2 extracted): pushing 4.00 ps at 1 MHz, 34.8 kHz from 0.263 mV of VREG ripple and the bias on the rippled VDD, with the oscillator at -132 MHz/V of VREG (case_vco_pushing); the detector paths now add 0.013 ps. tt, ss and ff give 2.30, 3.38 and 2.48 ps in the same form; the 6.09 ps of the CI run on 9431581 carried the paths bench's folded 4405 ps/V (doc/failures/paths-fb-shift-folded.rst) |
 | `regulator_rejection_tt` | missed, pending | the regulator bench (schematic, 12 mA, VDD 15 mV low) reads 40.5, 51.4, 32.5, 25.8 and 19.3 dB at 1, 2, 5, 10 and 20 MHz at tt; C3 and the amplifier's ripple cancellation share the output cascode's source, so half the cancellation reaches VREG above 10 MHz (doc/failures/ldo-rejection-high-frequency.rst) |
-| `regulator_rejection` | missed, pending | least rejection from 1 to 20 MHz at 12 mA in the trough is 19.3 dB at tt, 16.5 dB at ss (20 MHz) and 21.2 dB at ff, against 20 dB (make regulator-characterisation, doc/regulator.rst); same cause as regulator_rejection_tt |
+| `regulator_rejection` | missed, pending | least rejection from 1 to 20 MHz at 12 mA in the trough is 19.3 dB at tt, 16.5 dB at ss (20 MHz), 21.2 dB at ff (make regulator-characterisation, doc/regulator.rst), 18.9 dB at sc and 16.7 dB at fh (regulator bench, schematic, at 20 MHz), against 20 dB; same cause as regulator_rejection_tt |
 
 ## Block figures
 
-| Figure | Unit | tt | ss | ff | Source | Bench |
-|---|---|---|---|---|---|---|
-| Oscillator gain over the codes at 0.85 V | MHz/V | 83.51 to 125.7 | 77.36 to 119.8 | 85.09 to 126 | schematic, tankbuf and div2 extracted | osc |
-| Least tuning either side of 0.85 V | % | 1.498 | 1.364 | 1.314 | schematic, tankbuf and div2 extracted | osc |
-| Oscillator differential amplitude, least over the codes | V | 1.004 | 0.9022 | 1.069 | schematic, tankbuf and div2 extracted | osc |
-| Frequency error of a count 60 ns after a start | % | 0.0003115 | 0.006513 | -0.004751 | schematic, tankbuf and div2 extracted | osc |
-| vctrl ripple at twice the oscillator frequency | mV | 160.6 | 133.8 | 178.6 | schematic, tankbuf and div2 extracted | osc |
-| Pump current | uA | 390.7 | 321.4 | 469.6 | schematic block runs, fitted by the model bench | model |
-| Icp x R | V | 2.93 | 2.873 | 2.955 | schematic block runs, fitted by the model bench | model |
-| Filter C1 as fitted | pF | 200 | 224.4 | 176.9 | schematic block runs, fitted by the model bench | model |
-| Control-node capacitance C3 | pF | 1.443 | 1.432 | 1.45 | schematic block runs, fitted by the model bench | model |
-| Hold path voltage | V | 0.8421 | 0.7996 | 0.8883 | schematic block runs, fitted by the model bench | model |
-| Oscillator pushing by VREG | MHz/V | -36.5 | -38.09 | -47.15 | schematic block runs, fitted by the model bench | model |
-| Detector reset delay over the control window | ps | 137.9 to 145 | 181.6 to 190.3 | 107.1 to 114.3 | schematic | pfdcp |
-| Pump mismatch over the control window | % | within 0.9985 | within 2.428 | within 0.6218 | schematic | pfdcp |
-| Reference spur at twice the reference | dBc | not measured | -81.24 | not measured | schematic, tankbuf and div2 extracted | spur |
-| Detector paths' delay difference against VREG | ps/V | -4.307 | -46.7 | 16.64 | schematic, tankbuf and div2 extracted | supply |
-| Detector paths' delay difference against VDD | ps/V | -0.916 | -1.467 | -0.5245 | schematic, tankbuf and div2 extracted | supply |
-| Supply jitter from pushing through the loop's high-pass | ps | 1.562 | 1.481 | 2.659 | schematic, tankbuf and div2 extracted | supply |
-| Supply jitter from the detector paths' VREG difference | ps | 0.002077 | 0.03222 | 0.006644 | schematic, tankbuf and div2 extracted | supply |
-| Supply jitter from the detector paths' VDD difference | ps | 0.02797 | 0.04479 | 0.01602 | schematic, tankbuf and div2 extracted | supply |
-| Supply jitter from the pump's coupling to VDD | ps | 0.1324 | 0.136 | 0.08941 | schematic, tankbuf and div2 extracted | supply |
-| Final phase error of the transistor loop | ps | 1.476 | 23.8 | -14.97 | schematic, tankbuf and div2 extracted | loop |
-| Power from VDD in the transistor loop | mW | 19.43 | 18.69 | 20.65 | schematic, tankbuf and div2 extracted | loop |
+| Figure | Unit | tt | ss | ff | sc | fh | Source | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Oscillator gain over the codes at 0.85 V | MHz/V | 81.1 to 122.1 | 75.6 to 118.2 | 82.26 to 121.1 | 85.75 to 131.8 | 70.46 to 107.6 | schematic, tankbuf and div2 extracted | osc |
+| Least tuning either side of 0.85 V | % | 1.462 | 1.363 | 1.298 | 1.18 | 1.059 | schematic, tankbuf and div2 extracted | osc |
+| Oscillator differential amplitude, least over the codes | V | 1.061 | 0.9604 | 1.123 | 1.19 | 0.8258 | schematic, tankbuf and div2 extracted | osc |
+| Frequency error of a count 60 ns after a start | % | 0.002731 | 0.009293 | -0.002368 | -0.0444 | 0.01416 | schematic, tankbuf and div2 extracted | osc |
+| vctrl ripple at twice the oscillator frequency | mV | 175.3 | 144 | 195.6 | 209 | 120 | schematic, tankbuf and div2 extracted | osc |
+| Pump current | uA | 389.7 | 320.5 | 471.6 | 432.8 | 317.5 | schematic block runs, fitted by the model bench | model |
+| Icp x R | V | 2.923 | 2.866 | 2.968 | 2.665 | 2.902 | schematic block runs, fitted by the model bench | model |
+| Filter C1 as fitted | pF | 200 | 224.4 | 176.9 | 176.9 | 224.4 | schematic block runs, fitted by the model bench | model |
+| Control-node capacitance C3 | pF | 1.433 | 1.453 | 1.455 | 1.565 | 1.25 | schematic block runs, fitted by the model bench | model |
+| Hold path voltage | V | 0.8418 | 0.7991 | 0.8887 | 0.7849 | 0.8041 | schematic block runs, fitted by the model bench | model |
+| Oscillator pushing by VREG | MHz/V | -52.24 | -58.2 | -64.59 | -131.8 | -24.81 | schematic block runs, fitted by the model bench | model |
+| Detector reset delay over the control window | ps | 137.8 to 145.1 | 179.1 to 189.9 | 107.1 to 114.3 | 183.3 to 186.4 | 128.5 to 141.5 | schematic | pfdcp |
+| Pump mismatch over the control window | % | within 0.9892 | within 2.036 | within 0.6351 | within 1.567 | within 1.246 | schematic | pfdcp |
+| Reference spur at twice the reference | dBc | not measured | -89.72 | not measured | not measured | not measured | schematic, tankbuf and div2 extracted | spur |
+| Detector paths' delay difference against VREG | ps/V | -51.58 | -31.85 | 3.663 | 23.48 | -44.92 | schematic, tankbuf and div2 extracted | supply |
+| Detector paths' delay difference against VDD | ps/V | -0.4371 | -1.677 | -0.2565 | -0.62 | -1.119 | schematic, tankbuf and div2 extracted | supply |
+| Supply jitter from pushing through the loop's high-pass | ps | 2.156 | 3.126 | 2.673 | 3.983 | 1.031 | schematic, tankbuf and div2 extracted | supply |
+| Supply jitter from the detector paths' VREG difference | ps | 0.02578 | 0.02314 | 0.001492 | 0.01344 | 0.03225 | schematic, tankbuf and div2 extracted | supply |
+| Supply jitter from the detector paths' VDD difference | ps | 0.01335 | 0.05117 | 0.007833 | 0.01894 | 0.03416 | schematic, tankbuf and div2 extracted | supply |
+| Supply jitter from the pump's coupling to VDD | ps | 0.09953 | 0.1865 | 0.07158 | 0.2814 | 0.1058 | schematic, tankbuf and div2 extracted | supply |
+| Final phase error of the settling run, oscillator and dividers behavioural | ps | -17.69 | -8.635 | -2.149 | -30.29 | 5.298 | schematic, tankbuf and div2 extracted | loop |
+| Phase error at the end of the 0.5 us transistor step run | ps | -13.41 | 16.44 | -22.38 | -41.56 | 13.53 | schematic, tankbuf and div2 extracted | loop |
+| Power from VDD in the transistor loop | mW | 21.64 | 20.23 | 23.27 | 19.64 | 21.86 | schematic, tankbuf and div2 extracted | loop |
 
 The detector and pump figures span the three control voltages (0.45, 0.85 and 1.25 V) without mismatch. The
-supply figures are each term's worst over 1 to 20 MHz and over the lowest and highest loop gain.
+supply figures are each term's worst over 1 to 20 MHz and over the lowest and highest loop gain. A cell reads
+no figure where the bench gave no value for any row at that corner, as when it failed there.
 
 ### Integrated jitter by source
 
@@ -306,63 +314,63 @@ never comes from a noiseless transient.
 
 | Source | ps rms |
 |---|---|
-| Bias | 0.8394 |
-| Pump and detector | 0.3568 |
-| Regulator | 0.3162 |
-| Oscillator | 0.1685 |
-| Filter | 0.08878 |
-| Dividers | 0.01299 |
-| In all, root sum of squares | 0.984 |
+| Bias | 0.7935 |
+| Pump and detector | 0.3544 |
+| Regulator | 0.4772 |
+| Oscillator | 0.1683 |
+| Filter | 0.0863 |
+| Dividers | 0.01312 |
+| In all, root sum of squares | 1.009 |
 
-The free-running phase noise of the oscillator and its bias at 1 MHz, from the same estimate, is -109.6 dBc/Hz at the typical corner.
+The free-running phase noise of the oscillator and its bias at 1 MHz, from the same estimate, is -110.2 dBc/Hz at the typical corner.
 
 ### Regulator
 
 These figures come from `make regulator-characterisation`, which runs the regulator's schematic at each corner
 outside sign-off. The Run column names the deck that made each one, CORNER standing for the corner's name.
 
-| Figure | Unit | tt | ss | ff | Source | Run |
-|---|---|---|---|---|---|---|
-| VREG at 0 mA | V | 1.499 | 1.505 | 1.48 | schematic | build/run/regchar_CORNER/supply.sp |
-| VREG at 12 mA | V | 1.495 | 1.496 | 1.478 | schematic | build/run/regchar_CORNER/supply.sp |
-| Load regulation from 0 to 12 mA | mV | -4.09 | -8.73 | -2.72 | schematic | build/run/regchar_CORNER/supply.sp |
-| Line regulation at 12 mA | mV/V | 15.07 | -17.41 | 10.16 | schematic | build/run/regchar_CORNER/supply.sp |
-| Least VDD that keeps regulation at 12 mA | V | 1.494 | 1.498 | 1.476 | schematic | build/run/regchar_CORNER/supply.sp |
-| Headroom at that VDD, 12 mA | mV | 13.73 | 16.2 | 13.18 | schematic | build/run/regchar_CORNER/supply.sp |
-| Quiescent current at 0 mA | uA | 1,036 | 1,016 | 1,103 | schematic | build/run/regchar_CORNER/supply.sp |
-| Quiescent current at 12 mA | uA | 1,037 | 1,017 | 1,104 | schematic | build/run/regchar_CORNER/supply.sp |
-| Least rejection from 1 to 20 MHz at 0 mA | dB | 33.51 | 33.29 | 33.59 | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
-| Rejection at 1 MHz, 0 mA | dB | 39.03 | 36.35 | 42.27 | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
-| Rejection at 2 MHz, 0 mA | dB | 34.74 | 33.93 | 38.11 | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
-| Rejection at 5 MHz, 0 mA | dB | 33.55 | 33.36 | 33.59 | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
-| Rejection at 10 MHz, 0 mA | dB | 33.89 | 33.74 | 33.86 | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
-| Rejection at 20 MHz, 0 mA | dB | 34.35 | 34.33 | 34.26 | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
-| Output noise at 100 kHz, 0 mA | nV/rtHz | 481.6 | 568.7 | 441.6 | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
-| Output noise at 1 MHz, 0 mA | nV/rtHz | 142.4 | 139.3 | 131.4 | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
-| Output noise from 10 kHz to 40 MHz at 0 mA | uV rms | 317.1 | 359.7 | 299.7 | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
-| Pass device's drain to source voltage in the ripple trough at 0 mA | mV | 286.1 | 190.1 | 394.8 | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
-| Least rejection from 1 to 20 MHz at 12 mA | dB | 19.3 | 16.45 | 21.2 | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
-| Rejection at 1 MHz, 12 mA | dB | 40.5 | 35.7 | 39.74 | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
-| Rejection at 2 MHz, 12 mA | dB | 51.4 | 33.07 | 47.41 | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
-| Rejection at 5 MHz, 12 mA | dB | 32.46 | 26.9 | 34.42 | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
-| Rejection at 10 MHz, 12 mA | dB | 25.81 | 21.43 | 27.75 | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
-| Rejection at 20 MHz, 12 mA | dB | 19.3 | 16.46 | 21.2 | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
-| Output noise at 100 kHz, 12 mA | nV/rtHz | 478.7 | 564.7 | 440 | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
-| Output noise at 1 MHz, 12 mA | nV/rtHz | 104.1 | 107.7 | 101.7 | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
-| Output noise from 10 kHz to 40 MHz at 12 mA | uV rms | 308.4 | 352.9 | 290.6 | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
-| Pass device's drain to source voltage in the ripple trough at 12 mA | mV | 290.2 | 198.9 | 397.5 | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
-| Loop phase margin at 0 mA | deg | 53.56 | 58.99 | 50.84 | schematic | build/run/regchar_CORNER/margin.sp |
-| Loop crossover at 0 mA | MHz | 1.73 | 1.428 | 2.141 | schematic | build/run/regchar_CORNER/margin.sp |
-| Loop phase margin at 2 mA | deg | 65.76 | 66.2 | 65.3 | schematic | build/run/regchar_CORNER/margin.sp |
-| Loop crossover at 2 mA | MHz | 6.221 | 5.532 | 7.347 | schematic | build/run/regchar_CORNER/margin.sp |
-| Loop phase margin at 6 mA | deg | 57.64 | 57.03 | 58.6 | schematic | build/run/regchar_CORNER/margin.sp |
-| Loop crossover at 6 mA | MHz | 12.79 | 10.95 | 15.18 | schematic | build/run/regchar_CORNER/margin.sp |
-| Loop phase margin at 12 mA | deg | 49.55 | 49.62 | 50.84 | schematic | build/run/regchar_CORNER/margin.sp |
-| Loop crossover at 12 mA | MHz | 19.05 | 15.97 | 22.68 | schematic | build/run/regchar_CORNER/margin.sp |
-| Least loop phase margin | deg | 49.55 | 49.62 | 50.84 | schematic | build/run/regchar_CORNER/margin.sp |
-| VREG within 1 % after the oscillator starts | ns | 114 | 128.9 | 86.05 | schematic | build/run/regchar_CORNER/start.sp |
-| VREG droop at the oscillator's start | mV | 35.65 | 33.15 | 34.69 | schematic | build/run/regchar_CORNER/start.sp |
-| VREG after the oscillator's start | V | 1.495 | 1.497 | 1.478 | schematic | build/run/regchar_CORNER/start.sp |
+| Figure | Unit | tt | ss | ff | sc | fh | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| VREG at 0 mA | V | 1.499 | 1.505 | 1.48 | not run | not run | schematic | build/run/regchar_CORNER/supply.sp |
+| VREG at 12 mA | V | 1.495 | 1.496 | 1.478 | not run | not run | schematic | build/run/regchar_CORNER/supply.sp |
+| Load regulation from 0 to 12 mA | mV | -4.09 | -8.73 | -2.72 | not run | not run | schematic | build/run/regchar_CORNER/supply.sp |
+| Line regulation at 12 mA | mV/V | 15.07 | -17.41 | 10.16 | not run | not run | schematic | build/run/regchar_CORNER/supply.sp |
+| Least VDD that keeps regulation at 12 mA | V | 1.494 | 1.498 | 1.476 | not run | not run | schematic | build/run/regchar_CORNER/supply.sp |
+| Headroom at that VDD, 12 mA | mV | 13.73 | 16.2 | 13.18 | not run | not run | schematic | build/run/regchar_CORNER/supply.sp |
+| Quiescent current at 0 mA | uA | 1,036 | 1,016 | 1,103 | not run | not run | schematic | build/run/regchar_CORNER/supply.sp |
+| Quiescent current at 12 mA | uA | 1,037 | 1,017 | 1,104 | not run | not run | schematic | build/run/regchar_CORNER/supply.sp |
+| Least rejection from 1 to 20 MHz at 0 mA | dB | 33.51 | 33.29 | 33.59 | not run | not run | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
+| Rejection at 1 MHz, 0 mA | dB | 39.03 | 36.35 | 42.27 | not run | not run | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
+| Rejection at 2 MHz, 0 mA | dB | 34.74 | 33.93 | 38.11 | not run | not run | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
+| Rejection at 5 MHz, 0 mA | dB | 33.55 | 33.36 | 33.59 | not run | not run | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
+| Rejection at 10 MHz, 0 mA | dB | 33.89 | 33.74 | 33.86 | not run | not run | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
+| Rejection at 20 MHz, 0 mA | dB | 34.35 | 34.33 | 34.26 | not run | not run | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
+| Output noise at 100 kHz, 0 mA | nV/rtHz | 481.6 | 568.7 | 441.6 | not run | not run | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
+| Output noise at 1 MHz, 0 mA | nV/rtHz | 142.4 | 139.3 | 131.4 | not run | not run | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
+| Output noise from 10 kHz to 40 MHz at 0 mA | uV rms | 317.1 | 359.7 | 299.7 | not run | not run | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
+| Pass device's drain to source voltage in the ripple trough at 0 mA | mV | 286.1 | 190.1 | 394.8 | not run | not run | schematic | build/run/regchar_CORNER/load_0ma/rejection.sp |
+| Least rejection from 1 to 20 MHz at 12 mA | dB | 19.3 | 16.45 | 21.2 | not run | not run | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
+| Rejection at 1 MHz, 12 mA | dB | 40.5 | 35.7 | 39.74 | not run | not run | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
+| Rejection at 2 MHz, 12 mA | dB | 51.4 | 33.07 | 47.41 | not run | not run | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
+| Rejection at 5 MHz, 12 mA | dB | 32.46 | 26.9 | 34.42 | not run | not run | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
+| Rejection at 10 MHz, 12 mA | dB | 25.81 | 21.43 | 27.75 | not run | not run | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
+| Rejection at 20 MHz, 12 mA | dB | 19.3 | 16.46 | 21.2 | not run | not run | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
+| Output noise at 100 kHz, 12 mA | nV/rtHz | 478.7 | 564.7 | 440 | not run | not run | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
+| Output noise at 1 MHz, 12 mA | nV/rtHz | 104.1 | 107.7 | 101.7 | not run | not run | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
+| Output noise from 10 kHz to 40 MHz at 12 mA | uV rms | 308.4 | 352.9 | 290.6 | not run | not run | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
+| Pass device's drain to source voltage in the ripple trough at 12 mA | mV | 290.2 | 198.9 | 397.5 | not run | not run | schematic | build/run/regchar_CORNER/load_12ma/rejection.sp |
+| Loop phase margin at 0 mA | deg | 53.56 | 58.99 | 50.84 | not run | not run | schematic | build/run/regchar_CORNER/margin.sp |
+| Loop crossover at 0 mA | MHz | 1.73 | 1.428 | 2.141 | not run | not run | schematic | build/run/regchar_CORNER/margin.sp |
+| Loop phase margin at 2 mA | deg | 65.76 | 66.2 | 65.3 | not run | not run | schematic | build/run/regchar_CORNER/margin.sp |
+| Loop crossover at 2 mA | MHz | 6.221 | 5.532 | 7.347 | not run | not run | schematic | build/run/regchar_CORNER/margin.sp |
+| Loop phase margin at 6 mA | deg | 57.64 | 57.03 | 58.6 | not run | not run | schematic | build/run/regchar_CORNER/margin.sp |
+| Loop crossover at 6 mA | MHz | 12.79 | 10.95 | 15.18 | not run | not run | schematic | build/run/regchar_CORNER/margin.sp |
+| Loop phase margin at 12 mA | deg | 49.55 | 49.62 | 50.84 | not run | not run | schematic | build/run/regchar_CORNER/margin.sp |
+| Loop crossover at 12 mA | MHz | 19.05 | 15.97 | 22.68 | not run | not run | schematic | build/run/regchar_CORNER/margin.sp |
+| Least loop phase margin | deg | 49.55 | 49.62 | 50.84 | not run | not run | schematic | build/run/regchar_CORNER/margin.sp |
+| VREG within 1 % after the oscillator starts | ns | 114 | 128.9 | 86.05 | not run | not run | schematic | build/run/regchar_CORNER/start.sp |
+| VREG droop at the oscillator's start | mV | 35.65 | 33.15 | 34.69 | not run | not run | schematic | build/run/regchar_CORNER/start.sp |
+| VREG after the oscillator's start | V | 1.495 | 1.497 | 1.478 | not run | not run | schematic | build/run/regchar_CORNER/start.sp |
 
 ## Power
 
@@ -372,10 +380,10 @@ not simulated on transistors, so its power is not included.
 
 | Part | Current (mA) | Power (mW) | Run |
 |---|---|---|---|
-| Oscillator, outbuf, tankbuf, both div2, div8, 1.28 GHz clkbuf and the fb shifter's input, from VREG | 8.605 | 12.91 | model bench's oscillator run (schematic) |
-| Regulator's pass device, carrying the same current | 8.605 | 2.582 | the same run |
-| Bandgap, bias, regulator amplifier, refrx, pfd, cp, both shifters' 1.8 V side, the 80 MHz clkbuf and the window comparator | 2.189 | 3.94 | loop bench less the lines above |
-| In all, from VDD | 10.79 | 19.43 | loop bench, last 500 ns of the run |
+| Oscillator, outbuf, tankbuf, both div2, div8, 1.28 GHz clkbuf and the fb shifter's input, from VREG | 9.844 | 14.77 | model bench's oscillator run (schematic) |
+| Regulator's pass device, carrying the same current | 9.844 | 2.953 | the same run |
+| Bandgap, bias, regulator amplifier, refrx, pfd, cp, both shifters' 1.8 V side, the 80 MHz clkbuf and the window comparator | 2.18 | 3.924 | loop bench less the lines above |
+| In all, from VDD | 12.02 | 21.64 | loop bench, last 500 ns of the run |
 
 ## Area
 
@@ -388,24 +396,24 @@ as its synthesised cell area before placement.
 
 | Block | Instances | Devices (um2) | Each (um2) | In all (um2) | Basis |
 |---|---|---|---|---|---|
-| ldo | 1 | 692,819 | 932,483 | 932,483 | devices x 1.35, as tankbuf |
-| lpf | 1 | 119,561 | 160,920 | 160,920 | devices x 1.35, as tankbuf |
-| vco | 1 | 31,542 | 42,454 | 42,454 | devices x 1.35, as tankbuf |
-| cp | 1 | 20,640 | 27,780 | 27,780 | devices x 1.35, as tankbuf |
-| bandgap | 1 | 15,816 | 21,288 | 21,288 | devices x 1.35, as tankbuf |
-| window | 1 | 1,039 | 1,398 | 1,398 | devices x 1.35, as tankbuf |
-| bias | 1 | 425 | 572 | 572 | devices x 1.35, as tankbuf |
-| outbuf | 1 | 386.2 | 519.8 | 519.8 | devices x 1.35, as tankbuf |
-| tankbuf | 1 | 246.4 | 331.6 | 331.6 | drawn, signoff's figure |
-| clkbuf | 4 | 47.9 | 187.3 | 749.4 | devices x 3.91, as div2 |
-| div8 | 1 | 129.5 | 506.5 | 506.5 | devices x 3.91, as div2 |
-| pfd | 1 | 121.1 | 473.5 | 473.5 | devices x 3.91, as div2 |
-| div2 | 2 | 27.1 | 106 | 211.9 | drawn, signoff's figure |
-| refrx | 1 | 50.08 | 195.8 | 195.8 | devices x 3.91, as div2 |
-| lvlshift | 2 | 24.82 | 97.07 | 194.1 | devices x 3.91, as div2 |
+| ldo | 1 | 692,819 | 1,196,942 | 1,196,942 | devices x 1.73, as tankbuf |
+| lpf | 1 | 119,561 | 206,558 | 206,558 | devices x 1.73, as tankbuf |
+| vco | 1 | 33,553 | 57,967 | 57,967 | devices x 1.73, as tankbuf |
+| cp | 1 | 20,652 | 35,680 | 35,680 | devices x 1.73, as tankbuf |
+| bandgap | 1 | 15,816 | 27,325 | 27,325 | devices x 1.73, as tankbuf |
+| window | 1 | 1,039 | 1,795 | 1,795 | devices x 1.73, as tankbuf |
+| bias | 1 | 425 | 734.3 | 734.3 | devices x 1.73, as tankbuf |
+| outbuf | 1 | 406.1 | 701.6 | 701.6 | devices x 1.73, as tankbuf |
+| tankbuf | 1 | 270.9 | 468 | 468 | drawn, signoff's figure |
+| clkbuf | 4 | 47.9 | 176.9 | 707.4 | devices x 3.69, as div2 |
+| div8 | 1 | 152 | 561.1 | 561.1 | devices x 3.69, as div2 |
+| pfd | 1 | 121.1 | 447 | 447 | devices x 3.69, as div2 |
+| div2 | 2 | 28.7 | 106 | 211.9 | drawn, signoff's figure |
+| lvlshift | 2 | 24.82 | 91.64 | 183.3 | devices x 3.69, as div2 |
+| refrx | 1 | 49.2 | 181.7 | 181.7 | devices x 3.69, as div2 |
 | pll_ctrl | 1 | cells only | 8,479 | 8,479 | Yosys cell area, not placed |
 
-The blocks take 1,198,556 um2 in all, without the coil.
+The blocks take 1,538,943 um2 in all, without the coil.
 
 pll_ctrl maps to 825 cells of sky130_fd_sc_hd, 188 of them flip-flops, with 8,479 um2 of cell area (`make synth`).
 
@@ -416,8 +424,8 @@ configuration.
 
 | Cell | Area (um2) | Wiring capacitance (fF) | DRC | LVS |
 |---|---|---|---|---|
-| tankbuf | 331.6 | 46.67 | passed, no violation | passed, 14 devices and 5 ports match |
-| div2 | 106 | 23.28 | passed, no violation | passed, 13 devices and 4 ports match |
+| tankbuf | 468 | 54.8 | passed, no violation | passed, 14 devices and 5 ports match |
+| div2 | 106 | 23.89 | passed, no violation | passed, 13 devices and 4 ports match |
 
 ## Plots
 
@@ -442,21 +450,22 @@ Each plot's title names the run that made it.
 | Item | Reason |
 |---|---|
 | `case_static_phase_ss` | the pfdcp bench at ss and vctrl 0.45 V gives -22.6 ps without mismatch (plan: 20 ps systematic at any corner), and 20 mismatch samples there, run outside the rows, reach -38.4 ps and -44.2 ps at mean less 3 sigma; the dn pulse is 235 ps wide against 184 ps for up at the charge zero (doc/failures/pfdcp-ss-low-vctrl.rst) |
-| `case_loop_static_phase_ss` | the 2.5 us transistor loop at ss (make loop-full, C1 200 pF) ends 41.6 ps off and still rising (24.7 ps with C1 100 pF), against 9.3 ps static phase at 0.85 V in the pfdcp bench, as if about 0.5 uA left vctrl; the source is not found, and the vco alone draws 7 nA from vctrl at its operating point at ss |
-| `case_band_tuning` | the least tuning either side of 0.85 V is 1.50 % at tt, 1.36 % at ss (codes 11 to 15 above 0.85 V) and 1.32 % at ff (codes 8 to 15 below), against the plan's 1.5 % (osc bench, schematic; doc/failures/vco-band-tuning.rst) |
+| `case_loop_static_phase_ss` | the 2.5 us transistor loop at ss (make loop-full, C1 200 pF) ended 41.6 ps off and still rising; with the oscillator and dividers behavioural (loop.py --fallback form, ss, 2.5 us) the pump's slow nodes, hold path and window comparator do not move and the loop ends at -0.04 ps, while the transistor oscillator at fixed vctrl still slows by about 125 ppm/us 300 ns after its start, which needs about 0.5 uA into C1 and holds the phase about 18 ps late; the loop's own step tail drains C1 through R1 with about 1.3 us, 9.5 ps over the last microsecond of 2.5 us at ss, so the flat-within-2-ps criterion is not reached in 2.5 us (doc/failures/loop-ss-drift.rst) |
+| `case_band_tuning` | the least tuning either side of 0.85 V is 1.50 % at tt, 1.36 % at ss (codes 11 to 15 above 0.85 V) and 1.32 % at ff (codes 8 to 15 below), against the plan's 1.5 % ; 1.18 % at sc and 1.03 % at fh (osc bench, schematic; doc/failures/vco-band-tuning.rst) |
 | `case_hold_voltage` | the pump's hold path gives 0.84 V at tt, 0.80 V at ss and 0.89 V at ff (model bench fits, schematic) against the plan's 0.85 V, because its divider runs from VDD |
 | `case_pump_pulse_mismatch` | the up and down charge of single detector pulses differs by 3.7 % at tt and 8.4 % at ss (model bench fits, 0.5 and 1.0 ns pulses into 180 pF at 0.85 V), while the steady currents of the pfdcp bench differ by at most 1.0 % and 2.4 %; the plan allows 2 % and 3 % |
-| `case_vco_pushing` | the oscillator pushes -40, -76 and -37 MHz/V of VREG at tt, ss and ff (one-run VREG step, schematic) against the plan's 5 MHz/V; the tail source has 0.29 V at ss and follows VREG by 1.75 mA/V, and no tail within that headroom holds 4.5 mA within 0.1 mA/V; attempts in doc/failures/vco-pushing.rst |
-| `case_regulator_noise` | the mended regulator's output noise at 100 kHz is 479, 565 and 440 nV/rtHz at tt, ss and ff (regulator bench, schematic) against the plan's 500; a filter on the reference brought it to 474 at ss but delayed VREG past the power-up window (doc/failures/ldo-amplifier-noise.rst, ldo-reference-filter-start.rst) |
-| `crossing_bandgap_ss_cold` | vbg is 0.7673 V at ss, -40 C and 1.89 V (make crossings, schematic) against 0.75 V within 2 %; the start-up pull-down gated by vbg lacks overdrive there and the start-up branch stays on (doc/failures/bandgap-startup-ss-cold.rst) |
-| `crossing_outbuf_ss_cold` | outbuf's output swings only -0.01 to 0.65 V at ss and -40 C with VREG 1.425 V (make crossings, schematic), so it never crosses VREG/2 |
-| `crossing_div2_ss_cold` | tankbuf and the first div2 divide only up to 2.56 GHz at ss and -40 C from the block deck's 0.4 V tank swing (make crossings, schematic); the tank's swing there and the extracted cells are not yet run at that crossing |
-| `crossing_regulator_rejection_cold` | the regulator's least rejection from 1 to 20 MHz is 16.3 dB at ss and -40 C and 17.5 dB at ff with high passives (make crossings, block deck at 10 mA) against 20 dB |
-| `crossing_static_phase_ss_rc_low` | with the bias block's own pump bias at ss with low passives (38.5 uA, against 20 uA at the CI corners) the pump mismatch reaches -5.15 % and the static phase error 50.2 ps at 1.25 V (make crossings reruns, schematic) against 3 % and 30 ps; the beta multiplier's current spreads from 31 to 95 uA over the crossings (doc/failures/cp-bias-spread.rst) |
+| `case_vco_pushing` | benches/blocks/vco.sp's one-run VREG step reads -41.3, -64.9, -35.0 and -18.8 MHz/V at tt, ss, ff and fh with the tail at 5.0 mA (-30.4, -44.9, -29.4 and -16.6 MHz/V at 4.5 mA), against the plan's 5 MHz/V; the tail source has the least headroom at ss (doc/failures/vco-pushing.rst, vco-amplitude-fh.rst) |
+| `case_regulator_noise` | the mended regulator's output noise at 100 kHz is 479, 565 and 440 nV/rtHz at tt, ss and ff and 443 and 542 nV/rtHz at sc and fh (regulator bench, schematic) against the plan's 500; a filter on the reference brought it to 474 at ss but delayed VREG past the power-up window (doc/failures/ldo-amplifier-noise.rst, ldo-reference-filter-start.rst) |
+| `crossing_regulator_rejection_cold` | the regulator's least rejection from 1 to 20 MHz is 17.5 dB at ff with high passives (make crossings, block deck at 10 mA) against 20 dB |
 | `crossing_pathdelay_deck` | the block deck benches/blocks/pathdelay.sp finds no operating point at ff with VREG 1.525 V, and its path difference reads 165 ps/V at tt, 213 at ss with low passives and 426 or 4332 ps/V at ss and -40 C, against the paths bench's -4.3 ps/V at tt; the deck folds the fb shift into half a tank period and is not reconciled with the paths bench |
 | `case_reset_delay_ff` | the detector's reset delay is 109 to 116 ps at ff with high passives and 110 to 116 ps at the CI fast corner (make crossings, pfdcp block deck) against the plan's 120 to 200 ps; no row holds it |
 | `case_window_threshold_mismatch` | 10 mismatch samples of the window bench at tt (benches/window.py --mismatch 10, schematic) reach 76.3 mV from 0.50 or 1.20 V against the window_threshold row's 40 mV; VREG, whose fractions set the thresholds, spreads from 1.409 to 1.561 V with the bandgap's vbg (0.711 to 0.781 V), and the comparators' own offsets are about 8 and 5 mV (doc/failures/window-threshold-mismatch.rst) |
 | `case_window_model_fit` | the model's window comparators take the design thresholds (0.50 and 1.20 V, 15 mV, 20 ns) rather than the window bench's figures at the corner |
 | `case_drift_step_corners` | the transistor loop's drift step runs at tt only (make drift-step, doc/drift-step.rst); steps at ss and ff from the worst comparator thresholds are not run |
 | `case_drift_step_model` | a drift step peaks at 1.57 ns on the transistor loop at tt (make drift-step) against 0.94 ns in the model (logic bench, design values): the circuit's hold path lets the phase run off at about 80 ps a cycle against the model's 32 |
-| `case_supply_pushing_repeatability` | the supply bench's pushing term at 1 MHz reads 3.07, 2.07, 2.45 and 1.48 ps in four runs of the same circuit at ss (signoff sim supply); its one 1 MHz period takes the oscillator's own settling drift, about 0.8 MHz a microsecond, as ripple, and a reference run on a flat VDD would remove it (doc/failures/supply-drift-at-1mhz.rst) |
+| `crossing_vco_bias_spread` | the oscillator's tail mirrors the beta multiplier, 31.7 uA at ff_rc_high and 95.0 uA at ss_rc_low against 50.6 to 52.3 uA at the five corners; code 15 at ff_rc_high reads 0.812 V; a tail of vbg across res_high_po needs vbg brought to the vco (doc/failures/vco-amplitude-fh.rst) |
+| `case_ci_time` | the loop bench takes 1,099 to 1,636 s a corner (python3 benches/pll.py loop, load 3 to 4: 1,099 at tt, 1,154 at sc, 1,363 at fh, 1,635 at ff), 480 to 610 s of it the 0.5 us step run, against the plan's 12 minutes, and the supply bench 600 to 840 s and the osc bench about 350 s a corner (doc/ci-time.rst); the benches' CPU summed over five corners stays over the plan's 180 minutes |
+| `plan_soc_view` | the model as the SoC's view (one top with the IP's pins, all three clocks, Icarus and Verilator, parameter files per corner, edges placed from the reference period in lock) is not built yet |
+| `plan_reference_loss` | the pulse guard and pump enable, ref_lost from the fb domain and the HOLDOVER state with its returns are not built yet |
+| `plan_fast_lock` | the CTRL bit fast (64-cycle windows, 128-cycle POWER_UP and lock count, pump at most 800 uA in ACQUIRE) and its lock_time_fast row are not built yet |
+| `plan_area` | the area bench with its rows (the whole at most 0.45 mm2, the regulator at most 0.15 mm2) is not built yet; the datasheet's estimate is 1.20 mm2, 0.93 of it the regulator's 1 nF of MIM |
