@@ -117,6 +117,9 @@ logic's synthesis, `make flow` the logic's OpenROAD flow, `make regulator-charac
 at every corner (`doc/regulator.rst`), `make drift-step` one drift-tracking step of the transistor loop at tt
 (`doc/drift-step.rst`), `make datasheet` the datasheet from the last sign-off runs, and `make signoff` the sign-off. `.ci/run` is what CI runs: the tests, the build,
 `signoff run` whole on `signoff/iglcgen.toml` and `signoff/div2.toml`, and the pending list.
+signoff starts the benches in the order of the specification's rows, on every core, so the loop bench, whose
+rows come after the oscillator, detector, spur, supply and model rows, started 26 minutes into the last whole
+CI run and set its end 37 minutes later. The run prints its wall time and the CPU of both sign-off runs.
 
 The project needs these tools, which the machine provides: ngspice, xschem, Magic, netgen, KLayout, Icarus
 Verilog, Yosys with read_slang, OpenROAD with its flow scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only the last line
