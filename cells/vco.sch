@@ -30,7 +30,7 @@ N 20 -640 80 -640 {lab=ib}
 N -100 -640 20 -640 {lab=ib}
 T {diode for the 50 uA from the bias block,
 one unit of the tail} -220 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 80 -540 0 0 {name=R1 W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 80 -540 0 0 {name=R1 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 N 60 -540 60 -500 {lab=vss}
 C {lab_pin.sym} 60 -500 0 0 {name=l1 lab=vss}
 N 80 -510 80 -460 {lab=tgate}
@@ -39,8 +39,8 @@ C {lab_wire.sym} 560 -460 0 0 {name=l2 lab=tgate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -620 2 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 200 -650 200 -800 {lab=vreg}
 N 200 -590 200 -460 {lab=tgate}
-T {R1 76 kOhm on 80 pF of gates,
-a 26 kHz corner against the bias noise} -260 -440 0 0 0.2 0.2 {}
+T {R1 302 kOhm on 80 pF of gates,
+a 7 kHz corner against bias ripple} -260 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -60 -540 0 0 {name=M23 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N -40 -570 -40 -640 {lab=ib}

@@ -3,7 +3,7 @@
 *.PININFO vreg:B vss:B vctrl:I b0:I b1:I b2:I b3:I ib:B hold:I outp:O outn:O
 XM1 ib ib vreg vreg sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XR1 tgate ib vss sky130_fd_pr__res_high_po W=0.35 L=75 mult=1 m=1
+XR1 tgate ib vss sky130_fd_pr__res_high_po W=0.35 L=300 mult=1 m=1
 XM23 ib hold tgate vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XC1 tgate vreg sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
