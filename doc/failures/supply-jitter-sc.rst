@@ -67,7 +67,10 @@ drift at 1 MHz                    12.2 kHz    6.2 kHz
 pump term                         0.281 ps    0.288 ps
 ================================  ==========  ==========
 
-The first column is the sc supply testbench of the whole CI run on eff5695. At 2 MHz the term rises, because the
+The first column is the sc supply testbench of the whole CI run on eff5695. The pair with VREG flat, run again on
+the second attempt's cells (build/run/push_analysis), puts the bias share at 5.3 kHz at 1 MHz, 2.7 kHz at 2 MHz
+and 1.9 kHz at 3 MHz. At 2 and 3 MHz that is the quarter that the filter gives, but at 1 MHz only half, so about
+3 kHz there reaches the tank by another path, which was not traced. At 2 MHz the term rises, because the
 bias share no longer cancels part of the VREG share there, but 1 MHz stays the worst tone. The rest of the
 pushing term is the tail source's headroom, which the row now leaves 0.20 ps of margin at sc.
 
@@ -89,3 +92,24 @@ regulator start_settle_ns           146.8, 147.0        43.8, 74.5
 The runs were ``python3 benches/osc.py --corner CORNER --workdir build/run/push_osc_CORNER`` and
 ``python3 benches/regulator.py --corner CORNER --workdir build/run/push_reg_CORNER``. The regulator's start at tt
 reads 74.5 ns outside signoff on the unchanged cells as well.
+
+The supply testbench at every corner, against the whole CI run on eff5695 (``python3 benches/supply.py --corner
+CORNER --workdir build/run/push_CORNER_2``, schematic with tankbuf and div2 extracted):
+
+======  ==============  ==============  ===================  =====================
+corner  supply_jitter   pushing term    worst pushing tone   deviation at 1 MHz
+======  ==============  ==============  ===================  =====================
+tt      2.29, 1.00 ps   2.16, 0.86 ps   1 MHz                19.2, 7.7 kHz
+ss      3.39, 2.31 ps   3.13, 2.04 ps   1 MHz, now 7.5 MHz   28.5, 12.5 kHz
+ff      2.75, 1.60 ps   2.67, 1.50 ps   1 MHz                23.3, 13.1 kHz
+sc      4.30, 3.80 ps   3.98, 3.47 ps   1 MHz                34.7, 30.2 kHz
+fh      1.20, 1.22 ps   1.03, 1.06 ps   1 MHz                9.4, 9.6 kHz
+======  ==============  ==============  ===================  =====================
+
+At fh the bias share had partly cancelled the VREG share, so the figure rises by 0.02 ps. The row's 2 ps stretch
+is now met at tt, ff and fh.
+
+The lower corner also filters the bias block's noise. ``python3 benches/pll.py model --corner tt --workdir
+build/run/push_model_tt`` (noise budget, schematic device noise) gives 0.67 ps rms at the lowest gain against
+1.01 ps, with the bias share at 0.25 ps against 0.79 ps, and the least phase margin is 70.8 degrees as before.
+The tail mirror's own low-frequency noise, which the budget leaves out, was not run again.
