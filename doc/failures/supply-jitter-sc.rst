@@ -72,7 +72,7 @@ the second attempt's cells (build/run/push_analysis), puts the bias share at 5.3
 and 1.9 kHz at 3 MHz. At 2 and 3 MHz that is the quarter that the filter gives, but at 1 MHz only half, so about
 3 kHz there reaches the tank by another path, which was not traced. At 2 MHz the term rises, because the
 bias share no longer cancels part of the VREG share there, but 1 MHz stays the worst tone. The rest of the
-pushing term is the tail source's headroom, which the row now leaves 0.20 ps of margin at sc.
+pushing term comes from the tail source's headroom, and the row keeps 0.20 ps of margin at sc.
 
 The change was checked with the oscillator and regulator testbenches (schematic, tankbuf and div2 extracted),
 against the whole CI run on eff5695:
