@@ -125,6 +125,7 @@ vmcp vdd cp_top 0
 rload vreg 0 {LDO_LOAD_OHM}
 .control
 set num_threads=1
+save v(vreg) i(vmcp)
 tran 2n {LDO_STOP_US}u
 meas tran vreg_final avg v(vreg) from={LDO_STOP_US - 1}u to={LDO_STOP_US}u
 meas tran icp_final avg i(vmcp) from={LDO_STOP_US - 1}u to={LDO_STOP_US}u
@@ -234,6 +235,7 @@ xstore vcp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={PUMP_STORE_UNITS}
 .ic v(vcp)={VCTRL_BAND_V}
 .control
 set num_threads=1
+save i(vsense) v(dn)
 tran 5p {stop:.6e} 0 10p
 {windows}
 meas tran dn_rise when v(dn)={corner.vdd / 2} rise=1 from={2e-9 + (widest - 0.25) * period:.6e}
@@ -278,6 +280,7 @@ xvaractor vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 .ic v(vcp)={HOLD_PRESET_V} v(vctrl)={HOLD_PRESET_V} v(xlpf.zero)={HOLD_PRESET_V}
 .control
 set num_threads=1
+save i(vsense) v(vcp)
 tran 50p {second + 1}n
 meas tran i_first find i(vsense) at={first}n
 meas tran v_first find v(vcp) at={first}n
@@ -341,6 +344,7 @@ chalf clk_half 0 5f
 .ic v(tankp)=0.9 v(tankn)=0.6 v(vcp)={node:.6f} v(vfilter)={node:.6f} v(vctrl)={node:.6f} v(xlpf.zero)={zero:.6f}
 .control
 set num_threads=1
+save v(tankp) v(tankn) v(vctrl) i(vammeter)
 tran {OSC_STEP_PS}p {stop:.6e} 0 {OSC_STEP_PS}p
 wrdata osc_sweep.txt v(tankp)-v(tankn) v(vctrl) i(vammeter)
 .endc
@@ -483,6 +487,7 @@ vlow low 0 0
 xpfd vdd 0 low fb_pfd up upb dn dnb pfd
 .control
 set num_threads=1
+save v(fb_pfd)
 let step = 1/(50*{frequency:.6e})
 tran $&step {stop:.6e} 0 $&step
 meas tran fb_edge when v(fb_pfd)={corner.vdd / 2} rise=1 from={DIVIDER_SETTLE_NS}n

@@ -624,6 +624,7 @@ def transient_deck(setup, times, table, extra_bias=0.0):
 .ic v({positive})={START_V + START_STEP_V / 2} v({negative})={START_V - START_STEP_V / 2}
 .control
 set num_threads=1
+save v({positive}) v({negative}) i(vvreg) {nodes}
 tran {step:.4e} {stop:.6e} {record_from:.6e} {step:.4e}
 set wr_singlescale
 set wr_vecnames

@@ -358,6 +358,7 @@ cload_fb fb_pfd 0 {LOAD_FF}f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(vreg) i(vsup)
 tran 2p {START_RUN_NS}n 0 {START_STEP_PS}p
 let vdd_ma = -i(vsup)*1e3
 wrdata {table} v(vreg) vdd_ma
@@ -427,10 +428,7 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(bench_corner):
-    folder = Path(bench_corner.workdir)
-    folder.mkdir(parents=True, exist_ok=True)
-    cpu_start = cpu_seconds()
+def loop_figures(bench_corner, folder):
     report = {}
     found = figures(run_deck(folder, "dc", dc_deck(bench_corner)))
     report.update(zip(["vreg_0ma_v", "vreg_12ma_v"], need(found, ["vreg_0ma_v", "vreg_12ma_v"], "dc run")))
@@ -441,16 +439,37 @@ def run(bench_corner):
     report.update(margins(folder))
     run_deck(folder, "step", step_deck(bench_corner, folder))
     report.update(steps(folder))
+    return report
+
+
+def start_figures(bench_corner, folder):
     run_deck(folder, "start", start_deck(bench_corner, folder))
-    report.update(start(folder))
+    return start(folder)
+
+
+# the oscillator's start takes nearly all of the CPU, so it runs as a bench of its own, and the fault on the
+# regulator's loop reruns only the rest
+PARTS = {"loop": loop_figures, "start": start_figures}
+
+
+def run(bench_corner, part="loop"):
+    folder = Path(bench_corner.workdir)
+    folder.mkdir(parents=True, exist_ok=True)
+    cpu_start = cpu_seconds()
+    report = PARTS[part](bench_corner, folder)
     report["cpu_s"] = cpu_seconds() - cpu_start
     return report
 
 
 def main(argv=None):
-    bench_corner, _ = corner_from_arguments("Regulator rejection, loop margin, load steps and start", argv)
+    def part(parser):
+        parser.add_argument("part", nargs="?", choices=tuple(PARTS), default="loop",
+                            help="loop: dc, rejection, noise, margins and load steps; start: the oscillator's start")
+
+    bench_corner, args = corner_from_arguments("Regulator rejection, loop margin and load steps, or its start", argv,
+                                               part)
     try:
-        report = run(bench_corner)
+        report = run(bench_corner, args.part)
     except (SimulationError, MeasureError) as error:
         print(f"regulator bench failed: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -163,3 +164,33 @@ def test_garbled_and_short_data_fail(tmp_path):
     empty.write_text("")
     with pytest.raises(FitError):
         blocks.read_columns(empty, 6)
+
+
+# saved vectors: every transient deck keeps exactly what it writes or measures
+def saved_and_read(text):
+    control = text.split(".control", 1)[1]
+    saved = re.search(r"^save (.*)$", control, re.M)
+    assert saved, "no save line"
+    after = control.split("\ntran ", 1)[1]
+    return set(saved.group(1).split()), set(re.findall(r"\b[vi]\([^()]*\)", after))
+
+
+def deck_corner(tmp_path):
+    from spice import Corner
+    return Corner("tt", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 1.5, 80e6, 27)
+
+
+@pytest.mark.parametrize("name", ["ldo", "pump", "hold", "osc", "divider"])
+def test_each_transient_saves_what_it_reads(tmp_path, name):
+    corner = deck_corner(tmp_path)
+    decks = {"ldo": lambda: blocks.ldo_deck(corner), "pump": lambda: blocks.pump_deck(corner),
+             "hold": lambda: blocks.hold_deck(corner), "divider": lambda: blocks.divider_deck(corner),
+             "osc": lambda: blocks.osc_deck(corner, 5, 1.5, dict(c1_f=200e-12, r_ohm=7.5e3))}
+    saved, read = saved_and_read(decks[name]())
+    assert read and saved == read
+
+
+def test_a_deck_reading_an_unsaved_vector_is_caught(tmp_path):
+    text = blocks.ldo_deck(deck_corner(tmp_path)).replace("save v(vreg) i(vmcp)", "save v(vreg)")
+    saved, read = saved_and_read(text)
+    assert read - saved == {"i(vmcp)"}

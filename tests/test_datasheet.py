@@ -192,7 +192,7 @@ def test_block_figures_from_the_logs(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "BLOCK_FIGURES", (
         ("Final phase error", "loop", "ps", datasheet.CORNERS, datasheet.one("final_error_ps")),
         ("Lock count at tt", "loop", "cycles", ("tt",), datasheet.one("lock_cycles")),
-        ("Regulator start", "regulator", "ns", datasheet.CORNERS, datasheet.one("start_settle_ns"))))
+        ("Regulator start", "regulator_start", "ns", datasheet.CORNERS, datasheet.one("start_settle_ns"))))
     rows = datasheet.render("{{blocks}}", sources(tmp_path)).splitlines()[2:]
     assert rows[0] == "| Final phase error | ps | -7.099 | 23.9 | -21.98 | 31.44 | -12.6 | schematic | loop |"
     assert rows[1] == ("| Lock count at tt | cycles | 74 | not measured | not measured | not measured | not measured "

@@ -307,3 +307,18 @@ def test_gate_response_is_a_share_of_its_low_frequency_value():
 def test_gate_response_refuses_a_dead_gate():
     with pytest.raises(noise.BudgetError):
         noise.gate_response({"frequency": [1e3, 1e5], "gate_gain": [0.0, 0.0]})
+
+
+@pytest.mark.parametrize("extra_bias", [0.0, noise.BIAS_STEP_A])
+def test_kicked_run_saves_exactly_the_vectors_it_writes(tmp_path, extra_bias):
+    from spice import Corner
+    corner = Corner("tt", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 1.5, 80e6, 27)
+    bands = [2.8e9 * (1 - 0.0115) ** code for code in range(16)]
+    setup = noise.Setup(corner, plan(vctrl_hold_v=0.85, band_f_hz=bands))
+    text = noise.transient_deck(setup, noise.kick_times(setup), "table.txt", extra_bias)
+    saved = text.split("\nsave ", 1)[1].split("\n", 1)[0].split()
+    written = text.split("\nwrdata table.txt ", 1)[1].split("\n", 1)[0].split()
+    positive, negative = setup.tank
+    assert saved == written
+    assert saved[:3] == [f"v({positive})", f"v({negative})", "i(vvreg)"]
+    assert text.index("\nsave ") < text.index("\ntran ")

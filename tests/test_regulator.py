@@ -202,3 +202,83 @@ def test_two_pass_devices_fail():
 def test_a_missing_regulator_fails():
     with pytest.raises(SimulationError):
         regulator.broken_ldo(".subckt bias vdd vss en ib\n.ends\n")
+
+
+# the two parts of the bench
+
+def regulator_corner(tmp_path):
+    from spice import Corner
+    return Corner("tt", tmp_path / "header.spice", CASES / "ldo_small.spice", tmp_path, 1.8, 1.5, 80e6, 27)
+
+
+def write_table(path, names, rows):
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{value:.12e}" for value in row) + "\n"
+                                                     for row in rows))
+
+
+def fake_runs(tmp_path, monkeypatch):
+    """Stand-ins for ngspice: each deck's tables and log with known answers, and the decks' names in order."""
+    ran = []
+
+    def run_deck(folder, name, text):
+        ran.append(name)
+        (folder / f"{name}.sp").write_text(text)
+        if name == "dc":
+            return "vreg_0ma_v = 1.5\nvreg_12ma_v = 1.49\n"
+        if name == "rejection":
+            freqs = log_grid(1e5, 1e8)
+            write_table(folder / "rejection.txt", ["frequency", "vreg_re", "vreg_im"],
+                        [(f, 0.01 if f < 5e6 else 0.1, 0.0) for f in freqs])
+            write_table(folder / "noise.txt", ["frequency", "onoise_spectrum"], [(f, 200e-9) for f in freqs])
+            return "vreg_trough_v = 1.489\npass_vds_v = 0.3\n"
+        if name == "margin":
+            write_margin_tables(folder, {load: 5e6 for load in regulator.MARGIN_LOADS_MA})
+            return ""
+        if name == "step":
+            time = [i * 1e-9 for i in range(regulator.STEP_RUN_NS + 1)]
+            for index, _ in enumerate(regulator.STEP_LOADS_MA):
+                dip = [1.5 - (0.1 if i == 600 else 0.0) + (0.02 if i == 700 else 0.0) for i in range(len(time))]
+                write_table(folder / f"step_{index}.txt", ["time", "v(vreg)"], zip(time, dip))
+            return ""
+        if name == "start":
+            time = [i * 1e-9 for i in range(regulator.START_RUN_NS + 1)]
+            vreg = [1.5 - 0.1 * math.exp(-t / 100e-9) for t in time]
+            write_table(folder / "start.txt", ["time", "v(vreg)", "vdd_ma"], [(t, v, 11.0) for t, v in zip(time, vreg)])
+            return ""
+        raise AssertionError(f"unexpected deck {name}")
+
+    monkeypatch.setattr(regulator, "run_deck", run_deck)
+    return ran
+
+
+def test_loop_part_runs_everything_but_the_start(tmp_path, monkeypatch):
+    ran = fake_runs(tmp_path, monkeypatch)
+    report = regulator.run(regulator_corner(tmp_path), "loop")
+    assert ran == ["dc", "rejection", "margin", "step"]
+    assert report["rejection_min_db"] == pytest.approx(20.0, abs=0.01)
+    assert report["rejection_1mhz_db"] == pytest.approx(40.0, abs=0.01)
+    assert report["pm_min_deg"] == pytest.approx(45.0, abs=0.5)
+    assert report["step_ring_max_pct"] == pytest.approx(20.0)
+    assert report["noise_max_nv_rthz"] == pytest.approx(200.0)
+    assert "start_settle_ns" not in report and report["cpu_s"] >= 0
+
+
+def test_start_part_runs_the_start_alone(tmp_path, monkeypatch):
+    ran = fake_runs(tmp_path, monkeypatch)
+    report = regulator.run(regulator_corner(tmp_path), "start")
+    assert ran == ["start"]
+    assert report["start_settle_ns"] == pytest.approx(100 * math.log(0.1 / 0.015), abs=2)
+    assert report["vreg_v"] == pytest.approx(1.5, abs=1e-3)
+    assert "pm_min_deg" not in report and report["cpu_s"] >= 0
+
+
+def test_start_deck_saves_what_it_writes(tmp_path):
+    deck = regulator.start_deck(regulator_corner(tmp_path), tmp_path)
+    assert "\nsave v(vreg) i(vsup)\ntran " in deck
+    assert "wrdata " in deck and deck.split("wrdata ")[1].split("\n")[0].split()[1:] == ["v(vreg)", "vdd_ma"]
+    assert "let vdd_ma = -i(vsup)*1e3" in deck
+
+
+def test_an_unknown_part_fails():
+    with pytest.raises(SystemExit):
+        regulator.main(["nopart", "--corner", "tt"])

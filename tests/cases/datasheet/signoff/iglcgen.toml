@@ -39,7 +39,7 @@ cell = ["vco"]
 
 [[spec]]
 name = "regulator_start"
-figure = "regulator.start_settle_ns"
+figure = "regulator_start.start_settle_ns"
 max = 1000
 unit = "ns"
 about = "VREG settling after the oscillator starts"
