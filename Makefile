@@ -31,11 +31,12 @@ drift-step: setup all
 paths: setup all
 	@for corner in $(CORNERS); do $(PYTHON) benches/paths.py --corner $$corner || exit 1; done
 
-# the whole transistor loop for 1.1 us (loop-long) or 2.5 us (loop-full) at every corner, side by side
+# the whole transistor loop for 1.1 us (loop-long) or 2.5 us (loop-full) at every corner, side by side.
+# reltol 1e-4, because at the default the oscillator's tail gate creeps by integration error over microseconds
 WHOLE_LOOP = \
 	@mkdir -p build/run; \
 	for corner in $(CORNERS); do \
-		( $(PYTHON) benches/loop.py --corner $$corner --stop-ns $(1) --workdir build/run/$(2)_$$corner \
+		( $(PYTHON) benches/loop.py --corner $$corner --stop-ns $(1) --reltol 1e-4 --workdir build/run/$(2)_$$corner \
 			> build/run/$(2)_$$corner.txt 2>&1; echo $$? > build/run/$(2)_$$corner.rc ) & \
 	done; wait; \
 	for corner in $(CORNERS); do echo "== $$corner, exit $$(cat build/run/$(2)_$$corner.rc)"; \

@@ -72,8 +72,13 @@ NEAR_SHARE = 0.97
 CORE_VREG_A = 8.6e-3
 WARM_US = 10
 
-# blocks that an idle count leaves out: without them the settled count at tt read 8 ppm lower in a third less time
+# blocks that a count leaves out: without them the settled count at tt read 8 ppm lower in a third less time, and the
+# band counts through the hold path within 55 ppm
 COUNT_LEAVES = ["xrefrx", "xshift_ref", "xshift_fb", "xbuf_ref", "xbuf_fb", "xclkbuf_80m", "xwindow"]
+
+# blocks beside the loop's phase path, which the settling and in-lock runs leave out and the step run keeps. They
+# took a third of the settling run's time
+SIDE_BLOCKS = ["xclkbuf_80m", "xwindow"]
 
 # nodes on the regulator's and bandgap's large capacitors, preset from the count before, with the pass gate:
 # VREG held alone at the operating point leaves the amplifier railed, and VREG then jumps toward VDD at the
@@ -215,11 +220,12 @@ def divider_state_nodes(text):
 class Bench:
     """One corner's loop bench: its netlists, its decks and their ngspice runs."""
 
-    def __init__(self, corner, behavioural=(), fit=None):
+    def __init__(self, corner, behavioural=(), fit=None, reltol=None):
         self.corner = corner
         self.workdir = Path(corner.workdir)
         self.behavioural = list(behavioural)
         self.fit = fit
+        self.reltol = reltol
         self.tank_cm = None
         self.cells = self.cell_text()
 
@@ -254,7 +260,7 @@ class Bench:
     def top_text(self, idle, probe=False, counting=False):
         top = TOP.read_text()
         if counting:
-            # an idle count needs only the oscillator, its supplies and the filter as the pump holds it, so the
+            # a count needs only the oscillator, its supplies and the filter as the pump holds it, so the
             # detector's outputs rest on sources and the blocks that only read fb, ref or vctrl are left out
             top, found = re.subn(rf"^(?:{'|'.join(COUNT_LEAVES)}) .*\n", "", top, flags=re.M)
             if found != len(COUNT_LEAVES):
@@ -267,6 +273,10 @@ class Bench:
             top, found = re.subn(r"^(xcp .*) vcp cp$", r"\1 vcp_pump cp\nvpump vcp_pump vcp 0", top, flags=re.M)
             if found != 1:
                 raise SimulationError(f"{TOP}: no single pump instance to probe")
+        if probe or self.fit:
+            top, found = re.subn(rf"^(?:{'|'.join(SIDE_BLOCKS)}) .*\n", "", top, flags=re.M)
+            if found != len(SIDE_BLOCKS):
+                raise SimulationError(f"{TOP}: {found} of the {len(SIDE_BLOCKS)} blocks beside the loop to leave out")
         if idle and not counting:
             # the detector's fb input is held low, so the pump stays idle while fb runs into its other loads
             top, found = re.subn(r"^(xpfd \S+ \S+ \S+ )fb_pfd ", r"\1vss ", top, flags=re.M)
@@ -295,11 +305,13 @@ class Bench:
             lines.append(f".include {behavioural}")
         if self.fit:
             lines.append(f".include {BEHAVIOURAL_OSC}")
-        name = "count" if counting else "idle" if idle else "probe" if probe else None
+        name = "count" if counting else "idle" if idle else "probe" if probe else "settle" if self.fit else None
         top = self.workdir / (f"top_{name}.spice" if name else "top.spice")
         top.write_text(self.top_text(idle, probe, counting))
         lines.append(f".include {top}")
         lines.append(NUMERICS)
+        if self.reltol:
+            lines.append(f".option reltol={self.reltol:g}")
         return "\n".join(lines)
 
     def settled_nodes(self):
@@ -368,8 +380,9 @@ def filter_preset(vctrl):
     return {"vctrl": vctrl, "xpll.vcp": vctrl, "xpll.xlpf.zero": vctrl}
 
 
-# frequency count on the whole core with the reference held: through the pump's hold path, or with the pump
-# idle and the filter preset; the time step is the loop run's, so both integrate the tank alike
+# frequency count on the oscillator, its supplies, the pump and the filter with the reference held: through the
+# pump's hold path, or with the pump idle and the filter preset; the time step is the loop run's, so both integrate
+# the tank alike
 def count_deck(bench, code, vctrl, start_ns, cycles, state, slowest=None):
     hold = vctrl is None
     presets = dict(state) if hold else {**state, **filter_preset(vctrl)}
@@ -389,10 +402,13 @@ def count_deck(bench, code, vctrl, start_ns, cycles, state, slowest=None):
     for index, node in enumerate(bench.settled_nodes()):
         window += (f"meas tran node_mean_{index} avg v({node}) from=t_first to=t_last\n"
                    f"echo \"node_mean_{index} = $&node_mean_{index}\"\n")
+    saved = dict.fromkeys([f"v({OSCILLATOR}.tankp)", f"v({OSCILLATOR}.tankn)", "v(vctrl)", "v(vreg)",
+                           *(f"v({node})" for node in bench.settled_nodes())])
     return f"""oscillator count
-{bench.circuit(code, hold, not hold, "vref_src ref_src 0 0", presets, counting=not hold)}
+{bench.circuit(code, hold, not hold, "vref_src ref_src 0 0", presets, counting=True)}
 .control
 set num_threads=1
+save {" ".join(saved)}
 tran 2p {stop_ns:.1f}n 0 {MAX_STEP_PS}p
 let tank = v({OSCILLATOR}.tankp)-v({OSCILLATOR}.tankn)
 let tank_cm = (v({OSCILLATOR}.tankp)+v({OSCILLATOR}.tankn))/2
@@ -441,6 +457,7 @@ def warm_state(bench):
     readings = "".join(f"meas tran node_{index} find v({local[node]}) at={WARM_US}u\n"
                        f"echo \"node_{index} = $&node_{index}\"\n" for index, node in enumerate(nodes))
     vdd = bench.vdd
+    saved = " ".join(f"v({local[node]})" for node in nodes)
     text = bench.run("warm.sp", f"""regulator and bandgap warm-up
 {bench.includes()}
 vvdd vdd 0 {vdd}
@@ -454,6 +471,7 @@ xldo vdd 0 en vbg ib_ldo vreg ldo
 rload vreg 0 {bench.corner.vreg / CORE_VREG_A:.2f}
 .control
 set num_threads=1
+save {saved}
 tran 2n {WARM_US}u
 {readings}.endc
 .end
@@ -475,11 +493,13 @@ def loop_deck(bench, code, presets, ref_delay, stop_ns, table, idle=False, probe
         reference = (f"vref_src ref_src 0 pulse(0 {bench.vdd} {ref_delay:.6e} {edge:.3e} {edge:.3e} "
                      f"{period / 2 - edge:.6e} {period:.6e})")
     columns = "v(ref_pfd) v(fb_pfd) i(vvdd) v(vctrl) v(vreg) v(xpll.vcp)" + (" ipump" if probe else "")
+    saved = "v(ref_pfd) v(fb_pfd) vvdd#branch v(vctrl) v(vreg) v(xpll.vcp)" + (" v.xpll.vpump#branch" if probe else "")
     step = BEHAVIOURAL_STEP_PS if bench.fit else MAX_STEP_PS
     return f"""closed loop
 {bench.circuit(code, False, idle, reference, presets, probe)}
 .control
 set num_threads=1
+save {saved}
 tran 2p {stop_ns}n 0 {step}p
 set wr_singlescale
 set wr_vecnames
@@ -517,6 +537,7 @@ xpfd vdd 0 ref_pfd 0 up upb dn dnb pfd
 xbuf_ref vdd 0 ref_pfd ref_ctrl clkbuf
 .control
 set num_threads=1
+save v(ref_src) v(ref_pfd)
 tran 2p 20n 0 4p
 meas tran ref_delay trig v(ref_src) val={vdd / 2} rise=2 targ v(ref_pfd) val={vdd / 2} rise=2
 echo "ref_delay = $&ref_delay"
@@ -690,25 +711,25 @@ def in_lock_run(bench, code, presets, fb_first, ref_delay, report):
                            f"so the loop corrects with the wrong sign")
 
 
-def bench(corner, stop_ns=None, behavioural=(), model=True):
+def bench(corner, stop_ns=None, behavioural=(), model=True, reltol=None):
     """Every figure of the loop bench at one corner, by name: the two-run form, or with stop_ns one whole
     transistor run of that length. The fits for the comparison run beside the counts, one deck at a time."""
     cpu_start = cpu_seconds()
     blocks.WORKERS = 1
     with ThreadPoolExecutor(max_workers=1) as fitting:
         pump_filter = fitting.submit(blocks.measure_pump_filter, corner) if model else None
-        report = loop_runs(corner, stop_ns, behavioural, fitting, pump_filter)
+        report = loop_runs(corner, stop_ns, behavioural, fitting, pump_filter, reltol)
     report["loop_cpu_s"] = report["cpu_s"] = cpu_seconds() - cpu_start
     return report
 
 
-def loop_runs(corner, stop_ns, behavioural, fitting, pump_filter):
+def loop_runs(corner, stop_ns, behavioural, fitting, pump_filter, reltol=None):
     whole = stop_ns is not None
     print(f"loop bench at {corner.name} in {corner.workdir}: "
           + (f"counts, then one {stop_ns:g} ns run of the whole loop on transistors (schematic)" if whole else
              "counts, a settling run with the behavioural oscillator and dividers, ten cycles on transistors "
              f"from lock and {STEP_NS} ns of the whole loop on transistors (schematic)"))
-    loop = Bench(corner, behavioural)
+    loop = Bench(corner, behavioural, reltol=reltol)
     fref = corner.fref
     target = N_DIV * fref
     report = {}
@@ -736,13 +757,14 @@ def loop_runs(corner, stop_ns, behavioural, fitting, pump_filter):
 
     if not whole:
         loads = [capacitance.result()] if capacitance is not None else []
-        settling = Bench(corner, behavioural, fit=(point[1], gain, point[0], *loads))
+        settling = Bench(corner, behavioural, fit=(point[1], gain, point[0], *loads), reltol=reltol)
         settle_first = first_feedback_edge(settling, code, presets, "settle_start")
         step_run(settling, code, presets, settle_first, ref_delay, SETTLE_NS, "settle", report, "settle_")
         report["lock_cycles"] = report.pop("settle_lock_cycles")
         report["final_error_ps"] = report.pop("settle_final_error_ps")
-        print(f"settling run: {SETTLE_NS} ns, oscillator and dividers behavioural and fitted to the counts, every other "
-              f"block on transistors; gives lock_cycles and final_error_ps")
+        print(f"settling run: {SETTLE_NS} ns, oscillator and dividers behavioural and fitted to the counts, the "
+              f"supplies, reference path, shifters and their buffers, detector, pump and filter on transistors; gives "
+              f"lock_cycles and final_error_ps")
         phase("settling")
 
     presets = lifted_presets(loop, code, presets, report)
@@ -751,8 +773,9 @@ def loop_runs(corner, stop_ns, behavioural, fitting, pump_filter):
         run_ns, prefix = stop_ns, ""
     else:
         in_lock_run(loop, code, presets, fb_first, ref_delay, report)
-        print(f"in-lock run: {IN_LOCK_CYCLES} reference cycles on transistors from lock; gives the count and the "
-              f"sign of the correction (in_lock_*)")
+        print(f"in-lock run: {IN_LOCK_CYCLES} reference cycles on transistors from lock, without "
+              f"{' and '.join(block[1:] for block in SIDE_BLOCKS)}; gives the count and the sign of the correction "
+              f"(in_lock_*)")
         phase("in_lock")
         run_ns, prefix = fb_first * 1e9 + STEP_NS, "step_"
 
@@ -785,6 +808,7 @@ def main(argv=None):
         parser.add_argument("--stop-ns", type=float,
                             help="one whole transistor run of this length in place of the two-run form")
         parser.add_argument("--no-model", action="store_true", help="leave out the comparison with the model")
+        parser.add_argument("--reltol", type=float, help="ngspice's reltol in every deck of the loop (default 1e-3)")
 
     try:
         corner, args = corner_from_arguments(__doc__, argv, options)
@@ -792,7 +816,7 @@ def main(argv=None):
         sys.exit(f"loop.py: {error}")
     behavioural = [name for name in args.behavioural.split(",") if name]
     try:
-        report = bench(corner, args.stop_ns, behavioural, not args.no_model)
+        report = bench(corner, args.stop_ns, behavioural, not args.no_model, args.reltol)
     except (SimulationError, MeasureError, blocks.FitError, model_run.ModelError) as error:
         print(f"loop.py: {error}", file=sys.stderr)
         return 1

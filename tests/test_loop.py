@@ -159,19 +159,50 @@ def test_the_bench_refuses_to_run_without_signoff_or_a_corner(monkeypatch):
 def test_fallback_swaps_in_the_fitted_oscillator(tmp_path):
     bench = loop.Bench(corner(tmp_path), fit=(2.55e9, 1.2e8, 0.91))
     includes = bench.includes()
-    top = (tmp_path / "top.spice").read_text()
+    top = (tmp_path / "top_settle.spice").read_text()
     assert ".subckt pll_osc" not in top
     assert "pll_osc fband=2.550000e+09 kvco=1.200000e+08 vfit=0.9100" in top
     assert str(loop.BEHAVIOURAL_OSC) in includes
     assert bench.kick() == ""
+    for left in loop.SIDE_BLOCKS:
+        assert f"\n{left} " not in top
+    for kept in ("xpfd ", "xcp ", "xlpf ", "xrefrx ", "xshift_fb ", "xbuf_fb ", "xldo "):
+        assert f"\n{kept}" in top
+
+
+def test_in_lock_top_leaves_out_the_blocks_beside_the_loop(tmp_path, monkeypatch):
+    bench = loop.Bench(corner(tmp_path))
+    probed, whole = bench.top_text(False, probe=True), bench.top_text(False)
+    for block in loop.SIDE_BLOCKS:
+        assert f"\n{block} " not in probed and f"\n{block} " in whole
+    assert "vpump vcp_pump vcp 0" in probed and "\nxoutbuf " in probed and "\nxclkbuf_1g28 " in probed
+    short = tmp_path / "short_top.spice"
+    short.write_text(re.sub(r"^xclkbuf_80m .*\n", "", loop.TOP.read_text(), flags=re.M))
+    monkeypatch.setattr(loop, "TOP", short)
+    with pytest.raises(loop.SimulationError, match="beside the loop"):
+        loop.Bench(corner(tmp_path), fit=(2.55e9, 1.2e8, 0.91)).top_text(False)
+    with pytest.raises(loop.SimulationError, match="beside the loop"):
+        bench.top_text(False, probe=True)
 
 
 def test_transistor_run_keeps_the_oscillator(tmp_path):
     bench = loop.Bench(corner(tmp_path))
     includes = bench.includes()
-    assert ".subckt pll_osc" in (tmp_path / "top.spice").read_text()
+    top = (tmp_path / "top.spice").read_text()
+    assert ".subckt pll_osc" in top
+    for kept in loop.SIDE_BLOCKS:
+        assert f"\n{kept} " in top
     assert str(loop.BEHAVIOURAL_OSC) not in includes
     assert "tankp" in bench.kick()
+
+
+def test_reltol_reaches_every_deck_only_when_given(tmp_path):
+    assert ".option reltol" not in loop.Bench(corner(tmp_path)).includes()
+    tight = loop.Bench(corner(tmp_path), reltol=1e-4)
+    assert ".option reltol=0.0001" in tight.includes()
+    assert ".option reltol=0.0001" in tight.includes(counting=True)
+    fitted = loop.Bench(corner(tmp_path), fit=(2.55e9, 1.2e8, 0.91), reltol=1e-4)
+    assert ".option reltol=0.0001" in fitted.includes()
 
 
 def test_idle_top_holds_only_the_detector_fb_input(tmp_path):
@@ -196,7 +227,8 @@ def test_count_deck_holds_or_presets_the_filter(tmp_path):
     counting_top = (tmp_path / "top_count.spice").read_text()
     assert "xpfd" not in counting_top
     assert "vup up vss 0\nvupb upb vss 1.8\nvdn dn vss 0\nvdnb dnb vss 1.8\n" in counting_top
-    assert "xpll.xpfd" not in idle and "xpll.xpfd" in held
+    assert "xpll.xpfd" not in idle and "xpll.xpfd" not in held
+    assert str(tmp_path / "top_count.spice") in held and not (tmp_path / "top.spice").exists()
     assert ".ic v(vctrl)=1.02000 v(xpll.vcp)=1.02000 v(xpll.xlpf.zero)=1.02000" in idle
     assert "v(xpll.xosc.xvco.s2a)=0.0000 v(xpll.xosc.xvco.s2b)=0.0000 v(xpll.xosc.xvco.s3a)=1.5000" in idle
     assert "meas tran node_mean_0 avg v(vreg)" in idle
@@ -416,3 +448,27 @@ def test_in_lock_run_without_a_table_or_with_a_cut_one_fails(tmp_path, monkeypat
     bench = in_lock_bench(tmp_path, monkeypatch, lambda path: path.write_text(cut.read_text()))
     with pytest.raises(MeasureError, match="fields"):
         loop.in_lock_run(bench, 5, {}, 10e-9, 1e-9, {})
+
+
+def saved_and_read(deck):
+    """Vectors a deck's save line keeps and those its measurements, lets and table read."""
+    control = deck.split(".control", 1)[1]
+    saved = set(re.search(r"^save (.*)$", control, re.M).group(1).split())
+    saved |= {f"i({name[:-len('#branch')]})" for name in saved if name.endswith("#branch")}
+    read = {match for line in control.splitlines() if line.split()[:1] in (["meas"], ["let"], ["wrdata"])
+            for match in re.findall(r"[vi]\([^()]+\)", line)}
+    return saved, read
+
+
+def test_every_deck_saves_what_it_reads(tmp_path):
+    bench = loop.Bench(corner(tmp_path))
+    state = {"vreg": 1.49, "xpll.xldo.gp": 0.8, "xpll.xldo.cnf": 1.0, "xpll.vbg": 0.75, "xpll.xbandgap.pg": 0.9}
+    decks = [loop.count_deck(bench, 5, None, 15, 16, state), loop.count_deck(bench, 5, 0.9, 40, 64, state),
+             loop.loop_deck(bench, 5, {}, 1e-9, 100, "run.txt"),
+             loop.loop_deck(bench, 5, {}, 1e-9, 100, "run.txt", probe=True)]
+    for deck in decks:
+        saved, read = saved_and_read(deck)
+        assert read and read <= saved, read - saved
+    saved, read = saved_and_read(decks[-1])
+    assert "i(v.xpll.vpump)" in read and "vvdd#branch" in saved
+    assert "v(xpll.xbandgap.pg)" in saved_and_read(decks[0])[1]
