@@ -171,9 +171,9 @@ def cold_deck(corner, points, settle_table):
     for code, vctrl, table in points:
         if table == settle_table:
             continue
-        lines.append(f"alterparam code={code}\nalterparam vc={vctrl:.3f}\nreset\n"
+        lines.append(f"alterparam code={code}\nalterparam vc={vctrl:.3f}\nreset\nsave {vectors}\n"
                      f"tran 2p {STOP_NS}n {COUNT_START_NS - 2}n {MAX_STEP_PS}p\nwrdata {table} {vectors}\n")
-    lines.append(f"alterparam code={SETTLE_CODE}\nalterparam vc={VCTRL_SEARCH:.3f}\nreset\n"
+    lines.append(f"alterparam code={SETTLE_CODE}\nalterparam vc={VCTRL_SEARCH:.3f}\nreset\nsave {vectors}\n"
                  f"tran 2p {SETTLED_NS + STOP_NS - COUNT_START_NS}n {COUNT_START_NS - 2}n {MAX_STEP_PS}p\n"
                  f"wrdata {settle_table} {vectors}\n")
     lines.append(".endc\n.end\n")
@@ -204,12 +204,12 @@ def warm_deck(corner, points, states):
 .ic {conditions}
 """
     lines = [deck_head(corner, "oscillator bench, warm starts", start)]
+    vectors = " ".join(COLUMNS[1:])
     for code, vctrl, table in points:
         alters = "".join(f"alterparam {state_parameter(node)}={value:.6f}\n"
                          for node, value in nearest_state(code, vctrl, states).items())
-        lines.append(f"alterparam code={code}\nalterparam vc={vctrl:.3f}\n{alters}reset\n"
-                     f"tran 2p {WARM_STOP_NS}n {WARM_COUNT_START_NS - 2}n {MAX_STEP_PS}p\n"
-                     f"wrdata {table} {' '.join(COLUMNS[1:])}\n")
+        lines.append(f"alterparam code={code}\nalterparam vc={vctrl:.3f}\n{alters}reset\nsave {vectors}\n"
+                     f"tran 2p {WARM_STOP_NS}n {WARM_COUNT_START_NS - 2}n {MAX_STEP_PS}p\nwrdata {table} {vectors}\n")
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 

@@ -20,6 +20,12 @@ DESIGN_GAIN = 100e6
 GAIN_SPAN = 0.1
 SETTLE_NS = 60
 COUNT_CYCLES = 24
+# the search only ranks bands 1.15 % apart, which a short count without the idle pump does in a quarter of the
+# time. It reads 0.26 to 0.31 % high at ss, so the band and the estimate that the gain counts bracket come from
+# full counts, of the neighbour across the target too unless its short count puts it clearly farther
+SEARCH_SETTLE_NS = 15
+SEARCH_CYCLES = 16
+SEARCH_DOUBT = 0.003
 MAX_STEP_PS = 4
 TRIAL_SKEW_PS = 20
 SETTLE_CYCLES = 4
@@ -131,25 +137,27 @@ cload_n clk2g56_n 0 {LOAD_FF}f
 cload_1g28 clk1g28 0 {LOAD_FF}f"""
 
 
-def count_deck(corner, code, vctrl):
-    stop = SETTLE_NS + (COUNT_CYCLES + 2) / 2.0e9 * 1e9
+def count_deck(corner, code, vctrl, settle_ns=SETTLE_NS, cycles=COUNT_CYCLES, pump=True):
+    stop = settle_ns + (cycles + 2) / 2.0e9 * 1e9
+    idle = "xcp vdd 0 low vdd low vdd vbg ib_cp vdd low low vcp cp" if pump else "* pump left out"
     return f"""oscillator count, band {code}, filter preset to {vctrl:.4f} V
 {corner.includes(top=False)}
 {supplies(corner)}
 
 * pump idle, filter preset by initial condition
-xcp vdd 0 low vdd low vdd vbg ib_cp vdd low low vcp cp
+{idle}
 xlpf 0 vcp vctrl lpf
 {oscillator(corner, code, hold=True)}
 .ic v(vcp)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(tankp)=0.9 v(tankn)=0.6
 
 .control
 set num_threads=1
+save v(tankp) v(tankn)
 tran 2p {stop:.2f}n 0 {MAX_STEP_PS}p
 let tank = v(tankp) - v(tankn)
-meas tran first_rise when tank=0 rise=1 from={SETTLE_NS}n
-meas tran last_rise when tank=0 rise={COUNT_CYCLES + 1} from={SETTLE_NS}n
-let f_osc = {COUNT_CYCLES}/(last_rise - first_rise)
+meas tran first_rise when tank=0 rise=1 from={settle_ns}n
+meas tran last_rise when tank=0 rise={cycles + 1} from={settle_ns}n
+let f_osc = {cycles}/(last_rise - first_rise)
 echo "f_osc = $&f_osc"
 .endc
 .end
@@ -161,6 +169,7 @@ def trial_run(skew_ps, stop, charge, kept):
     plot is destroyed."""
     return f"""alterparam skew = {skew_ps}e-12
 reset
+save i(vsense)
 tran 2p {stop:.6e} 0 {MAX_STEP_PS}p
 meas tran {charge} integ i(vsense) from=$from to=$to
 set run = $curplot
@@ -225,6 +234,7 @@ echo "charge_slope_ua = $&slope_ua"
 
 alterparam skew = $&offset
 reset
+save v(vctrl) v(vcp)
 tran 2p {stop:.6e} 0 {MAX_STEP_PS}p
 set wr_singlescale
 set wr_vecnames
@@ -235,17 +245,33 @@ wrdata {table} v(vctrl) v(vcp)
 
 
 # runs
-def count_frequency(corner, code, vctrl, tag):
+def count_frequency(corner, code, vctrl, tag, search=False):
     deck = corner.workdir / f"count_{tag}.sp"
-    deck.write_text(count_deck(corner, code, vctrl))
+    if search:
+        deck.write_text(count_deck(corner, code, vctrl, SEARCH_SETTLE_NS, SEARCH_CYCLES, pump=False))
+    else:
+        deck.write_text(count_deck(corner, code, vctrl))
     (frequency,) = need(figures(run_ngspice(deck)), ["f_osc"], deck)
     return frequency
 
 
+def choose_band(corner, target):
+    """The band nearest the target on full counts, searched on short ones, and its full count."""
+    code, short = search_band(lambda c: count_frequency(corner, c, SEARCH_VCTRL, f"search{c}", search=True), target)
+    full = {code: count_frequency(corner, code, SEARCH_VCTRL, f"band{code}")}
+    ratio = full[code] / short[code]
+    for other in (code - 1, code + 1):
+        if other in short and (short[other] - target) * (short[code] - target) < 0:
+            if abs(short[other] * ratio - target) < abs(full[code] - target) + SEARCH_DOUBT * target:
+                full[other] = count_frequency(corner, other, SEARCH_VCTRL, f"band{other}")
+    code = min(full, key=lambda c: (abs(full[c] - target), c))
+    return code, full[code]
+
+
 def lock_point(corner, target):
     """The band the search picks, and the gain and vctrl at lock from two counts around the estimate."""
-    code, counted = search_band(lambda c: count_frequency(corner, c, SEARCH_VCTRL, f"band{c}"), target)
-    estimate = SEARCH_VCTRL + (target - counted[code]) / DESIGN_GAIN
+    code, counted = choose_band(corner, target)
+    estimate = SEARCH_VCTRL + (target - counted) / DESIGN_GAIN
     estimate = min(max(estimate, VCTRL_LOW + GAIN_SPAN), VCTRL_HIGH - GAIN_SPAN)
     low, high = estimate - GAIN_SPAN, estimate + GAIN_SPAN
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -255,7 +281,7 @@ def lock_point(corner, target):
         raise MeasureError(f"oscillator gain {gain / 1e6:.1f} MHz/V is not positive")
     vctrl = low + (target - f_low) / gain
     reached = VCTRL_LOW <= vctrl <= VCTRL_HIGH
-    return code, counted[code], gain, min(max(vctrl, VCTRL_LOW), VCTRL_HIGH), reached
+    return code, counted, gain, min(max(vctrl, VCTRL_LOW), VCTRL_HIGH), reached
 
 
 def ripple(corner, code, vctrl):

@@ -262,3 +262,25 @@ def test_state_of_the_settle_run_is_taken_before_the_short_runs_stop(tmp_path):
     state = osc.read_state(path)
     assert state["xvco.vgp"] == pytest.approx(1.0 + (osc.STOP_NS - 58) * 1e-9 * 1e7, abs=0.005)
     assert state["xvco.vgp"] < 1.0 + (osc.STOP_NS - 58) * 1e-9 * 1e7
+
+
+def saved_and_written(deck):
+    """For every transient of a deck, the vectors saved after its reset and those its wrdata writes."""
+    runs = []
+    for block in deck.split("reset\n")[1:]:
+        lines = block.splitlines()
+        saved = lines[0].split()[1:] if lines[0].startswith("save ") else []
+        written = next(line for line in lines if line.startswith("wrdata ")).split()[2:]
+        runs.append((saved, written))
+    return runs
+
+
+def test_every_run_saves_exactly_what_it_writes():
+    states = {(3, vctrl): {node: 0.5 for node in osc.STATE_NODES} for vctrl in osc.VCTRL_POINTS}
+    cold = osc.cold_deck(Corner, [(3, 0.4, "low.txt"), (8, 0.85, "settle.txt")], "settle.txt")
+    warm = osc.warm_deck(Corner, [(4, 0.4, "a.txt"), (5, 1.3, "b.txt")], states)
+    runs = saved_and_written(cold) + saved_and_written(warm)
+    assert len(runs) == 4
+    for saved, written in runs:
+        assert saved and saved == written
+    assert "v(xvco.vbias)" in runs[0][0] and "v(xvco.vbias)" not in runs[2][0]

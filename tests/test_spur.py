@@ -111,3 +111,114 @@ def test_search_keeps_the_nearer_band():
     for target in (2.502e9, 2.56e9, 2.618e9):
         code, _ = spur.search_band(table.__getitem__, target)
         assert code == min(table, key=lambda c: abs(table[c] - target))
+
+
+class Corner:
+    vdd, vreg, fref = 1.71, 1.425, FREF
+
+    @staticmethod
+    def includes(top=True):
+        return "* includes"
+
+
+def test_count_deck_saves_the_tank_and_counts_from_its_settle_time():
+    deck = spur.count_deck(Corner, 2, 0.85, settle_ns=15, cycles=16)
+    assert "save v(tankp) v(tankn)\n" in deck
+    assert "rise=1 from=15n" in deck and "rise=17 from=15n" in deck
+    assert "let f_osc = 16/(last_rise - first_rise)" in deck
+    assert f"tran 2p {15 + 18 / 2.0:.2f}n " in deck
+    default = spur.count_deck(Corner, 2, 0.85)
+    assert f"from={spur.SETTLE_NS}n" in default and f"rise={spur.COUNT_CYCLES + 1} " in default
+    assert "\nxcp " in default and "\nxcp " not in spur.count_deck(Corner, 2, 0.85, pump=False)
+
+
+def test_search_counts_are_short_and_gain_counts_full(monkeypatch):
+    calls = []
+
+    def count(corner, code, vctrl, tag, search=False):
+        calls.append((tag, search))
+        return 2.80e9 * (1 - 0.012) ** code + 120e6 * (vctrl - 0.85)
+
+    monkeypatch.setattr(spur, "count_frequency", count)
+    code, _, gain, vctrl, reached = spur.lock_point(Corner, 2.6176e9)
+    searches = [search for tag, search in calls if tag.startswith("search")]
+    full = [(tag, search) for tag, search in calls if not tag.startswith("search")]
+    assert searches and all(searches)
+    assert not any(search for _, search in full)
+    assert (f"band{code}", False) in full[:2] and all(tag.startswith("band") for tag, _ in full[:-2])
+    assert all(tag.startswith("gain") for tag, _ in full[-2:])
+    assert gain == pytest.approx(120e6) and reached
+
+
+def test_search_count_deck_is_short_and_leaves_the_pump_out(tmp_path, monkeypatch):
+    decks = {}
+
+    def run(deck):
+        decks[deck.name] = deck.read_text()
+        return "f_osc = 2.6e9\n"
+
+    monkeypatch.setattr(spur, "run_ngspice", run)
+    corner = Corner()
+    corner.workdir = tmp_path
+    assert spur.count_frequency(corner, 2, 0.85, "band2", search=True) == 2.6e9
+    spur.count_frequency(corner, 2, 0.85, "gain0.850")
+    assert f"from={spur.SEARCH_SETTLE_NS}n" in decks["count_band2.sp"] and "\nxcp " not in decks["count_band2.sp"]
+    assert f"from={spur.SETTLE_NS}n" in decks["count_gain0.850.sp"] and "\nxcp " in decks["count_gain0.850.sp"]
+
+
+def test_every_ripple_run_saves_only_what_it_reads():
+    deck = spur.ripple_deck(Corner, 2, 0.83, "ripple.txt")
+    runs = deck.split("reset\n")[1:]
+    assert len(runs) == 3
+    assert runs[0].startswith("save i(vsense)\n") and runs[1].startswith("save i(vsense)\n")
+    assert runs[2].startswith("save v(vctrl) v(vcp)\n") and "wrdata ripple.txt v(vctrl) v(vcp)" in runs[2]
+
+
+def test_a_biased_search_count_moves_neither_the_band_nor_the_gain_counts(monkeypatch):
+    def lock(bias):
+        gains = []
+
+        def count(corner, code, vctrl, tag, search=False):
+            if tag.startswith("gain"):
+                gains.append(round(vctrl, 6))
+            frequency = 2.80e9 * (1 - 0.012) ** code + 120e6 * (vctrl - 0.85) + 30e6 * (vctrl - 0.85) ** 2
+            return frequency * (1 + bias) if search else frequency
+
+        monkeypatch.setattr(spur, "count_frequency", count)
+        return spur.lock_point(Corner, 2.6176e9), sorted(gains)
+
+    (code, counted, gain, vctrl, _), gains = lock(0.0)
+    (code_biased, counted_biased, gain_biased, vctrl_biased, _), gains_biased = lock(0.003)
+    assert (code_biased, counted_biased, gain_biased, vctrl_biased) == (code, counted, gain, vctrl)
+    assert gains_biased == gains and gains[1] - gains[0] == pytest.approx(2 * spur.GAIN_SPAN)
+
+
+def search_table(monkeypatch, full, bias):
+    """Counts from a table of full counts, the short ones reading bias high, and the decks each count stood for."""
+    calls = []
+
+    def count(corner, code, vctrl, tag, search=False):
+        calls.append(tag)
+        return full[code] * (1 + bias[code]) if search else full[code]
+
+    monkeypatch.setattr(spur, "count_frequency", count)
+    return calls
+
+
+def test_band_choice_follows_the_full_counts_where_the_short_ones_would_flip_it(monkeypatch):
+    full = {code: 2.80e9 * (1 - 0.0115) ** code for code in range(16)}
+    middle = 0.5 * (full[4] + full[5])
+    for bias, target, nearest in ((0.003, middle + 2e6, 4), (-0.003, middle - 2e6, 5)):
+        short = {code: frequency * (1 + bias) for code, frequency in full.items()}
+        assert spur.search_band(short.__getitem__, target)[0] == 9 - nearest
+        calls = search_table(monkeypatch, full, {code: bias for code in full})
+        assert spur.choose_band(Corner, target) == (nearest, full[nearest])
+        assert "band4" in calls and "band5" in calls
+
+
+def test_band_clearly_nearest_takes_one_full_count(monkeypatch):
+    full = {code: 2.80e9 * (1 - 0.0115) ** code for code in range(16)}
+    target = full[5] * 1.001
+    calls = search_table(monkeypatch, full, {code: 0.0026 + 0.0001 * (code % 3) for code in full})
+    assert spur.choose_band(Corner, target) == (5, full[5])
+    assert [tag for tag in calls if tag.startswith("band")] == ["band5"]
