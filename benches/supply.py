@@ -10,6 +10,7 @@ peak-to-peak deviation; no noise enters it.
 import bisect
 import cmath
 import math
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -40,6 +41,8 @@ MAX_STEP_PS = 7.8
 REGULATOR_STEP_PS = 500
 LOAD_FF = 150
 HOLD_NS = (30, 31)
+IDLE_PUMP = ("xcp ", "xbandgap ")
+PUMP_BIAS_DIODE = "xdcp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 m=1"
 SETTLE_NS = 40
 LEAD_NS = 50
 OSCILLATOR_LEAD_NS = 200
@@ -278,8 +281,16 @@ def start_state(corner, code, ic=True):
 
 def count_deck(corner, code, vctrl):
     """The band search's count deck, with the start state and the oscillator's mean current from VREG. The count
-    only places the lock point, so it runs at this bench's step limit, not the band search's 4 ps."""
-    deck = spur.count_deck(corner, code, vctrl)
+    only places the lock point, so it runs at this bench's step limit, not the band search's 4 ps.
+
+    The idle pump and the bandgap that feeds it are left out and a diode takes the pump's bias current, as in the
+    ripple deck. Both sit on VDD, and they took half the count's time for 28 ppm of frequency at tt."""
+    full = spur.count_deck(corner, code, vctrl)
+    lines = full.splitlines()
+    kept = [line for line in lines if not line.startswith(IDLE_PUMP)]
+    if len(lines) - len(kept) != len(IDLE_PUMP) or "\nxlpf 0 vcp vctrl lpf\n" not in full:
+        raise SimulationError("the count deck's pump is not where it was")
+    deck = "\n".join(kept).replace("\nxlpf ", f"\n{PUMP_BIAS_DIODE}\nxlpf ") + "\n"
     stop = spur.SETTLE_NS + (spur.COUNT_CYCLES + 2) / 2.0e9 * 1e9
     step = f" 0 {spur.MAX_STEP_PS}p\n"
     measures = f"""meas tran vreg_current avg i(vvreg) from={spur.SETTLE_NS}n to={stop:.2f}n
@@ -287,9 +298,10 @@ let vreg_load = -vreg_current
 echo "vreg_load_a = $&vreg_load"
 .endc"""
     if (deck.count("\n.control") != 1 or deck.count(".endc") != 1 or "\nvvreg vreg 0 " not in deck
-            or deck.count(step) != 1):
+            or deck.count(step) != 1 or deck.count("\ntran ") != 1):
         raise SimulationError("the count deck is not laid out as expected")
     deck = deck.replace(step, f" 0 {MAX_STEP_PS}p\n")
+    deck = re.sub(r"\nsave [^\n]*", "", deck).replace("\ntran ", "\nsave v(tankp) v(tankn) i(vvreg)\ntran ")
     deck = deck.replace("\n.control", f"\n{start_state(corner, code)}\n\n.control")
     return deck.replace(".endc", measures)
 
@@ -307,12 +319,13 @@ ven en 0 {corner.vdd}
 xbandgap vdd 0 en vbg bandgap
 xbias vdd 0 en ib_vco ib_ldo ib_cp bias
 xldo vdd 0 en vbg ib_ldo vreg ldo
-xdcp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 m=1
+{PUMP_BIAS_DIODE}
 xdvco ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 m=1
 iload vreg 0 {load:.6e}
 
 .control
 set num_threads=1
+save v(vreg) v(vdd)
 tran 10p {stop:.6e} 0 {REGULATOR_STEP_PS}p
 set wr_singlescale
 set wr_vecnames
@@ -345,7 +358,7 @@ bvdd vdd 0 v={tones_expression(corner.vdd, vdd_parts)}
 ven en 0 {corner.vdd}
 xbias vdd 0 en ib_vco ib_ldo ib_cp bias
 xdldo ib_ldo ib_ldo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 m=1
-xdcp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 m=1
+{PUMP_BIAS_DIODE}
 
 * the filter is held from a quiet source through a kit resistor far above its own impedance
 vhold hold_source 0 {vctrl:.4f}
@@ -363,6 +376,7 @@ xlpf 0 vcp vctrl lpf
 
 .control
 set num_threads=1
+save v(tankp) v(tankn) v(vreg) v(vdd) v(vctrl)
 tran 2p {stop:.6e} 0 {MAX_STEP_PS}p
 let tank = v(tankp) - v(tankn)
 set wr_singlescale
@@ -403,6 +417,7 @@ vhold hold_source 0 {vctrl:.4f}
 
 .control
 set num_threads=1
+save v(vctrl)
 ac dec {AC_POINTS_PER_DECADE} {BAND_LOW_HZ / 2:.6e} {BAND_HIGH_HZ * 2:.6e}
 {measures}
 .endc

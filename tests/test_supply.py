@@ -330,13 +330,32 @@ def test_a_vco_without_a_switch_for_every_bit_fails(tmp_path):
         supply.start_state(corner, 5)
 
 
+COUNT = ("count\nvvreg vreg 0 1.5\nxbandgap vdd 0 en vbg bandgap\nxbias vdd 0 en ib_vco vdd ib_cp bias\n"
+         "xcp vdd 0 low vdd low vdd vbg ib_cp vdd low low vcp cp\nxlpf 0 vcp vctrl lpf\n.ic v(tankp)=0.9\n\n"
+         ".control\nSAVEtran 2p 73n 0 4p\n.endc\n.end\n")
+
+
 def test_count_deck_takes_the_start_state_and_the_vreg_current(monkeypatch):
-    monkeypatch.setattr(supply.spur, "count_deck", lambda corner, code, vctrl: (
-        "count\nvvreg vreg 0 1.5\n.ic v(tankp)=0.9\n\n.control\ntran 2p 73n 0 4p\n.endc\n.end\n"))
+    monkeypatch.setattr(supply.spur, "count_deck", lambda corner, code, vctrl: COUNT.replace("SAVE", ""))
     text = supply.count_deck(QuietCorner(), 8, 0.85)
     assert text.index(".nodeset") < text.index(".control") < text.index("avg i(vvreg)") < text.index(".endc")
-    assert f"tran 2p 73n 0 {supply.MAX_STEP_PS}p\n" in text
-    monkeypatch.setattr(supply.spur, "count_deck", lambda corner, code, vctrl: "count\n.control\n.endc\n")
+    assert f"\nsave v(tankp) v(tankn) i(vvreg)\ntran 2p 73n 0 {supply.MAX_STEP_PS}p\n" in text
+    monkeypatch.setattr(supply.spur, "count_deck", lambda corner, code, vctrl: (
+        COUNT.replace("SAVE", "save v(tankp) v(tankn)\n")))
+    assert supply.count_deck(QuietCorner(), 8, 0.85).count("\nsave ") == 1
+    monkeypatch.setattr(supply.spur, "count_deck", lambda corner, code, vctrl: (
+        "count\nxbandgap vdd 0 en vbg bandgap\nxcp vdd 0 cp\nxlpf 0 vcp vctrl lpf\n.control\n.endc\n"))
+    with pytest.raises(SimulationError):
+        supply.count_deck(QuietCorner(), 8, 0.85)
+
+
+def test_count_deck_leaves_out_the_idle_pump(monkeypatch):
+    monkeypatch.setattr(supply.spur, "count_deck", lambda corner, code, vctrl: COUNT.replace("SAVE", ""))
+    names = [line.split()[0] for line in supply.count_deck(QuietCorner(), 8, 0.85).splitlines() if line]
+    assert "xcp" not in names and "xbandgap" not in names
+    assert names.index("xbias") < names.index("xdcp") < names.index("xlpf")
+    monkeypatch.setattr(supply.spur, "count_deck", lambda corner, code, vctrl: (
+        COUNT.replace("SAVE", "").replace("xcp vdd", "* xcp vdd")))
     with pytest.raises(SimulationError):
         supply.count_deck(QuietCorner(), 8, 0.85)
 
@@ -351,3 +370,21 @@ def test_a_moved_hold_source_fails(monkeypatch):
     monkeypatch.setattr(supply.spur, "oscillator", lambda corner, code, hold: "xvco vreg 0 vctrl vco")
     with pytest.raises(SimulationError):
         supply.held_oscillator(QuietCorner(), 5)
+
+
+class DeckCorner(QuietCorner):
+    def includes(self, top):
+        return ".include cells.spice"
+
+
+def test_ripple_decks_save_what_they_write():
+    parts = [(1e6, 15e-3, 0.0)]
+    text = supply.oscillator_deck(DeckCorner(), 5, 0.85, 1.5, parts, parts, 1.2e-6, "oscillator.txt")
+    saved = text.split("\nsave ")[1].split("\n")[0].split()
+    written = text.split("\nwrdata oscillator.txt ")[1].split("\n")[0].split()
+    assert saved == ["v(tankp)", "v(tankn)", "v(vreg)", "v(vdd)", "v(vctrl)"]
+    assert set(written) - {"tank"} <= set(saved)
+    assert text.index("\nsave ") < text.index("\ntran ")
+    segments = supply.schedule([1e6, 2e6], 40e-9, 50e-9)
+    text = supply.regulator_deck(DeckCorner(), segments, 10e-3, "regulator.txt")
+    assert text.index("\nsave v(vreg) v(vdd)\n") < text.index("\ntran ")
