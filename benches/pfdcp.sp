@@ -1,6 +1,7 @@
 detector and pump static phase, reset delay and pump mismatch at one vctrl
 
 .param skew=0
+.param pump_test=1
 .param period={1/fref}
 .param edge=80p
 .param first=1n
@@ -26,10 +27,10 @@ vhold hold 0 0
 xbandgap vdd 0 en vbg bandgap
 xbias vdd 0 en vdd vdd ib_cp bias
 
-* vreg clocks through 1 kohm, fb later than ref by skew
-vref ref_source 0 pulse(0 {vreg} {first} {edge} {edge} {period/2-edge} {period})
+* vreg clocks through 1 kohm, fb later than ref by skew, both low while the pump is tested
+vref ref_source 0 pulse(0 {vreg*(1 - pump_test)} {first} {edge} {edge} {period/2-edge} {period})
 rref ref_source ref_in 1k
-vfb fb_source 0 pulse(0 {vreg} {first+skew} {edge} {edge} {period/2-edge} {period})
+vfb fb_source 0 pulse(0 {vreg*(1 - pump_test)} {first+skew} {edge} {edge} {period/2-edge} {period})
 rfb fb_source fb_in 1k
 
 * each shifter drives the detector and one equal buffer
@@ -40,32 +41,37 @@ xbuffer_fb vdd 0 fb fb_buffered clkbuf
 cload_ref ref_buffered 0 150f
 cload_fb fb_buffered 0 150f
 
-* detector, pump and filter; c3 stands for the varactors' 1.0 pf control node
-xpfd vdd 0 ref fb up upb dn dnb pfd
+* detector, pump and filter; c3 stands for the varactors' 1.0 pf control node. the detector
+* reaches the pump through 1 mohm, and through 1 tohm while the pump is tested
+xpfd vdd 0 ref fb up_pfd upb_pfd dn_pfd dnb_pfd pfd
+rlink_up up_pfd up {1m + 1e12*pump_test}
+rlink_upb upb_pfd upb {1m + 1e12*pump_test}
+rlink_dn dn_pfd dn {1m + 1e12*pump_test}
+rlink_dnb dnb_pfd dnb {1m + 1e12*pump_test}
 xcp vdd 0 up upb dn dnb vbg ib_cp icp0 icp1 hold pump cp
 vsense pump vcp 0
 xlpf 0 vcp vctrl lpf
 xc3 vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 
-* second pump for the current test, its output held by 100 pf preset to vctrl. both switches
-* on from 4 to 6 ns give up less down, read in the first 1.5 ns, because with both on the
-* replica node carries no current and the amplifier then walks the sink off over a few ns.
-* up alone from 20 to 23 ns gives up; down is never read alone, because then the idle up
-* current fills the replica node and the amplifier raises the sink
-xbias_test vdd 0 en vdd vdd ib_test bias
-vup_test up_test_source 0 pwl(0 0 4n 0 4.05n {vdd} 6n {vdd} 6.05n 0 20n 0 20.05n {vdd} 23n {vdd} 23.05n 0)
-vupb_test upb_test_source 0 pwl(0 {vdd} 4n {vdd} 4.05n 0 6n 0 6.05n {vdd} 20n {vdd} 20.05n 0 23n 0 23.05n {vdd})
-vdn_test dn_test_source 0 pwl(0 0 4n 0 4.05n {vdd} 6n {vdd} 6.05n 0)
-vdnb_test dnb_test_source 0 pwl(0 {vdd} 4n {vdd} 4.05n 0 6n 0 6.05n {vdd})
-rup_test up_test_source up_test 500
-rupb_test upb_test_source upb_test 500
-rdn_test dn_test_source dn_test 500
-rdnb_test dnb_test_source dnb_test 500
-xcp_test vdd 0 up_test upb_test dn_test dnb_test vbg ib_test icp0 icp1 hold pump_test cp
-vsense_test pump_test held 0
-xheld held 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
+* pump test, a run of its own on the loop's pump before the trials, so that a mismatch sample
+* reads the pump that sets its static phase. the switches are driven through 500 ohm and the
+* output is held by 100 pf preset to vctrl. both switches on from 4 to 6 ns give up less down,
+* read in the first 1.5 ns, because with both on the replica node carries no current and the
+* amplifier then walks the sink off over a few ns. up alone from 20 to 23 ns gives up; down is
+* never read alone, because then the idle up current fills the replica node and the amplifier
+* raises the sink. the drive stays on the pump in the trials through 1 tohm, so that their time
+* steps keep the breakpoints at its edges
+vup_test up_test 0 pwl(0 0 4n 0 4.05n {vdd} 6n {vdd} 6.05n 0 20n 0 20.05n {vdd} 23n {vdd} 23.05n 0)
+vupb_test upb_test 0 pwl(0 {vdd} 4n {vdd} 4.05n 0 6n 0 6.05n {vdd} 20n {vdd} 20.05n 0 23n 0 23.05n {vdd})
+vdn_test dn_test 0 pwl(0 0 4n 0 4.05n {vdd} 6n {vdd} 6.05n 0)
+vdnb_test dnb_test 0 pwl(0 {vdd} 4n {vdd} 4.05n 0 6n 0 6.05n {vdd})
+rup_test up_test up {500 + 1e12*(1 - pump_test)}
+rupb_test upb_test upb {500 + 1e12*(1 - pump_test)}
+rdn_test dn_test dn {500 + 1e12*(1 - pump_test)}
+rdnb_test dnb_test dnb {500 + 1e12*(1 - pump_test)}
+cheld vcp 0 {100p*pump_test}
 
-.ic v(vcp)={vctrl} v(vctrl)={vctrl} v(held)={vctrl}
+.ic v(vcp)={vctrl} v(vctrl)={vctrl}
 
 * the detector's dynamic nodes start high, as after a reset. left to the operating point they sit
 * where leakage puts them, which at -40 c held both pump switches on and the replica node near 0.3 v
@@ -73,9 +79,21 @@ xheld held 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
 
 .control
 set num_threads=1
+save v(vctrl) v(up) v(dn) vsense#branch
+
+* pump currents, with the deck as loaded
+tran 2p 22n 0 20p
+meas tran pair_run avg i(vsense) from=4.5n to=5.5n
+meas tran up_run avg i(vsense) from=21n to=22n
+set run = $curplot
+setplot const
+let up_current = {$run}.up_run
+let down_current = up_current - {$run}.pair_run
+destroy all
+alterparam pump_test = 0
 
 * net charge of the third reference cycle at a trial skew. the first trial sits at zero skew
-* and steps along the test pump's up current, at least 5 ps, and each later trial steps along
+* and steps along the pump's up current, at least 5 ps, and each later trial steps along
 * the secant through the last two trials. the secant's zero is taken once the product of its
 * distances from those two trials is under 20 ps^2: the charge's curvature then puts it within
 * 0.06 ps of the zero, and two trials usually do. trials less than 5 ps apart keep the slope
@@ -107,10 +125,6 @@ while trial < 5
     meas tran dn_rise_run when v(dn)=$threshold rise=1 from=$from
     meas tran up_fall_run when v(up)=$threshold fall=1 from=$from
     meas tran dn_fall_run when v(dn)=$threshold fall=1 from=$from
-    if trial = 0
-      meas tran pair_run avg i(vsense_test) from=4.5n to=5.5n
-      meas tran up_run avg i(vsense_test) from=21n to=22n
-    end
 
     * results move to the constants plot; each is cleared first, so a failed measure leaves none
     set run = $curplot
@@ -121,12 +135,6 @@ while trial < 5
     let charge = {$run}.charge_run
     let vctrl_held = {$run}.vctrl_run
     let reset_delay = min({$run}.up_fall_run, {$run}.dn_fall_run) - max({$run}.up_rise_run, {$run}.dn_rise_run)
-    if trial = 0
-      unlet up_current
-      unlet down_current
-      let up_current = {$run}.up_run
-      let down_current = up_current - {$run}.pair_run
-    end
     destroy all
 
     if trial = 0
