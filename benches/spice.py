@@ -13,6 +13,10 @@ TOP = ROOT / "netlist" / "iglcgen.spice"
 # node can stall the time step, so every node gets 1 pS to ground
 NUMERICS = ".option rshunt=1e12"
 
+# ngspice's start-up settings for runs outside signoff, as signoff sets them for this kit. Without the hspice
+# mode the regulator's start read 74.5 ns against 43.8 ns at tt, and the loop's reference path deck stalled
+START_UP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
 
 class SimulationError(Exception):
     pass
@@ -65,6 +69,7 @@ class Corner:
             raise SimulationError("the corner headers and cell netlists are not built; run make all")
         cells = workdir / "all_cells.spice"
         cells.write_text("".join(path.read_text() for path in built))
+        start_up(workdir)
         return cls(name, header, cells, workdir, corner["vdd"], corner["vreg"], corner["fref"], corner["temp"])
 
     def includes(self, top=True):
@@ -74,6 +79,13 @@ class Corner:
             lines.append(f".include {TOP}")
         lines.append(NUMERICS)
         return "\n".join(lines)
+
+
+def start_up(folder):
+    """A start-up file in the run folder that every later ngspice run of this process reads."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("\n".join(START_UP) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
 
 
 def cell_netlists(root=ROOT):

@@ -40,3 +40,12 @@ def test_a_crossing_gets_its_own_header_and_an_unknown_corner_fails(tmp_path, mo
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(spice.SimulationError, match="PDK_ROOT"):
         spice.Corner.outside_signoff("ff_rc_high", tmp_path / "other")
+
+
+def test_runs_outside_signoff_read_the_hspice_mode(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    spice.start_up(tmp_path)
+    settings = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert "set ngbehavior=hsa" in settings and "set num_threads=1" in settings
+    import os
+    assert os.environ["SPICE_USERINIT_DIR"] == str(tmp_path)
