@@ -339,7 +339,7 @@ def held_oscillator(corner, code):
     """The oscillator with its tail filter shorted by hold through the start, as during the band search.
 
     Released from the start, the tail gate was still 25 mV from its settled level 200 ns later, and it settles
-    with the filter's 5.7 us time constant."""
+    with the filter's time constant, about 24 us since R1 is 300 um long."""
     free = spur.oscillator(corner, code, hold=False)
     line = "vosc_hold osc_hold 0 0"
     if line not in free:

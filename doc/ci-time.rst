@@ -245,9 +245,9 @@ Loop bench
 
 The loop bench (``benches/pll.py loop``) runs in the two-run form of the architecture. Counts on the whole core
 choose the band and the vctrl preset. A settling run of 1,500 ns with the behavioural oscillator and dividers
-(``benches/behavioural/pll_osc.spice``), fitted to those counts and loaded with the fitted C3, and every other
-block on transistors gives ``lock_cycles`` and ``final_error_ps``. Ten reference cycles on transistors, started
-with vctrl at the preset and the reference edge on the first fb edge, must show one fb edge for every reference
+(``benches/behavioural/pll_osc.spice``), fitted to those counts and loaded with the fitted C3, with the supplies,
+reference path, shifters and their buffers, detector, pump and filter on transistors, gives ``lock_cycles`` and
+``final_error_ps``. Ten reference cycles on transistors, started with vctrl at the preset and the reference edge on the first fb edge, must show one fb edge for every reference
 edge and a pump charge that rises with the phase error. Then 0.5 us of the whole transistor loop from the 0.5 ns
 start gives ``power_mw`` and the transistor side of ``model_error_pct``. The 1.1 us and 2.5 us whole transistor
 runs are the make targets ``loop-long`` and ``loop-full``.
@@ -383,6 +383,137 @@ new start frequency gives 4.70, 4.14, 8.69, 4.89 and 3.48 % at tt, ss, ff, sc an
 run alone takes about 480 s at light load, and the counts, settling and in-lock runs would have to fit in about
 240 s. A warm start of each count from the last one's whole state was not tried, because .ic cannot carry the
 tank inductor's current and presetting every node has failed the operating point at ff before.
+
+Cuts on the five-corner CI
+--------------------------
+
+After the whole CI run on 2026b3f (77 minutes of wall time and 490 minutes of CPU for the two sign-off runs) each
+bench was cut again. Each change below was measured outside signoff on one set of cell netlists, before and after
+side by side or interleaved, with 3 to 11 other simulations on the machine, and kept only where the figures it
+feeds agree. The runs before the start-up change at the end of this section ran without signoff's ngspice
+settings, on both sides of every pair.
+
+Kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Bench
+     - CPU
+     - Figures
+   * - the oscillator's start (``start_settle_ns``) moved into a bench of its own, ``regulator_start``, run by
+       the same script (``benches/regulator.py start``); the fault on the regulator's compensation reruns only
+       the other part (``benches/regulator.py loop``) at five corners
+     - regulator
+     - 293 s at tt to 8 s and 284 s; the fault's rerun from 1,212 s of wall time to the loop part's 6 to 8 s a
+       corner
+     - identical
+   * - every deck saves only the vectors that it reads or writes (``save``)
+     - all command benches
+     - no saving told apart from the load in most decks (regulator start 295 to 280 s, osc decks 2.8 %, the
+       loop's 40 ns probe 72.7 to 70.1 s, pfdcp 22.1 against 21.9 s); peak memory falls by half or more (osc
+       505 to 81 MB, regulator start 607 to 257 MB)
+     - identical tables
+   * - band-search counts on the reduced top of the gain counts
+     - loop
+     - 36.8 and 38.8 s to 23.4 and 21.2 s a count at tt
+     - band 7 2.5419 to 2.5418 GHz, counts within 55 ppm at tt and sc, the same bands and presets
+   * - settling and in-lock runs without the window comparator and the 80 MHz clkbuf (the step run keeps the
+       whole loop)
+     - loop
+     - settling 140.6 to 91.5 and 99.6 s at tt, in-lock about 18 % (pairs in both orders)
+     - lock_cycles 73 to 72 and final error -17.69 to -16.19 ps at tt, 70 and -30.29 to -30.23 ps at sc; in-lock
+       10 fb edges for 10 reference edges, pump gain 349.8 to 403.3 uA at tt, 462.8 to 464.6 uA at sc;
+       model_error_pct 4.317 to 4.271 % at tt and 5.073 to 5.085 % at sc
+   * - band search on counts of 16 cycles from 15 ns without the idle pump; full counts (60 ns, 24 cycles, pump in)
+       of the chosen band, and of its neighbour across the target unless the short counts put it clearly farther
+     - spur
+     - search 193 to 80 s at ss, the bench 709.7 to 452.6 s
+     - identical: band 2, kvco 127.75 MHz/V, offset 9.13992 ps, spur_dbc -86.4266
+   * - the supply bench's count without the idle pump and its bandgap, a diode taking the pump's bias current
+     - supply
+     - 22.0 to 10.8 s at tt side by side
+     - count 2.51258 to 2.51251 GHz at tt, lock point 0.7 mV higher at tt and 0.3 mV at sc; jitter_pp_ps
+       within the reading's own spread with the lock point (``doc/failures/supply-lock-point-spread.rst``)
+   * - pump currents read on the loop's own pump in a 22 ns run of their own ahead of the trials, clocks low and
+       the detector cut off through 1 TOhm; the second pump and its bias left out of every trial
+     - pfdcp
+     - 29.3 to 20.1 s a run (15 runs each way, interleaved)
+     - static phase within 0.023 ps, reset delay within 0.02 ps, pump mismatch within 0.002 % except at tt and
+       1.25 V (-0.989 to -1.004 %, where the old reading carried the loop pump's pulses through the shared
+       bandgap, ``doc/failures/pfdcp-pump-test-crosstalk.rst``) and in the mismatch samples, which now read the
+       loop pump's own mismatch
+   * - runs outside signoff read the kit's start-up settings and ngspice's hspice mode, as signoff's runs do
+       (``benches/spice.py``)
+     - every command bench run outside signoff
+     - none
+     - outside signoff the regulator's start read 74.5 ns at tt against signoff's 43.8 ns, and the loop bench's
+       reference path deck stopped with "timestep too small" at tt; with the settings the start deck reads
+       43.8 ns
+
+Tried and not kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Bench
+     - Result
+   * - settling run at a 100 or 200 ps step limit
+     - loop
+     - 75.7 and 79.3 s against 91.5 s, but lock_cycles 0 and 8 against 71 and an undershoot to -100 ps; with the
+       whole top at 200 ps, 20 cycles. The cause was not traced
+   * - second div2, 1.28 GHz clkbuf and its load left out of the supply bench's oscillator runs
+     - supply
+     - oscillator runs 435 to 306 s at tt and 485 to 334 s at sc, but at sc the 1 MHz tone read 36.2 and 37.0 kHz
+       against 33.9 to 34.4 kHz, and 35.7 kHz with 20 fF in their place
+   * - one oscillator run with a quadratic or exponential drift term in place of the negated run
+     - supply
+     - at ss the 1 MHz tone read 34 to 47 kHz against the pair's 28.5 kHz, and the pair's sum carries even-order
+       products on the tones (10.4 kHz at 4.65 MHz at ss) that no drift term removes
+   * - oscillator window from 100 ns, or shorter than the 1 MHz period
+     - supply
+     - 1 MHz at ss 20.0 against 28.5 kHz, at sc 38.9 against 34.7 kHz; a 0.8 us window read 77.6 kHz at sc
+   * - the gain estimate from the short search count
+     - spur
+     - the short counts read 0.26 to 0.31 % high at ss and moved the spur to -86.546 dBc
+   * - lock trials clocked from 25 ns in place of 60 ns
+     - spur
+     - trials 202 to 137 s, but offset 9.089 against 9.331 ps
+   * - idle pump left out of the spur bench's gain counts
+     - spur
+     - 57 to 31 s a count, but -19 ppm at band 2 and 0.85 V at ss, which moves the lock point
+   * - warm osc counts from 10 ns in a 20 ns run
+     - osc
+     - the warm deck 9 % shorter, but band_overlap at sc 55.2821 to 55.2967 MHz and kvco_min 85.9451 to 85.9616
+       MHz/V
+   * - KLU in the model bench's oscillator sweep
+     - model
+     - 57.0 against 56.0 s without it
+   * - regulator start with a 40 ps step limit
+     - regulator
+     - no saving, the step is set by the truncation error
+   * - ``.if`` around the pfdcp deck's second pump, with the kit's undefined metal-capacitor parameters set to 0
+     - pfdcp
+     - 24.4 against 30.4 s, but the unused models' random terms then draw first, so every mismatch sample moves
+       (seed 1 at tt and 0.45 V: -6.82 against -9.63 ps)
+   * - the loop's pump driven through 1 Ohm against the detector for the current test
+     - pfdcp
+     - pump mismatch 0.202 against 0.264 % at tt and 0.45 V, because the drive shapes the pair reading
+   * - the pfdcp skew changed with ``alter`` of the fb source, or in one transient with stop and resume
+     - pfdcp
+     - later trials took 16.6 against 12.4 s; the resumed transient read 0.1 ps of static phase off
+   * - the pump test at a 40 or 50 ps step limit, or its up pulse at 10 ns in a 12 ns run
+     - pfdcp
+     - pump mismatch at tt and 1.25 V -0.908 and -1.027 % against -1.004 %; the up current 0.16 uA lower
+
+The loop bench after these changes took 1,031 s at tt (load 6.5 to 8) and 1,451 s at sc (load 4 to 8), about
+880 s at tt on a quiet machine by the deck pairs, of which the 0.5 us step run is about 420 s. The supply bench
+took 535 s at tt and sc in its final runs, 10 to 25 % under the runs before on the same cells, and the spur bench
+453 s at ss. Not tried: a single transient that steps the band code for the loop's search, a shorter settled
+count (dropping it moves the preset about 207 ppm), a coarser step in the in-lock run, and the detector paths
+decks' vectors in the supply bench (75 to 95 s of it).
 
 Whole CI run
 ------------

@@ -117,7 +117,7 @@ First review
      - ``benches/blocks/ldo.sp``: 417 nV/rtHz at 100 kHz, 55 at 1 MHz. ``benches/blocks/vco.sp``: pushing
        -29.5 MHz/V, which misses the 6 MHz/V target (``doc/failures/vco-tail-headroom.rst``). The noise budget
        prints each source at tt: in the CI run the regulator's share is 0.23 ps and the whole 0.96 ps, since
-       the tail gate's filter was moved to 28 kHz, bypassed while hold is asserted
+       the tail gate's filter was moved to 28 kHz (later 7 kHz), bypassed while hold is asserted
        (``doc/failures/noise-bias-into-tail.rst``).
    * - 11
      - A 4 us loop run at up to 20 minutes a corner, with a 1.5 ns start error that threw the pump node 0.45 V.
@@ -420,20 +420,24 @@ model that are not rebuilt yet, and their rows name the entries in ``signoff/pen
        48.9 to 49.9 % duty at sc. The pump at ss with low passives: -2.84 % and 11.9 ps at 1.25 V (pfdcp deck,
        schematic). ``static_phase_corners`` at sc: the pfdcp deck started with both pump switches on at -40 C
        and now starts the detector's dynamic nodes at VDD, -3.66 to 7.91 ps (``doc/failures/pfdcp-sc-high-vctrl.rst``,
-       ``signoff sim signoff/iglcgen.toml pfdcp --corner sc``). Still open at sc: ``supply_jitter``; the regulator's rejection cold (``regulator_rejection``,
+       ``signoff sim signoff/iglcgen.toml pfdcp --corner sc``). ``supply_jitter`` at sc: 4.30 ps, then 3.83 ps with the oscillator's tail-gate filter at 7 kHz
+       (``doc/failures/supply-jitter-sc.rst``, ``python3 benches/supply.py --corner sc``). Still open at sc: the regulator's
+       rejection cold (``regulator_rejection``,
        ``crossing_regulator_rejection_cold``); the oscillator's tail still mirrors the bias block
        (``crossing_vco_bias_spread``).
    * - 31
      - The transistor loop at ss ended 41.6 ps off after 2.5 us and still rising, as if 0.5 uA left vctrl.
      - serious
      - The pump's slow nodes, the hold switch and the window comparator's input were probed over 2.5 us with the
-       oscillator and dividers behavioural: none moves and the loop ends at -0.04 ps. The transistor oscillator at
-       fixed vctrl still slows by about 125 ppm/us 300 ns after its start, which the loop follows by charging
-       C1 and runs about 18 ps late. Its source in the oscillator and dividers is not found yet.
-     - ``make loop-drift`` (``benches/loop_drift.py``) prints each branch's current into vcp and vctrl and the
-       slow nodes' drift; ``doc/failures/loop-ss-drift.rst``; ``case_loop_static_phase_ss``. The loop's own step
-       tail decays with R x C1, about 9.5 ps over the last microsecond of 2.5 us at ss, so ``make loop-full``
-       cannot show less than 2 ps of drift there.
+       oscillator and dividers behavioural: none moves and the loop ends at -0.04 ps. The oscillator alone with
+       vctrl and VREG ideal creeps by 122 to 144 ppm/us at ngspice's default reltol and holds within 0.2 ppm with
+       its tail gate on an ideal source. The creep is an integration error on the tail gate, which carries 73 pF
+       and is held only through R1; at reltol 3e-5 only the start's 0.32 mV on the gate remains, about
+       20 ppm/us. The oscillator cell is unchanged, and the whole-loop make targets run at reltol 1e-4.
+     - ``python3 benches/osc_drift.py --corner ss`` and ``--tail-gate-ideal``; ``make loop-drift``
+       (``benches/loop_drift.py``) for the branches into vcp and vctrl; ``doc/failures/loop-ss-drift.rst``;
+       ``case_loop_static_phase_ss``. The loop's own step tail decays with R x C1, about 10 ps over the last
+       microsecond of 2.5 us at ss, so ``make loop-full`` cannot show less than 2 ps of drift there.
    * - 32
      - Pushing (-40, -76 and -37 MHz/V) and the bias block's share of the jitter (0.84 of 0.98 ps) share a cause:
        at 4.5 mA the core is voltage-limited and its tail follows VREG and the bias current.

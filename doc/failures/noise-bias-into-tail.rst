@@ -74,3 +74,7 @@ The start runs were not made at ss, and the loop bench and signoff have not been
 C1 of the loop filter was later doubled to 200 pF (``doc/failures/loop-ff-undershoot.rst``). The model bench at tt
 in the whole CI run then gave 0.96 ps, 0.84 ps of it the bias share, because the lower filter zero leaves more of
 the oscillator's noise near 30 kHz unsuppressed. The row is met, and so is its 1.1 ps stretch.
+
+R1 was later lengthened to 300 um (about 302 kOhm), which puts the corner near 7 kHz, to keep the bias block's
+VDD ripple off the tail at sc (``doc/failures/supply-jitter-sc.rst``). The noise budget at tt then gave 0.67 ps in
+``python3 benches/pll.py model --corner tt`` (schematic), 0.25 ps of it the bias share.

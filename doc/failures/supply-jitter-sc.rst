@@ -113,3 +113,8 @@ The lower corner also filters the bias block's noise. ``python3 benches/pll.py m
 build/run/push_model_tt`` (noise budget, schematic device noise) gives 0.67 ps rms at the lowest gain against
 1.01 ps, with the bias share at 0.25 ps against 0.79 ps, and the least phase margin is 70.8 degrees as before.
 The tail mirror's own low-frequency noise, which the budget leaves out, was not run again.
+
+The runs above were made outside signoff without its ngspice start-up settings. With them (hspice mode), the supply
+bench's own count without the idle pump and R1 at 300 um, ``python3 benches/supply.py --corner sc`` reads 3.83 ps
+(pushing 3.52 ps, 30.6 kHz at 1 MHz, -116 MHz/V of VREG) and ``--corner tt`` 2.28 ps. The 1 MHz reading moves
+with the lock point by a few tenths of a ps (``doc/failures/supply-lock-point-spread.rst``).

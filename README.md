@@ -79,8 +79,9 @@ vreg 1.575 V, 81.8 MHz).
 | bandgap_start (own row) | within 2 % at 1.71 and 1.89 V | -0.17, -0.11 % | -0.42, -0.26 % | -1.14, -1.15 % | -1.00, -1.00 % | -0.75, -0.60 % | bandgap_start | schematic | met |
 
 At fh VREG never leaves 1 % of its final value after the oscillator starts, so `regulator_start` reads 0 ns there.
-The regulator bench run outside signoff read 74.5 ns at tt on the same cells, against 43.8 ns here; the
-difference was not traced.
+A run of the regulator's start outside signoff read 74.5 ns at tt on the same cells, because signoff runs ngspice
+in its hspice compatibility mode (`ngbehavior=hsa`) and that run did not. Every bench run outside signoff now
+reads the same start-up settings (`benches/spice.py`), and the start deck then reads 43.8 ns.
 
 The static phase figures span the three control voltages (0.45, 0.85 and 1.25 V). The 3 sigma row is taken about
 the mean of 20 fixed-seed mismatch samples at each voltage, and its worst is -19.7 ps at 0.45 V. The model rows come from the real-number model fitted in the same run to block measurements on
@@ -88,7 +89,7 @@ the schematic (`model/README.md`). The integrated jitter is an estimate from .no
 oscillator's bias points and the oscillator's impulse sensitivity from 20 charge kicks in one transient, never
 from a noiseless transient. It is taken at the lowest loop gain over the codes, and its shares at tt are bias
 0.79, regulator 0.48, pump and detector 0.35, oscillator 0.17, filter 0.09 and dividers 0.01 ps. The oscillator's tail gate is
-filtered at 28 kHz while the loop is closed and the filter is bypassed while hold is asserted
+filtered at 7 kHz while the loop is closed and the filter is bypassed while hold is asserted
 (`doc/failures/noise-bias-into-tail.rst`). The estimate leaves out the low-frequency noise of the oscillator's
 own tail mirror, put at 0.18 ps by a separate .noise run.
 
@@ -131,12 +132,13 @@ list.
 | Bench | What it runs | Figures |
 |---|---|---|
 | osc | bias, oscillator with outbuf and tankbuf into the first div2, all sixteen codes from 0.40 to 1.30 V, vctrl held by the filter preset by initial condition and driven through a res_high_po. Codes 3 and 12 and the settle run start from the operating point and are counted from 60 ns, every other point from the state of the nearest of them at its control voltage, counted from 12 ns | cover_low_ghz, cover_high_ghz, overlap_min_mhz, each band's frequency, gain and tuning, amplitude, vctrl ripple, frequency 60 and 300 ns after a start |
-| pfdcp | lvlshift, pfd and cp with the real bandgap and bias into the filter preset to vctrl; the fb offset where the net charge per cycle is zero | static_phase_ps, reset_delay_ps, pump_mismatch_pct |
-| spur | band search and gain counts, then pfd, cp and lpf loaded by the oscillating vco at the lock offset; Fourier sum of vctrl over whole cycles | spur_dbc, spur_2fref_dbc |
+| pfdcp | lvlshift, pfd and cp with the real bandgap and bias into the filter preset to vctrl; the pump's currents in a run of its own with the detector cut off; the fb offset where the net charge per cycle is zero | static_phase_ps, reset_delay_ps, pump_mismatch_pct |
+| spur | band search on short counts without the idle pump, full counts of the chosen band and of two gain points, then pfd, cp and lpf loaded by the oscillating vco at the lock offset; Fourier sum of vctrl over whole cycles | spur_dbc, spur_2fref_dbc |
 | model | block fits (`benches/blocks.py`), the model from reset (`benches/model_run.py`), the loop transfer and the noise budget (`benches/noise.py`, at tt) | pm_min_deg, lock_time_us, jitter_rms_ps and the fitted parameters |
-| loop | band counts on the whole core, gain and preset counts on the oscillator, its supplies, pump and filter, a settling run with the oscillator and dividers behavioural, ten transistor cycles from lock and 0.5 us of the whole transistor loop, and its comparison with the model | lock_cycles, model_error_pct, power_mw, loop_cpu_s (also printed as cpu_s) |
+| loop | band, gain and preset counts on the oscillator, its supplies, pump and filter, a settling run with the oscillator and dividers behavioural, ten cycles on transistors from lock (the settling and in-lock runs without the window comparator and the 80 MHz clkbuf) and 0.5 us of the whole transistor loop, and its comparison with the model | lock_cycles, model_error_pct, power_mw, loop_cpu_s (also printed as cpu_s) |
 | supply | bandgap, bias and ldo on transistors from VDD carrying each of eight 30 mV tones in turn (1, 2, 3, 5, 10 and 20 MHz and both peaks of the loop's high-pass), loaded by the oscillator's mean VREG current; the oscillator with its loads on transistors under all eight at once and under their negatives, VREG from a source carrying the regulator's output ripple and the bias on the rippled VDD; the idle pump and filter by .ac, the detector paths from the paths bench's runs, through the model's loop transfer at 50 and 200 MHz/V | jitter_pp_ps and its four terms, rejection, oscillator deviation and drift at each tone |
-| regulator | bandgap, bias and ldo at 12 mA with VDD 15 mV low, loop broken at the pass gate, then the oscillator's start | rejection_min_db, pm_min_deg, start_settle_ns, vreg_v, noise |
+| regulator | bandgap, bias and ldo on transistors: the output at 0 and 12 mA, rejection and noise at 12 mA with VDD 15 mV low, the loop broken at the pass gate at 0, 2, 6 and 12 mA, and two load steps (`benches/regulator.py loop`) | rejection_min_db, pm_min_deg, step_ring_max_pct, noise_max_nv_rthz, cpu_s |
+| regulator_start | the same blocks driving VREG into the oscillator with its dividers and the fb shifter, 800 ns from a tank kick (`benches/regulator.py start`) | start_settle_ns, vreg_v, vdd_ma, cpu_s |
 | div2 | the drawn tankbuf driven by the tank's least swing at the corner through 132.5 Ohm a side, into the first div2 loaded by the second, the 1.28 GHz clkbuf and div8's retiming flop; bisection from 2 to 6 GHz | fmax_ghz |
 | logic | pll_ctrl around the model with the design values, nineteen cases, nine of them on drift tracking | failures, cases, lock_time_us, fail_time_us, step_phase_error_ps |
 | reset | pll_ctrl alone in Icarus, reset twice with every input driven | unknown_outputs |
@@ -202,11 +204,15 @@ extracted), with eight to eleven simulations on the 8 cores. The counts took 408
 run 195 to 242 s, the in-lock run 238 to 314 s and the step run 750 to 810 s; run alone at a load of 3 to 4 the
 same bench takes 1,099 s at tt and 1,154 s at sc (`doc/ci-time.rst`), against the plan's 720 s.
 
-At ss the phase error of the whole transistor loop does not settle to the pfdcp bench's static phase. The 2.5 us
-run ended 41.6 ps off and still rising. With the oscillator and dividers behavioural the pump, hold path and
-window comparator show no drift, and the transistor oscillator at fixed vctrl still slows by about 125 ppm/us
-300 ns after its start at ss, which the loop follows by charging C1 (`doc/failures/loop-ss-drift.rst`,
-`make loop-drift`).
+At ss the phase error of the whole transistor loop did not settle to the pfdcp bench's static phase: the 2.5 us
+run ended 41.6 ps off and still rising. The oscillator alone at the loop's lock point, with vctrl and VREG from
+ideal sources (`python3 benches/osc_drift.py --corner ss`), slows by 144 and then 122 ppm/us at ngspice's default
+reltol of 1e-3, by 27 ppm/us at 1e-4 and not at all with its tail gate on an ideal source. The creep is the
+simulator's integration error on the tail gate, which carries 73 pF and is held only through R1; at reltol 3e-5
+only the start's 0.32 mV on the gate is left, about 20 ppm/us (`doc/failures/loop-ss-drift.rst`). The oscillator
+cell is unchanged for it, and `make loop-long` and `make loop-full` run every deck at reltol 1e-4. The loop's own
+tail after the 0.5 ns start step, C1 draining through R1 with about 1.3 us, moves the phase by about 10 ps over
+the last microsecond of a 2.5 us run at ss, so less than 2 ps there needs about 4.6 us.
 
 The lock transient below is the 1.1 us whole transistor run at tt of the loop bench before the two-run form (commit 8f0fc2d), before the cells were drawn.
 
