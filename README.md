@@ -40,31 +40,32 @@ bandgap -> ldo reference and pump current     bias -> vco, ldo and pump currents
 Every figure below is from the schematic with tankbuf and both div2 extracted from their layouts, or from the
 model fitted to such block runs, as the Source column says.
 
-The last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, on commit eff5695) passed 566 tests,
+The last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, on commit ef52a8b) passed 600 tests,
 ended `SIGNOFF PASS` on `signoff/div2.toml` (DRC, LVS, `div2_fmax` and the layout fault) and `SIGNOFF OPEN` on
-`signoff/iglcgen.toml`, open only on rows listed in `signoff/pending`, with its three faults caught, and wrote
-`doc/datasheet.md`. It took 75 minutes on 8 cores; the two sign-off runs took 74 minutes of wall time and
-488 minutes of CPU, summed over every process that they waited for, as `.ci/run` prints it. The plan allows
-40 minutes and 180 minutes (`case_ci_time`, `doc/ci-time.rst`). The figures below are that run's
+`signoff/iglcgen.toml`, open only on the two regulator rejection rows listed in `signoff/pending`, with its three
+faults caught (527 s), and wrote `doc/datasheet.md`. It took 62 minutes on 8 cores; the two sign-off runs took
+60 minutes of wall time and 401 minutes of CPU, summed over every process that they waited for, as `.ci/run`
+prints it, with five niced whole-loop runs (`make loop-full`) on the same machine. The plan allows 40 minutes and
+180 minutes (`case_ci_time`, `doc/ci-time.rst`). The figures below are that run's
 (`build/signoff/iglcgen/spec/values.csv` and each bench's `command.log`), at the five sign-off corners: tt, ss
 and ff, sc (ss, 1.71 V, -40 C, low passives, vreg 1.425 V, 78.2 MHz) and fh (ff, 1.71 V, 125 C, high passives,
 vreg 1.575 V, 81.8 MHz).
 
 | Row | Limit | tt | ss | ff | sc | fh | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| lock_typical, lock_corners | at least 40 cycles | 73 | 105 | 78 | 70 | 108 | loop (settling run) | schematic, drawn cells extracted, oscillator and dividers behavioural | met |
-| model_agreement | at most 20 % | 4.32 % | 3.25 % | 4.50 % | 5.07 % | 3.11 % | loop (step run) | schematic against model | met |
+| lock_typical, lock_corners | at least 40 cycles | 71 | 104 | 78 | 70 | 108 | loop (settling run) | schematic, drawn cells extracted, oscillator and dividers behavioural | met |
+| model_agreement | at most 20 % | 4.32 % | 3.24 % | 4.53 % | 5.54 % | 3.18 % | loop (step run) | schematic against model | met |
 | power | at most 36 mW at tt | 21.64 mW | | | | | loop (step run) | schematic, drawn cells extracted | met |
 | range_low | cover_low at most 2.502 GHz | 2.314 | 2.225 | 2.388 | 2.455 | 2.191 | osc | schematic, drawn cells extracted | met |
 | range_high | cover_high at least 2.618 GHz | 2.811 | 2.741 | 2.859 | 2.974 | 2.676 | osc | schematic, drawn cells extracted | met |
 | band_overlap | above 0 MHz | 51.5 | 45.9 | 53.5 | 55.0 | 42.2 | osc | schematic, drawn cells extracted | met |
 | static_phase | within 30 ps, 3 sigma of 20 samples at tt | -19.7 to 9.2 ps | | | | | pfdcp | schematic | met |
 | static_phase_corners | within 30 ps, no mismatch | -8.5 to 2.9 ps | -17.8 to 8.5 ps | -3.0 to -0.3 ps | -3.7 to 7.9 ps | -4.5 to 10.8 ps | pfdcp | schematic | met |
-| reference_spur | at most -45 dBc at ss | | -85.4 dBc | | | | spur | schematic, drawn cells extracted | met |
-| supply_jitter | at most 4 ps (stretch 2) | 2.29 ps | 3.39 ps | 2.75 ps | 4.30 ps | 1.20 ps | supply | schematic, drawn cells extracted, through the model's loop transfer | open at sc, stretch met at fh only |
+| reference_spur | at most -45 dBc at ss | | -85.5 dBc | | | | spur | schematic, drawn cells extracted | met |
+| supply_jitter | at most 4 ps (stretch 2) | 2.28 ps | 3.40 ps | 1.43 ps | 3.83 ps | 1.19 ps | supply | schematic, drawn cells extracted, through the model's loop transfer | met, stretch met at ff and fh |
 | phase_margin | at least 55 degrees | 70.8 | 70.3 | 71.1 | 71.0 | 71.7 | model | model | met |
 | lock_time | at most 50 us | 29.4 us | 28.8 us | 30.1 us | 30.1 us | 28.8 us | model | model | met |
-| integrated_jitter | at most 1.5 ps rms at tt (stretch 1.1) | 1.01 ps | | | | | model (noise budget) | estimate from schematic device noise | met, stretch met |
+| integrated_jitter | at most 1.5 ps rms at tt (stretch 1.1) | 0.67 ps | | | | | model (noise budget) | estimate from schematic device noise | met, stretch met |
 | div2_fmax | at least 3.0 GHz | 4.88 GHz | 3.56 GHz | 5.94 GHz | 3.38 GHz | 5.81 GHz | div2 | extracted layout | met |
 | logic_bench, logic_cases | 0 failures, at least 5 cases | 0 of 19 | | | | | logic | model with the design values | met |
 | reset_unknowns | 0 | 0 | | | | | reset | RTL in Icarus | met |
@@ -72,7 +73,7 @@ vreg 1.575 V, 81.8 MHz).
 | setup_slack_slow, hold_slack_slow | at least 0 | 2.520, 0.289 ns | | | | | flow | the flow's extracted layout, slow Liberty (100 C, 1.60 V) | met |
 | setup_slack_fast, hold_slack_fast | at least 0 | 5.359, 0.141 ns | | | | | flow | the flow's extracted layout, fast Liberty (-40 C, 1.95 V) | met |
 | regulator_phase_margin (own row) | at least 45 degrees | 49.5 | 49.8 | 50.7 | 51.7 | 49.7 | regulator | schematic | met |
-| regulator_start (own row) | at most 1000 ns | 43.8 ns | 53.8 ns | 23.9 ns | 146.8 ns | 0 ns | regulator | schematic | met |
+| regulator_start (own row) | at most 1000 ns | 44.0 ns | 53.8 ns | 23.2 ns | 146.8 ns | 0 ns | regulator_start | schematic | met |
 | regulator_rejection_tt, regulator_rejection (own rows) | at least 30 dB at tt, 20 dB at every corner | 19.3 dB | 16.5 dB | 21.2 dB | 18.9 dB | 16.7 dB | regulator | schematic | open |
 | window_threshold (own row) | at most 40 mV | 12.6 mV | 11.3 mV | 26.4 mV | 26.2 mV | 15.7 mV | window | schematic | met |
 | window_hysteresis (own row) | at least 10 mV | 18.0 mV | 18.0 mV | 17.4 mV | 20.3 mV | 16.1 mV | window | schematic | met |

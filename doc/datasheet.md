@@ -228,18 +228,18 @@ Open rows gives the reason for every row that is not met, as the pending list or
 | Output range, lowest frequency covered by overlapping bands (transistors) (`range_low`) | at most 2.502 GHz | 2.314 | 2.225 | 2.388 | 2.455 | 2.191 | schematic, tankbuf and div2 extracted | osc (iglcgen) | met |
 | Output range, highest frequency covered by overlapping bands (transistors) (`range_high`) | at least 2.618 GHz | 2.811 | 2.741 | 2.859 | 2.974 | 2.676 | schematic, tankbuf and div2 extracted | osc (iglcgen) | met |
 | Least overlap between adjacent bank codes (transistors) (`band_overlap`) | at least 0 MHz | 51.54 | 45.93 | 53.52 | 55.04 | 42.17 | schematic, tankbuf and div2 extracted | osc (iglcgen) | met |
-| Static phase error before any trim, under mismatch (transistors) (`static_phase`) | -30 to 30 ps | -19.69 to 9.182 (3 sigma, 20 samples) | not required | not required | not required | not required | schematic | pfdcp (iglcgen) | met |
-| Static phase error before any trim, without mismatch, at every corner (transistors) (`static_phase_corners`) | -30 to 30 ps | -8.503 to 2.905 | -17.82 to 8.461 | -3.019 to -0.3452 | -3.656 to 7.911 | -4.481 to 10.77 | schematic | pfdcp (iglcgen) | met |
-| Reference spur at the slow corner, using the oscillator's gain (transistors) (`reference_spur`) | at most -45 dBc | not required | -85.4 | not required | not required | not required | schematic, tankbuf and div2 extracted | spur (iglcgen) | met |
-| Jitter from 30 mV peak-to-peak supply ripple, 1 to 20 MHz (transistors through the model's loop response) (`supply_jitter`) | at most 4 ps | 2.294 | 3.387 | 2.754 | 4.297 | 1.203 | schematic, tankbuf and div2 extracted through the model's loop response | supply (iglcgen) | missed, pending |
-| Supply-induced jitter, stretch goal (`supply_jitter_stretch`) | at most 2 ps | 2.294 | 3.387 | 2.754 | 4.297 | 1.203 | schematic, tankbuf and div2 extracted through the model's loop response | supply (iglcgen) | stretch, missed |
-| Integrated jitter from 10 kHz to 40 MHz (model fed by block noise) (`integrated_jitter`) | at most 1.5 ps | 1.009 | not required | not required | not required | not required | model fitted to the schematic | model (iglcgen) | met |
-| Integrated jitter, stretch goal (`integrated_jitter_stretch`) | at most 1.1 ps | 1.009 | not required | not required | not required | not required | model fitted to the schematic | model (iglcgen) | stretch, met |
-| Phase margin, least over band codes, default pump current (model) (`phase_margin`) | at least 55 deg | 70.82 | 70.31 | 71.14 | 70.99 | 71.69 | model fitted to the schematic | model (iglcgen) | met |
+| Static phase error before any trim, under mismatch (transistors) (`static_phase`) | -30 to 30 ps | -19.7 to 9.177 (3 sigma, 20 samples) | not required | not required | not required | not required | schematic | pfdcp (iglcgen) | met |
+| Static phase error before any trim, without mismatch, at every corner (transistors) (`static_phase_corners`) | -30 to 30 ps | -8.503 to 2.904 | -17.82 to 8.457 | -3.019 to -0.3552 | -3.661 to 7.913 | -4.484 to 10.76 | schematic | pfdcp (iglcgen) | met |
+| Reference spur at the slow corner, using the oscillator's gain (transistors) (`reference_spur`) | at most -45 dBc | not required | -85.52 | not required | not required | not required | schematic, tankbuf and div2 extracted | spur (iglcgen) | met |
+| Jitter from 30 mV peak-to-peak supply ripple, 1 to 20 MHz (transistors through the model's loop response) (`supply_jitter`) | at most 4 ps | 2.28 | 3.401 | 1.432 | 3.831 | 1.19 | schematic, tankbuf and div2 extracted through the model's loop response | supply (iglcgen) | met |
+| Supply-induced jitter, stretch goal (`supply_jitter_stretch`) | at most 2 ps | 2.28 | 3.401 | 1.432 | 3.831 | 1.19 | schematic, tankbuf and div2 extracted through the model's loop response | supply (iglcgen) | stretch, missed |
+| Integrated jitter from 10 kHz to 40 MHz (model fed by block noise) (`integrated_jitter`) | at most 1.5 ps | 0.6728 | not required | not required | not required | not required | model fitted to the schematic | model (iglcgen) | met |
+| Integrated jitter, stretch goal (`integrated_jitter_stretch`) | at most 1.1 ps | 0.6728 | not required | not required | not required | not required | model fitted to the schematic | model (iglcgen) | stretch, met |
+| Phase margin, least over band codes, default pump current (model) (`phase_margin`) | at least 55 deg | 70.83 | 70.31 | 71.14 | 71 | 71.7 | model fitted to the schematic | model (iglcgen) | met |
 | Lock time from reset release, band search included (model) (`lock_time`) | at most 50 us | 29.44 | 28.79 | 30.12 | 30.12 | 28.79 | model fitted to the schematic | model (iglcgen) | met |
-| Closed loop on transistors reaches and holds lock at the typical corner (`lock_typical`) | at least 40 cycles | 73 | not required | not required | not required | not required | schematic, tankbuf and div2 extracted | loop (iglcgen) | met |
-| Closed loop on transistors reaches and holds lock at every corner (`lock_corners`) | at least 40 cycles | 73 | 105 | 78 | 70 | 108 | schematic, tankbuf and div2 extracted | loop (iglcgen) | met |
-| Largest difference between model and transistors in the phase-step response, as a share of the step (`model_agreement`) | at most 20 % | 4.317 | 3.247 | 4.503 | 5.073 | 3.114 | schematic, tankbuf and div2 extracted against the model | loop (iglcgen) | met |
+| Closed loop on transistors reaches and holds lock at the typical corner (`lock_typical`) | at least 40 cycles | 71 | not required | not required | not required | not required | schematic, tankbuf and div2 extracted | loop (iglcgen) | met |
+| Closed loop on transistors reaches and holds lock at every corner (`lock_corners`) | at least 40 cycles | 71 | 104 | 78 | 70 | 108 | schematic, tankbuf and div2 extracted | loop (iglcgen) | met |
+| Largest difference between model and transistors in the phase-step response, as a share of the step (`model_agreement`) | at most 20 % | 4.317 | 3.238 | 4.525 | 5.535 | 3.18 | schematic, tankbuf and div2 extracted against the model | loop (iglcgen) | met |
 | Power at the typical corner, regulator included (transistors) (`power`) | at most 36 mW | 21.64 | not required | not required | not required | not required | schematic, tankbuf and div2 extracted | loop (iglcgen) | met |
 | Highest input frequency that the first divider and its input buffer divide correctly (`div2_fmax`) | at least 3 GHz | 4.875 | 3.562 | 5.938 | 3.375 | 5.812 | schematic, tankbuf and div2 extracted | div2 (iglcgen) | met |
 | Failures of the self-checking logic bench around the model (`logic_bench`) | at most 0 | 0 | not required | not required | not required | not required | model with the design values | logic (iglcgen) | met |
@@ -258,10 +258,10 @@ These rows are the project's own and hold the regulator to its share of the supp
 
 | Row | Limit | tt | ss | ff | sc | fh | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Least rejection of VDD ripple at VREG from 1 to 20 MHz at 12 mA, VDD 15 mV below nominal (transistors) (`regulator_rejection_tt`) | at least 30 dB | 19.3 | not required | not required | not required | not required | schematic, tankbuf and div2 extracted | regulator (iglcgen) | missed, pending |
-| Least rejection of VDD ripple at VREG from 1 to 20 MHz at 12 mA in the ripple trough (transistors) (`regulator_rejection`) | at least 20 dB | 19.3 | 16.47 | 21.19 | 18.9 | 16.71 | schematic, tankbuf and div2 extracted | regulator (iglcgen) | missed, pending |
-| Least phase margin of the regulator's own loop at 0, 2, 6 and 12 mA, broken at the pass gate (transistors) (`regulator_phase_margin`) | at least 45 deg | 49.55 | 49.76 | 50.72 | 51.72 | 49.74 | schematic, tankbuf and div2 extracted | regulator (iglcgen) | met |
-| Time after the oscillator starts until VREG stays within 1 % of its final value (transistors) (`regulator_start`) | at most 1,000 ns | 43.81 | 53.78 | 23.9 | 146.8 | 0 | schematic, tankbuf and div2 extracted | regulator (iglcgen) | met |
+| Least rejection of VDD ripple at VREG from 1 to 20 MHz at 12 mA, VDD 15 mV below nominal (transistors) (`regulator_rejection_tt`) | at least 30 dB | 19.3 | not required | not required | not required | not required | schematic | regulator (iglcgen) | missed, pending |
+| Least rejection of VDD ripple at VREG from 1 to 20 MHz at 12 mA in the ripple trough (transistors) (`regulator_rejection`) | at least 20 dB | 19.3 | 16.47 | 21.19 | 18.9 | 16.71 | schematic | regulator (iglcgen) | missed, pending |
+| Least phase margin of the regulator's own loop at 0, 2, 6 and 12 mA, broken at the pass gate (transistors) (`regulator_phase_margin`) | at least 45 deg | 49.55 | 49.76 | 50.72 | 51.72 | 49.74 | schematic | regulator (iglcgen) | met |
+| Time after the oscillator starts until VREG stays within 1 % of its final value (transistors) (`regulator_start`) | at most 1,000 ns | 43.99 | 53.78 | 23.17 | 146.8 | 0 | schematic, tankbuf and div2 extracted | regulator_start (iglcgen) | met |
 | Largest distance of a window comparator's switching point from 0.50 or 1.20 V, vctrl swept through the filter both ways, VREG from the regulator (transistors) (`window_threshold`) | at most 40 mV | 12.59 | 11.28 | 26.4 | 26.2 | 15.68 | schematic | window (iglcgen) | met |
 | Smaller hysteresis of the two window comparators on the same sweep (transistors) (`window_hysteresis`) | at least 10 mV | 18.01 | 18.03 | 17.41 | 20.29 | 16.15 | schematic | window (iglcgen) | met |
 | Error of vbg from 0.75 V at 40 us, after VDD and enable ramp together from zero in 10 us, at 1.71 and 1.89 V (transistors) (`bandgap_start`) | -2 to 2 % | -0.1661 to -0.1103 | -0.4214 to -0.2604 | -1.151 to -1.137 | -0.9998 to -0.9972 | -0.7549 to -0.6002 | schematic | bandgap_start (iglcgen) | met |
@@ -270,7 +270,6 @@ These rows are the project's own and hold the regulator to its share of the supp
 
 | Row | Status | Reason |
 |---|---|---|
-| `supply_jitter` | missed, pending | 4.31 ps at sc against 4 ps (python3 benches/supply.py --corner sc, schematic with tankbuf and div2 extracted): pushing 4.00 ps at 1 MHz, 34.8 kHz from 0.263 mV of VREG ripple and the bias on the rippled VDD, with the oscillator at -132 MHz/V of VREG (case_vco_pushing); the detector paths now add 0.013 ps. tt, ss and ff give 2.30, 3.38 and 2.48 ps in the same form; the 6.09 ps of the CI run on 9431581 carried the paths bench's folded 4405 ps/V (doc/failures/paths-fb-shift-folded.rst) |
 | `regulator_rejection_tt` | missed, pending | the regulator bench (schematic, 12 mA, VDD 15 mV low) reads 40.5, 51.4, 32.5, 25.8 and 19.3 dB at 1, 2, 5, 10 and 20 MHz at tt; C3 and the amplifier's ripple cancellation share the output cascode's source, so half the cancellation reaches VREG above 10 MHz (doc/failures/ldo-rejection-high-frequency.rst) |
 | `regulator_rejection` | missed, pending | least rejection from 1 to 20 MHz at 12 mA in the trough is 19.3 dB at tt, 16.5 dB at ss (20 MHz), 21.2 dB at ff (make regulator-characterisation, doc/regulator.rst), 18.9 dB at sc and 16.7 dB at fh (regulator bench, schematic, at 20 MHz), against 20 dB; same cause as regulator_rejection_tt |
 
@@ -281,25 +280,25 @@ These rows are the project's own and hold the regulator to its share of the supp
 | Oscillator gain over the codes at 0.85 V | MHz/V | 81.1 to 122.1 | 75.6 to 118.2 | 82.26 to 121.1 | 85.75 to 131.8 | 70.46 to 107.6 | schematic, tankbuf and div2 extracted | osc |
 | Least tuning either side of 0.85 V | % | 1.462 | 1.363 | 1.298 | 1.18 | 1.059 | schematic, tankbuf and div2 extracted | osc |
 | Oscillator differential amplitude, least over the codes | V | 1.061 | 0.9604 | 1.123 | 1.19 | 0.8258 | schematic, tankbuf and div2 extracted | osc |
-| Frequency error of a count 60 ns after a start | % | 0.002731 | 0.009293 | -0.002368 | -0.0444 | 0.01416 | schematic, tankbuf and div2 extracted | osc |
+| Frequency error of a count 60 ns after a start | % | 0.00288 | 0.009304 | -0.002312 | -0.04432 | 0.01413 | schematic, tankbuf and div2 extracted | osc |
 | vctrl ripple at twice the oscillator frequency | mV | 175.3 | 144 | 195.6 | 209 | 120 | schematic, tankbuf and div2 extracted | osc |
 | Pump current | uA | 389.7 | 320.5 | 471.6 | 432.8 | 317.5 | schematic block runs, fitted by the model bench | model |
 | Icp x R | V | 2.923 | 2.866 | 2.968 | 2.665 | 2.902 | schematic block runs, fitted by the model bench | model |
 | Filter C1 as fitted | pF | 200 | 224.4 | 176.9 | 176.9 | 224.4 | schematic block runs, fitted by the model bench | model |
-| Control-node capacitance C3 | pF | 1.433 | 1.453 | 1.455 | 1.565 | 1.25 | schematic block runs, fitted by the model bench | model |
+| Control-node capacitance C3 | pF | 1.433 | 1.453 | 1.454 | 1.565 | 1.25 | schematic block runs, fitted by the model bench | model |
 | Hold path voltage | V | 0.8418 | 0.7991 | 0.8887 | 0.7849 | 0.8041 | schematic block runs, fitted by the model bench | model |
-| Oscillator pushing by VREG | MHz/V | -52.24 | -58.2 | -64.59 | -131.8 | -24.81 | schematic block runs, fitted by the model bench | model |
-| Detector reset delay over the control window | ps | 137.8 to 145.1 | 179.1 to 189.9 | 107.1 to 114.3 | 183.3 to 186.4 | 128.5 to 141.5 | schematic | pfdcp |
-| Pump mismatch over the control window | % | within 0.9892 | within 2.036 | within 0.6351 | within 1.567 | within 1.246 | schematic | pfdcp |
-| Reference spur at twice the reference | dBc | not measured | -89.72 | not measured | not measured | not measured | schematic, tankbuf and div2 extracted | spur |
+| Oscillator pushing by VREG | MHz/V | -52.25 | -58.19 | -64.53 | -131.9 | -24.81 | schematic block runs, fitted by the model bench | model |
+| Detector reset delay over the control window | ps | 137.9 to 145.1 | 179.1 to 190 | 107.1 to 114.3 | 183.3 to 186.4 | 128.5 to 141.5 | schematic | pfdcp |
+| Pump mismatch over the control window | % | within 1.004 | within 2.062 | within 0.6334 | within 1.608 | within 1.216 | schematic | pfdcp |
+| Reference spur at twice the reference | dBc | not measured | -89.74 | not measured | not measured | not measured | schematic, tankbuf and div2 extracted | spur |
 | Detector paths' delay difference against VREG | ps/V | -51.58 | -31.85 | 3.663 | 23.48 | -44.92 | schematic, tankbuf and div2 extracted | supply |
 | Detector paths' delay difference against VDD | ps/V | -0.4371 | -1.677 | -0.2565 | -0.62 | -1.119 | schematic, tankbuf and div2 extracted | supply |
-| Supply jitter from pushing through the loop's high-pass | ps | 2.156 | 3.126 | 2.673 | 3.983 | 1.031 | schematic, tankbuf and div2 extracted | supply |
+| Supply jitter from pushing through the loop's high-pass | ps | 2.14 | 3.139 | 1.352 | 3.516 | 1.017 | schematic, tankbuf and div2 extracted | supply |
 | Supply jitter from the detector paths' VREG difference | ps | 0.02578 | 0.02314 | 0.001492 | 0.01344 | 0.03225 | schematic, tankbuf and div2 extracted | supply |
 | Supply jitter from the detector paths' VDD difference | ps | 0.01335 | 0.05117 | 0.007833 | 0.01894 | 0.03416 | schematic, tankbuf and div2 extracted | supply |
-| Supply jitter from the pump's coupling to VDD | ps | 0.09953 | 0.1865 | 0.07158 | 0.2814 | 0.1058 | schematic, tankbuf and div2 extracted | supply |
-| Final phase error of the settling run, oscillator and dividers behavioural | ps | -17.69 | -8.635 | -2.149 | -30.29 | 5.298 | schematic, tankbuf and div2 extracted | loop |
-| Phase error at the end of the 0.5 us transistor step run | ps | -13.41 | 16.44 | -22.38 | -41.56 | 13.53 | schematic, tankbuf and div2 extracted | loop |
+| Supply jitter from the pump's coupling to VDD | ps | 0.1009 | 0.1879 | 0.07087 | 0.2829 | 0.1067 | schematic, tankbuf and div2 extracted | supply |
+| Final phase error of the settling run, oscillator and dividers behavioural | ps | -15.44 | -8.23 | -6.088 | -30.31 | 5.279 | schematic, tankbuf and div2 extracted | loop |
+| Phase error at the end of the 0.5 us transistor step run | ps | -12.65 | 16.34 | -22.13 | -39.54 | 13.13 | schematic, tankbuf and div2 extracted | loop |
 | Power from VDD in the transistor loop | mW | 21.64 | 20.23 | 23.27 | 19.64 | 21.86 | schematic, tankbuf and div2 extracted | loop |
 
 The detector and pump figures span the three control voltages (0.45, 0.85 and 1.25 V) without mismatch. The
@@ -314,15 +313,15 @@ never comes from a noiseless transient.
 
 | Source | ps rms |
 |---|---|
-| Bias | 0.7935 |
+| Bias | 0.2532 |
 | Pump and detector | 0.3544 |
-| Regulator | 0.4772 |
-| Oscillator | 0.1683 |
-| Filter | 0.0863 |
-| Dividers | 0.01312 |
-| In all, root sum of squares | 1.009 |
+| Regulator | 0.4774 |
+| Oscillator | 0.1656 |
+| Filter | 0.08629 |
+| Dividers | 0.01311 |
+| In all, root sum of squares | 0.6728 |
 
-The free-running phase noise of the oscillator and its bias at 1 MHz, from the same estimate, is -110.2 dBc/Hz at the typical corner.
+The free-running phase noise of the oscillator and its bias at 1 MHz, from the same estimate, is -113.8 dBc/Hz at the typical corner.
 
 ### Regulator
 
@@ -380,8 +379,8 @@ not simulated on transistors, so its power is not included.
 
 | Part | Current (mA) | Power (mW) | Run |
 |---|---|---|---|
-| Oscillator, outbuf, tankbuf, both div2, div8, 1.28 GHz clkbuf and the fb shifter's input, from VREG | 9.844 | 14.77 | model bench's oscillator run (schematic) |
-| Regulator's pass device, carrying the same current | 9.844 | 2.953 | the same run |
+| Oscillator, outbuf, tankbuf, both div2, div8, 1.28 GHz clkbuf and the fb shifter's input, from VREG | 9.845 | 14.77 | model bench's oscillator run (schematic) |
+| Regulator's pass device, carrying the same current | 9.845 | 2.953 | the same run |
 | Bandgap, bias, regulator amplifier, refrx, pfd, cp, both shifters' 1.8 V side, the 80 MHz clkbuf and the window comparator | 2.18 | 3.924 | loop bench less the lines above |
 | In all, from VDD | 12.02 | 21.64 | loop bench, last 500 ns of the run |
 
@@ -398,7 +397,7 @@ as its synthesised cell area before placement.
 |---|---|---|---|---|---|
 | ldo | 1 | 692,819 | 1,196,942 | 1,196,942 | devices x 1.73, as tankbuf |
 | lpf | 1 | 119,561 | 206,558 | 206,558 | devices x 1.73, as tankbuf |
-| vco | 1 | 33,553 | 57,967 | 57,967 | devices x 1.73, as tankbuf |
+| vco | 1 | 33,739 | 58,290 | 58,290 | devices x 1.73, as tankbuf |
 | cp | 1 | 20,652 | 35,680 | 35,680 | devices x 1.73, as tankbuf |
 | bandgap | 1 | 15,816 | 27,325 | 27,325 | devices x 1.73, as tankbuf |
 | window | 1 | 1,039 | 1,795 | 1,795 | devices x 1.73, as tankbuf |
@@ -413,7 +412,7 @@ as its synthesised cell area before placement.
 | refrx | 1 | 49.2 | 181.7 | 181.7 | devices x 3.69, as div2 |
 | pll_ctrl | 1 | cells only | 8,479 | 8,479 | Yosys cell area, not placed |
 
-The blocks take 1,538,943 um2 in all, without the coil.
+The blocks take 1,539,265 um2 in all, without the coil.
 
 pll_ctrl maps to 825 cells of sky130_fd_sc_hd, 188 of them flip-flops, with 8,479 um2 of cell area (`make synth`).
 
@@ -450,7 +449,7 @@ Each plot's title names the run that made it.
 | Item | Reason |
 |---|---|
 | `case_static_phase_ss` | the pfdcp bench at ss and vctrl 0.45 V gives -22.6 ps without mismatch (plan: 20 ps systematic at any corner), and 20 mismatch samples there, run outside the rows, reach -38.4 ps and -44.2 ps at mean less 3 sigma; the dn pulse is 235 ps wide against 184 ps for up at the charge zero (doc/failures/pfdcp-ss-low-vctrl.rst) |
-| `case_loop_static_phase_ss` | the 2.5 us transistor loop at ss (make loop-full, C1 200 pF) ended 41.6 ps off and still rising; with the oscillator and dividers behavioural (loop.py --fallback form, ss, 2.5 us) the pump's slow nodes, hold path and window comparator do not move and the loop ends at -0.04 ps, while the transistor oscillator at fixed vctrl still slows by about 125 ppm/us 300 ns after its start, which needs about 0.5 uA into C1 and holds the phase about 18 ps late; the loop's own step tail drains C1 through R1 with about 1.3 us, 9.5 ps over the last microsecond of 2.5 us at ss, so the flat-within-2-ps criterion is not reached in 2.5 us (doc/failures/loop-ss-drift.rst) |
+| `case_loop_static_phase_ss` | the 2.5 us transistor loop at ss ended 41.6 ps off and still rising at reltol 1e-3; the oscillator alone at the lock point (python3 benches/osc_drift.py --corner ss, vctrl and VREG ideal) slows by 144 and 122 ppm/us at ngspice's default reltol 1e-3, 27 ppm/us at 1e-4, 20 ppm/us at 3e-5 and not at all with its tail gate on an ideal source, an integration error on the tail gate (73 pF through R1) plus the start's 0.32 mV on it; make loop-full now runs at reltol 1e-4; the loop's own start-step tail moves the phase about 10 ps over the last microsecond of 2.5 us at ss, so under 2 ps needs about 4.6 us or a start step under 0.1 ns (doc/failures/loop-ss-drift.rst) |
 | `case_band_tuning` | the least tuning either side of 0.85 V is 1.50 % at tt, 1.36 % at ss (codes 11 to 15 above 0.85 V) and 1.32 % at ff (codes 8 to 15 below), against the plan's 1.5 % ; 1.18 % at sc and 1.03 % at fh (osc bench, schematic; doc/failures/vco-band-tuning.rst) |
 | `case_hold_voltage` | the pump's hold path gives 0.84 V at tt, 0.80 V at ss and 0.89 V at ff (model bench fits, schematic) against the plan's 0.85 V, because its divider runs from VDD |
 | `case_pump_pulse_mismatch` | the up and down charge of single detector pulses differs by 3.7 % at tt and 8.4 % at ss (model bench fits, 0.5 and 1.0 ns pulses into 180 pF at 0.85 V), while the steady currents of the pfdcp bench differ by at most 1.0 % and 2.4 %; the plan allows 2 % and 3 % |
@@ -464,7 +463,7 @@ Each plot's title names the run that made it.
 | `case_drift_step_corners` | the transistor loop's drift step runs at tt only (make drift-step, doc/drift-step.rst); steps at ss and ff from the worst comparator thresholds are not run |
 | `case_drift_step_model` | a drift step peaks at 1.57 ns on the transistor loop at tt (make drift-step) against 0.94 ns in the model (logic bench, design values): the circuit's hold path lets the phase run off at about 80 ps a cycle against the model's 32 |
 | `crossing_vco_bias_spread` | the oscillator's tail mirrors the beta multiplier, 31.7 uA at ff_rc_high and 95.0 uA at ss_rc_low against 50.6 to 52.3 uA at the five corners; code 15 at ff_rc_high reads 0.812 V; a tail of vbg across res_high_po needs vbg brought to the vco (doc/failures/vco-amplitude-fh.rst) |
-| `case_ci_time` | the loop bench takes 1,099 to 1,636 s a corner (python3 benches/pll.py loop, load 3 to 4: 1,099 at tt, 1,154 at sc, 1,363 at fh, 1,635 at ff), 480 to 610 s of it the 0.5 us step run, against the plan's 12 minutes, and the supply bench 600 to 840 s and the osc bench about 350 s a corner (doc/ci-time.rst); the benches' CPU summed over five corners stays over the plan's 180 minutes |
+| `case_ci_time` | the whole CI run on eff5695 took 75 minutes on 8 cores and its sign-off runs 488 minutes of CPU (faults and flow included), against the plan's 40 and 180; the loop bench took 1,602 to 1,919 s a corner there and 1,099 s at tt alone at a load of 3 to 4, 480 s of it the 0.5 us step run, against 12 minutes; the supply bench 827 to 912 s and the osc bench 379 to 462 s a corner (doc/ci-time.rst) |
 | `plan_soc_view` | the model as the SoC's view (one top with the IP's pins, all three clocks, Icarus and Verilator, parameter files per corner, edges placed from the reference period in lock) is not built yet |
 | `plan_reference_loss` | the pulse guard and pump enable, ref_lost from the fb domain and the HOLDOVER state with its returns are not built yet |
 | `plan_fast_lock` | the CTRL bit fast (64-cycle windows, 128-cycle POWER_UP and lock count, pump at most 800 uA in ACQUIRE) and its lock_time_fast row are not built yet |
