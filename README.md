@@ -88,8 +88,8 @@ The static phase figures span the three control voltages (0.45, 0.85 and 1.25 V)
 the mean of 20 fixed-seed mismatch samples at each voltage, and its worst is -19.7 ps at 0.45 V. The model rows come from the real-number model fitted in the same run to block measurements on
 the schematic (`model/README.md`). The integrated jitter is an estimate from .noise of the blocks at the
 oscillator's bias points and the oscillator's impulse sensitivity from 20 charge kicks in one transient, never
-from a noiseless transient. It is taken at the lowest loop gain over the codes, and its shares at tt are bias
-0.79, regulator 0.48, pump and detector 0.35, oscillator 0.17, filter 0.09 and dividers 0.01 ps. The oscillator's tail gate is
+from a noiseless transient. It is taken at the lowest loop gain over the codes, and its shares at tt are regulator
+0.48, pump and detector 0.35, bias 0.25, oscillator 0.17, filter 0.09 and dividers 0.01 ps (CI run on ef52a8b). The oscillator's tail gate is
 filtered at 7 kHz while the loop is closed and the filter is bypassed while hold is asserted
 (`doc/failures/noise-bias-into-tail.rst`). The estimate leaves out the low-frequency noise of the oscillator's
 own tail mirror, put at 0.18 ps by a separate .noise run.
@@ -194,16 +194,16 @@ side, outside CI.
 
 | Corner | Band | lock_cycles (settling run) | In-lock run: edges, pump gain | Start frequency error (step run) | model_error_pct (step run) | power_mw | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 6 | 73 | 10 and 10, 350 uA | -471 ppm | 4.32 | 21.64 | 1,704 s |
-| ss | 2 | 105 | 10 and 10, 409 uA | -814 ppm | 3.25 | 20.23 | 1,602 s |
-| ff | 12 | 78 | 10 and 10, 361 uA | 32 ppm | 4.50 | 23.27 | 1,919 s |
-| sc | 14 | 70 | 10 and 10, 463 uA | -164 ppm | 5.07 | 19.64 | 1,707 s |
-| fh | 0 | 108 | 10 and 10, 245 uA | -665 ppm | 3.11 | 21.86 | 1,664 s |
+| tt | 6 | 71 | 10 and 10, 400 uA | -474 ppm | 4.32 | 21.64 | 1,339 s |
+| ss | 2 | 104 | 10 and 10, 415 uA | -815 ppm | 3.24 | 20.23 | 1,272 s |
+| ff | 12 | 78 | 10 and 10, 360 uA | 29 ppm | 4.53 | 23.27 | 1,620 s |
+| sc | 14 | 70 | 10 and 10, 465 uA | -154 ppm | 5.54 | 19.64 | 1,381 s |
+| fh | 0 | 108 | 10 and 10, 243 uA | -665 ppm | 3.18 | 21.86 | 1,294 s |
 
-These are the loop benches of the whole CI run in a fresh clone on commit eff5695 (schematic with tankbuf and div2
-extracted), with eight to eleven simulations on the 8 cores. The counts took 408 to 552 s of each, the settling
-run 195 to 242 s, the in-lock run 238 to 314 s and the step run 750 to 810 s; run alone at a load of 3 to 4 the
-same bench takes 1,099 s at tt and 1,154 s at sc (`doc/ci-time.rst`), against the plan's 720 s.
+These are the loop benches of the whole CI run in a fresh clone on commit ef52a8b (schematic with tankbuf and div2
+extracted), with the other benches and five niced whole-loop runs on the 8 cores. The counts took 339 to 456 s of
+each, the settling run 151 to 188 s, the in-lock run 190 to 223 s and the step run 591 to 753 s; run alone at a
+load of 6.5 to 8 the same bench took 1,031 s at tt (`doc/ci-time.rst`), against the plan's 720 s.
 
 At ss the phase error of the whole transistor loop did not settle to the pfdcp bench's static phase: the 2.5 us
 run ended 41.6 ps off and still rising. The oscillator alone at the loop's lock point, with vctrl and VREG from
@@ -281,20 +281,20 @@ runs at 12 mA with VDD 15 mV below the corner's.
 |---|---|---|---|---|---|---|
 | rejection at 1, 2, 5, 10, 20 MHz, dB | 40.5, 51.4, 32.5, 25.8, 19.3 | 35.5, 32.9, 26.8, 21.4, 16.5 | 39.9, 47.9, 34.4, 27.8, 21.2 | 33.7, 33.2, 28.9, 24.5, 18.9 | 34.1, 32.9, 27.3, 21.8, 16.7 | least 30 dB at tt, 20 dB at every corner: open |
 | least loop margin, 0 to 12 mA | 49.5 deg | 49.8 deg | 50.7 deg | 51.7 deg | 49.7 deg | at least 45: met |
-| VREG within 1 % after the oscillator starts | 43.8 ns | 53.8 ns | 23.9 ns | 146.8 ns | 0 ns | at most 1000 ns: met |
+| VREG within 1 % after the oscillator starts (regulator_start bench, CI run on ef52a8b) | 44.0 ns | 53.8 ns | 23.2 ns | 146.8 ns | 0 ns | at most 1000 ns: met |
 | output noise at 100 kHz, nV/rtHz | 479 | 565 | 440 | 443 | 542 | plan 500 |
 
 These are the regulator benches of the whole CI run on eff5695 (schematic).
 
 | Supply bench, ps peak-to-peak | tt | ss | ff | sc | fh |
 |---|---|---|---|---|---|
-| pushing through the loop's high-pass | 2.16 | 3.13 | 2.67 | 3.98 | 1.03 |
+| pushing through the loop's high-pass | 2.14 | 3.14 | 1.35 | 3.52 | 1.02 |
 | VREG path difference | 0.026 | 0.023 | 0.001 | 0.013 | 0.032 |
 | VDD path difference | 0.013 | 0.051 | 0.008 | 0.019 | 0.034 |
 | pump's coupling from VDD | 0.10 | 0.19 | 0.07 | 0.28 | 0.11 |
-| supply_jitter (at most 4, stretch 2) | 2.29 | 3.39 | 2.75 | 4.30 | 1.20 |
+| supply_jitter (at most 4, stretch 2) | 2.28 | 3.40 | 1.43 | 3.83 | 1.19 |
 
-These are the supply benches of the whole CI run on eff5695 (schematic with tankbuf and div2 extracted). The
+These are the supply benches of the whole CI run on ef52a8b (schematic with tankbuf and div2 extracted). The
 regulator runs each tone in turn, loaded by the oscillator's mean VREG current, and the oscillator then runs
 under all eight tones at once and again under their negatives, with VREG carrying the ripple that the regulator
 passed. Half the difference of the two oscillator runs is the tone's share, and half their sum the oscillator's
