@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Reference spur: detector, pump and filter in lock on transistors, with the oscillator's measured gain."""
+"""Reference spur: detector, pump and filter in lock on transistors, with the oscillator's measured gain, at the
+lock point and at both ends of the control window."""
 import math
 import resource
 import sys
@@ -18,6 +19,9 @@ SEARCH_VCTRL = 0.85
 VCTRL_LOW, VCTRL_HIGH = 0.40, 1.30
 DESIGN_GAIN = 100e6
 GAIN_SPAN = 0.1
+# the loop can lock anywhere in the window on its band, and the pump's zero-charge waveform grows toward the ends
+WINDOW_ENDS = {"low": 0.45, "high": 1.25}
+END_GAIN_SPAN = 0.05
 SETTLE_NS = 60
 COUNT_CYCLES = 24
 # the search only ranks bands 1.15 % apart, which a short count without the idle pump does in a quarter of the
@@ -165,8 +169,8 @@ echo "f_osc = $&f_osc"
 
 
 def trial_run(skew_ps, stop, charge, kept):
-    """One trial run at a skew; its net charge from $from to $to is kept in the const plot, as the run's own
-    plot is destroyed."""
+    """One trial run at a skew; its mean charge per cycle from $from to $to is kept in the const plot, as the
+    run's own plot is destroyed."""
     return f"""alterparam skew = {skew_ps}e-12
 reset
 save i(vsense)
@@ -175,7 +179,7 @@ meas tran {charge} integ i(vsense) from=$from to=$to
 set run = $curplot
 setplot const
 unlet {kept}
-let {kept} = {{$run}}.{charge}
+let {kept} = {{$run}}.{charge}/{RIPPLE_CYCLES}
 destroy all"""
 
 
@@ -183,8 +187,9 @@ def ripple_deck(corner, code, vctrl, table):
     period = 1 / corner.fref
     edge = CLOCK_EDGE_PS * 1e-12
     first = SETTLE_NS * 1e-9
-    trial_stop = first + 2.95 * period
-    stop = first + (SETTLE_CYCLES + RIPPLE_CYCLES + 0.2) * period
+    start, end = ripple_window(corner)
+    trial_stop = end + 0.2 * period
+    stop = end + 0.45 * period
     return f"""pump and filter in lock, band {code}, vctrl {vctrl:.4f} V
 {corner.includes(top=False)}
 .param skew=0
@@ -214,9 +219,9 @@ xlpf 0 vcp vctrl lpf
 .control
 set num_threads=1
 
-* net charge of the third reference cycle at -20 and +20 ps; the secant's zero is the lock offset
-set from = "{first + 1.75 * period:.6e}"
-set to = "{first + 2.75 * period:.6e}"
+* mean charge per cycle over the ripple window at -20 and +20 ps; the secant's zero is the lock offset
+set from = "{start:.6e}"
+set to = "{end:.6e}"
 {trial_run(-TRIAL_SKEW_PS, trial_stop, "charge_early", "charge_low")}
 
 {trial_run(TRIAL_SKEW_PS, trial_stop, "charge_late", "charge_high")}
@@ -234,8 +239,11 @@ echo "charge_slope_ua = $&slope_ua"
 
 alterparam skew = $&offset
 reset
-save v(vctrl) v(vcp)
+save v(vctrl) v(vcp) i(vsense)
 tran 2p {stop:.6e} 0 {MAX_STEP_PS}p
+meas tran charge_lock integ i(vsense) from=$from to=$to
+let residual_fc = charge_lock/{RIPPLE_CYCLES}*1e15
+echo "residual_charge_fc = $&residual_fc"
 set wr_singlescale
 set wr_vecnames
 wrdata {table} v(vctrl) v(vcp)
@@ -284,20 +292,50 @@ def lock_point(corner, target):
     return code, counted, gain, min(max(vctrl, VCTRL_LOW), VCTRL_HIGH), reached
 
 
-def ripple(corner, code, vctrl):
-    deck = corner.workdir / "ripple.sp"
-    table = corner.workdir / "ripple.txt"
-    deck.write_text(ripple_deck(corner, code, vctrl, table.name))
-    found = figures(run_ngspice(deck))
-    offset, slope = need(found, ["lock_offset_ps", "charge_slope_ua"], deck)
-    data = measure.read_table(table, ["time", "v(vctrl)"])
+def ripple_window(corner):
+    """Whole reference cycles after the clocks' first edges, each from a quarter period before its edge."""
     period = 1 / corner.fref
     start = SETTLE_NS * 1e-9 + (SETTLE_CYCLES - 0.25) * period
+    return start, start + RIPPLE_CYCLES * period
+
+
+def ripple(corner, code, vctrl, tag):
+    """Lock offset, charge slope, residual charge per cycle, fref and 2 fref amplitudes and mean of vctrl."""
+    deck = corner.workdir / f"ripple_{tag}.sp"
+    table = corner.workdir / f"ripple_{tag}.txt"
+    deck.write_text(ripple_deck(corner, code, vctrl, table.name))
+    found = figures(run_ngspice(deck))
+    offset, slope, residual = need(found, ["lock_offset_ps", "charge_slope_ua", "residual_charge_fc"], deck)
+    data = measure.read_table(table, ["time", "v(vctrl)"])
+    start, stop = ripple_window(corner)
     amplitudes = [fourier_amplitude(data["time"], data["v(vctrl)"], harmonic * corner.fref, start,
                                     harmonic * RIPPLE_CYCLES) for harmonic in (1, 2)]
-    stop = start + RIPPLE_CYCLES * period
     window = _window(data["time"], data["v(vctrl)"], start, stop)
-    return offset, slope, amplitudes, _integral(window, lambda t, v: v) / (stop - start)
+    return offset, slope, residual, amplitudes, _integral(window, lambda t, v: v) / (stop - start)
+
+
+def end_gains(corner, code):
+    """The band's gain at each end of the control window, from two counts either side."""
+    points = [(name, vctrl + side * END_GAIN_SPAN) for name, vctrl in WINDOW_ENDS.items() for side in (-1, 1)]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        counted = list(pool.map(lambda point: count_frequency(corner, code, point[1], f"end{point[1]:.3f}"),
+                                points))
+    gains = {}
+    for name in WINDOW_ENDS:
+        (_, low), (_, high) = [(v, f) for (n, v), f in zip(points, counted) if n == name]
+        gains[name] = (high - low) / (2 * END_GAIN_SPAN)
+        if gains[name] <= 0:
+            raise MeasureError(f"band {code} gain {gains[name] / 1e6:.1f} MHz/V at {WINDOW_ENDS[name]} V "
+                               f"is not positive")
+    return gains
+
+
+def worst(spurs):
+    """The point whose spur is highest, and that spur."""
+    if not spurs:
+        raise MeasureError("no spur to compare")
+    name = max(spurs, key=lambda point: (spurs[point], point))
+    return name, spurs[name]
 
 
 def main(argv=None):
@@ -308,20 +346,32 @@ def main(argv=None):
         if not reached:
             raise MeasureError(f"band {code} does not reach {target / 1e9:.4f} GHz inside the control window "
                                f"(gain {gain / 1e6:.1f} MHz/V)")
-        offset, slope, (first, second), vctrl_mean = ripple(corner, code, vctrl)
-        report = {
-            "band": code,
-            "band_f_ghz": f_search / 1e9,
-            "kvco_mhz_per_v": gain / 1e6,
-            "lock_vctrl_v": vctrl,
-            "vctrl_mean_v": vctrl_mean,
-            "lock_offset_ps": offset,
-            "charge_slope_ua": slope,
-            "ripple_fref_uv": first * 1e6,
-            "ripple_2fref_uv": second * 1e6,
-            "spur_dbc": spur_dbc(gain, first, corner.fref),
-            "spur_2fref_dbc": spur_dbc(gain, second, 2 * corner.fref),
-        }
+        points = {"lock": (vctrl, gain)}
+        points.update({name: (WINDOW_ENDS[name], end) for name, end in end_gains(corner, code).items()})
+        with ThreadPoolExecutor(max_workers=len(points)) as pool:
+            runs = dict(zip(points, pool.map(lambda name: ripple(corner, code, points[name][0], name), points)))
+
+        report = {"band": code, "band_f_ghz": f_search / 1e9}
+        spurs, spurs_2fref = {}, {}
+        for name, (point_vctrl, point_gain) in points.items():
+            offset, slope, residual, (first, second), vctrl_mean = runs[name]
+            spurs[name] = spur_dbc(point_gain, first, corner.fref)
+            spurs_2fref[name] = spur_dbc(point_gain, second, 2 * corner.fref)
+            report.update({
+                f"vctrl_{name}_v": point_vctrl,
+                f"vctrl_mean_{name}_v": vctrl_mean,
+                f"kvco_{name}_mhz_per_v": point_gain / 1e6,
+                f"lock_offset_{name}_ps": offset,
+                f"charge_slope_{name}_ua": slope,
+                f"residual_charge_{name}_fc": residual,
+                f"ripple_fref_{name}_uv": first * 1e6,
+                f"ripple_2fref_{name}_uv": second * 1e6,
+                f"spur_{name}_dbc": spurs[name],
+                f"spur_2fref_{name}_dbc": spurs_2fref[name],
+            })
+        name, report["spur_dbc"] = worst(spurs)
+        report["spur_worst_vctrl_v"] = points[name][0]
+        report["spur_2fref_dbc"] = worst(spurs_2fref)[1]
     except (SimulationError, MeasureError) as error:
         print(f"spur.py: {error}", file=sys.stderr)
         return 1

@@ -511,7 +511,9 @@ Tried and not kept:
 The loop bench after these changes took 1,031 s at tt (load 6.5 to 8) and 1,451 s at sc (load 4 to 8), about
 880 s at tt on a quiet machine by the deck pairs, of which the 0.5 us step run is about 420 s. The supply bench
 took 535 s at tt and sc in its final runs, 10 to 25 % under the runs before on the same cells, and the spur bench
-453 s at ss. Not tried: a single transient that steps the band code for the loop's search, a shorter settled
+453 s at ss. The spur bench then came to run its ripple deck at vctrl 0.45 V and 1.25 V as well as at the lock
+point, with two more counts at each end for the band's gain there, and took 782 s of CPU at ss alone on a quiet
+machine, in 5.3 minutes of wall time on three threads (``signoff sim signoff/iglcgen.toml spur --corner ss``). Not tried: a single transient that steps the band code for the loop's search, a shorter settled
 count (dropping it moves the preset about 207 ppm), a coarser step in the in-lock run, and the detector paths
 decks' vectors in the supply bench (75 to 95 s of it).
 

@@ -502,3 +502,8 @@ model that are not rebuilt yet, and their rows name the entries in ``signoff/pen
        (``doc/failures/loop-model-start-frequency.rst``). The bench took 1,602 to 1,919 s of CPU a corner in that
        run and 1,099 s at tt alone on a load of 3 to 4, against the plan's 12 minutes (``case_ci_time``,
        ``doc/ci-time.rst``).
+   * - 41
+     - The spur bench read only its lock point, where the pump's pulses cancel.
+     - minor
+     - Ripple runs at 0.45 V, the lock point and 1.25 V, the worst taken.
+     - ``reference_spur``: -61.4 dBc at ss and 0.45 V (``tests/test_spur.py``).

@@ -200,6 +200,15 @@ def test_block_figures_from_the_logs(tmp_path, monkeypatch):
     assert rows[2].startswith("| Regulator start | ns |" + " bench not run |" * 5)
 
 
+def test_listed_figures_keep_their_order():
+    figures = {"spur_low_dbc": -61.4078, "spur_lock_dbc": -86.2431, "spur_high_dbc": -65.8178}
+    reader = datasheet.listed("spur_low_dbc", "spur_lock_dbc", "spur_high_dbc")
+    assert reader(figures, "spur at ss") == "-61.41, -86.24, -65.82"
+    assert datasheet.listed("spur_high_dbc", "spur_low_dbc")(figures, "spur at ss") == "-65.82, -61.41"
+    with pytest.raises(DatasheetError, match="spur at ss has no figure spur_lock_dbc"):
+        reader({"spur_low_dbc": -61.4, "spur_high_dbc": -65.8}, "spur at ss")
+
+
 def test_block_figure_missing_where_the_bench_gave_no_value(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "BLOCK_FIGURES", (
         ("Power", "loop", "mW", datasheet.CORNERS, datasheet.one("power_mw")),))

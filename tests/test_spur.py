@@ -171,7 +171,90 @@ def test_every_ripple_run_saves_only_what_it_reads():
     runs = deck.split("reset\n")[1:]
     assert len(runs) == 3
     assert runs[0].startswith("save i(vsense)\n") and runs[1].startswith("save i(vsense)\n")
-    assert runs[2].startswith("save v(vctrl) v(vcp)\n") and "wrdata ripple.txt v(vctrl) v(vcp)" in runs[2]
+    assert runs[2].startswith("save v(vctrl) v(vcp) i(vsense)\n") and "wrdata ripple.txt v(vctrl) v(vcp)" in runs[2]
+
+
+def test_lock_offset_zeroes_the_charge_over_the_cycles_that_the_fourier_sum_reads():
+    deck = spur.ripple_deck(Corner, 2, 0.45, "ripple.txt")
+    start, stop = spur.ripple_window(Corner)
+    assert f'set from = "{start:.6e}"' in deck and f'set to = "{stop:.6e}"' in deck
+    assert stop - start == pytest.approx(spur.RIPPLE_CYCLES / FREF)
+    assert start > spur.SETTLE_NS * 1e-9 + 3 / FREF
+    assert deck.count(f"/{spur.RIPPLE_CYCLES}\n") == 2
+    assert ".ic v(vcp)=0.4500 v(vctrl)=0.4500 " in deck
+
+
+@pytest.mark.parametrize("spurs, expected", [({"low": -61.5, "lock": -85.5, "high": -66.2}, ("low", -61.5)),
+                                             ({"low": -66.2, "lock": -85.5, "high": -61.5}, ("high", -61.5)),
+                                             ({"low": -90.0, "lock": -70.0, "high": -80.0}, ("lock", -70.0))])
+def test_worst_spur_is_the_highest_in_any_order(spurs, expected):
+    assert spur.worst(spurs) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        spur.worst({})
+
+
+def curve(vctrl):
+    """A band that bends over at both ends of the window, 130 MHz/V at 0.85 V."""
+    return 2.6e9 + 130e6 * (vctrl - 0.85) - 90e6 * (vctrl - 0.85) ** 2 / 0.8
+
+
+def test_end_gains_are_the_slope_of_the_band_at_each_end(monkeypatch):
+    counted = []
+
+    def count(corner, code, vctrl, tag, search=False):
+        counted.append(round(vctrl, 6))
+        assert code == 2 and not search
+        return curve(vctrl)
+
+    monkeypatch.setattr(spur, "count_frequency", count)
+    gains = spur.end_gains(Corner, 2)
+    assert sorted(counted) == [0.4, 0.5, 1.2, 1.3]
+    assert gains["low"] == pytest.approx(130e6 + 90e6, rel=1e-9)
+    assert gains["high"] == pytest.approx(130e6 - 90e6, rel=1e-9)
+
+
+def test_a_band_that_falls_at_an_end_fails(monkeypatch):
+    monkeypatch.setattr(spur, "count_frequency", lambda corner, code, vctrl, tag, search=False:
+                        2.6e9 + 100e6 * abs(vctrl - 1.22))
+    with pytest.raises(MeasureError):
+        spur.end_gains(Corner, 2)
+
+
+def test_report_gives_every_point_and_the_worst_as_the_spur(monkeypatch, capsys):
+    ripples = {0.45: 1.43e-3, 0.83: 65e-6, 1.25: 1.09e-3}
+    monkeypatch.setattr(spur, "corner_from_arguments", lambda doc, argv: (Corner, None))
+    monkeypatch.setattr(spur, "lock_point", lambda corner, target: (2, 2.61e9, 128.6e6, 0.83, True))
+    monkeypatch.setattr(spur, "end_gains", lambda corner, code: {"low": 96.6e6, "high": 73.0e6})
+    monkeypatch.setattr(spur, "ripple", lambda corner, code, vctrl, tag:
+                        (9.1, 400.0, 0.01, (ripples[vctrl], ripples[vctrl] / 4), vctrl))
+    assert spur.main([]) == 0
+    found = spur.figures(capsys.readouterr().out)
+    expected = {name: spur.spur_dbc(gain, ripples[vctrl], FREF)
+                for name, vctrl, gain in (("low", 0.45, 96.6e6), ("lock", 0.83, 128.6e6), ("high", 1.25, 73.0e6))}
+    for name, value in expected.items():
+        assert found[f"spur_{name}_dbc"] == pytest.approx(value, abs=1e-4)
+    assert found["spur_low_dbc"] == pytest.approx(-61.5, abs=0.05)
+    assert found["spur_dbc"] == pytest.approx(max(expected.values()), abs=1e-4)
+    assert found["spur_worst_vctrl_v"] == pytest.approx(0.45)
+    assert found["spur_2fref_dbc"] == pytest.approx(spur.spur_dbc(96.6e6, 1.43e-3 / 4, 2 * FREF), abs=1e-4)
+    assert found["kvco_high_mhz_per_v"] == pytest.approx(73.0) and found["vctrl_lock_v"] == pytest.approx(0.83)
+
+
+def test_a_failed_ripple_run_fails_the_bench(monkeypatch):
+    monkeypatch.setattr(spur, "corner_from_arguments", lambda doc, argv: (Corner, None))
+    monkeypatch.setattr(spur, "lock_point", lambda corner, target: (2, 2.61e9, 128.6e6, 0.83, True))
+    monkeypatch.setattr(spur, "end_gains", lambda corner, code: {"low": 96.6e6, "high": 73.0e6})
+
+    def ripple(corner, code, vctrl, tag):
+        if tag == "high":
+            raise spur.SimulationError("ripple_high.sp: no lock_offset_ps measured")
+        return 9.1, 400.0, 0.01, (1e-4, 2e-5), vctrl
+
+    monkeypatch.setattr(spur, "ripple", ripple)
+    assert spur.main([]) == 1
 
 
 def test_a_biased_search_count_moves_neither_the_band_nor_the_gain_counts(monkeypatch):

@@ -357,6 +357,10 @@ def between(low, high):
     return lambda figures, where: f"{number(need(figures, low, where))} to {number(need(figures, high, where))}"
 
 
+def listed(*names):
+    return lambda figures, where: ", ".join(number(need(figures, name, where)) for name in names)
+
+
 def over_runs(name):
     return lambda runs, where: span([need(figures, name, where) for figures in runs])
 
@@ -380,7 +384,11 @@ BLOCK_FIGURES = (
     ("Oscillator pushing by VREG", "model", "MHz/V", CORNERS, one("pushing_mhz_per_v")),
     ("Detector reset delay over the control window", "pfdcp", "ps", CORNERS, over_runs("reset_delay_ps")),
     ("Pump mismatch over the control window", "pfdcp", "%", CORNERS, within_runs("pump_mismatch_pct")),
-    ("Reference spur at twice the reference", "spur", "dBc", ("ss",), one("spur_2fref_dbc")),
+    ("Reference spur at vctrl 0.45 V, the lock point and 1.25 V", "spur", "dBc", ("ss",),
+     listed("spur_low_dbc", "spur_lock_dbc", "spur_high_dbc")),
+    ("Reference spur at twice the reference, worst over the control window", "spur", "dBc", ("ss",),
+     one("spur_2fref_dbc")),
+    ("Lock point of the spur bench", "spur", "V", ("ss",), one("vctrl_lock_v")),
     ("Detector paths' delay difference against VREG", "supply", "ps/V", CORNERS, one("vreg_difference_ps_per_v")),
     ("Detector paths' delay difference against VDD", "supply", "ps/V", CORNERS, one("vdd_difference_ps_per_v")),
     ("Supply jitter from pushing through the loop's high-pass", "supply", "ps", CORNERS, one("pushing_ps")),

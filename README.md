@@ -61,7 +61,7 @@ vreg 1.575 V, 81.8 MHz).
 | band_overlap | above 0 MHz | 51.5 | 45.9 | 53.5 | 55.0 | 42.2 | osc | schematic, drawn cells extracted | met |
 | static_phase | within 30 ps, 3 sigma of 20 samples at tt | -19.7 to 9.2 ps | | | | | pfdcp | schematic | met |
 | static_phase_corners | within 30 ps, no mismatch | -8.5 to 2.9 ps | -17.8 to 8.5 ps | -3.0 to -0.3 ps | -3.7 to 7.9 ps | -4.5 to 10.8 ps | pfdcp | schematic | met |
-| reference_spur | at most -45 dBc at ss | | -85.5 dBc | | | | spur | schematic, drawn cells extracted | met |
+| reference_spur | at most -45 dBc at ss, worst over the control window | | -61.4 dBc | | | | spur | schematic, drawn cells extracted | met |
 | supply_jitter | at most 4 ps (stretch 2) | 2.28 ps | 3.40 ps | 1.43 ps | 3.83 ps | 1.19 ps | supply | schematic, drawn cells extracted, through the model's loop transfer | met, stretch met at ff and fh |
 | phase_margin | at least 55 degrees | 70.8 | 70.3 | 71.1 | 71.0 | 71.7 | model | model | met |
 | lock_time | at most 50 us | 29.4 us | 28.8 us | 30.1 us | 30.1 us | 28.8 us | model | model | met |
@@ -85,7 +85,18 @@ in its hspice compatibility mode (`ngbehavior=hsa`) and that run did not. Every 
 reads the same start-up settings (`benches/spice.py`), and the start deck then reads 43.8 ns.
 
 The static phase figures span the three control voltages (0.45, 0.85 and 1.25 V). The 3 sigma row is taken about
-the mean of 20 fixed-seed mismatch samples at each voltage, and its worst is -19.7 ps at 0.45 V. The model rows come from the real-number model fitted in the same run to block measurements on
+the mean of 20 fixed-seed mismatch samples at each voltage, and its worst is -19.7 ps at 0.45 V.
+
+The reference spur is the worst over the control window, because the loop can lock anywhere in it on its
+band. The spur bench at ss runs band 2, which its search picks, at vctrl 0.45 V, at the lock point (0.828 V)
+and at 1.25 V, and reads -61.4, -86.2 and -65.8 dBc, and -72.7, -89.4 and -78.9 dBc at twice the reference. At
+the lock point the pump's up and down pulses nearly cancel at zero net charge, and toward the window's ends they
+do not, so the ripple on vctrl grows from 63 uV to 1.42 mV at 0.45 V. Each run sets the detector where the pump's
+mean charge per cycle is zero over the five cycles that the Fourier sum reads. These figures are
+`signoff sim signoff/iglcgen.toml spur --corner ss` on the present cells (schematic, tankbuf and div2 extracted,
+`doc/failures/spur-one-control-voltage.rst`).
+
+The model rows come from the real-number model fitted in the same run to block measurements on
 the schematic (`model/README.md`). The integrated jitter is an estimate from .noise of the blocks at the
 oscillator's bias points and the oscillator's impulse sensitivity from 20 charge kicks in one transient, never
 from a noiseless transient. It is taken at the lowest loop gain over the codes, and its shares at tt are regulator
@@ -134,7 +145,7 @@ list.
 |---|---|---|
 | osc | bias, oscillator with outbuf and tankbuf into the first div2, all sixteen codes from 0.40 to 1.30 V, vctrl held by the filter preset by initial condition and driven through a res_high_po. Codes 3 and 12 and the settle run start from the operating point and are counted from 60 ns, every other point from the state of the nearest of them at its control voltage, counted from 12 ns | cover_low_ghz, cover_high_ghz, overlap_min_mhz, each band's frequency, gain and tuning, amplitude, vctrl ripple, frequency 60 and 300 ns after a start |
 | pfdcp | lvlshift, pfd and cp with the real bandgap and bias into the filter preset to vctrl; the pump's currents in a run of its own with the detector cut off; the fb offset where the net charge per cycle is zero | static_phase_ps, reset_delay_ps, pump_mismatch_pct |
-| spur | band search on short counts without the idle pump, full counts of the chosen band and of two gain points, then pfd, cp and lpf loaded by the oscillating vco at the lock offset; Fourier sum of vctrl over whole cycles | spur_dbc, spur_2fref_dbc |
+| spur | band search on short counts without the idle pump, full counts of the chosen band, of two gain points and of two points either side of 0.45 and 1.25 V, then pfd, cp and lpf loaded by the oscillating vco at vctrl 0.45 V, at the lock point and at 1.25 V, each at the detector offset where the pump's mean charge per cycle over the cycles read is zero; Fourier sum of vctrl over whole cycles | spur_dbc and spur_2fref_dbc (the worst of the three), each point's spur, gain, offset and residual charge |
 | model | block fits (`benches/blocks.py`), the model from reset (`benches/model_run.py`), the loop transfer and the noise budget (`benches/noise.py`, at tt) | pm_min_deg, lock_time_us, jitter_rms_ps and the fitted parameters |
 | loop | band, gain and preset counts on the oscillator, its supplies, pump and filter, a settling run with the oscillator and dividers behavioural, ten cycles on transistors from lock (the settling and in-lock runs without the window comparator and the 80 MHz clkbuf) and 0.5 us of the whole transistor loop, and its comparison with the model | lock_cycles, model_error_pct, power_mw, loop_cpu_s (also printed as cpu_s) |
 | supply | bandgap, bias and ldo on transistors from VDD carrying each of eight 30 mV tones in turn (1, 2, 3, 5, 10 and 20 MHz and both peaks of the loop's high-pass), loaded by the oscillator's mean VREG current; the oscillator with its loads on transistors under all eight at once and under their negatives, VREG from a source carrying the regulator's output ripple and the bias on the rippled VDD; the idle pump and filter by .ac, the detector paths from the paths bench's runs, through the model's loop transfer at 50 and 200 MHz/V | jitter_pp_ps and its four terms, rejection, oscillator deviation and drift at each tone |
