@@ -54,7 +54,7 @@ def test_met_missed_and_pending_rows_differ(tmp_path):
     text = datasheet.render("{{specification}}\n\n{{own_rows}}\n\n{{open_rows}}", sources(tmp_path))
     rows = table_rows(text)
     assert rows["range_low"][0][-1] == "met"
-    assert rows["supply_jitter"][0][2:7] == ["3.84", "5.27", "3.58", "4.12", "3.02"]
+    assert rows["supply_jitter"][0][2:7] == ["3.84", "5.27, missed", "3.58", "4.12, missed", "3.02"]
     assert rows["supply_jitter"][0][9] == "missed, pending"
     assert rows["supply_jitter_stretch"][0][-1] == "stretch, missed"
     assert rows["flow_violations"][0][2:7] == ["pending", *["not required"] * 4]
@@ -62,6 +62,36 @@ def test_met_missed_and_pending_rows_differ(tmp_path):
     assert ["`flow_violations`", "pending", "the flow is not written yet"] in rows["flow_violations"]
     assert ["`supply_jitter`", "missed, pending", "the pump couples VDD ripple into vctrl at ss"] in \
         rows["supply_jitter"]
+
+
+def test_samples_at_every_corner_mark_the_corner_that_misses(tmp_path):
+    configs = tmp_path / "signoff"
+    shutil.copytree(CASES / "signoff", configs)
+    limits = configs / "iglcgen.limits.toml"
+    limits.write_text(limits.read_text().replace('at = { vctrl = [0.45, 0.85] }\n',
+                                                 'at = { vctrl = [0.45, 0.85] }\ncorners = ["tt", "ss", "ff", "sc", "fh"]\n'))
+    folder = copy_run(tmp_path)
+    values = folder / "iglcgen" / "spec" / "values.csv"
+    extra = "".join(f'static_phase,"{corner} vctrl=0.45, 3sigma of 20 samples",{value},ps,schematic\n'
+                    for corner, value in (("ss", -44.2), ("ss", 9.5), ("ff", -12.0), ("ff", 4.0), ("sc", -30.0),
+                                          ("fh", 30.5)))
+    values.write_text(values.read_text() + extra)
+    report = json.loads((folder / "iglcgen" / "report.json").read_text())
+    item = next(item for item in report["checks"]["spec"]["items"] if item["name"] == "static_phase")
+    item.update(status="fail", pending="the dn pulse outlasts up at ss and 0.45 V")
+    (folder / "iglcgen" / "report.json").write_text(json.dumps(report))
+    pending = tmp_path / "pending"
+    pending.write_text((CASES / "pending").read_text()
+                       + "iglcgen:spec:static_phase  the dn pulse outlasts up at ss and 0.45 V\n")
+    chosen = datasheet.Sources(folder, CASES / "regulator.csv", CASES, CASES / "top.spice", CASES / "ctrl.sv",
+                               CASES / "stat.txt", pending, (configs / "iglcgen.toml", configs / "div2.toml"))
+    rows = table_rows(datasheet.render("{{specification}}\n\n{{open_rows}}", chosen))
+    assert rows["static_phase"][0][2:7] == ["-25.21 to 13.12 (3 sigma, 20 samples)",
+                                            "-44.2 to 9.5 (3 sigma, 20 samples), missed",
+                                            "-12 to 4 (3 sigma, 20 samples)", "-30 (3 sigma, 20 samples)",
+                                            "30.5 (3 sigma, 20 samples), missed"]
+    assert rows["static_phase"][0][-1] == "missed, pending"
+    assert ["`static_phase`", "missed, pending", "the dn pulse outlasts up at ss and 0.45 V"] in rows["static_phase"]
 
 
 def test_row_missing_from_the_run_is_not_run_with_its_reason(tmp_path):

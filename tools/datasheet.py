@@ -299,6 +299,10 @@ def source_of(run, config, bench, netlist, figure=""):
     return FIGURE_SOURCES.get(figure, "{netlist}").format(netlist=words)
 
 
+def outside(row, value):
+    return (row.minimum is not None and value < row.minimum) or (row.maximum is not None and value > row.maximum)
+
+
 def corner_cell(row, values, corner):
     if corner not in row.corners:
         return "not required"
@@ -307,7 +311,8 @@ def corner_cell(row, values, corner):
         return "no figure"
     text = span([value for _, value in found])
     samples = re.search(r"(3sigma|sigma|mean) of (\d+) samples", found[0][0])
-    return text + (f" ({samples[1].replace('3sigma', '3 sigma')}, {samples[2]} samples)" if samples else "")
+    text += f" ({samples[1].replace('3sigma', '3 sigma')}, {samples[2]} samples)" if samples else ""
+    return text + (", missed" if any(outside(row, value) for _, value in found) else "")
 
 
 def row_table(rows, run, config, pending, title_run):
