@@ -27,7 +27,8 @@ Benches
 -------
 
 A run is one simulation of the bench at one corner. The pfdcp deck runs once for each control voltage (0.45,
-0.85 and 1.25 V), and at tt 20 mismatch samples more at each. The spur row is judged at ss only, and the noise
+0.85 and 1.25 V), and 20 mismatch samples more at each, at tt in the runs below and at every corner since the
+locked static phase row came to sample every corner. The spur row is judged at ss only, and the noise
 budget of the model bench runs at tt only. The div2 bench runs in both sign-off configurations. The CPU at five
 corners is the measured corner's figure for each corner that the bench runs at, so it carries the load above.
 
@@ -543,3 +544,31 @@ The loop bench started 26 minutes into the spec check, after the osc, pfdcp, spu
 come before it in row order, and the last loop bench ended 37 minutes after it started. The spur bench, run under
 the same load, took 854 s against 629 s alone, so the CI figures are about 1.35 to 1.6 times the figures of a
 quiet machine given above.
+
+Whole CI run on 19ce931
+-----------------------
+
+The whole ``bash .ci/run`` in a fresh clone with an empty HOME on commit 19ce931 ran alone on the 8 cores and took
+32 minutes. Its two sign-off runs took 30 minutes of wall time and 218 minutes of CPU, faults and flow included,
+and the spec check 1,602 s. The command benches printed their own ngspice CPU:
+
+=============== ========= ========= ========= ========= ========= ===========
+Bench           tt        ss        ff        sc        fh        Five corners
+=============== ========= ========= ========= ========= ========= ===========
+osc             190 s     178 s     210 s     198 s     184 s     16 min
+spur                      826 s                                   14 min
+supply          319 s     306 s     346 s     327 s     318 s     27 min
+model           247 s     125 s     144 s     127 s     119 s     13 min
+loop            540 s     511 s     637 s     547 s     521 s     46 min
+regulator_start 129 s     116 s     179 s     133 s     111 s     11 min
+=============== ========= ========= ========= ========= ========= ===========
+
+The pfdcp bench ran 315 times, three control voltages with 20 mismatch samples each at every corner, for about
+53 minutes summed over its runs' wall time (10 s a run on average), against 75 runs before the static phase row
+sampled every corner. The loop bench took 129 to 175 s in its counts, 63 to 79 s in the settling run, 70 to 110 s
+in the in-lock run and 245 to 272 s in the step run, within the plan's 12 minutes at every corner. It started
+15 minutes into the spec check, once the osc and pfdcp benches had ended and the spur, supply and model benches
+had started, and ended 12 minutes later. The faults took 229 s. The run on ef52a8b, with five whole-loop runs on
+the machine beside it, had taken 62 minutes and 401 minutes of CPU, its loop bench 1,272 to 1,620 s a corner. On
+a quiet machine the whole run is within the plan's 40 minutes on 8 cores, but its 218 minutes of CPU are over the
+180, and on 2 cores they alone would take 109 of CI's 120 minutes.

@@ -107,9 +107,10 @@ First review
      - minor
      - Reset delay at most 200 ps and mismatch at most 3 % at every corner, and a row without mismatch at
        every corner.
-     - ``static_phase`` (20 samples at tt, worst 3 sigma -25.2 ps at 0.45 V) and ``static_phase_corners``
-       (-22.6 to 9.3 ps over the corners). Reset delay at most 190 ps (ss) and mismatch within 2.4 % over the
-       corners, printed by the pfdcp bench.
+     - ``static_phase`` (20 samples at every corner: -32.1 ps at 3 sigma at ss and 0.45 V, pending, and
+       -19.7 to 18.9 ps elsewhere) and ``static_phase_corners`` (-17.8 to 10.8 ps over the corners), whole CI
+       run on 19ce931. Reset delay at most 190 ps (ss) and mismatch within 2.1 % over the corners, printed by
+       the pfdcp bench.
    * - 10
      - 500 nV/rtHz of regulator noise at 20 MHz/V of pushing gave 0.64 ps.
      - minor
@@ -263,11 +264,11 @@ plan. Figures below are from the schematic; each names the run that made it.
      - The detector's dynamic nodes and reset delay were measured at tt only.
      - minor
      - No change; the pfdcp bench runs at every corner.
-     - ``static_phase_corners`` at every corner: -22.6 to 9.3 ps at ss. The pfdcp bench prints the reset
-       delay at every corner (138 to 145 ps at tt, 182 to 190 ps at ss, 107 to 114 ps at ff). At ss and
-       0.45 V the error is beyond the plan's 20 ps share and 20 mismatch samples there, run outside the rows,
-       reach -44 ps at 3 sigma (``case_static_phase_ss``). The 2.5 us transistor loop at ss ends 41.6 ps off
-       and still rising, as if about 0.5 uA left vctrl (``case_loop_static_phase_ss``).
+     - ``static_phase_corners`` at every corner: -17.8 to 8.5 ps at ss. The pfdcp bench prints the reset
+       delay at every corner (138 to 145 ps at tt, 179 to 190 ps at ss, 107 to 114 ps at ff). At ss and
+       0.45 V the 20 mismatch samples of ``static_phase`` reach -32.1 ps at 3 sigma, so that row is pending
+       (``doc/failures/pfdcp-ss-low-vctrl.rst``). The 2.5 us transistor loop at ss ends 41.6 ps off and still
+       rising (``case_loop_static_phase_ss``).
    * - 18
      - A flop on the 1.28 GHz clock fed straight from div8 has no safe edge over corners.
      - serious
@@ -465,9 +466,10 @@ model that are not rebuilt yet, and their rows name the entries in ``signoff/pen
      - ``doc/ci-time.rst`` gives each bench's CPU and the changes tried: pfdcp trials from 104 to about 28 s,
        the osc bench's warm starts (787 to 345 s at tt), the supply bench's paired runs under all tones (1,100 to
        1,200 s down to 600 to 840 s), the model bench's sweeps and kicks (749 to 439 s at tt), the loop bench's
-       shorter counts on a reduced top. The whole CI run on eff5695 took 75 minutes on 8 cores, and its two
-       sign-off runs 74 minutes of wall time and 488 minutes of CPU with every fault and the flow, against
-       91 minutes for the run on d2164eb. The budget is not met (``case_ci_time``).
+       shorter counts on a reduced top. The whole CI run on 19ce931, alone on 8 cores, took 32 minutes, and
+       its two sign-off runs 30 minutes of wall time and 218 minutes of CPU with every fault and the flow, the
+       pfdcp bench's 315 runs, mismatch samples at five corners, about 53 minutes of it. The CPU budget is not met
+       (``case_ci_time``).
    * - 36
      - A lost reference is seen only when it returns, after the pump has moved the oscillator by 3 to 15 MHz.
      - serious
@@ -507,3 +509,8 @@ model that are not rebuilt yet, and their rows name the entries in ``signoff/pen
      - minor
      - Ripple runs at 0.45 V, the lock point and 1.25 V, the worst taken.
      - ``reference_spur``: -61.4 dBc at ss and 0.45 V (``tests/test_spur.py``).
+   * - 42
+     - The static phase row named no corner, so its samples ran at tt alone and the datasheet read met.
+     - serious
+     - The locked row samples every corner.
+     - ``static_phase``: -32.1 ps at ss and 0.45 V, pending (whole CI run on 19ce931).

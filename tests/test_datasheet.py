@@ -94,6 +94,14 @@ def test_samples_at_every_corner_mark_the_corner_that_misses(tmp_path):
     assert ["`static_phase`", "missed, pending", "the dn pulse outlasts up at ss and 0.45 V"] in rows["static_phase"]
 
 
+def test_open_row_takes_the_pending_list_text_over_the_runs(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text((CASES / "pending").read_text().replace("the pump couples VDD ripple into vctrl at ss",
+                                                               "5.27 ps at ss from the pump's coupling"))
+    rows = table_rows(datasheet.render("{{open_rows}}", sources(tmp_path, pending=pending)))
+    assert rows["supply_jitter"] == [["`supply_jitter`", "missed, pending", "5.27 ps at ss from the pump's coupling"]]
+
+
 def test_row_missing_from_the_run_is_not_run_with_its_reason(tmp_path):
     rows = table_rows(datasheet.render("{{own_rows}}\n\n{{open_rows}}", sources(tmp_path)))
     assert rows["regulator_start"][0][2:7] == ["not run"] * 5

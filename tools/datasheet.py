@@ -280,7 +280,8 @@ def row_status(row, run, pending):
         return "not measured, pending", item["pending"]
     if item.get("status") != "fail":
         raise DatasheetError(f"{run.name}: row {row.name} has status {item.get('status')}")
-    reason = item.get("pending") or reason
+    # the pending list's own text is the newer where the list was edited after the run
+    reason = reason or item.get("pending")
     if reason:
         return ("missed, pending" if measured else "pending"), reason
     if item.get("may_stand"):

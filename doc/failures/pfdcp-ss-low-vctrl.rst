@@ -1,18 +1,20 @@
 Static phase at the slow corner and low vctrl
 =============================================
 
-The pfdcp testbench at ss and vctrl 0.45 V gives a static phase of -22.6 ps without mismatch, inside the 30 ps
-limit of the specification but beyond the plan's 20 ps share for systematic error at any corner. Every other
-corner and vctrl lies between -8.8 and 9.3 ps. Under mismatch the same point is worse: 20 fixed-seed samples at
-ss and 0.45 V (a run outside the rows, which take their samples at tt) gave a mean of -23.1 ps, a sigma of
-7.0 ps and a worst sample of -38.4 ps, so mean less three sigma reaches -44.2 ps.
+The specification's static phase row holds under mismatch at every corner. At ss (slow transistors, 1.71 V,
+125 C, high passives, 81.8 MHz) and vctrl 0.45 V, the pfdcp bench's 20 fixed-seed mismatch samples give a mean of
+-18.4 ps, a sigma of 4.5 ps and a worst sample of -26.6 ps, so mean less three sigma is -32.1 ps, beyond the
+30 ps. Every other corner and control voltage stays within 30 ps under mismatch, the nearest being -19.7 ps at tt
+and 0.45 V. These are the whole CI run on 19ce931 (schematic).
 
-The error is dynamic. The pump's steady mismatch there is 0.6 %, yet at the zero of the net charge the dn
-pulse at the detector's output is 235 ps wide and the up pulse 184 ps (both read at VDD/2). For pulses of equal
-width at the detector's output, the down side of detector and pump therefore moves about a fifth less charge than
-the up side at this corner and voltage. The reset delay is 182 to 190 ps at ss, against 107 to 145 ps at ff and
-tt, so the edges make up more of each pulse. At tt and 0.45 V the same asymmetry is 24 ps of width and -8.8 ps
-of static phase.
+Most of the error is systematic. Without mismatch the same point reads -17.8 ps, while the pump's steady
+currents there differ by only 0.36 %, so the error is dynamic: the down side of detector and pump moves less
+charge than the up side for pulses of equal width. The reset delay is 179 to 190 ps at ss, against 107 to 145 ps
+at tt, ff and fh, so the edges make up a large share of each pulse. At sc the reset delay is the same (186 ps at
+0.45 V) and the point reads -3.7 ps, so the heat at ss, not the delay alone, sets the edge asymmetry. When the
+point was first measured, on the pump before its switch wells moved to the quiet level and its replica amplifier
+took the bandgap current, the dn pulse at the detector's output was 235 ps wide against 184 ps for up at the
+charge zero. The pulse widths have not been measured on the present pump.
 
-This is not fixed yet. The rows are met, so no change was made to pfd or cp. Equal edge charge on the up and dn
-sides at low vctrl, or a shorter reset delay at ss, would bring the point back within the plan's share.
+This is not fixed, and no change has been tried. The row stands on the pending list with its figure. Equal edge
+charge on the up and dn sides at low vctrl, or a shorter reset delay at ss, is the expected fix.

@@ -40,13 +40,13 @@ bandgap -> ldo reference and pump current     bias -> vco, ldo and pump currents
 Every figure below is from the schematic with tankbuf and both div2 extracted from their layouts, or from the
 model fitted to such block runs, as the Source column says.
 
-The last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, on commit ef52a8b) passed 600 tests,
+The last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, on commit 19ce931) passed 611 tests,
 ended `SIGNOFF PASS` on `signoff/div2.toml` (DRC, LVS, `div2_fmax` and the layout fault) and `SIGNOFF OPEN` on
-`signoff/iglcgen.toml`, open only on the two regulator rejection rows listed in `signoff/pending`, with its three
-faults caught (527 s), and wrote `doc/datasheet.md`. It took 62 minutes on 8 cores; the two sign-off runs took
-60 minutes of wall time and 401 minutes of CPU, summed over every process that they waited for, as `.ci/run`
-prints it, with five niced whole-loop runs (`make loop-full`) on the same machine. The plan allows 40 minutes and
-180 minutes (`case_ci_time`, `doc/ci-time.rst`). The figures below are that run's
+`signoff/iglcgen.toml`, open on the static phase under mismatch at ss and the two regulator rejection rows, all
+listed in `signoff/pending`, with its three faults caught (229 s), and wrote `doc/datasheet.md`. It took
+32 minutes on 8 cores with no other work on the machine; the two sign-off runs took 30 minutes of wall time and
+218 minutes of CPU, summed over every process that they waited for, as `.ci/run` prints it. The plan allows
+40 minutes and 180 minutes (`case_ci_time`, `doc/ci-time.rst`). The figures below are that run's
 (`build/signoff/iglcgen/spec/values.csv` and each bench's `command.log`), at the five sign-off corners: tt, ss
 and ff, sc (ss, 1.71 V, -40 C, low passives, vreg 1.425 V, 78.2 MHz) and fh (ff, 1.71 V, 125 C, high passives,
 vreg 1.575 V, 81.8 MHz).
@@ -59,7 +59,7 @@ vreg 1.575 V, 81.8 MHz).
 | range_low | cover_low at most 2.502 GHz | 2.314 | 2.225 | 2.388 | 2.455 | 2.191 | osc | schematic, drawn cells extracted | met |
 | range_high | cover_high at least 2.618 GHz | 2.811 | 2.741 | 2.859 | 2.974 | 2.676 | osc | schematic, drawn cells extracted | met |
 | band_overlap | above 0 MHz | 51.5 | 45.9 | 53.5 | 55.0 | 42.2 | osc | schematic, drawn cells extracted | met |
-| static_phase | within 30 ps, 3 sigma of 20 samples at tt | -19.7 to 9.2 ps | | | | | pfdcp | schematic | met |
+| static_phase | within 30 ps at every corner, 3 sigma of 20 samples | -19.7 to 9.2 ps | -32.1 to 17.3 ps | -11.8 to 5.2 ps | -17.5 to 18.9 ps | -14.5 to 17.0 ps | pfdcp | schematic | missed at ss, pending |
 | static_phase_corners | within 30 ps, no mismatch | -8.5 to 2.9 ps | -17.8 to 8.5 ps | -3.0 to -0.3 ps | -3.7 to 7.9 ps | -4.5 to 10.8 ps | pfdcp | schematic | met |
 | reference_spur | at most -45 dBc at ss, worst over the control window | | -61.4 dBc | | | | spur | schematic, drawn cells extracted | met |
 | supply_jitter | at most 4 ps (stretch 2) | 2.28 ps | 3.40 ps | 1.43 ps | 3.83 ps | 1.19 ps | supply | schematic, drawn cells extracted, through the model's loop transfer | met, stretch met at ff and fh |
@@ -85,22 +85,25 @@ in its hspice compatibility mode (`ngbehavior=hsa`) and that run did not. Every 
 reads the same start-up settings (`benches/spice.py`), and the start deck then reads 43.8 ns.
 
 The static phase figures span the three control voltages (0.45, 0.85 and 1.25 V). The 3 sigma row is taken about
-the mean of 20 fixed-seed mismatch samples at each voltage, and its worst is -19.7 ps at 0.45 V.
+the mean of 20 fixed-seed mismatch samples at each voltage and corner. It misses at ss and 0.45 V, where mean less
+3 sigma is -32.1 ps (mean -18.4 ps, sigma 4.5 ps), and holds within 30 ps everywhere else, the nearest being
+-19.7 ps at tt and 0.45 V. Without mismatch the same point reads -17.8 ps, while the pump's steady currents there
+differ by 0.36 %, so the down side of detector and pump moves less charge than the up side for pulses of equal
+width (`doc/failures/pfdcp-ss-low-vctrl.rst`). The row is on the pending list.
 
 The reference spur is the worst over the control window, because the loop can lock anywhere in it on its
 band. The spur bench at ss runs band 2, which its search picks, at vctrl 0.45 V, at the lock point (0.828 V)
 and at 1.25 V, and reads -61.4, -86.2 and -65.8 dBc, and -72.7, -89.4 and -78.9 dBc at twice the reference. At
 the lock point the pump's up and down pulses nearly cancel at zero net charge, and toward the window's ends they
 do not, so the ripple on vctrl grows from 63 uV to 1.42 mV at 0.45 V. Each run sets the detector where the pump's
-mean charge per cycle is zero over the five cycles that the Fourier sum reads. These figures are
-`signoff sim signoff/iglcgen.toml spur --corner ss` on the present cells (schematic, tankbuf and div2 extracted,
-`doc/failures/spur-one-control-voltage.rst`).
+mean charge per cycle is zero over the five cycles that the Fourier sum reads
+(`doc/failures/spur-one-control-voltage.rst`).
 
 The model rows come from the real-number model fitted in the same run to block measurements on
 the schematic (`model/README.md`). The integrated jitter is an estimate from .noise of the blocks at the
 oscillator's bias points and the oscillator's impulse sensitivity from 20 charge kicks in one transient, never
 from a noiseless transient. It is taken at the lowest loop gain over the codes, and its shares at tt are regulator
-0.48, pump and detector 0.35, bias 0.25, oscillator 0.17, filter 0.09 and dividers 0.01 ps (CI run on ef52a8b). The oscillator's tail gate is
+0.48, pump and detector 0.35, bias 0.25, oscillator 0.17, filter 0.09 and dividers 0.01 ps (CI run on 19ce931). The oscillator's tail gate is
 filtered at 7 kHz while the loop is closed and the filter is bypassed while hold is asserted
 (`doc/failures/noise-bias-into-tail.rst`). The estimate leaves out the low-frequency noise of the oscillator's
 own tail mirror, put at 0.18 ps by a separate .noise run.
@@ -131,8 +134,8 @@ at every corner (`doc/regulator.rst`), `make drift-step` one drift-tracking step
 (`doc/drift-step.rst`), `make datasheet` the datasheet from the last sign-off runs, and `make signoff` the sign-off. `.ci/run` is what CI runs: the tests, the build,
 `signoff run` whole on `signoff/iglcgen.toml` and `signoff/div2.toml`, and the pending list.
 signoff starts the benches in the order of the specification's rows, on every core, so the loop bench, whose
-rows come after the oscillator, detector, spur, supply and model rows, started 26 minutes into the last whole
-CI run and set its end 37 minutes later. The run prints its wall time and the CPU of both sign-off runs.
+rows come after the oscillator, detector, spur, supply and model rows, started 15 minutes into the spec check of
+the last whole CI run and ended 12 minutes later, after the pfdcp bench's 315 runs had taken the first 9 minutes. The run prints its wall time and the CPU of both sign-off runs.
 
 The project needs these tools, which the machine provides: ngspice, xschem, Magic, netgen, KLayout, Icarus
 Verilog, Yosys with read_slang, OpenROAD with its flow scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only the last line
@@ -205,16 +208,17 @@ side, outside CI.
 
 | Corner | Band | lock_cycles (settling run) | In-lock run: edges, pump gain | Start frequency error (step run) | model_error_pct (step run) | power_mw | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 6 | 71 | 10 and 10, 400 uA | -474 ppm | 4.32 | 21.64 | 1,339 s |
-| ss | 2 | 104 | 10 and 10, 415 uA | -815 ppm | 3.24 | 20.23 | 1,272 s |
-| ff | 12 | 78 | 10 and 10, 360 uA | 29 ppm | 4.53 | 23.27 | 1,620 s |
-| sc | 14 | 70 | 10 and 10, 465 uA | -154 ppm | 5.54 | 19.64 | 1,381 s |
-| fh | 0 | 108 | 10 and 10, 243 uA | -665 ppm | 3.18 | 21.86 | 1,294 s |
+| tt | 6 | 71 | 10 and 10, 400 uA | -474 ppm | 4.32 | 21.64 | 540 s |
+| ss | 2 | 104 | 10 and 10, 415 uA | -815 ppm | 3.24 | 20.23 | 511 s |
+| ff | 12 | 78 | 10 and 10, 360 uA | 29 ppm | 4.53 | 23.27 | 637 s |
+| sc | 14 | 70 | 10 and 10, 465 uA | -154 ppm | 5.54 | 19.64 | 547 s |
+| fh | 0 | 108 | 10 and 10, 243 uA | -665 ppm | 3.18 | 21.86 | 521 s |
 
-These are the loop benches of the whole CI run in a fresh clone on commit ef52a8b (schematic with tankbuf and div2
-extracted), with the other benches and five niced whole-loop runs on the 8 cores. The counts took 339 to 456 s of
-each, the settling run 151 to 188 s, the in-lock run 190 to 223 s and the step run 591 to 753 s; run alone at a
-load of 6.5 to 8 the same bench took 1,031 s at tt (`doc/ci-time.rst`), against the plan's 720 s.
+These are the loop benches of the whole CI run in a fresh clone on commit 19ce931 (schematic with tankbuf and div2
+extracted), with the other benches on the 8 cores and no other work. The counts took 129 to 175 s of each, the
+settling run 63 to 79 s, the in-lock run 70 to 110 s and the step run 245 to 272 s, so every corner is within the
+plan's 720 s. In the run on ef52a8b, with five whole-loop runs beside it, the same bench took 1,272 to 1,620 s
+(`doc/ci-time.rst`).
 
 At ss the phase error of the whole transistor loop did not settle to the pfdcp bench's static phase: the 2.5 us
 run ended 41.6 ps off and still rising. The oscillator alone at the loop's lock point, with vctrl and VREG from
@@ -292,7 +296,7 @@ runs at 12 mA with VDD 15 mV below the corner's.
 |---|---|---|---|---|---|---|
 | rejection at 1, 2, 5, 10, 20 MHz, dB | 40.5, 51.4, 32.5, 25.8, 19.3 | 35.5, 32.9, 26.8, 21.4, 16.5 | 39.9, 47.9, 34.4, 27.8, 21.2 | 33.7, 33.2, 28.9, 24.5, 18.9 | 34.1, 32.9, 27.3, 21.8, 16.7 | least 30 dB at tt, 20 dB at every corner: open |
 | least loop margin, 0 to 12 mA | 49.5 deg | 49.8 deg | 50.7 deg | 51.7 deg | 49.7 deg | at least 45: met |
-| VREG within 1 % after the oscillator starts (regulator_start bench, CI run on ef52a8b) | 44.0 ns | 53.8 ns | 23.2 ns | 146.8 ns | 0 ns | at most 1000 ns: met |
+| VREG within 1 % after the oscillator starts (regulator_start bench, CI run on 19ce931) | 44.0 ns | 53.8 ns | 23.2 ns | 146.8 ns | 0 ns | at most 1000 ns: met |
 | output noise at 100 kHz, nV/rtHz | 479 | 565 | 440 | 443 | 542 | plan 500 |
 
 These are the regulator benches of the whole CI run on eff5695 (schematic).
@@ -305,7 +309,7 @@ These are the regulator benches of the whole CI run on eff5695 (schematic).
 | pump's coupling from VDD | 0.10 | 0.19 | 0.07 | 0.28 | 0.11 |
 | supply_jitter (at most 4, stretch 2) | 2.28 | 3.40 | 1.43 | 3.83 | 1.19 |
 
-These are the supply benches of the whole CI run on ef52a8b (schematic with tankbuf and div2 extracted). The
+These are the supply benches of the whole CI run on 19ce931 (schematic with tankbuf and div2 extracted). The
 regulator runs each tone in turn, loaded by the oscillator's mean VREG current, and the oscillator then runs
 under all eight tones at once and again under their negatives, with VREG carrying the ripple that the regulator
 passed. Half the difference of the two oscillator runs is the tone's share, and half their sum the oscillator's

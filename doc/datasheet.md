@@ -206,8 +206,8 @@ The rows and block figures below are taken from these sign-off runs and the logs
 
 A cell gives the figure at its corner, or the range over the control voltages or the mismatch samples where the
 row has several. The Source column says whether a figure comes from the model, the schematic or an extracted
-layout. A row whose limit holds at fewer corners names the others as not required. A stretch row is printed and
-gates nothing.
+layout. A corner whose figure lies outside the row's limit is marked missed. A row whose limit holds at fewer
+corners names the others as not required. A stretch row is printed and gates nothing.
 
 | Status | Meaning |
 |---|---|
@@ -228,11 +228,11 @@ Open rows gives the reason for every row that is not met, as the pending list or
 | Output range, lowest frequency covered by overlapping bands (transistors) (`range_low`) | at most 2.502 GHz | 2.314 | 2.225 | 2.388 | 2.455 | 2.191 | schematic, tankbuf and div2 extracted | osc (iglcgen) | met |
 | Output range, highest frequency covered by overlapping bands (transistors) (`range_high`) | at least 2.618 GHz | 2.811 | 2.741 | 2.859 | 2.974 | 2.676 | schematic, tankbuf and div2 extracted | osc (iglcgen) | met |
 | Least overlap between adjacent bank codes (transistors) (`band_overlap`) | at least 0 MHz | 51.54 | 45.93 | 53.52 | 55.04 | 42.17 | schematic, tankbuf and div2 extracted | osc (iglcgen) | met |
-| Static phase error before any trim, under mismatch (transistors) (`static_phase`) | -30 to 30 ps | -19.7 to 9.177 (3 sigma, 20 samples) | not required | not required | not required | not required | schematic | pfdcp (iglcgen) | met |
+| Static phase error before any trim, under mismatch (transistors) (`static_phase`) | -30 to 30 ps | -19.7 to 9.177 (3 sigma, 20 samples) | -32.06 to 17.32 (3 sigma, 20 samples), missed | -11.84 to 5.206 (3 sigma, 20 samples) | -17.53 to 18.85 (3 sigma, 20 samples) | -14.48 to 17 (3 sigma, 20 samples) | schematic | pfdcp (iglcgen) | missed, pending |
 | Static phase error before any trim, without mismatch, at every corner (transistors) (`static_phase_corners`) | -30 to 30 ps | -8.503 to 2.904 | -17.82 to 8.457 | -3.019 to -0.3552 | -3.661 to 7.913 | -4.484 to 10.76 | schematic | pfdcp (iglcgen) | met |
-| Reference spur at the slow corner, using the oscillator's gain (transistors) (`reference_spur`) | at most -45 dBc | not required | -85.52 | not required | not required | not required | schematic, tankbuf and div2 extracted | spur (iglcgen) | met |
+| Reference spur at the slow corner, using the oscillator's gain (transistors) (`reference_spur`) | at most -45 dBc | not required | -61.41 | not required | not required | not required | schematic, tankbuf and div2 extracted | spur (iglcgen) | met |
 | Jitter from 30 mV peak-to-peak supply ripple, 1 to 20 MHz (transistors through the model's loop response) (`supply_jitter`) | at most 4 ps | 2.28 | 3.401 | 1.432 | 3.831 | 1.19 | schematic, tankbuf and div2 extracted through the model's loop response | supply (iglcgen) | met |
-| Supply-induced jitter, stretch goal (`supply_jitter_stretch`) | at most 2 ps | 2.28 | 3.401 | 1.432 | 3.831 | 1.19 | schematic, tankbuf and div2 extracted through the model's loop response | supply (iglcgen) | stretch, missed |
+| Supply-induced jitter, stretch goal (`supply_jitter_stretch`) | at most 2 ps | 2.28, missed | 3.401, missed | 1.432 | 3.831, missed | 1.19 | schematic, tankbuf and div2 extracted through the model's loop response | supply (iglcgen) | stretch, missed |
 | Integrated jitter from 10 kHz to 40 MHz (model fed by block noise) (`integrated_jitter`) | at most 1.5 ps | 0.6728 | not required | not required | not required | not required | model fitted to the schematic | model (iglcgen) | met |
 | Integrated jitter, stretch goal (`integrated_jitter_stretch`) | at most 1.1 ps | 0.6728 | not required | not required | not required | not required | model fitted to the schematic | model (iglcgen) | stretch, met |
 | Phase margin, least over band codes, default pump current (model) (`phase_margin`) | at least 55 deg | 70.83 | 70.31 | 71.14 | 71 | 71.7 | model fitted to the schematic | model (iglcgen) | met |
@@ -252,14 +252,19 @@ Open rows gives the reason for every row that is not met, as the pending list or
 | Hold slack at the fast corner with a 5 % derate (`hold_slack_fast`) | at least 0 ns | 0.141 | not required | not required | not required | not required | gate-level netlist | flow (iglcgen) | met |
 | Highest input frequency that the drawn first divider and its input buffer divide correctly (extracted) (`div2_fmax`) | at least 3 GHz | 4.875 | 3.562 | 5.938 | 3.375 | 5.812 | extracted layout | div2 (div2) | met |
 
+The reference spur is the worst over the control window. The spur bench runs the detector, pump and filter
+loaded by the oscillating core on the band that its search picks at ss, at vctrl 0.45 V, at the lock point and at
+1.25 V, each with the detector at the offset where the pump's mean charge per cycle is zero over the cycles it
+reads. Block figures gives each point's spur.
+
 ### Design rows
 
 These rows are the project's own and hold the regulator to its share of the supply budget.
 
 | Row | Limit | tt | ss | ff | sc | fh | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Least rejection of VDD ripple at VREG from 1 to 20 MHz at 12 mA, VDD 15 mV below nominal (transistors) (`regulator_rejection_tt`) | at least 30 dB | 19.3 | not required | not required | not required | not required | schematic | regulator (iglcgen) | missed, pending |
-| Least rejection of VDD ripple at VREG from 1 to 20 MHz at 12 mA in the ripple trough (transistors) (`regulator_rejection`) | at least 20 dB | 19.3 | 16.47 | 21.19 | 18.9 | 16.71 | schematic | regulator (iglcgen) | missed, pending |
+| Least rejection of VDD ripple at VREG from 1 to 20 MHz at 12 mA, VDD 15 mV below nominal (transistors) (`regulator_rejection_tt`) | at least 30 dB | 19.3, missed | not required | not required | not required | not required | schematic | regulator (iglcgen) | missed, pending |
+| Least rejection of VDD ripple at VREG from 1 to 20 MHz at 12 mA in the ripple trough (transistors) (`regulator_rejection`) | at least 20 dB | 19.3, missed | 16.47, missed | 21.19 | 18.9, missed | 16.71, missed | schematic | regulator (iglcgen) | missed, pending |
 | Least phase margin of the regulator's own loop at 0, 2, 6 and 12 mA, broken at the pass gate (transistors) (`regulator_phase_margin`) | at least 45 deg | 49.55 | 49.76 | 50.72 | 51.72 | 49.74 | schematic | regulator (iglcgen) | met |
 | Time after the oscillator starts until VREG stays within 1 % of its final value (transistors) (`regulator_start`) | at most 1,000 ns | 43.99 | 53.78 | 23.17 | 146.8 | 0 | schematic, tankbuf and div2 extracted | regulator_start (iglcgen) | met |
 | Largest distance of a window comparator's switching point from 0.50 or 1.20 V, vctrl swept through the filter both ways, VREG from the regulator (transistors) (`window_threshold`) | at most 40 mV | 12.59 | 11.28 | 26.4 | 26.2 | 15.68 | schematic | window (iglcgen) | met |
@@ -270,6 +275,7 @@ These rows are the project's own and hold the regulator to its share of the supp
 
 | Row | Status | Reason |
 |---|---|---|
+| `static_phase` | missed, pending | 20 fixed-seed mismatch samples of the pfdcp bench at ss (slow transistors, 1.71 V, 125 C, high passives, 81.8 MHz) and vctrl 0.45 V reach -32.1 ps at mean less 3 sigma (mean -18.4 ps, sigma 4.5 ps, worst sample -26.6 ps; whole CI run on 19ce931, schematic), against 30 ps; every other corner and vctrl is within -19.7 to 18.9 ps. The error is mostly systematic and dynamic: -17.8 ps without mismatch while the pump's steady currents differ by 0.36 %, so the down side of detector and pump moves less charge than the up side for pulses of equal width, with the reset delay at 185 ps; no change tried yet (doc/failures/pfdcp-ss-low-vctrl.rst) |
 | `regulator_rejection_tt` | missed, pending | the regulator bench (schematic, 12 mA, VDD 15 mV low) reads 40.5, 51.4, 32.5, 25.8 and 19.3 dB at 1, 2, 5, 10 and 20 MHz at tt; C3 and the amplifier's ripple cancellation share the output cascode's source, so half the cancellation reaches VREG above 10 MHz (doc/failures/ldo-rejection-high-frequency.rst) |
 | `regulator_rejection` | missed, pending | least rejection from 1 to 20 MHz at 12 mA in the trough is 19.3 dB at tt, 16.5 dB at ss (20 MHz), 21.2 dB at ff (make regulator-characterisation, doc/regulator.rst), 18.9 dB at sc and 16.7 dB at fh (regulator bench, schematic, at 20 MHz), against 20 dB; same cause as regulator_rejection_tt |
 
@@ -290,7 +296,9 @@ These rows are the project's own and hold the regulator to its share of the supp
 | Oscillator pushing by VREG | MHz/V | -52.25 | -58.19 | -64.53 | -131.9 | -24.81 | schematic block runs, fitted by the model bench | model |
 | Detector reset delay over the control window | ps | 137.9 to 145.1 | 179.1 to 190 | 107.1 to 114.3 | 183.3 to 186.4 | 128.5 to 141.5 | schematic | pfdcp |
 | Pump mismatch over the control window | % | within 1.004 | within 2.062 | within 0.6334 | within 1.608 | within 1.216 | schematic | pfdcp |
-| Reference spur at twice the reference | dBc | not measured | -89.74 | not measured | not measured | not measured | schematic, tankbuf and div2 extracted | spur |
+| Reference spur at vctrl 0.45 V, the lock point and 1.25 V | dBc | not measured | -61.41, -86.24, -65.82 | not measured | not measured | not measured | schematic, tankbuf and div2 extracted | spur |
+| Reference spur at twice the reference, worst over the control window | dBc | not measured | -72.67 | not measured | not measured | not measured | schematic, tankbuf and div2 extracted | spur |
+| Lock point of the spur bench | V | not measured | 0.8282 | not measured | not measured | not measured | schematic, tankbuf and div2 extracted | spur |
 | Detector paths' delay difference against VREG | ps/V | -51.58 | -31.85 | 3.663 | 23.48 | -44.92 | schematic, tankbuf and div2 extracted | supply |
 | Detector paths' delay difference against VDD | ps/V | -0.4371 | -1.677 | -0.2565 | -0.62 | -1.119 | schematic, tankbuf and div2 extracted | supply |
 | Supply jitter from pushing through the loop's high-pass | ps | 2.14 | 3.139 | 1.352 | 3.516 | 1.017 | schematic, tankbuf and div2 extracted | supply |
@@ -448,7 +456,6 @@ Each plot's title names the run that made it.
 
 | Item | Reason |
 |---|---|
-| `case_static_phase_ss` | the pfdcp bench at ss and vctrl 0.45 V gives -22.6 ps without mismatch (plan: 20 ps systematic at any corner), and 20 mismatch samples there, run outside the rows, reach -38.4 ps and -44.2 ps at mean less 3 sigma; the dn pulse is 235 ps wide against 184 ps for up at the charge zero (doc/failures/pfdcp-ss-low-vctrl.rst) |
 | `case_loop_static_phase_ss` | the 2.5 us transistor loop at ss ended 41.6 ps off and still rising at reltol 1e-3; the oscillator alone at the lock point (python3 benches/osc_drift.py --corner ss, vctrl and VREG ideal) slows by 144 and 122 ppm/us at ngspice's default reltol 1e-3, 27 ppm/us at 1e-4, 20 ppm/us at 3e-5 and not at all with its tail gate on an ideal source, an integration error on the tail gate (73 pF through R1) plus the start's 0.32 mV on it; make loop-full now runs at reltol 1e-4; the loop's own start-step tail moves the phase about 10 ps over the last microsecond of 2.5 us at ss, so under 2 ps needs about 4.6 us or a start step under 0.1 ns (doc/failures/loop-ss-drift.rst) |
 | `case_band_tuning` | the least tuning either side of 0.85 V is 1.50 % at tt, 1.36 % at ss (codes 11 to 15 above 0.85 V) and 1.32 % at ff (codes 8 to 15 below), against the plan's 1.5 % ; 1.18 % at sc and 1.03 % at fh (osc bench, schematic; doc/failures/vco-band-tuning.rst) |
 | `case_hold_voltage` | the pump's hold path gives 0.84 V at tt, 0.80 V at ss and 0.89 V at ff (model bench fits, schematic) against the plan's 0.85 V, because its divider runs from VDD |
@@ -463,7 +470,7 @@ Each plot's title names the run that made it.
 | `case_drift_step_corners` | the transistor loop's drift step runs at tt only (make drift-step, doc/drift-step.rst); steps at ss and ff from the worst comparator thresholds are not run |
 | `case_drift_step_model` | a drift step peaks at 1.57 ns on the transistor loop at tt (make drift-step) against 0.94 ns in the model (logic bench, design values): the circuit's hold path lets the phase run off at about 80 ps a cycle against the model's 32 |
 | `crossing_vco_bias_spread` | the oscillator's tail mirrors the beta multiplier, 31.7 uA at ff_rc_high and 95.0 uA at ss_rc_low against 50.6 to 52.3 uA at the five corners; code 15 at ff_rc_high reads 0.812 V; a tail of vbg across res_high_po needs vbg brought to the vco (doc/failures/vco-amplitude-fh.rst) |
-| `case_ci_time` | the whole CI run on eff5695 took 75 minutes on 8 cores and its sign-off runs 488 minutes of CPU (faults and flow included), against the plan's 40 and 180; the loop bench took 1,602 to 1,919 s a corner there and 1,099 s at tt alone at a load of 3 to 4, 480 s of it the 0.5 us step run, against 12 minutes; the supply bench 827 to 912 s and the osc bench 379 to 462 s a corner (doc/ci-time.rst) |
+| `case_ci_time` | the whole CI run on 19ce931, alone on 8 cores, took 32 minutes and its sign-off runs 30 minutes of wall time and 218 minutes of CPU (faults and flow included), against the plan's 40 and 180; on 2 cores that CPU alone is 109 minutes of CI's 120. The pfdcp bench's 315 runs (20 mismatch samples at three vctrl at every corner, as the locked static phase row asks) took about 53 minutes of it, the loop bench 511 to 637 s a corner (plan 12 minutes), the spur bench 826 s at ss, the supply bench 306 to 346 s, the osc bench 178 to 210 s and regulator_start 111 to 179 s a corner (doc/ci-time.rst) |
 | `plan_soc_view` | the model as the SoC's view (one top with the IP's pins, all three clocks, Icarus and Verilator, parameter files per corner, edges placed from the reference period in lock) is not built yet |
 | `plan_reference_loss` | the pulse guard and pump enable, ref_lost from the fb domain and the HOLDOVER state with its returns are not built yet |
 | `plan_fast_lock` | the CTRL bit fast (64-cycle windows, 128-cycle POWER_UP and lock count, pump at most 800 uA in ACQUIRE) and its lock_time_fast row are not built yet |
