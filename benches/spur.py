@@ -276,6 +276,15 @@ def choose_band(corner, target):
     return code, full[code]
 
 
+def band_gain(code, low, f_low, high, f_high):
+    """The band's gain between two counts, which must rise with vctrl."""
+    gain = (f_high - f_low) / (high - low)
+    if gain <= 0:
+        raise MeasureError(f"band {code} gain {gain / 1e6:.1f} MHz/V between {low:.3f} and {high:.3f} V "
+                           f"is not positive")
+    return gain
+
+
 def lock_point(corner, target):
     """The band the search picks, and the gain and vctrl at lock from two counts around the estimate."""
     code, counted = choose_band(corner, target)
@@ -284,9 +293,7 @@ def lock_point(corner, target):
     low, high = estimate - GAIN_SPAN, estimate + GAIN_SPAN
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         f_low, f_high = pool.map(lambda v: count_frequency(corner, code, v, f"gain{v:.3f}"), (low, high))
-    gain = (f_high - f_low) / (high - low)
-    if gain <= 0:
-        raise MeasureError(f"oscillator gain {gain / 1e6:.1f} MHz/V is not positive")
+    gain = band_gain(code, low, f_low, high, f_high)
     vctrl = low + (target - f_low) / gain
     reached = VCTRL_LOW <= vctrl <= VCTRL_HIGH
     return code, counted, gain, min(max(vctrl, VCTRL_LOW), VCTRL_HIGH), reached
@@ -316,18 +323,11 @@ def ripple(corner, code, vctrl, tag):
 
 def end_gains(corner, code):
     """The band's gain at each end of the control window, from two counts either side."""
-    points = [(name, vctrl + side * END_GAIN_SPAN) for name, vctrl in WINDOW_ENDS.items() for side in (-1, 1)]
+    spans = {name: (vctrl - END_GAIN_SPAN, vctrl + END_GAIN_SPAN) for name, vctrl in WINDOW_ENDS.items()}
+    voltages = [v for span in spans.values() for v in span]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        counted = list(pool.map(lambda point: count_frequency(corner, code, point[1], f"end{point[1]:.3f}"),
-                                points))
-    gains = {}
-    for name in WINDOW_ENDS:
-        (_, low), (_, high) = [(v, f) for (n, v), f in zip(points, counted) if n == name]
-        gains[name] = (high - low) / (2 * END_GAIN_SPAN)
-        if gains[name] <= 0:
-            raise MeasureError(f"band {code} gain {gains[name] / 1e6:.1f} MHz/V at {WINDOW_ENDS[name]} V "
-                               f"is not positive")
-    return gains
+        counted = dict(zip(voltages, pool.map(lambda v: count_frequency(corner, code, v, f"end{v:.3f}"), voltages)))
+    return {name: band_gain(code, low, counted[low], high, counted[high]) for name, (low, high) in spans.items()}
 
 
 def worst(spurs):
